@@ -1,0 +1,303 @@
+# ------------------------------------------------------------------
+# tiler.tcl  Leaf placement, straps, rings and isolated wells
+# ------------------------------------------------------------------
+
+namespace eval tiler {}
+
+# ------------------------------------------------------------------
+# Patterns
+# ------------------------------------------------------------------
+
+# A pattern is a list of rows, each a list of tokens. D is a dummy.
+proc tiler::parse {pattern} {
+    set rows {}
+    foreach row [split [string trim $pattern] "\n"] {
+        set row [string trim $row]
+        if {$row eq ""} {
+            continue
+        }
+        if {[catch {llength $row}]} {
+            error "tiler: row '$row' is not a list of tokens"
+        }
+        foreach token $row {
+            if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $token]} {
+                error "tiler: token '$token' in row '$row' is not a name"
+            }
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] == 0} {
+        error "tiler: the pattern is empty"
+    }
+    set columns [llength [lindex $rows 0]]
+    foreach row $rows {
+        if {[llength $row] != $columns} {
+            error "tiler: rows differ in length ([llength $row] against $columns tokens)"
+        }
+    }
+    return $rows
+}
+
+# Centroid of each token, in units of the leaf pitch.
+proc tiler::centroids {rows} {
+    set sums [dict create]
+    set row_index 0
+    foreach row $rows {
+        set column 0
+        foreach token $row {
+            dict update sums $token entry {
+                lassign [expr {[info exists entry] ? $entry : {0 0 0}}] count x y
+                set entry [list [incr count] [expr {$x + $column}] [expr {$y + $row_index}]]
+            }
+            incr column
+        }
+        incr row_index
+    }
+    set centroids [dict create]
+    dict for {token entry} $sums {
+        lassign $entry count x y
+        dict set centroids $token [list [expr {double($x) / $count}] [expr {double($y) / $count}] $count]
+    }
+    return $centroids
+}
+
+# Refuses groups whose centroids differ by more than a hundredth of a pitch.
+proc tiler::check_centroid {rows groups} {
+    set centroids [tiler::centroids $rows]
+    set reference {}
+    foreach group $groups {
+        if {![dict exists $centroids $group]} {
+            error "tiler: common-centroid group '$group' is not in the pattern"
+        }
+        lassign [dict get $centroids $group] x y
+        if {$reference eq ""} {
+            set reference [list $group $x $y]
+            continue
+        }
+        lassign $reference first x0 y0
+        if {abs($x - $x0) > 0.01 || abs($y - $y0) > 0.01} {
+            error [format "tiler: groups %s (%.2f, %.2f) and %s (%.2f, %.2f) do not share a centroid" \
+                       $first $x0 $y0 $group $x $y]
+        }
+    }
+    return $centroids
+}
+
+# ------------------------------------------------------------------
+# Array of leaves with metal2 buses and metal3 risers
+# ------------------------------------------------------------------
+
+# tokens: token -> {leaf-description {terminal net ...}}
+# Returns the array's extent and, for each net, its riser.
+proc tiler::array {pattern tokens {groups {}}} {
+    set rows [tiler::parse $pattern]
+    if {[llength $groups] > 0} {
+        tiler::check_centroid $rows $groups
+    }
+    foreach row $rows {
+        foreach token $row {
+            if {![dict exists $tokens $token]} {
+                error "tiler: token '$token' has no leaf"
+            }
+        }
+    }
+
+    # one leaf size for the whole array
+    dict for {token entry} $tokens {
+        foreach key {name width height pins tracks} {
+            if {![dict exists [lindex $entry 0] $key]} {
+                error "tiler: token '$token' has no leaf description ($key missing)"
+            }
+        }
+    }
+    set first  [lindex [dict get $tokens [lindex $rows 0 0]] 0]
+    set width  [dict get $first width]
+    set height [dict get $first height]
+    dict for {token entry} $tokens {
+        lassign $entry leaf nets
+        if {[dict get $leaf width] != $width || [dict get $leaf height] != $height} {
+            error "tiler: leaf [dict get $leaf name] is not on the array's pitch"
+        }
+        foreach pin [dict get $leaf pins] {
+            if {![dict exists $nets [lindex $pin 0]]} {
+                error "tiler: token '$token' gives no net to terminal [lindex $pin 0]"
+            }
+        }
+    }
+
+    set r $::rules
+    set bus_width   [dict get $r bus_width]
+    set riser_width [dict get $r riser_width]
+    set riser_pitch [expr {$riser_width + [dict get $r m3_space] + 0.1}]
+    set via1        [dict get $r via1]
+    set via2        [dict get $r via2]
+    set row_count   [llength $rows]
+    set total_width [expr {[llength [lindex $rows 0]] * $width}]
+
+    # nets in order of first use, each with a riser right of the array
+    set nets {}
+    foreach row $rows {
+        foreach token $row {
+            lassign [dict get $tokens $token] leaf map
+            foreach pin [dict get $leaf pins] {
+                set net [dict get $map [lindex $pin 0]]
+                if {$net ni $nets} {
+                    lappend nets $net
+                }
+            }
+        }
+    }
+    set risers [dict create]
+    set index 0
+    foreach net $nets {
+        set x1 [expr {$total_width + 0.4 + $index * $riser_pitch}]
+        dict set risers $net [list $x1 [expr {$x1 + $riser_width}]]
+        incr index
+    }
+
+    # instances, rows from the top down
+    set crossings [dict create]
+    set row_index 0
+    foreach row $rows {
+        set y0 [expr {($row_count - 1 - $row_index) * $height}]
+        set column 0
+        set row_nets {}
+        foreach token $row {
+            lassign [dict get $tokens $token] leaf map
+            set x0 [expr {$column * $width}]
+            box ${x0}um ${y0}um ${x0}um ${y0}um
+            getcell [dict get $leaf name]
+            identify [format "%s_r%dc%d" $token $row_index $column]
+            foreach pin [dict get $leaf pins] {
+                lassign $pin terminal xc
+                set net [dict get $map $terminal]
+                if {$net ni $row_nets} {
+                    lappend row_nets $net
+                }
+                dict lappend crossings $row_index,$net [expr {$x0 + $xc}]
+            }
+            incr column
+        }
+
+        # one bus per net and row, on the leaf's tracks
+        set tracks [dict get $first tracks]
+        if {[llength $row_nets] > [llength $tracks]} {
+            error "tiler: row $row_index needs [llength $row_nets] buses and the leaf has [llength $tracks] tracks"
+        }
+        foreach net $row_nets track $tracks {
+            if {$net eq ""} {
+                break
+            }
+            set yc [expr {$y0 + $track}]
+            lassign [dict get $risers $net] riser_x1 riser_x2
+            draw::rect m2 0 [expr {$yc - $bus_width / 2}] $riser_x2 [expr {$yc + $bus_width / 2}]
+            foreach xc [dict get $crossings $row_index,$net] {
+                draw::rect via1 [expr {$xc - $via1 / 2}] [expr {$yc - $via1 / 2}] \
+                    [expr {$xc + $via1 / 2}] [expr {$yc + $via1 / 2}]
+            }
+            set riser_xc [expr {($riser_x1 + $riser_x2) / 2}]
+            draw::rect via2 [expr {$riser_xc - $via2 / 2}] [expr {$yc - $via2 / 2}] \
+                [expr {$riser_xc + $via2 / 2}] [expr {$yc + $via2 / 2}]
+        }
+        incr row_index
+    }
+
+    # risers over the whole array height
+    dict for {net span} $risers {
+        lassign $span x1 x2
+        draw::rect m3 $x1 0 $x2 [expr {$row_count * $height}]
+    }
+    set right [expr {[lindex [dict get $risers [lindex $nets end]] 1] + 0.4}]
+    return [dict create x1 0 y1 0 x2 $right y2 [expr {$row_count * $height}] risers $risers]
+}
+
+# ------------------------------------------------------------------
+# Rings and wells
+# ------------------------------------------------------------------
+
+# Ring of segment leaves around the box, at the given gap. Returns
+# the ring's outer box and its metal1 centre line.
+proc tiler::ring {prefix kind extent gap} {
+    lassign [list [dict get $extent x1] [dict get $extent y1] [dict get $extent x2] [dict get $extent y2]] x1 y1 x2 y2
+    set r $::rules
+    set width [dict get $r [expr {$kind eq "ptap" ? "tap_ring_width" : "nwell_ring_width"}]]
+    set outer_x1 [draw::snap [expr {$x1 - $gap - $width}]]
+    set outer_y1 [draw::snap [expr {$y1 - $gap - $width}]]
+    set outer_x2 [draw::snap [expr {$x2 + $gap + $width}]]
+    set outer_y2 [draw::snap [expr {$y2 + $gap + $width}]]
+    set across   [expr {$outer_x2 - $outer_x1}]
+    set upright  [expr {$outer_y2 - $outer_y1 - 2 * $width}]
+
+    set horizontal [leaf::ring_segment ${prefix}_h $kind h $across]
+    set vertical   [leaf::ring_segment ${prefix}_v $kind v $upright]
+    load [tiler::top]
+    set places [list \
+        $horizontal $outer_x1 $outer_y1 bottom \
+        $horizontal $outer_x1 [expr {$outer_y2 - $width}] top \
+        $vertical   $outer_x1 [expr {$outer_y1 + $width}] left \
+        $vertical   [expr {$outer_x2 - $width}] [expr {$outer_y1 + $width}] right]
+    foreach {leaf x y side} $places {
+        box ${x}um ${y}um ${x}um ${y}um
+        getcell [dict get $leaf name]
+        identify ${prefix}_$side
+    }
+    return [dict create x1 $outer_x1 y1 $outer_y1 x2 $outer_x2 y2 $outer_y2 width $width kind $kind]
+}
+
+# Deep n-well under the inside of an n-well ring.
+proc tiler::dnwell {ring} {
+    set inset [expr {[dict get $ring width] - [dict get $::rules nwell_dnwell_at]}]
+    draw::rect dnwell [expr {[dict get $ring x1] + $inset}] [expr {[dict get $ring y1] + $inset}] \
+        [expr {[dict get $ring x2] - $inset}] [expr {[dict get $ring y2] - $inset}]
+}
+
+# Ties a riser to a ring's metal1 where it crosses the ring's bottom side.
+proc tiler::tie {extent ring net} {
+    lassign [dict get [dict get $extent risers] $net] x1 x2
+    set width [dict get $ring width]
+    set y1 [dict get $ring y1]
+    set yc [expr {$y1 + $width / 2}]
+    set xc [expr {($x1 + $x2) / 2}]
+    set via1 [dict get $::rules via1]
+    set via2 [dict get $::rules via2]
+    draw::rect m3 $x1 [expr {$yc - 0.2}] $x2 [dict get $extent y1]
+    draw::rect m2 [expr {$xc - 0.2}] [expr {$yc - 0.2}] [expr {$xc + 0.2}] [expr {$yc + 0.2}]
+    draw::rect via2 [expr {$xc - $via2 / 2}] [expr {$yc - $via2 / 2}] [expr {$xc + $via2 / 2}] [expr {$yc + $via2 / 2}]
+    draw::rect via1 [expr {$xc - $via1 / 2}] [expr {$yc - $via1 / 2}] [expr {$xc + $via1 / 2}] [expr {$yc + $via1 / 2}]
+}
+
+# Port label on a riser, at the array's top.
+proc tiler::port_riser {extent net} {
+    lassign [dict get [dict get $extent risers] $net] x1 x2
+    set y2 [dict get $extent y2]
+    draw::label $net m3 $x1 [expr {$y2 - 0.4}] $x2 $y2 $net
+}
+
+# Port label on a ring's left side, over a metal1 patch of the top cell.
+proc tiler::port_ring {ring net} {
+    set width [dict get $ring width]
+    set xc [expr {[dict get $ring x1] + $width / 2}]
+    set yc [expr {([dict get $ring y1] + [dict get $ring y2]) / 2}]
+    draw::rect m1 [expr {$xc - 0.15}] [expr {$yc - 0.3}] [expr {$xc + 0.15}] [expr {$yc + 0.3}]
+    draw::label $net m1 [expr {$xc - 0.15}] [expr {$yc - 0.3}] [expr {$xc + 0.15}] [expr {$yc + 0.3}] $net
+}
+
+# ------------------------------------------------------------------
+# Top cell
+# ------------------------------------------------------------------
+
+proc tiler::begin {name} {
+    set ::tiler::top_name $name
+    draw::begin $name
+}
+
+proc tiler::top {} {
+    return $::tiler::top_name
+}
+
+proc tiler::finish {gds_dir} {
+    load [tiler::top]
+    select top cell
+    file mkdir $gds_dir
+    gds write [file join $gds_dir [tiler::top].gds]
+}

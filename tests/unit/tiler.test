@@ -1,0 +1,73 @@
+# ------------------------------------------------------------------
+# tiler.test  Pattern, centroid and leaf checks of the tiler
+# ------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root layout sky130 rules.tcl]
+source [file join $root layout tiler draw.tcl]
+source [file join $root layout tiler tiler.tcl]
+
+# common centroid
+test centroid-shared {ABBA shares one centroid} -body {
+    dict keys [tiler::check_centroid [tiler::parse {A B B A}] {A B}]
+} -result {A B}
+
+test centroid-cross {cross-coupled two by two shares one centroid} -body {
+    dict keys [tiler::check_centroid [tiler::parse "A B\nB A"] {A B}]
+} -result {A B}
+
+test centroid-off {one token shifted by a pitch is refused} -body {
+    tiler::check_centroid [tiler::parse {A B A B}] {A B}
+} -returnCodes error -match glob -result {*do not share a centroid*}
+
+test centroid-unequal-ab {unequal groups, A first} -body {
+    tiler::check_centroid [tiler::parse {A B B B A A}] {A B}
+} -returnCodes error -match glob -result {*groups A (3.00, 0.00) and B (2.00, 0.00)*}
+
+test centroid-unequal-ba {unequal groups, B first} -body {
+    tiler::check_centroid [tiler::parse {A B B B A A}] {B A}
+} -returnCodes error -match glob -result {*groups B (2.00, 0.00) and A (3.00, 0.00)*}
+
+test centroid-equal-sizes {groups of two and four on one centroid} -body {
+    dict get [tiler::check_centroid [tiler::parse {B A B B A B}] {A B}] B
+} -result {2.5 0.0 4}
+
+test centroid-missing {group absent from the pattern} -body {
+    tiler::check_centroid [tiler::parse {A A}] {A C}
+} -returnCodes error -match glob -result {*'C' is not in the pattern*}
+
+# garbled input
+test parse-empty {empty pattern} -body {
+    tiler::parse "  \n "
+} -returnCodes error -result {tiler: the pattern is empty}
+
+test parse-ragged {rows of unequal length} -body {
+    tiler::parse "A B\nA"
+} -returnCodes error -match glob -result {*rows differ in length*}
+
+test parse-garbled {a token that is not a name} -body {
+    tiler::parse "A 3x"
+} -returnCodes error -match glob -result {*token '3x'*}
+
+test parse-unbalanced {an unbalanced brace} -body {
+    tiler::parse "A \{B"
+} -returnCodes error -match glob -result {*not a list of tokens*}
+
+test array-unknown-leaf {a token with no leaf} -body {
+    tiler::array {A B} [dict create A [list {name x width 1 height 1 pins {} tracks {}} {}]]
+} -returnCodes error -match glob -result {*token 'B' has no leaf*}
+
+test array-bad-leaf {a leaf description without its size} -body {
+    tiler::array {A} [dict create A [list {name x} {}]]
+} -returnCodes error -match glob -result {*no leaf description*}
+
+test array-terminal {a terminal with no net} -body {
+    tiler::array {A} [dict create A [list {name x width 1 height 1 pins {{S 0.5}} tracks {0.24}} {D VS}]]
+} -returnCodes error -match glob -result {*gives no net to terminal S*}
+
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]

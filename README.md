@@ -1,0 +1,34 @@
+# ILIBS
+
+ILIBS is a Tcl sizing tool for analog design in weak and moderate inversion, proved on blocks drawn for SKY130 (sky130A) and IHP SG13G2 at a 1.2 V core supply. The tool characterises the kits' transistors with ngspice, stores EKV parameters per corner and temperature, and sizes devices from the EKV and Pelgrom relations. Its first proving block is NVTCTRL, a threshold-compensation body-bias generator. Layouts are written in Magic Tcl and tiled from hand-drawn leaf cells.
+
+## 1 State
+
+The sense cell `nvt_sense` of NVTCTRL on SKY130 is built from its leaf cells by the tiler and passes DRC, LVS, extraction and its faults in `signoff`. Everything else of the specification is listed in `signoff/pending`, which CI prints.
+
+## 2 Tools
+
+The project needs `signoff`, the installed sign-off command, together with Magic, Netgen, KLayout (the Python module in `$PYTHON_EXE`), ngspice, tclsh with tcllib, and the kits under `$PDK_ROOT`. A design is signed off only where the last line of `signoff run` is SIGNOFF PASS. SIGNOFF OPEN means that all that failed is on the pending list.
+
+## 3 Commands
+
+The two set-up commands are given in the following table.
+
+| Command | Does |
+|---|---|
+| `make` | Builds every layout from source (GDS to `build/gds/`) |
+| `make test` | The test command: builds the layouts, runs the unit tests and the own layout checks, runs `signoff run` on every configuration, and ends with one line `N passed, N failed` |
+
+CI runs `.ci/run`, which installs what is missing, runs `make test` with an empty HOME and prints `signoff/pending`.
+
+## 4 Layout
+
+| Folder | Contents |
+|---|---|
+| `layout/tiler/` | Kit-neutral placement, straps, rings and isolated wells |
+| `layout/sky130/` | `rules.tcl` (the kit's numbers) and `leaf/` (hand-drawn leaf cells) |
+| `blocks/nvtctrl/` | Schematics, floorplans and `benches/` |
+| `checks/` | The project's own layout checks |
+| `signoff/` | Configurations, the locked limits and `pending` |
+| `tests/` | `unit/`, `cases/`, `fixtures/` and `faults/` (deliberate test-bug patches) |
+| `doc/` | Datasheets and the design-review table |
