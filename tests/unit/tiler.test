@@ -9,6 +9,8 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 source [file join $root layout sky130 rules.tcl]
 source [file join $root layout tiler draw.tcl]
 source [file join $root layout tiler tiler.tcl]
+source [file join $root layout sky130 leaf nfet_unit.tcl]
+source [file join $root layout sky130 leaf tap_ring.tcl]
 
 # common centroid
 test centroid-shared {ABBA shares one centroid} -body {
@@ -67,6 +69,31 @@ test array-bad-leaf {a leaf description without its size} -body {
 test array-terminal {a terminal with no net} -body {
     tiler::array {A} [dict create A [list {name x width 1 height 1 pins {{S 0.5}} tracks {0.24}} {D VS}]]
 } -returnCodes error -match glob -result {*gives no net to terminal S*}
+
+# leaf arguments, refused before anything is drawn
+test leaf-narrow {W just under the model's 0.42 um} -body {
+    leaf::nfet_unit x 0.415 4 1
+} -returnCodes error -match glob -result {*W = 0.415 um is under*}
+
+test leaf-short {L just under the gate pin's 0.52 um} -body {
+    leaf::nfet_unit x 1 0.515 1
+} -returnCodes error -match glob -result {*L = 0.515 um leaves no room*}
+
+test leaf-fingers {no fingers} -body {
+    leaf::nfet_unit x 1 4 0
+} -returnCodes error -match glob -result {*fingers must be 1 or more*}
+
+test leaf-garbled {a width that is not a number} -body {
+    leaf::nfet_unit x 1u 4 1
+} -returnCodes error -match glob -result {*must be numbers*}
+
+test ring-kind {an unknown ring kind} -body {
+    leaf::ring_segment x moat h 10
+} -returnCodes error -match glob -result {*unknown kind 'moat'*}
+
+test ring-length {a ring segment of no length} -body {
+    leaf::ring_segment x ptap h 0
+} -returnCodes error -match glob -result {*length must be a positive number*}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests
