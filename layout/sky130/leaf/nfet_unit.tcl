@@ -73,8 +73,7 @@ proc leaf::nfet_unit {name w l nf {device nfet}} {
         } else {
             draw::rect poly $x1 [expr {$bot_pc_y1 - $poly_licon_end}] $x2 [expr {$diff_y2 + $poly_endcap}]
             draw::rect pc [expr {$xc - $licon / 2}] $bot_pc_y1 [expr {$xc + $licon / 2}] $bot_pc_y2
-            # mcon beside the licon, never on it: Magic reads a stacked
-            # pair back from GDS without the licon
+            # gate mcon below the poly contact
             set mcon_y2 [expr {$bot_pc_y1 - 0.08}]
             set mcon_y1 [expr {$mcon_y2 - $licon}]
             draw::rect li [expr {$xc - $licon / 2 - 0.08}] $mcon_y1 [expr {$xc + $licon / 2 + 0.08}] $bot_pc_y2
