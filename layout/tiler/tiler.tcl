@@ -218,7 +218,9 @@ proc tiler::array {pattern tokens {groups {}}} {
 # Ring of segment leaves around the box, at the given gap. Returns
 # the ring's outer box and its metal1 centre line.
 proc tiler::ring {prefix kind extent gap} {
-    lassign [list [dict get $extent x1] [dict get $extent y1] [dict get $extent x2] [dict get $extent y2]] x1 y1 x2 y2
+    foreach corner {x1 y1 x2 y2} {
+        set $corner [dict get $extent $corner]
+    }
     set r $::rules
     set width [dict get $r [expr {$kind eq "ptap" ? "tap_ring_width" : "nwell_ring_width"}]]
     set outer_x1 [draw::snap [expr {$x1 - $gap - $width}]]

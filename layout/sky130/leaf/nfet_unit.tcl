@@ -10,9 +10,9 @@ namespace eval leaf {}
 # net the tiler gives that column.
 proc leaf::nfet_unit {name w l nf {device nfet}} {
     set r $::rules
-    foreach key {licon licon_gate_space diff_licon_end diff_space li_width
+    foreach key {licon licon_gate_space diff_licon_end diff_space
                  pcon_diff_space poly_licon_end poly_endcap pin_width
-                 m1_space track_pitch pitch_x min_gate_pin_l diff_width} {
+                 m1_space track_pitch pitch_x min_gate_pin_l} {
         set $key [dict get $r $key]
     }
     if {![string is double -strict $w] || ![string is double -strict $l]
