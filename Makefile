@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 FLOORPLANS := blocks/nvtctrl/nvt_sense.tcl
 CONFIGS    := signoff/nvtctrl_sky130.toml
 
-.PHONY: all layout guard-ring test clean
+.PHONY: all layout guard-ring characterise test clean
 
 all: layout
 
@@ -17,6 +17,10 @@ layout:
 
 guard-ring: layout
 	$(PYTHON_EXE) checks/guard_ring.py build/gds/nvt_sense.gds
+
+# full characterisation of every kit device, outside CI
+characterise:
+	ilibs/bin/ilibs characterise sky130
 
 test: layout
 	PYTHON_EXE=$(PYTHON_EXE) CONFIGS="$(CONFIGS)" bash tests/run.sh

@@ -21,8 +21,8 @@ The status column names the part that carries the test and says whether
 that part is built in this release. Built parts are the sense cell
 ``nvt_sense`` on SKY130 with its layout from leaf cells and the tiler, the
 guard-ring check ``checks/guard_ring.py``, the faults ``strap_open`` (caught
-by LVS) and ``dnw_guard_deleted`` (caught by the guard-ring check), and
-signoff in CI.
+by LVS) and ``dnw_guard_deleted`` (caught by the guard-ring check),
+signoff in CI, and the SKY130 characterisation of ``ilibs``.
 
 2 Findings of the first review
 ==============================
@@ -77,7 +77,10 @@ R1 to R6 are serious and R7 to R12 are moderate.
        reverse cases for every device.
      - Forward and reverse proof cases, and the ``flip_body_sign`` patch,
        which must fail the proof.
-     - ``ilibs`` proof and ``flip_body_sign`` fault (not built yet).
+     - Characterisation built: the SKY130 tables store ``gamma_fwd`` and
+       ``gamma_rev`` as positive dVT/dVSB in each device's own sign, and
+       synthetic body sweeps are recovered in ``tests/unit/ilibs.test``.
+       ``ilibs`` proof and ``flip_body_sign`` fault not built yet.
    * - R4
      - CI could not end within 60 minutes on 2 cores
      - One SKY130 model load takes about 6 s. With every Monte Carlo yield
@@ -160,7 +163,11 @@ R1 to R6 are serious and R7 to R12 are moderate.
      - A_VT and A_beta per device and channel length. Sizes outside the
        fitted range are refused.
      - Small ``nfet_01v8`` pair in the proof list.
-     - ``ilibs`` characterisation and proof (not built yet).
+     - Characterisation built: the SKY130 tables store A_VT and A_beta
+       per length and per width from 0.42 to 64 um, and nfet_01v8's A_VT
+       is 1.85 times larger at 0.42 x 0.5 um than at 64 x 4 um
+       (``doc/ilibs.md``, section 4). Solver, refusal and proof not built
+       yet.
    * - R11
      - KLayout fallback had no leaf cells to place
      - Without a Magic tech file the leaves, drawn as Magic paint scripts,

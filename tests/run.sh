@@ -15,6 +15,7 @@ step() {
     if "$@" >"build/tests/$name.txt" 2>&1; then
         passed=$((passed + 1))
         echo "PASS  $name"
+        grep -h 'MISS (listed' "build/tests/$name.txt" | sed 's/^ */      /' || true
     else
         failed=$((failed + 1))
         echo "FAIL  $name"
@@ -25,6 +26,13 @@ step() {
 # unit tests
 step tiler tclsh tests/unit/tiler.test
 step guard_ring_cases "$PYTHON_EXE" tests/unit/test_guard_ring.py
+step ilibs tclsh tests/unit/ilibs.test
+
+# sizing tool: a fixed subset characterised again and held against the tables
+step ilibs_subset ./ilibs/bin/ilibs characterise sky130 --devices nfet_01v8 \
+    --corners tt,ss --temps -40,80 --lengths 1 --out build/ilibs/subset --work build/ilibs/subset_work
+step ilibs_compare ./ilibs/bin/ilibs compare build/ilibs/subset/nfet_01v8.tsv ilibs/data/sky130/nfet_01v8.tsv
+step ilibs_hand tclsh tests/unit/ilibs_hand.test
 
 # own layout checks on the built cells
 step guard_ring_nvt_sense "$PYTHON_EXE" checks/guard_ring.py build/gds/nvt_sense.gds

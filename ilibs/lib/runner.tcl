@@ -1,0 +1,103 @@
+# ------------------------------------------------------------------
+# runner.tcl  ngspice decks in parallel worker folders
+# ------------------------------------------------------------------
+
+namespace eval ilibs::runner {
+    variable state
+}
+
+proc ilibs::runner::cores {} {
+    if {![catch {exec nproc} count] && [string is integer -strict $count] && $count > 0} {
+        return $count
+    }
+    return 1
+}
+
+# Each deck is a dict: name, dir, text, and reader, a command prefix that
+# is called with the deck's folder and returns its result. Runs them with
+# at most jobs ngspice processes and returns a dict from name to result.
+# Any failure stops new launches and makes the whole call fail.
+proc ilibs::runner::run {decks jobs spiceinit} {
+    variable state
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "ilibs: --jobs must be a positive whole number, not '$jobs'"
+    }
+    if {[auto_execok ngspice] eq ""} {
+        error "ilibs: ngspice is not on PATH"
+    }
+    set state [dict create queue $decks running 0 done 0 total [llength $decks] \
+                   failures {} results {} finished 0]
+    while {[launch $jobs $spiceinit]} {
+        vwait ilibs::runner::state
+    }
+    set failures [dict get $state failures]
+    if {[llength $failures]} {
+        error "ilibs: [llength $failures] of [dict get $state total] decks failed:\n[join $failures \n]"
+    }
+    return [dict get $state results]
+}
+
+# Starts queued decks up to the limit; returns whether anything is left to wait for
+proc ilibs::runner::launch {jobs spiceinit} {
+    variable state
+    while {[dict get $state running] < $jobs && [llength [dict get $state queue]]
+           && [llength [dict get $state failures]] == 0} {
+        set deck [lindex [dict get $state queue] 0]
+        dict set state queue [lrange [dict get $state queue] 1 end]
+        if {[catch {start $deck $spiceinit} message]} {
+            dict lappend state failures "[dict get $deck name]: $message"
+            continue
+        }
+        dict incr state running
+    }
+    return [expr {[dict get $state running] > 0}]
+}
+
+proc ilibs::runner::start {deck spiceinit} {
+    set dir [dict get $deck dir]
+    file delete -force $dir
+    file mkdir $dir
+    set channel [open [file join $dir deck.sp] w]
+    puts -nonewline $channel [dict get $deck text]
+    close $channel
+    if {$spiceinit ne ""} {
+        file copy -force $spiceinit [file join $dir .spiceinit]
+    }
+    set log [open [file join $dir deck.log] w]
+    set pipe [open |[list sh -c {cd "$1" && exec ngspice -b deck.sp} ilibs $dir 2>@1] r]
+    fconfigure $pipe -blocking 0
+    fileevent $pipe readable [list ilibs::runner::drain $pipe $log $deck]
+}
+
+proc ilibs::runner::drain {pipe log deck} {
+    variable state
+    puts -nonewline $log [read $pipe]
+    if {![eof $pipe]} {
+        return
+    }
+    fconfigure $pipe -blocking 1
+    set status [catch {close $pipe} message]
+    close $log
+    set name [dict get $deck name]
+    set dir [dict get $deck dir]
+    if {$status} {
+        set outcome [list error "ngspice exited with an error: [string trim $message]"]
+    } elseif {[catch {ilibs::spice::check_log [file join $dir deck.log]
+                      {*}[dict get $deck reader] $dir} result]} {
+        set outcome [list error $result]
+    } else {
+        set outcome [list ok $result]
+    }
+    dict incr state running -1
+    dict incr state done
+    if {[lindex $outcome 0] eq "ok"} {
+        dict set state results $name [lindex $outcome 1]
+        puts "ilibs: [dict get $state done]/[dict get $state total] $name"
+    } else {
+        dict lappend state failures "$name: [lindex $outcome 1] (folder $dir)"
+        puts "ilibs: [dict get $state done]/[dict get $state total] $name FAILED"
+    }
+    flush stdout
+    # wakes the vwait in run
+    dict set state finished [dict get $state done]
+}

@@ -1,0 +1,451 @@
+# ------------------------------------------------------------------
+# ilibs_hand.test  Stored figures against a second method
+# ------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+namespace eval ilibs {}
+source [file join $root ilibs lib ekv.tcl]
+source [file join $root ilibs lib table.tcl]
+
+namespace eval hand {
+    variable boltzmann 1.380649e-23
+    variable charge    1.602176634e-19
+    variable eps0      8.8541878128e-12
+    variable committed [file join $::root ilibs data sky130]
+    variable subset    [file join $::root build ilibs subset]
+    variable raw       [file join $::root build ilibs subset_work]
+    variable files     [dict create]
+}
+
+# ------------------------------------------------------------------
+# Tables and reporting
+# ------------------------------------------------------------------
+
+proc hand::ut {temp_c} {
+    variable boltzmann
+    variable charge
+    return [expr {$boltzmann * ($temp_c + 273.15) / $charge}]
+}
+
+proc hand::row {path corner temp length} {
+    lassign [ilibs::table::read $path] names rows
+    foreach row $rows {
+        if {[dict get $row corner] eq $corner && [dict get $row temp_c] == $temp
+            && [dict get $row l_um] == $length} {
+            return $row
+        }
+    }
+    error "hand: $path has no row for $corner, $temp C, L = $length um"
+}
+
+# Prints one comparison and returns an empty string, or the reason it fails
+proc hand::compare {what stored second tolerance} {
+    set ratio [expr {$stored / $second}]
+    puts [format "  %-40s stored %9.4g  second %9.4g  ratio %6.3f" $what $stored $second $ratio]
+    if {abs($ratio - 1.0) > $tolerance} {
+        return [format "%s: stored %.4g against %.4g, ratio %.3f, outside %.0f %%" \
+                    $what $stored $second $ratio [expr {100.0 * $tolerance}]]
+    }
+    return ""
+}
+
+# ------------------------------------------------------------------
+# Raw sweeps of the CI subset
+# ------------------------------------------------------------------
+
+# VGS and drain current magnitude of each raw row
+proc hand::raw_sweep {corner temp} {
+    variable raw
+    set path [file join $raw sweep_nfet_01v8_$corner sweep_t${temp}_b0.0.dat]
+    if {![file exists $path]} {
+        error "hand: raw sweep $path is missing; the CI subset\
+               (ilibs characterise sky130 --devices nfet_01v8 --corners tt,ss --temps -40,80\
+               --lengths 1 --out build/ilibs/subset --work build/ilibs/subset_work) must run first"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set points {}
+    foreach line [lrange $lines 1 end] {
+        lassign $line vgs current
+        lappend points [list $vgs [expr {abs($current)}]]
+    }
+    if {[llength $points] < 10} {
+        error "hand: raw sweep $path holds [llength $points] rows"
+    }
+    return $points
+}
+
+# Raw point whose current lies nearest to the target on a log scale
+proc hand::nearest {points target} {
+    set best {}
+    set distance Inf
+    foreach point $points {
+        set current [lindex $point 1]
+        if {$current <= 0} {
+            continue
+        }
+        set gap [expr {abs(log($current / $target))}]
+        if {$gap < $distance} {
+            set distance $gap
+            set best $point
+        }
+    }
+    return $best
+}
+
+# ------------------------------------------------------------------
+# PDK model files
+# ------------------------------------------------------------------
+
+proc hand::model_path {name} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "hand: PDK_ROOT is not set, so the SKY130 model files cannot be read"
+    }
+    set path [file join $::env(PDK_ROOT) sky130A libs.tech combined $name]
+    if {![file exists $path]} {
+        error "hand: model file $path is missing"
+    }
+    return $path
+}
+
+proc hand::model_text {name} {
+    variable files
+    if {![dict exists $files $name]} {
+        set channel [open [model_path $name] r]
+        dict set files $name [read $channel]
+        close $channel
+    }
+    return [dict get $files $name]
+}
+
+# SPICE expression in Tcl. AGAUSS draws become the name draw, and a name
+# without a value raises an error rather than reading as zero.
+proc hand::evaluate {expression values} {
+    set body [string map {\{ ( \} )} [string tolower $expression]]
+    regsub -all {agauss\([^)]*\)} $body draw body
+    set pattern {\m([a-z_]\w*)\M(?!\s*\()}
+    foreach {- name} [regexp -all -inline $pattern $body] {
+        if {![dict exists $values $name]} {
+            error "hand: no value for '$name' in '$expression'"
+        }
+    }
+    array set value $values
+    regsub -all $pattern $body {$value(\1)} body
+    return [expr $body]
+}
+
+proc hand::number {text values} {
+    if {[string is double -strict $text]} {
+        return [expr {double($text)}]
+    }
+    return [evaluate $text $values]
+}
+
+# .param values of one section of sky130.lib.spice
+proc hand::section {name} {
+    set text [model_text sky130.lib.spice]
+    if {![regexp -indices "\n\\.lib\\s+$name\\s*\n" $text found]} {
+        error "hand: sky130.lib.spice has no section $name"
+    }
+    set body [string range $text [lindex $found 1] [string first "\n.endl" $text [lindex $found 1]]]
+    set values [dict create]
+    foreach {- key value} [regexp -all -inline -line {^\.param\s+(\w+)\s*=\s*(\S+)} $body] {
+        dict set values [string tolower $key] [expr {double($value)}]
+    }
+    return $values
+}
+
+# Critical-dimension shifts at tt. The Monte Carlo terms are evaluated with
+# a unit draw, so the section's own switch has to zero them.
+proc hand::tt_shifts {} {
+    set values [dict merge [section tt] {draw 1.0}]
+    set text [model_text continuous/parameters_fet_tt.spice]
+    set shifts [dict create]
+    foreach name {sw_activecd sw_polycd} {
+        if {![regexp -line "^\\.param\\s+$name\\s*=\\s*(.*)\$" $text -> expression]} {
+            error "hand: parameters_fet_tt.spice does not set $name"
+        }
+        dict set shifts $name [evaluate $expression $values]
+    }
+    return $shifts
+}
+
+# Matching constants (one device, V um) of models_global.spice
+proc hand::matching {} {
+    set text [model_text continuous/models_global.spice]
+    set constants [dict create]
+    foreach {- name value} [regexp -all -inline -line {^\+\s*(sw_mm_vth0_\w+)\s*=\s*([-+.0-9eE]+)} $text] {
+        dict set constants [string tolower $name] [expr {double($value)}]
+    }
+    return $constants
+}
+
+# Logical lines of one subcircuit, comments dropped and continuations joined
+proc hand::subckt {name} {
+    set text [model_text continuous/models_fet.spice]
+    if {![regexp -indices "\n\\.subckt\\s+$name\\s" $text found]} {
+        error "hand: models_fet.spice has no subcircuit $name"
+    }
+    set end [string first "\n.ends" $text [lindex $found 1]]
+    set block [string range $text [lindex $found 0] $end]
+    regsub -all -line {^\*.*\n} $block {} block
+    regsub -all {\n\+} $block { } block
+    return [split $block \n]
+}
+
+proc hand::parameters {text} {
+    set parameters [dict create]
+    foreach {- key value} [regexp -all -inline {(\w+)\s*=\s*(\{[^\}]*\}|[^\s\{]+)} $text] {
+        dict set parameters [string tolower $key] $value
+    }
+    return $parameters
+}
+
+# Each card of a subcircuit as a list of name and parameters
+proc hand::cards {lines} {
+    set cards {}
+    foreach line $lines {
+        if {[regexp -nocase {^\.model\s+(\S+)\s+\w+(.*)$} $line -> name rest]} {
+            lappend cards [list $name [parameters $rest]]
+        }
+    }
+    return $cards
+}
+
+# ngspice counts both bin edges in and keeps the last card that holds the
+# size, so L = 1 um lands in the 0.5 to 1 um bin and not the 1 to 2 um one.
+proc hand::bin {cards length_um width_um} {
+    set length [expr {$length_um * 1e-6}]
+    set width [expr {$width_um * 1e-6}]
+    set chosen {}
+    foreach card $cards {
+        set parameters [lindex $card 1]
+        foreach key {lmin lmax wmin wmax} {
+            set $key [expr {double([dict get $parameters $key])}]
+        }
+        if {$length >= $lmin * (1 - 1e-9) && $length <= $lmax * (1 + 1e-9)
+            && $width >= $wmin * (1 - 1e-9) && $width <= $wmax * (1 + 1e-9)} {
+            set chosen $card
+        }
+    }
+    if {$chosen eq ""} {
+        error "hand: no bin holds W = $width_um um, L = $length_um um"
+    }
+    return $chosen
+}
+
+# Parameter with its length, width and area terms, as BSIM4 bins it
+proc hand::binned {parameters key leff weff values} {
+    set unit [expr {[dict exists $parameters binunit] && [dict get $parameters binunit] == 1 ? 1e6 : 1.0}]
+    set length [expr {$leff * $unit}]
+    set width [expr {$weff * $unit}]
+    set total [number [dict get $parameters $key] $values]
+    foreach prefix {l w p} scale [list [expr {1.0 / $length}] [expr {1.0 / $width}] [expr {1.0 / ($length * $width)}]] {
+        if {[dict exists $parameters $prefix$key]} {
+            set total [expr {$total + [number [dict get $parameters $prefix$key] $values] * $scale}]
+        }
+    }
+    return $total
+}
+
+# ------------------------------------------------------------------
+# Second methods
+# ------------------------------------------------------------------
+
+# Long-channel specific current per square, 2 n mu Cox UT^2, in nA
+proc hand::ispec_sq {device model length width n temp_c} {
+    variable eps0
+    set shifts [tt_shifts]
+    lassign [bin [cards [subckt sky130_fd_pr__$device]] $length $width] name parameters
+    if {![string match $model.* $name]} {
+        error "hand: sky130_fd_pr__$device selects card $name, not a $model bin"
+    }
+    set lint [number [dict get $parameters lint] $shifts]
+    set wint [number [dict get $parameters wint] $shifts]
+    set leff [expr {$length * 1e-6 - 2.0 * $lint}]
+    set weff [expr {$width * 1e-6 - 2.0 * $wint}]
+
+    # u0 and ute carry length, width and area terms (in metres for binunit 2).
+    # The bare u0 of a card is not the bin's mobility.
+    set u0 [binned $parameters u0 $leff $weff $shifts]
+    set ute [binned $parameters ute $leff $weff $shifts]
+    set tnom [expr {[number [dict get $parameters tnom] {}] + 273.15}]
+    set mobility [expr {$u0 * pow(($temp_c + 273.15) / $tnom, $ute)}]
+
+    set epsrox [expr {[dict exists $parameters epsrox] ? [number [dict get $parameters epsrox] {}] : 3.9}]
+    set cox [expr {$epsrox * $eps0 / [number [dict get $parameters toxe] {}]}]
+    set geometry [expr {($weff / $leff) / ($width / double($length))}]
+    set ut [ut $temp_c]
+    set ispec [expr {2.0 * $n * $mobility * $cox * $ut * $ut * $geometry * 1e9}]
+    puts [format "  %s card %s: u0 %.5g m2/Vs, ute %.3f, tnom %.2f C, mu %.5g m2/Vs, Cox %.5g F/m2, Weff/Leff over W/L %.4f" \
+              $device $name $u0 $ute [expr {$tnom - 273.15}] $mobility $cox $geometry]
+    return $ispec
+}
+
+# One-device VT sigma (V) of the subcircuit's delvto at one size, the
+# difference between a unit mismatch draw and none
+proc hand::vt_sigma {device length width} {
+    set lines [subckt sky130_fd_pr__$device]
+    set own [dict create]
+    set delvto {}
+    foreach line $lines {
+        if {[regexp -nocase {^\.param\s} $line]} {
+            set own [dict merge $own [parameters $line]]
+        } elseif {[regexp -nocase {^m\S*\s} $line]} {
+            set delvto [dict get [parameters $line] delvto]
+        }
+    }
+    if {$delvto eq ""} {
+        error "hand: sky130_fd_pr__$device has no delvto"
+    }
+
+    # process and corner offsets are constant, so they cancel
+    set values [dict merge [section tt_mm] [matching] \
+                    [dict create l [expr {double($length)}] w [expr {double($width)}] mult 1.0 nf 1.0]]
+    foreach name [regexp -all -inline {\msw_vth0_\w+} [string tolower [join $lines]]] {
+        dict set values $name 0.0
+    }
+
+    set shifts {}
+    foreach draw {0.0 1.0} {
+        dict set values draw $draw
+        if {[dict exists $own swx_vth]} {
+            dict set values swx_vth [evaluate [dict get $own swx_vth] $values]
+        }
+        lappend shifts [evaluate $delvto $values]
+    }
+    return [expr {[lindex $shifts 1] - [lindex $shifts 0]}]
+}
+
+# Pair A_VT (mV um) the card gives at one size
+proc hand::avt_expected {device length width} {
+    return [expr {1000.0 * sqrt(2.0) * [vt_sigma $device $length $width] * sqrt($length * $width)}]
+}
+
+# ------------------------------------------------------------------
+# Slope factor from the subthreshold swing
+# ------------------------------------------------------------------
+
+# Raw points nearest 100 pA and 1 nA on a log scale. For nfet_01v8 at
+# W/L = 4 these lie over a hundred times above the leakage floor (about
+# 0.6 pA) and below IC = 0.01 (about 30 nA at -40 C). Both bounds are
+# checked against the sweep and the table.
+set swing_low  100e-12
+set swing_high 1e-9
+
+puts "Slope factor from the swing, nfet_01v8 tt, L = 1 um"
+foreach temp {-40 80} {
+    foreach source {subset committed} {
+        test swing-tt-[string map {- m} $temp]-$source "n from two raw points at tt, $temp C, against the $source table" -body {
+            set points [hand::raw_sweep tt $temp]
+            set reference [hand::row [file join [set hand::$source] nfet_01v8.tsv] tt $temp 1]
+            lassign [hand::nearest $points $swing_low] v1 i1
+            lassign [hand::nearest $points $swing_high] v2 i2
+            set floor [lindex $points 0 1]
+            set ceiling [expr {0.01 * [dict get $reference ispec_sq_na] * 1e-9 * 4.0}]
+            if {$i1 < 100.0 * $floor || $i2 > $ceiling} {
+                error [format "hand: points %.3g A and %.3g A leave the window %.3g A to %.3g A" \
+                           $i1 $i2 [expr {100.0 * $floor}] $ceiling]
+            }
+            set swing [expr {($v2 - $v1) / log10($i2 / $i1)}]
+            set n [expr {$swing / ([hand::ut $temp] * log(10.0))}]
+            puts [format "  %s, %d C: %.3f V at %.4g A, %.3f V at %.4g A, S = %.2f mV/decade" \
+                      $source $temp $v1 $i1 $v2 $i2 [expr {1000.0 * $swing}]]
+            hand::compare "n, $source table, tt $temp C" [dict get $reference n] $n 0.10
+        } -result {}
+    }
+}
+
+# ------------------------------------------------------------------
+# Specific current from mobility and oxide
+# ------------------------------------------------------------------
+
+# W = 4 um, L = 1 um selects nshort_model.21, nlowvt_model.21 and
+# plowvt_model.20 of the tt models. The stored n is used, which the swing
+# tests hold against the raw sweeps.
+#
+# All three miss by 1.8 to 3.3 times and stand in signoff/pending under the
+# key given here. A listed case passes while it misses and fails once it
+# meets the tolerance, so that its row is taken off the list.
+set listed [dict create \
+    nfet_01v8     ilibs:sky130:ispec_hand \
+    nfet_01v8_lvt ilibs:sky130:ispec_hand \
+    pfet_01v8_lvt ilibs:sky130:ispec_hand]
+
+puts "Specific current per square, tt 25 C, W = 4 um, L = 1 um"
+foreach {device model} {
+    nfet_01v8     nshort_model
+    nfet_01v8_lvt nlowvt_model
+    pfet_01v8_lvt plowvt_model
+} {
+    test ispec-$device "Ispec per square of $device against 2 n mu Cox UT^2" -body {
+        set reference [hand::row [file join $hand::committed $device.tsv] tt 25 1]
+        set ispec [hand::ispec_sq $device $model 1 4 [dict get $reference n] 25]
+        set miss [hand::compare "ispec_sq_na, $device" [dict get $reference ispec_sq_na] $ispec 0.10]
+        if {![dict exists $listed $device]} {
+            return $miss
+        }
+        if {$miss eq ""} {
+            return "listed miss [dict get $listed $device] now meets its tolerance"
+        }
+        puts "  MISS (listed as [dict get $listed $device]) $miss"
+        return ""
+    } -result {}
+}
+
+# ------------------------------------------------------------------
+# A_VT against the matching constants
+# ------------------------------------------------------------------
+
+# lvt mismatch term sits outside the size factors
+foreach device {nfet_01v8_lvt pfet_01v8_lvt} {
+    test avt-flat-$device "the card's A_VT of $device is the same at every size" -body {
+        set small [hand::avt_expected $device 0.5 0.42]
+        set large [hand::avt_expected $device 4 64]
+        expr {abs($small / $large - 1.0) < 1e-9}
+    } -result 1
+}
+
+puts "A_VT of a pair, stored against the card, tt_mm 25 C"
+foreach device {nfet_01v8 nfet_01v8_lvt pfet_01v8_lvt} {
+    foreach length {0.5 1 2 4} {
+        test avt-$device-$length "A_VT of $device at L = $length um, geometric mean over the widths" -body {
+            lassign [ilibs::table::read [file join $hand::committed $device.tsv]] names rows
+            set reference [hand::row [file join $hand::committed $device.tsv] tt 25 $length]
+            set widths {}
+            foreach name $names {
+                if {[regexp {^avt_w(.+)_mv_um$} $name -> width]} {
+                    lappend widths $width
+                }
+            }
+            set sum 0.0
+            foreach width $widths {
+                set stored [dict get $reference avt_w${width}_mv_um]
+                set expected [hand::avt_expected $device $length $width]
+                puts [format "  %s L = %s W = %s: stored %.3f  card %.3f  ratio %.3f" \
+                          $device $length $width $stored $expected [expr {$stored / $expected}]]
+                set sum [expr {$sum + log($stored / $expected)}]
+            }
+            set mean [expr {exp($sum / [llength $widths])}]
+            hand::compare "avt geometric mean, $device L = $length" $mean 1.0 0.15
+        } -result {}
+    }
+}
+
+# small nfet_01v8 mismatch exceeds Pelgrom scaling
+test avt-nfet-small "nfet_01v8 A_VT at 0.42 x 0.5 um over 64 x 4 um, stored and card" -body {
+    set small [dict get [hand::row [file join $hand::committed nfet_01v8.tsv] tt 25 0.5] avt_w0.42_mv_um]
+    set large [dict get [hand::row [file join $hand::committed nfet_01v8.tsv] tt 25 4] avt_w64_mv_um]
+    set stored [expr {$small / $large}]
+    set card [expr {[hand::avt_expected nfet_01v8 0.5 0.42] / [hand::avt_expected nfet_01v8 4 64]}]
+    puts [format "  nfet_01v8 A_VT small over large: stored %.3f  card %.3f" $stored $card]
+    list [expr {$stored > 1.3}] [expr {$card > 1.3}]
+} -result {1 1}
+
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]

@@ -4,7 +4,7 @@ ILIBS is a Tcl sizing tool for analog design in weak and moderate inversion, pro
 
 ## 1 State
 
-The sense cell `nvt_sense` of NVTCTRL on SKY130 is built from its leaf cells by the tiler and passes DRC, LVS, extraction and its faults in `signoff`. Everything else of the specification is listed in `signoff/pending`, which CI prints.
+The sense cell `nvt_sense` of NVTCTRL on SKY130 is built from its leaf cells by the tiler and passes DRC, LVS, extraction and its faults in `signoff`. The sizing tool characterises three of the four SKY130 devices and stores their tables in `ilibs/data/sky130/` (the tool's datasheet is `doc/ilibs.md`). Everything else of the specification is listed in `signoff/pending`, which CI prints.
 
 ## 2 Tools
 
@@ -17,14 +17,18 @@ The two set-up commands are given in the following table.
 | Command | Does |
 |---|---|
 | `make` | Builds every layout from source (GDS to `build/gds/`) |
-| `make test` | The test command: builds the layouts, runs the unit tests and the own layout checks, runs `signoff run` on every configuration, and ends with one line `N passed, N failed` |
+| `make test` | The test command: builds the layouts, runs the unit tests and the own layout checks, characterises a fixed subset again and compares it with the stored tables, runs `signoff run` on every configuration, and ends with one line `N passed, N failed` |
+| `make characterise` | Characterises every SKY130 device and rewrites `ilibs/data/sky130/` (outside CI, about 30 s on 8 cores) |
+
+The sizing tool is called as `ilibs/bin/ilibs COMMAND`, and `ilibs/bin/ilibs help` lists its commands.
 
 CI runs `.ci/run`, which installs what is missing, runs `make test` with an empty HOME and prints `signoff/pending`.
 
-## 4 Layout
+## 4 Folders
 
 | Folder | Contents |
 |---|---|
+| `ilibs/` | The sizing tool: `bin/ilibs`, Tcl packages in `lib/`, kit descriptions in `kits/`, generated tables in `data/KIT/` |
 | `layout/tiler/` | Kit-neutral placement, straps, rings and isolated wells |
 | `layout/sky130/` | `rules.tcl` (the kit's numbers) and `leaf/` (hand-drawn leaf cells) |
 | `blocks/nvtctrl/` | Schematics, floorplans and `benches/` |
