@@ -192,6 +192,11 @@ proc ilibs::reduce::curve {vgs ids temp_c squares} {
 
     # gm/ID on the stored IC grid, from the plateau up
     set logs [lmap i [lrange $ids $low end] {expr {log($i)}}]
+    foreach previous [lrange $logs 0 end-1] next [lrange $logs 1 end] {
+        if {!($next > $previous)} {
+            error "ilibs: the drain current does not rise through [format %.3g [expr {exp($next)}]] A above the plateau"
+        }
+    }
     set rising [lrange $gmid $low end]
     set grid {}
     foreach ic [ilibs::ekv::ic_grid] {

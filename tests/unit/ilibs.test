@@ -273,6 +273,13 @@ test grid-reaches {sweep that stops at IC 30.1} -body {
     within gm/ID(30) [lindex [dict get $fit gmid_grid] end] $expected [expr {0.01 * $expected}]
 } -result {}
 
+test grid-not-rising {current that steps back once above the plateau} -body {
+    lassign [reference_sweep [ramp -0.4 1.8 0.005]] vgs ids
+    set index [expr {[llength $ids] - 20}]
+    lset ids $index [expr {[lindex $ids $index-1] * 0.999}]
+    reference_fit $vgs $ids
+} -returnCodes error -match glob -result {ilibs: the drain current does not rise through * A above the plateau}
+
 test body-no-forward {body sweep with no VSB below zero} -body {
     ilibs::reduce::body {0.0 0.1 0.2} {0.5 0.52 0.54}
 } -returnCodes error -result {ilibs: the body sweep has no forward point}
