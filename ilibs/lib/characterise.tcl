@@ -179,7 +179,7 @@ proc ilibs::characterise::read_sweep {kit device corner lengths deck dir} {
     return $result
 }
 
-# Per mismatch width: area, A_VT and A_beta
+# Per mismatch width: width, area, A_VT, A_beta and their correlation
 proc ilibs::characterise::read_mismatch {kit device length deck dir} {
     lassign [ilibs::spice::read_output [file join $dir mismatch.dat] [dict get $deck columns] \
                  [dict get $deck points] [dict get $deck sign]] vgs vectors

@@ -42,6 +42,11 @@ proc ilibs::compare::tables {fresh reference} {
             error "ilibs: column $name of $fresh is not in $reference"
         }
     }
+    foreach name $reference_names {
+        if {$name ni $names} {
+            error "ilibs: column $name of $reference is missing from $fresh"
+        }
+    }
     set index [dict create]
     foreach row $reference_rows {
         dict set index [key $row] $row

@@ -34,23 +34,25 @@ proc ilibs::pelgrom::pair {vgs first second} {
     return [list [expr {-$slope}] $intercept]
 }
 
-# Least-squares line y = a + b x
-proc ilibs::pelgrom::line {xs ys} {
+# Means and centred sums of two samples: mx my sxx syy sxy
+proc ilibs::pelgrom::moments {xs ys} {
     set count [llength $xs]
-    set sx 0.0
-    set sy 0.0
-    foreach x $xs y $ys {
-        set sx [expr {$sx + $x}]
-        set sy [expr {$sy + $y}]
-    }
-    set mx [expr {$sx / $count}]
-    set my [expr {$sy / $count}]
+    set mx [expr {[tcl::mathop::+ {*}$xs] / double($count)}]
+    set my [expr {[tcl::mathop::+ {*}$ys] / double($count)}]
     set sxx 0.0
+    set syy 0.0
     set sxy 0.0
     foreach x $xs y $ys {
         set sxx [expr {$sxx + ($x - $mx) ** 2}]
+        set syy [expr {$syy + ($y - $my) ** 2}]
         set sxy [expr {$sxy + ($x - $mx) * ($y - $my)}]
     }
+    return [list $mx $my $sxx $syy $sxy]
+}
+
+# Least-squares line y = a + b x
+proc ilibs::pelgrom::line {xs ys} {
+    lassign [moments $xs $ys] mx my sxx syy sxy
     if {$sxx == 0} {
         error "ilibs: pair fit has no spread in gm/ID"
     }
@@ -74,17 +76,7 @@ proc ilibs::pelgrom::sigma {values} {
 
 # Sample correlation coefficient
 proc ilibs::pelgrom::correlation {xs ys} {
-    set count [llength $xs]
-    set mx [expr {[tcl::mathop::+ {*}$xs] / double($count)}]
-    set my [expr {[tcl::mathop::+ {*}$ys] / double($count)}]
-    set sxx 0.0
-    set syy 0.0
-    set sxy 0.0
-    foreach x $xs y $ys {
-        set sxx [expr {$sxx + ($x - $mx) ** 2}]
-        set syy [expr {$syy + ($y - $my) ** 2}]
-        set sxy [expr {$sxy + ($x - $mx) * ($y - $my)}]
-    }
+    lassign [moments $xs $ys] mx my sxx syy sxy
     if {$sxx == 0 || $syy == 0} {
         error "ilibs: a correlation needs spread in both figures"
     }

@@ -675,6 +675,16 @@ test compare-worst-first {larger deviation on the first row} -body {
     worst [ilibs::compare::tables $fresh $reference_table] n
 } -result {0.0015 {tt 25 1}}
 
+test compare-missing-column {fresh table without a column of the reference} -body {
+    set path [file join [temporaryDirectory] short_columns.tsv]
+    lassign [ilibs::table::read $reference_table] names rows
+    set channel [open $path w]
+    puts $channel [join [lrange $names 0 end-1] \t]
+    puts $channel [join [lrange [dict values [lindex $rows 0]] 0 end-1] \t]
+    close $channel
+    ilibs::compare::tables $path $reference_table
+} -returnCodes error -match glob -result {ilibs: column gmid_ic30 of *reference.tsv is missing from *short_columns.tsv}
+
 test compare-missing-row {fresh row that the reference lacks} -body {
     set fresh [table_file extra_row [list [table_row 1] [table_row 4]]]
     ilibs::compare::tables $fresh $reference_table

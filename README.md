@@ -18,7 +18,7 @@ The two set-up commands are given in the following table.
 |---|---|
 | `make` | Builds every layout from source (GDS to `build/gds/`) |
 | `make test` | The test command: builds the layouts, runs the unit tests and the own layout checks, characterises a fixed subset again and compares it with the stored tables, runs `signoff run` on every configuration, and ends with one line `N passed, N failed` |
-| `make characterise` | Characterises every SKY130 device and rewrites `ilibs/data/sky130/` (outside CI, about 30 s on 8 cores) |
+| `make characterise` | Characterises every SKY130 device and rewrites `ilibs/data/sky130/` (outside CI, about 30 s on 8 cores). It ends with an error, because the tool refuses `pfet_01v8`, whose row stands in `signoff/pending` |
 
 The sizing tool is called as `ilibs/bin/ilibs COMMAND`, and `ilibs/bin/ilibs help` lists its commands.
 
