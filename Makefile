@@ -8,9 +8,13 @@ PYTHON_EXE ?= python3
 FLOORPLANS := blocks/nvtctrl/nvt_sense.tcl
 CONFIGS    := signoff/nvtctrl_sky130.toml
 
-.PHONY: all layout guard-ring characterise test clean
+.PHONY: all sizing layout guard-ring characterise test clean
 
-all: layout
+all: sizing layout
+
+# device sizes from the committed tables, with no simulation
+sizing:
+	ilibs/bin/ilibs size --request blocks/nvtctrl/sizing.tcl
 
 layout:
 	$(MAGIC) layout/build.tcl sky130 $(FLOORPLANS) </dev/null

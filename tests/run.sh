@@ -27,12 +27,17 @@ step() {
 step tiler tclsh tests/unit/tiler.test
 step guard_ring_cases "$PYTHON_EXE" tests/unit/test_guard_ring.py
 step ilibs tclsh tests/unit/ilibs.test
+step ilibs_solve tclsh tests/unit/ilibs_solve.test
 
 # sizing tool: a fixed subset characterised again and held against the tables
 step ilibs_subset ./ilibs/bin/ilibs characterise sky130 --devices nfet_01v8 \
     --corners tt,ss --temps -40,80 --lengths 1 --out build/ilibs/subset --work build/ilibs/subset_work
 step ilibs_compare ./ilibs/bin/ilibs compare build/ilibs/subset/nfet_01v8.tsv ilibs/data/sky130/nfet_01v8.tsv
 step ilibs_hand tclsh tests/unit/ilibs_hand.test
+
+# sizing tool: every prediction of the fixed case list against ngspice
+step ilibs_prove ./ilibs/bin/ilibs prove sky130
+grep -h '^  MISS (listed' build/tests/ilibs_prove.txt | sed 's/^ */      /' || true
 
 # own layout checks on the built cells
 step guard_ring_nvt_sense "$PYTHON_EXE" checks/guard_ring.py build/gds/nvt_sense.gds

@@ -110,8 +110,10 @@ proc ilibs::characterise::run {kit options} {
             foreach temp [dict get $plan temps] {
                 foreach length $lengths {
                     set mismatch [dict get $results "mismatch $device l=$length"]
-                    lappend rows [ilibs::table::row $kit $device $corner $temp $length \
-                                      [dict get $sweep $temp $length] $mismatch]
+                    foreach width [dict get $kit devices $device widths] {
+                        lappend rows [ilibs::table::row $kit $device $corner $temp $length $width \
+                                          [dict get $sweep $temp $length $width] $mismatch]
+                    }
                 }
             }
         }
@@ -141,23 +143,31 @@ proc ilibs::characterise::command_line {kit options} {
 # Readers, called as each deck ends
 # ------------------------------------------------------------------
 
-# Per temperature and length: n, Ispec_sq, VT0, both gammas and the gm/ID grid
+# Per temperature, length and width: n, Ispec_sq, VT0, both gammas and the gm/ID grid
 proc ilibs::characterise::read_sweep {kit device corner lengths deck dir} {
-    set width [dict get $kit devices $device width]
+    set widths [dict get $kit devices $device widths]
+    set places {}
+    foreach length $lengths {
+        foreach width $widths {
+            lappend places [list $length $width]
+        }
+    }
     set curves [dict create]
     foreach output [dict get $deck outputs] {
         lassign $output file temp vsb
         lassign [ilibs::spice::read_output [file join $dir $file] [dict get $deck columns] \
                      [dict get $deck points] [dict get $deck sign]] vgs vectors
-        foreach length $lengths current $vectors {
-            dict set curves $temp $length $vsb [list $vgs $current]
+        foreach place $places current $vectors {
+            dict set curves $temp $place $vsb [list $vgs $current]
         }
     }
     set result [dict create refused {}]
-    dict for {temp by_length} $curves {
-        dict for {length by_vsb} $by_length {
-            set squares [expr {$width / $length}]
-            set where "$device $corner, $temp C, L = $length um"
+    dict for {temp by_place} $curves {
+        dict for {place by_vsb} $by_place {
+            lassign $place length width
+            # the kit spells widths and lengths as whole numbers where it can
+            set squares [expr {double($width) / $length}]
+            set where "$device $corner, $temp C, L = $length um, W = $width um"
             if {[catch {
                 lassign [dict get $by_vsb 0.0] vgs ids
                 set fit [ilibs::reduce::curve $vgs $ids $temp $squares]
@@ -173,7 +183,7 @@ proc ilibs::characterise::read_sweep {kit device corner lengths deck dir} {
                 dict lappend result refused "$where: [regsub {^ilibs: } $message {}]"
                 continue
             }
-            dict set result $temp $length $fit
+            dict set result $temp $length $width $fit
         }
     }
     return $result

@@ -5,7 +5,6 @@
 namespace eval ilibs::compare {
     # column pattern, kind of limit, limit
     variable limits {
-        w_um          absolute 0
         n             absolute 0.002
         ispec_sq_na   relative 0.005
         vt0_mv        absolute 0.5
@@ -29,7 +28,7 @@ proc ilibs::compare::limit {name} {
 }
 
 proc ilibs::compare::key {row} {
-    return [format "%s %g %g" [dict get $row corner] [dict get $row temp_c] [dict get $row l_um]]
+    return [format "%s %g %g %g" [dict get $row corner] [dict get $row temp_c] [dict get $row l_um] [dict get $row w_um]]
 }
 
 # Every row of the fresh table must stand in the reference within the limits.

@@ -3,8 +3,8 @@
 # ------------------------------------------------------------------
 
 namespace eval ilibs::kit {
-    variable required {name pdk models corners mismatch vdd vgs_min vgs_max temps instance devices}
-    variable device_keys {polarity model lengths width mismatch_widths}
+    variable required {name pdk models corners mismatch mismatch_corner vdd vgs_min vgs_max temps instance devices}
+    variable device_keys {polarity model lengths widths mismatch_widths}
 }
 
 proc ilibs::kit::known {} {

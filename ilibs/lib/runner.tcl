@@ -13,20 +13,15 @@ proc ilibs::runner::cores {} {
     return 1
 }
 
-# Each deck is a dict: name, dir, text, and reader, a command prefix that
-# is called with the deck's folder and returns its result. Runs them with
-# at most jobs ngspice processes and returns a dict from name to result.
-# Any failure stops new launches and makes the whole call fail.
+# Each deck is a dict: name, dir, text, reader, a command prefix that is
+# called with the deck's folder and returns its result, and optionally
+# check, a command prefix called with the log's path before the reader
+# (ilibs::spice::check_log if absent). Runs them with at most jobs ngspice
+# processes and returns a dict from name to result. Any failure stops new
+# launches and makes the whole call fail.
 proc ilibs::runner::run {decks jobs spiceinit} {
     variable state
-    if {![string is integer -strict $jobs] || $jobs < 1} {
-        error "ilibs: --jobs must be a positive whole number, not '$jobs'"
-    }
-    if {[auto_execok ngspice] eq ""} {
-        error "ilibs: ngspice is not on PATH"
-    }
-    set state [dict create queue $decks running 0 done 0 total [llength $decks] \
-                   failures {} results {} finished 0]
+    start_state $decks $jobs 1
     while {[launch $jobs $spiceinit]} {
         vwait ilibs::runner::state
     }
@@ -37,15 +32,39 @@ proc ilibs::runner::run {decks jobs spiceinit} {
     return [dict get $state results]
 }
 
+# Runs every deck whatever the others do. Returns a dict from name to
+# {ok RESULT} or {error MESSAGE}.
+proc ilibs::runner::run_all {decks jobs spiceinit} {
+    variable state
+    start_state $decks $jobs 0
+    while {[launch $jobs $spiceinit]} {
+        vwait ilibs::runner::state
+    }
+    return [dict get $state outcomes]
+}
+
+proc ilibs::runner::start_state {decks jobs stop} {
+    variable state
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "ilibs: --jobs must be a positive whole number, not '$jobs'"
+    }
+    if {[auto_execok ngspice] eq ""} {
+        error "ilibs: ngspice is not on PATH"
+    }
+    set state [dict create queue $decks running 0 done 0 total [llength $decks] stop $stop \
+                   failures {} results {} outcomes {} finished 0]
+}
+
 # Starts queued decks up to the limit; returns whether anything is left to wait for
 proc ilibs::runner::launch {jobs spiceinit} {
     variable state
     while {[dict get $state running] < $jobs && [llength [dict get $state queue]]
-           && [llength [dict get $state failures]] == 0} {
+           && !([dict get $state stop] && [llength [dict get $state failures]])} {
         set deck [lindex [dict get $state queue] 0]
         dict set state queue [lrange [dict get $state queue] 1 end]
         if {[catch {start $deck $spiceinit} message]} {
             dict lappend state failures "[dict get $deck name]: $message"
+            dict set state outcomes [dict get $deck name] [list error $message]
             continue
         }
         dict incr state running
@@ -82,7 +101,7 @@ proc ilibs::runner::drain {pipe log deck} {
     set dir [dict get $deck dir]
     if {$status} {
         set outcome [list error "ngspice exited with an error: [string trim $message]"]
-    } elseif {[catch {ilibs::spice::check_log [file join $dir deck.log]
+    } elseif {[catch {{*}[check_command $deck] [file join $dir deck.log]
                       {*}[dict get $deck reader] $dir} result]} {
         set outcome [list error $result]
     } else {
@@ -90,6 +109,7 @@ proc ilibs::runner::drain {pipe log deck} {
     }
     dict incr state running -1
     dict incr state done
+    dict set state outcomes $name $outcome
     if {[lindex $outcome 0] eq "ok"} {
         dict set state results $name [lindex $outcome 1]
         puts "ilibs: [dict get $state done]/[dict get $state total] $name"
@@ -100,4 +120,11 @@ proc ilibs::runner::drain {pipe log deck} {
     flush stdout
     # wakes the vwait in run
     dict set state finished [dict get $state done]
+}
+
+proc ilibs::runner::check_command {deck} {
+    if {[dict exists $deck check]} {
+        return [dict get $deck check]
+    }
+    return ilibs::spice::check_log
 }

@@ -31,13 +31,14 @@ proc ilibs::spice::points {stop step} {
 # Decks
 # ------------------------------------------------------------------
 
-# One device at one corner: every length, temperature and body voltage
+# One device at one corner: every length, width, temperature and body
+# voltage. The columns run over the widths within each length.
 proc ilibs::spice::sweep_deck {kit device corner temps lengths} {
     variable vsbs
     variable vgs_step
     variable done
     set sign [sign $kit $device]
-    set width [dict get $kit devices $device width]
+    set widths [dict get $kit devices $device widths]
     set vds [expr {[dict get $kit vdd] / 2.0}]
     set start [dict get $kit vgs_min]
     set stop [dict get $kit vgs_max]
@@ -47,10 +48,12 @@ proc ilibs::spice::sweep_deck {kit device corner temps lengths} {
     set currents {}
     set index 0
     foreach length $lengths {
-        lappend lines "Vd$index d$index 0 [expr {$sign * $vds}]"
-        lappend lines [instance $kit $device M$index d$index g 0 b $width $length]
-        lappend currents "i(Vd$index)"
-        incr index
+        foreach width $widths {
+            lappend lines "Vd$index d$index 0 [expr {$sign * $vds}]"
+            lappend lines [instance $kit $device M$index d$index g 0 b $width $length]
+            lappend currents "i(Vd$index)"
+            incr index
+        }
     }
 
     lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
@@ -69,7 +72,7 @@ proc ilibs::spice::sweep_deck {kit device corner temps lengths} {
     }
     lappend lines "echo \"$done\"" ".endc" ".end"
     return [dict create text [join $lines \n]\n outputs $outputs sign $sign \
-                points [points [expr {$stop - $start}] $vgs_step] columns [llength $lengths]]
+                points [points [expr {$stop - $start}] $vgs_step] columns $index]
 }
 
 # Fixed seed of a mismatch deck, from the kit's own order of devices and lengths

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------
 
 namespace eval ilibs::table {
-    variable keys {corner temp_c l_um}
+    variable keys {corner temp_c l_um w_um}
 }
 
 proc ilibs::table::grid_names {} {
@@ -18,9 +18,9 @@ proc ilibs::table::columns {kit device} {
     return [concat $names [grid_names]]
 }
 
-proc ilibs::table::row {kit device corner temp length fit mismatch} {
+proc ilibs::table::row {kit device corner temp length width fit mismatch} {
     set areas [lmap entry $mismatch {lindex $entry 1}]
-    set row [list $corner $temp $length [dict get $kit devices $device width] \
+    set row [list $corner $temp $length $width \
                  [format %.4f [dict get $fit n]] \
                  [format %.5g [expr {[dict get $fit ispec_sq] * 1e9}]] \
                  [format %.2f [expr {[dict get $fit vt0] * 1000}]] \
@@ -49,7 +49,7 @@ proc ilibs::table::write {path kit device rows command} {
     puts $channel "# Model [dict get $facts model], sections [join [dict get $kit corners] {, }] of\
                    \$PDK_ROOT/[dict get $kit pdk]/[dict get $kit models]."
     puts $channel "# VGS swept at VDS = [expr {[dict get $kit vdd] / 2.0}] V in the device's own sign\
-                   (VSG, VSD and VBS for a PMOS), W = [dict get $facts width] um."
+                   (VSG, VSD and VBS for a PMOS), at W = [join [dict get $facts widths] {, }] um."
     puts $channel "# ispec_sq_na is the specific current per square, vt0_mv the EKV threshold at VSB = 0,\
                    gamma_fwd and gamma_rev dVT/dVSB over 0.4 V of forward and reverse bias."
     puts $channel "# avt (mV um) and abeta (% um) are sigma(dVT) and sigma(dbeta/beta) of a pair times sqrt(W L),\

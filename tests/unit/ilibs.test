@@ -573,7 +573,7 @@ test seed-spelling {mismatch seed of a length spelt 1.0 is that of 1} -body {
 # ------------------------------------------------------------------
 
 set table_kit [dict create name fake pdk fake_pdk models models.lib corners {tt ss} mismatch mm vdd 1.2 \
-                   devices [dict create dev [dict create model fake_dev width 4 mismatch_widths {1 4}]]]
+                   devices [dict create dev [dict create model fake_dev widths {4} mismatch_widths {1 4}]]]
 set table_fit [dict create n 1.4 ispec_sq 500e-9 vt0 0.5 gamma {forward 0.26 reverse 0.21} \
                    gmid_grid [lmap ic [ilibs::ekv::ic_grid] {expr {[ilibs::ekv::efficiency $ic] / 0.035}}]]
 # width, area, A_VT, A_beta, correlation
@@ -583,7 +583,7 @@ set table_mismatch {
 }
 
 proc table_row {length} {
-    return [ilibs::table::row $::table_kit dev tt 25 $length $::table_fit $::table_mismatch]
+    return [ilibs::table::row $::table_kit dev tt 25 $length 4 $::table_fit $::table_mismatch]
 }
 
 proc table_value {row column value} {
@@ -609,12 +609,12 @@ test table-round-trip {written row reads back field for field} -body {
 } -result 1
 
 test table-areas-rising {mismatch areas given smallest first} -body {
-    set row [ilibs::table::row $table_kit dev tt 25 1 $table_fit $table_mismatch]
+    set row [ilibs::table::row $table_kit dev tt 25 1 4 $table_fit $table_mismatch]
     lrange $row 9 10
 } -result {1 4}
 
 test table-areas-falling {mismatch areas given largest first} -body {
-    set row [ilibs::table::row $table_kit dev tt 25 1 $table_fit [lreverse $table_mismatch]]
+    set row [ilibs::table::row $table_kit dev tt 25 1 4 $table_fit [lreverse $table_mismatch]]
     lrange $row 9 10
 } -result {1 4}
 
@@ -623,24 +623,27 @@ test table-missing {no table file} -body {
 } -returnCodes error -match glob -result {ilibs: table *none.tsv is missing}
 
 test table-fields {row with a field missing} -body {
-    ilibs::table::read [write_text fields.tsv "# table\ncorner\ttemp_c\tl_um\tn\ntt\t25\t1\n"]
-} -returnCodes error -match glob -result {ilibs: line 3 of *fields.tsv has 3 fields, not 4}
+    ilibs::table::read [write_text fields.tsv "# table\ncorner\ttemp_c\tl_um\tw_um\tn\ntt\t25\t1\t4\n"]
+} -returnCodes error -match glob -result {ilibs: line 3 of *fields.tsv has 4 fields, not 5}
 
 test table-word {row with a word in a number column} -body {
-    ilibs::table::read [write_text word.tsv "corner\ttemp_c\tl_um\tn\ntt\t25\t1\tabc\n"]
+    ilibs::table::read [write_text word.tsv "corner\ttemp_c\tl_um\tw_um\tn\ntt\t25\t1\t4\tabc\n"]
 } -returnCodes error -match glob -result {ilibs: line 2 of *word.tsv has 'abc' for n, not a number}
 
 test table-no-rows {table of comments and a header} -body {
-    ilibs::table::read [write_text header.tsv "# table\ncorner\ttemp_c\tl_um\tn\n\n"]
+    ilibs::table::read [write_text header.tsv "# table\ncorner\ttemp_c\tl_um\tw_um\tn\n\n"]
 } -returnCodes error -match glob -result {ilibs: table *header.tsv holds no rows}
 
 test table-no-key {table without the length column} -body {
-    ilibs::table::read [write_text keyless.tsv "corner\ttemp_c\tn\ntt\t25\t1.4\n"]
+    ilibs::table::read [write_text keyless.tsv "corner\ttemp_c\tw_um\tn\ntt\t25\t4\t1.4\n"]
 } -returnCodes error -match glob -result {ilibs: table *keyless.tsv has no column 'l_um'}
+
+test table-no-width {table without the width column} -body {
+    ilibs::table::read [write_text widthless.tsv "corner\ttemp_c\tl_um\tn\ntt\t25\t1\t1.4\n"]
+} -returnCodes error -match glob -result {ilibs: table *widthless.tsv has no column 'w_um'}
 
 # column, value just inside its limit, value just outside
 set limit_cases {
-    w_um               4        4.01
     n                  1.4019   1.4021
     ispec_sq_na        502.4    502.6
     vt0_mv             500.49   500.51
@@ -662,18 +665,18 @@ foreach {column inside outside} $limit_cases {
     test compare-outside-$column "$column at $outside is past its limit" -body {
         set fresh [table_file outside_$column [list [table_value [table_row 1] $column $outside]]]
         ilibs::compare::tables $fresh $reference_table
-    } -returnCodes error -match glob -result "*1 differences*row 'tt 25 1' column $column: $outside against *"
+    } -returnCodes error -match glob -result "*1 differences*row 'tt 25 1 4' column $column: $outside against *"
 }
 
 test compare-worst-second {larger deviation on the second row} -body {
     set fresh [table_file worst_second [list [table_value [table_row 1] n 1.4005] [table_value [table_row 2] n 1.4015]]]
     worst [ilibs::compare::tables $fresh $reference_table] n
-} -result {0.0015 {tt 25 2}}
+} -result {0.0015 {tt 25 2 4}}
 
 test compare-worst-first {larger deviation on the first row} -body {
     set fresh [table_file worst_first [list [table_value [table_row 1] n 1.4015] [table_value [table_row 2] n 1.4005]]]
     worst [ilibs::compare::tables $fresh $reference_table] n
-} -result {0.0015 {tt 25 1}}
+} -result {0.0015 {tt 25 1 4}}
 
 test compare-missing-column {fresh table without a column of the reference} -body {
     set path [file join [temporaryDirectory] short_columns.tsv]
@@ -688,7 +691,12 @@ test compare-missing-column {fresh table without a column of the reference} -bod
 test compare-missing-row {fresh row that the reference lacks} -body {
     set fresh [table_file extra_row [list [table_row 1] [table_row 4]]]
     ilibs::compare::tables $fresh $reference_table
-} -returnCodes error -match glob -result {*1 differences*row 'tt 25 4' is not in *reference.tsv}
+} -returnCodes error -match glob -result {*1 differences*row 'tt 25 4 4' is not in *reference.tsv}
+
+test compare-other-width {fresh row at a width that the reference lacks} -body {
+    set fresh [table_file other_width [list [table_value [table_row 1] w_um 4.01]]]
+    ilibs::compare::tables $fresh $reference_table
+} -returnCodes error -match glob -result {*1 differences*row 'tt 25 1 4.01' is not in *reference.tsv}
 
 foreach path [lsort [glob -nocomplain -directory [file join $ilibs::root data sky130] *.tsv]] {
     test committed-[file rootname [file tail $path]] "committed [file tail $path] matches itself" -body {

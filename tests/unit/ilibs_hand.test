@@ -9,6 +9,7 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 namespace eval ilibs {}
 source [file join $root ilibs lib ekv.tcl]
 source [file join $root ilibs lib table.tcl]
+source [file join $root ilibs lib kit.tcl]
 
 namespace eval hand {
     variable boltzmann 1.380649e-23
@@ -18,6 +19,10 @@ namespace eval hand {
     variable subset    [file join $::root build ilibs subset]
     variable raw       [file join $::root build ilibs subset_work]
     variable files     [dict create]
+    # the hand figures are for the W = 4 um device
+    variable width     4
+    variable widths    [dict get [ilibs::kit::read_file [file join $::root ilibs kits sky130.tcl]] \
+                            devices nfet_01v8 widths]
 }
 
 # ------------------------------------------------------------------
@@ -31,14 +36,15 @@ proc hand::ut {temp_c} {
 }
 
 proc hand::row {path corner temp length} {
+    variable width
     lassign [ilibs::table::read $path] names rows
     foreach row $rows {
         if {[dict get $row corner] eq $corner && [dict get $row temp_c] == $temp
-            && [dict get $row l_um] == $length} {
+            && [dict get $row l_um] == $length && [dict get $row w_um] == $width} {
             return $row
         }
     }
-    error "hand: $path has no row for $corner, $temp C, L = $length um"
+    error "hand: $path has no row for $corner, $temp C, L = $length um, W = $width um"
 }
 
 # Prints one comparison and returns an empty string, or the reason it fails
@@ -56,9 +62,13 @@ proc hand::compare {what stored second tolerance} {
 # Raw sweeps of the CI subset
 # ------------------------------------------------------------------
 
-# VGS and drain current magnitude of each raw row
+# VGS and drain current magnitude of each raw row, W = 4 um of the one
+# length of the subset
 proc hand::raw_sweep {corner temp} {
     variable raw
+    variable width
+    variable widths
+    set column [expr {[lsearch -real -exact $widths $width] + 1}]
     set path [file join $raw sweep_nfet_01v8_$corner sweep_t${temp}_b0.0.dat]
     if {![file exists $path]} {
         error "hand: raw sweep $path is missing; the CI subset\
@@ -70,7 +80,8 @@ proc hand::raw_sweep {corner temp} {
     close $channel
     set points {}
     foreach line [lrange $lines 1 end] {
-        lassign $line vgs current
+        set vgs [lindex $line 0]
+        set current [lindex $line $column]
         lappend points [list $vgs [expr {abs($current)}]]
     }
     if {[llength $points] < 10} {

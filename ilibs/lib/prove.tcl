@@ -1,0 +1,448 @@
+# ------------------------------------------------------------------
+# prove.tcl  Predictions held against independent operating points
+# ------------------------------------------------------------------
+
+namespace eval ilibs::prove {
+    # relative for gm/ID and sigma(Vos), volts for VGS
+    variable tolerance {gmid 0.10 vgs 0.015 sigma 0.30}
+    variable pairs     60
+    variable gain      1e4
+    # current step of the gm/ID difference quotient
+    variable step      0.01
+    # drain error allowed against VDD/2
+    variable held      0.001
+    variable marker    "ilibs proof: end of deck"
+    variable options   {--id --l --ic --gmid --w --vsb --corner --temp --pair}
+}
+
+# ------------------------------------------------------------------
+# Case list
+# ------------------------------------------------------------------
+
+# Each line of the list: case NAME DEVICE --option value ...
+# Returns a list of dicts: name device request (and seed for a pair case).
+proc ilibs::prove::cases {path kit} {
+    variable options
+    if {![file readable $path]} {
+        error "ilibs: case list $path is missing"
+    }
+    set reader [interp create -safe]
+    set ::ilibs::prove::loaded {}
+    interp alias $reader case {} ilibs::prove::add_case
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set status [catch {$reader eval $text} message]
+    interp delete $reader
+    if {$status} {
+        error "ilibs: case list $path does not read: $message"
+    }
+    set list $::ilibs::prove::loaded
+    if {[llength $list] == 0} {
+        error "ilibs: case list $path holds no case"
+    }
+    set names {}
+    foreach case $list {
+        set name [dict get $case name]
+        if {$name in $names} {
+            error "ilibs: case list $path names $name twice"
+        }
+        lappend names $name
+        if {![dict exists $kit devices [dict get $case device]]} {
+            error "ilibs: case $name: kit [dict get $kit name] has no device '[dict get $case device]'"
+        }
+        set request [dict get $case request]
+        if {[dict exists $case seed] && [dict get $request corner] ne [dict get $kit mismatch_corner]} {
+            error "ilibs: case $name: a pair case must be at corner [dict get $kit mismatch_corner],\
+                   whose mismatch section the kit holds"
+        }
+    }
+    return $list
+}
+
+proc ilibs::prove::add_case {args} {
+    variable options
+    if {[llength $args] < 2 || [llength $args] % 2} {
+        error "usage: case NAME DEVICE --option value ..."
+    }
+    set words [lassign $args name device]
+    if {![regexp {^[a-z0-9_]+$} $name]} {
+        error "case name '$name' is not lower-case letters, digits and underscores"
+    }
+    set request [dict create corner tt temp 25 vsb 0]
+    set case [dict create name $name device $device]
+    foreach {key value} $words {
+        if {$key ni $options} {
+            error "case $name: no option '$key' (options: [join $options {, }])"
+        }
+        if {$key eq "--pair"} {
+            if {![string is integer -strict $value] || $value < 1} {
+                error "case $name: the pair seed '$value' is not a positive whole number"
+            }
+            dict set case seed $value
+            continue
+        }
+        dict set request [string range $key 2 end] $value
+    }
+    foreach key {id l} {
+        if {![dict exists $request $key]} {
+            error "case $name: no --$key"
+        }
+    }
+    dict set case request $request
+    lappend ::ilibs::prove::loaded $case
+    return
+}
+
+# ------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------
+
+proc ilibs::prove::polarity {kit device} {
+    return [expr {[dict get $kit devices $device polarity] eq "n" ? 1.0 : -1.0}]
+}
+
+proc ilibs::prove::device_line {kit device name drain gate body width length} {
+    set map [list @name $name @d $drain @g $gate @s 0 @b $body \
+                 @model [dict get $kit devices $device model] \
+                 @w [format %.4f $width] @l [format %.4f $length]]
+    return [string map $map [dict get $kit instance]]
+}
+
+# A drain current source into each device, and a high-gain source that
+# drives the gate until the drain stands at VDD/2. Source at 0, body at
+# -VSB, all in the device's own sign.
+proc ilibs::prove::servo {kit device tag current width length} {
+    variable gain
+    set sign [polarity $kit $device]
+    return [list "I$tag 0 d$tag [format %.6e [expr {$sign * $current}]]" \
+                 "E$tag g$tag 0 d$tag half $gain" \
+                 [device_line $kit $device $tag d$tag g$tag b $width $length]]
+}
+
+proc ilibs::prove::deck_head {kit device title section request} {
+    set sign [polarity $kit $device]
+    return [list "* $title" ".lib \"[dict get $kit models_path]\" $section" \
+                ".temp [dict get $request temp]" \
+                "Vhalf half 0 [expr {$sign * [dict get $kit vdd] / 2.0}]" \
+                "Vbody b 0 [expr {-$sign * [dict get $request vsb]}]"]
+}
+
+proc ilibs::prove::deck_tail {nodes} {
+    variable marker
+    return [list ".control" "set num_threads=1" "op" "print [join $nodes]" "echo \"$marker\"" ".endc" ".end"]
+}
+
+# Three devices at ID (1 - step), ID and ID (1 + step)
+proc ilibs::prove::bias_deck {kit case prediction} {
+    variable step
+    set device [dict get $case device]
+    set request [dict get $case request]
+    set id [dict get $request id]
+    set lines [deck_head $kit $device "ilibs proof [dict get $case name]" [dict get $request corner] $request]
+    set nodes {}
+    foreach tag {low mid high} factor [list [expr {1.0 - $step}] 1.0 [expr {1.0 + $step}]] {
+        lappend lines {*}[servo $kit $device $tag [expr {$id * $factor}] [dict get $prediction w] [dict get $prediction l]]
+        lappend nodes v(g$tag) v(d$tag)
+    }
+    return [join [concat $lines [deck_tail $nodes]] \n]\n
+}
+
+# Pairs at ID from the kit's mismatch section, each instance its own draw
+proc ilibs::prove::pair_deck {kit case prediction} {
+    variable pairs
+    set device [dict get $case device]
+    set request [dict get $case request]
+    set lines [deck_head $kit $device "ilibs proof pairs [dict get $case name]" [dict get $kit mismatch] $request]
+    lappend lines ".option seed=[dict get $case seed]"
+    set nodes {}
+    for {set pair 0} {$pair < $pairs} {incr pair} {
+        foreach side {a b} {
+            lappend lines {*}[servo $kit $device $side$pair [dict get $request id] \
+                                  [dict get $prediction w] [dict get $prediction l]]
+            lappend nodes v(g$side$pair) v(d$side$pair)
+        }
+    }
+    return [join [concat $lines [deck_tail $nodes]] \n]\n
+}
+
+# ------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------
+
+proc ilibs::prove::check_log {path} {
+    variable marker
+    if {![file exists $path]} {
+        error "ilibs: log $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error|aborted|singular matrix|no convergence|timestep too small|gmin stepping failed|source stepping failed|no such vector} $line]} {
+            error "ilibs: ngspice reported '[string trim $line]' in $path"
+        }
+    }
+    if {[string first $marker $text] < 0} {
+        error "ilibs: ngspice did not reach the end of the deck ($path)"
+    }
+}
+
+# Node voltages printed by the deck, in the device's own sign
+proc ilibs::prove::voltages {path sign} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*v\(([a-z0-9]+)\)\s*=\s*(\S+)\s*$} $line -> node value]} {
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                error "ilibs: $path gives '$value' for v($node), not a number"
+            }
+            dict set values $node [expr {$sign * $value}]
+        }
+    }
+    return $values
+}
+
+# Gate voltages of the named devices, each with its drain held at VDD/2
+proc ilibs::prove::gates {path sign tags half} {
+    variable held
+    set values [voltages $path $sign]
+    set gates {}
+    foreach tag $tags {
+        foreach node [list g$tag d$tag] {
+            if {![dict exists $values $node]} {
+                error "ilibs: $path gives no v($node)"
+            }
+        }
+        set drain [dict get $values d$tag]
+        if {abs($drain - $half) > $held} {
+            error [format "ilibs: the servo of %s holds its drain at %.4f V, not %.2f V, so the device cannot carry its current" \
+                       $tag $drain $half]
+        }
+        lappend gates [dict get $values g$tag]
+    }
+    return $gates
+}
+
+proc ilibs::prove::read_bias {kit device dir} {
+    variable step
+    set half [expr {[dict get $kit vdd] / 2.0}]
+    lassign [gates [file join $dir deck.log] [polarity $kit $device] {low mid high} $half] low mid high
+    if {!($high > $low)} {
+        error "ilibs: the gate voltage does not rise with the drain current ($low V to $high V)"
+    }
+    set gmid [expr {log((1.0 + $step) / (1.0 - $step)) / ($high - $low)}]
+    return [dict create vgs $mid gmid $gmid]
+}
+
+proc ilibs::prove::read_pairs {kit device dir} {
+    variable pairs
+    set half [expr {[dict get $kit vdd] / 2.0}]
+    set tags {}
+    for {set pair 0} {$pair < $pairs} {incr pair} {
+        lappend tags a$pair b$pair
+    }
+    set gates [gates [file join $dir deck.log] [polarity $kit $device] $tags $half]
+    set offsets [lmap {a b} $gates {expr {$a - $b}}]
+    return [dict create sigma [ilibs::pelgrom::sigma $offsets]]
+}
+
+# ------------------------------------------------------------------
+# Proof
+# ------------------------------------------------------------------
+
+# Open items of the form ilibs:KIT:CASE in the pending list
+proc ilibs::prove::listed {kit pending} {
+    if {![file readable $pending]} {
+        error "ilibs: pending list $pending is missing"
+    }
+    set channel [open $pending r]
+    set text [read $channel]
+    close $channel
+    set names {}
+    foreach line [split $text \n] {
+        if {[regexp "^ilibs:[dict get $kit name]:(\[a-z0-9_\]+)\\s" $line -> name]} {
+            lappend names $name
+        }
+    }
+    return $names
+}
+
+# A pair at a size of the Pelgrom fit would prove the fit on its own data
+proc ilibs::prove::fit_size {kit device width length} {
+    set facts [dict get $kit devices $device]
+    foreach stored [dict get $facts mismatch_widths] {
+        foreach fitted [dict get $facts lengths] {
+            if {abs($width - $stored) < 5e-4 && abs($length - $fitted) < 5e-4} {
+                return 1
+            }
+        }
+    }
+    return 0
+}
+
+# Rows of the proof table: case figure predicted simulated error verdict
+proc ilibs::prove::judge {case prediction simulation} {
+    variable tolerance
+    set rows {}
+    foreach figure [expr {[dict exists $case seed] ? {vgs gmid sigma} : {vgs gmid}}] {
+        if {![dict exists $simulation $figure] || ![dict exists $prediction $figure]} {
+            error "ilibs: case [dict get $case name] has no $figure to judge"
+        }
+        set predicted [dict get $prediction $figure]
+        set simulated [dict get $simulation $figure]
+        if {$figure eq "vgs"} {
+            set deviation [expr {$predicted - $simulated}]
+            set size [expr {abs($deviation)}]
+        } else {
+            set deviation [expr {($predicted - $simulated) / $simulated}]
+            set size [expr {abs($deviation)}]
+        }
+        set verdict [expr {$size <= [dict get $tolerance $figure] ? "pass" : "miss"}]
+        lappend rows [list [dict get $case name] $figure $predicted $simulated $deviation $verdict]
+    }
+    return $rows
+}
+
+proc ilibs::prove::format_row {row} {
+    lassign $row name figure predicted simulated deviation verdict
+    switch -- $figure {
+        vgs {
+            set text [format "%-10.2f %-10.2f %+-9.2f" [expr {$predicted * 1e3}] [expr {$simulated * 1e3}] \
+                          [expr {$deviation * 1e3}]]
+            set unit mV
+        }
+        gmid {
+            set text [format "%-10.3f %-10.3f %+-9.1f" $predicted $simulated [expr {$deviation * 100}]]
+            set unit "1/V, %"
+        }
+        sigma {
+            set text [format "%-10.3f %-10.3f %+-9.1f" [expr {$predicted * 1e3}] [expr {$simulated * 1e3}] \
+                          [expr {$deviation * 100}]]
+            set unit "mV, %"
+        }
+    }
+    return [format "%-22s %-6s %s %-8s %s" $name $figure $text $unit $verdict]
+}
+
+# The proof table, and the cases that miss unlisted or pass while listed.
+# A case the tool refused or whose deck failed is a miss.
+proc ilibs::prove::verdicts {kit_name cases predictions refusals outcomes listed} {
+    set report [list [format "%-22s %-6s %-10s %-10s %-9s %-8s %s" case figure predicted simulated error unit verdict]]
+    set misses {}
+    set unexpected {}
+    foreach case $cases {
+        set name [dict get $case name]
+        set rows {}
+        set failure ""
+        if {[dict exists $refusals $name]} {
+            set failure "refused: [dict get $refusals $name]"
+        } else {
+            set simulation [dict create]
+            foreach part [expr {[dict exists $case seed] ? {bias pairs} : {bias}}] {
+                if {![dict exists $outcomes "$name $part"]} {
+                    set failure "$part deck: no result"
+                    break
+                }
+                lassign [dict get $outcomes "$name $part"] status result
+                if {$status ne "ok"} {
+                    set failure "$part deck: [regsub {^ilibs: } $result {}]"
+                    break
+                }
+                set simulation [dict merge $simulation $result]
+            }
+            if {$failure eq "" && [catch {judge $case [dict get $predictions $name] $simulation} rows]} {
+                set failure [regsub {^ilibs: } $rows {}]
+                set rows {}
+            }
+        }
+        set missed [expr {$failure ne "" || [lsearch -index 5 $rows miss] >= 0}]
+        foreach row $rows {
+            lappend report [format_row $row]
+        }
+        if {$failure ne ""} {
+            lappend report [format "%-22s %s" $name $failure]
+        }
+        if {$missed && $name in $listed} {
+            lappend report "  MISS (listed as ilibs:$kit_name:$name)"
+        } elseif {$missed} {
+            lappend report "  MISS (not listed)"
+            lappend misses $name
+        } elseif {$name in $listed} {
+            lappend report "  passes, but is listed as ilibs:$kit_name:$name"
+            lappend unexpected $name
+        }
+    }
+    return [list $report $misses $unexpected]
+}
+
+# Runs the case list and returns the report lines; fails after printing
+# them on any miss not listed, or on a listed case that passes
+proc ilibs::prove::run {kit options} {
+    set root [file dirname $::ilibs::root]
+    set plan [dict create cases [file join $root tests cases proof_[dict get $kit name].tcl] \
+                  pending [file join $root signoff pending] data "" \
+                  jobs [ilibs::runner::cores] \
+                  work [file join $root build ilibs proof_[dict get $kit name]]]
+    dict for {key value} $options {
+        switch -- $key {
+            --cases   { dict set plan cases $value }
+            --pending { dict set plan pending $value }
+            --data    { dict set plan data $value }
+            --jobs    { dict set plan jobs $value }
+            --work    { dict set plan work $value }
+            default   { error "ilibs: prove has no option '$key'" }
+        }
+    }
+    set cases [cases [dict get $plan cases] $kit]
+    set listed [listed $kit [dict get $plan pending]]
+
+    # predictions first: a case the tool refuses is a miss of its own
+    set decks {}
+    set predictions [dict create]
+    set refusals [dict create]
+    foreach case $cases {
+        set name [dict get $case name]
+        set device [dict get $case device]
+        set request [dict get $case request]
+        if {[catch {
+            set entry [ilibs::solve::table $kit $device [dict get $plan data]]
+            set prediction [ilibs::solve::bias $entry $request [dict get $request corner] [dict get $request temp]]
+            if {[dict exists $case seed] && [fit_size $kit $device [dict get $prediction w] [dict get $prediction l]]} {
+                error "its pair size is one of the Pelgrom fit"
+            }
+        } message]} {
+            dict set refusals $name [regsub {^ilibs: } $message {}]
+            continue
+        }
+        dict set predictions $name $prediction
+        set folder [file join [dict get $plan work] $name]
+        lappend decks [dict create name "$name bias" dir $folder text [bias_deck $kit $case $prediction] \
+                           check ilibs::prove::check_log reader [list ilibs::prove::read_bias $kit $device]]
+        if {[dict exists $case seed]} {
+            lappend decks [dict create name "$name pairs" dir ${folder}_pairs \
+                               text [pair_deck $kit $case $prediction] \
+                               check ilibs::prove::check_log reader [list ilibs::prove::read_pairs $kit $device]]
+        }
+    }
+    set spiceinit [expr {[dict exists $kit spiceinit_path] ? [dict get $kit spiceinit_path] : ""}]
+    puts "ilibs: [llength $cases] cases, [llength $decks] decks on [dict get $plan jobs] workers in [dict get $plan work]"
+    set outcomes [expr {[llength $decks] ? [ilibs::runner::run_all $decks [dict get $plan jobs] $spiceinit] : {}}]
+
+    lassign [verdicts [dict get $kit name] $cases $predictions $refusals $outcomes $listed] report misses unexpected
+    set total [llength $cases]
+    if {[llength $misses] || [llength $unexpected]} {
+        set reasons {}
+        if {[llength $misses]} {
+            lappend reasons "[llength $misses] of $total cases miss and are not listed ([join $misses {, }])"
+        }
+        if {[llength $unexpected]} {
+            lappend reasons "[llength $unexpected] listed cases pass ([join $unexpected {, }])"
+        }
+        error "[join $report \n]\nilibs: proof of [dict get $kit name] fails: [join $reasons {; }]"
+    }
+    lappend report "ilibs: proof of [dict get $kit name] holds, $total cases"
+    return $report
+}
