@@ -22,7 +22,8 @@ that part is built in this release. Built parts are the sense cell
 ``nvt_sense`` on SKY130 with its layout from leaf cells and the tiler, the
 guard-ring check ``checks/guard_ring.py``, the faults ``strap_open`` (caught
 by LVS) and ``dnw_guard_deleted`` (caught by the guard-ring check),
-signoff in CI, and the SKY130 characterisation of ``ilibs``.
+signoff in CI, and ``ilibs`` on SKY130 (characterisation, solver and
+proof, with the ``drop_slope_factor`` and ``flip_body_sign`` faults).
 
 2 Findings of the first review
 ==============================
@@ -77,10 +78,13 @@ R1 to R6 are serious and R7 to R12 are moderate.
        reverse cases for every device.
      - Forward and reverse proof cases, and the ``flip_body_sign`` patch,
        which must fail the proof.
-     - Characterisation built: the SKY130 tables store ``gamma_fwd`` and
-       ``gamma_rev`` as positive dVT/dVSB in each device's own sign, and
-       synthetic body sweeps are recovered in ``tests/unit/ilibs.test``.
-       ``ilibs`` proof and ``flip_body_sign`` fault not built yet.
+     - Built on SKY130: the tables store ``gamma_fwd`` and ``gamma_rev``
+       as positive dVT/dVSB in each device's own sign, and
+       ``tests/cases/proof_sky130.tcl`` holds 0.3 V forward and 0.4 V
+       reverse cases for each device with a table. They pass within
+       3.3 mV of VGS in ``ilibs prove sky130`` (``doc/ilibs.md``, section
+       7). The ``flip_body_sign`` fault makes 12 cases miss, and signoff's
+       faults check requires it. SG13G2 not built yet.
    * - R4
      - CI could not end within 60 minutes on 2 cores
      - One SKY130 model load takes about 6 s. With every Monte Carlo yield
@@ -163,11 +167,11 @@ R1 to R6 are serious and R7 to R12 are moderate.
      - A_VT and A_beta per device and channel length. Sizes outside the
        fitted range are refused.
      - Small ``nfet_01v8`` pair in the proof list.
-     - Characterisation built: the SKY130 tables store A_VT and A_beta
-       per length and per width from 0.42 to 64 um, and nfet_01v8's A_VT
-       is 1.85 times larger at 0.42 x 0.5 um than at 64 x 4 um
-       (``doc/ilibs.md``, section 4). Solver, refusal and proof not built
-       yet.
+     - Built on SKY130: the tables store A_VT and A_beta per length and
+       per width from 0.42 to 64 um, ``ilibs size`` refuses a pair outside
+       that range, and the W = L = 0.5 um ``nfet_01v8`` pair of the proof
+       is predicted 5.2 % high (16.57 mV against 15.75 mV,
+       ``doc/ilibs.md``, section 7).
    * - R11
      - KLayout fallback had no leaf cells to place
      - Without a Magic tech file the leaves, drawn as Magic paint scripts,

@@ -37,7 +37,6 @@ step ilibs_hand tclsh tests/unit/ilibs_hand.test
 
 # sizing tool: every prediction of the fixed case list against ngspice
 step ilibs_prove ./ilibs/bin/ilibs prove sky130
-grep -h '^  MISS (listed' build/tests/ilibs_prove.txt | sed 's/^ */      /' || true
 
 # own layout checks on the built cells
 step guard_ring_nvt_sense "$PYTHON_EXE" checks/guard_ring.py build/gds/nvt_sense.gds

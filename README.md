@@ -4,7 +4,7 @@ ILIBS is a Tcl sizing tool for analog design in weak and moderate inversion, pro
 
 ## 1 State
 
-The sense cell `nvt_sense` of NVTCTRL on SKY130 is built from its leaf cells by the tiler and passes DRC, LVS, extraction and its faults in `signoff`. The sizing tool characterises three of the four SKY130 devices and stores their tables in `ilibs/data/sky130/` (the tool's datasheet is `doc/ilibs.md`). Everything else of the specification is listed in `signoff/pending`, which CI prints.
+The sense cell `nvt_sense` of NVTCTRL on SKY130 is built from its leaf cells by the tiler and passes DRC, LVS, extraction and its faults in `signoff`. The sizing tool characterises three of the four SKY130 devices, stores their tables in `ilibs/data/sky130/`, sizes the NVTCTRL devices from them, and proves its predictions against ngspice (the tool's datasheet is `doc/ilibs.md`). Everything else of the specification is listed in `signoff/pending`, which CI prints.
 
 ## 2 Tools
 
@@ -12,13 +12,13 @@ The project needs `signoff`, the installed sign-off command, together with Magic
 
 ## 3 Commands
 
-The two set-up commands are given in the following table.
+The commands are given in the following table.
 
 | Command | Does |
 |---|---|
-| `make` | Builds every layout from source (GDS to `build/gds/`) |
-| `make test` | The test command: builds the layouts, runs the unit tests and the own layout checks, characterises a fixed subset again and compares it with the stored tables, runs `signoff run` on every configuration, and ends with one line `N passed, N failed` |
-| `make characterise` | Characterises every SKY130 device and rewrites `ilibs/data/sky130/` (outside CI, about 30 s on 8 cores). It ends with an error, because the tool refuses `pfet_01v8`, whose row stands in `signoff/pending` |
+| `make` | Prints the NVTCTRL sizing table from the committed tables (`ilibs size --request blocks/nvtctrl/sizing.tcl`, no simulation) and builds every layout from source (GDS to `build/gds/`) |
+| `make test` | The test command: builds the layouts, runs the unit tests and the own layout checks, characterises a fixed subset again and compares it with the stored tables, runs the sizing tool's proof (`ilibs prove sky130`), runs `signoff run` on every configuration (whose faults include the tool's two fault patches), and ends with one line `N passed, N failed` |
+| `make characterise` | Characterises every SKY130 device and rewrites `ilibs/data/sky130/` (outside CI, about 40 s on 8 cores). It ends with an error, because the tool refuses `pfet_01v8`, whose row stands in `signoff/pending` |
 
 The sizing tool is called as `ilibs/bin/ilibs COMMAND`, and `ilibs/bin/ilibs help` lists its commands.
 

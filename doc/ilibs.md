@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-ilibs characterises a kit's transistors with ngspice and stores, per device, process corner, temperature and channel length, the EKV parameters that the solver needs: the slope factor n, the specific current per square Ispec_sq, the threshold VT0, the body-effect slopes for forward and reverse bias, and the simulated gm/ID at 20 inversion coefficients. Pelgrom coefficients come from Monte Carlo pairs of the kit's mismatch sections. The tables are generated files, committed in `ilibs/data/KIT/` with the command that wrote them in their header. This release holds the characterisation of SKY130. The solver (`ilibs size`) and its proof against independent ngspice runs are not built yet.
+ilibs characterises a kit's transistors with ngspice and stores, per device, process corner, temperature, channel length and width, the EKV parameters that the solver needs: the slope factor n, the specific current per square Ispec_sq, the threshold VT0, the body-effect slopes for forward and reverse bias, and the simulated gm/ID at 20 inversion coefficients. Pelgrom coefficients come from Monte Carlo pairs of the kit's mismatch sections. The tables are generated files, committed in `ilibs/data/KIT/` with the command that wrote them in their header. The solver (`ilibs size`) sizes a device or a block's list of devices from the tables alone, and `ilibs prove` holds its predictions against independent ngspice runs. This release covers SKY130.
 
 The commands are given in the following table. Each takes `--help`.
 
@@ -10,6 +10,9 @@ The commands are given in the following table. Each takes `--help`.
 |---|---|
 | `ilibs characterise KIT [--devices ...] [--corners ...] [--temps ...] [--lengths ...] [--jobs N] [--out DIR] [--work DIR]` | Writes and runs the decks, reduces the curves and writes one table per device |
 | `ilibs compare NEW REFERENCE` | Finds every row of NEW in REFERENCE and fails on a missing row or a column past its limit |
+| `ilibs size KIT DEVICE --id I --l L (--ic IC \| --gmid G \| --w W) [--vsb V] [--corner C] [--temp T] [--data DIR]` | W, L, IC, VGS, gm/ID and pair sigma(Vos) at the asked point, then the same W and L at every stored corner and temperature |
+| `ilibs size --request FILE [--data DIR]` | One row per device of a block's request (section 6) |
+| `ilibs prove KIT [--cases FILE] [--pending FILE] [--data DIR] [--jobs N] [--work DIR]` | The proof of section 7 |
 
 An unknown kit, an unset PDK_ROOT, a missing model file, or a device, corner, temperature or length that the kit does not hold stops the command with an error before any deck runs.
 
@@ -26,13 +29,13 @@ The sweep settings are given in the following table. Voltages are in the device'
 | Model sections | tt, ss, ff, sf, fs of `libs.tech/combined/sky130.lib.spice` |
 | Temperatures | -40, -10, 25, 55, 80 °C, set by `option temp` inside one deck |
 | Channel lengths | 0.5, 1, 2, 4 um |
-| Width of the sweep device | 4 um at every length |
+| Widths of the sweep devices | 0.42, 1, 2, 4, 7 and 64 um at every length (2, 4, 7 and 64 um for pfet_01v8_lvt) |
 | VGS | -0.4 V to 1.8 V in 5 mV steps, at VDS = 0.6 V (VDD/2) |
 | VSB | -0.4 V (forward) to 0.4 V (reverse) in 0.1 V steps |
 | Mismatch section | tt_mm at 25 °C, `.option seed` fixed per device and length |
 | Mismatch pairs | 60 pairs at each of the widths 0.42, 1.5, 6, 24 and 64 um, all in one deck per length |
 
-The sweep deck holds one device per length at one corner, with every temperature and body voltage, so a full SKY130 run has 20 sweep decks and 16 mismatch decks. The regular SKY130 PMOS `pfet_01v8` is swept like the others but has no table (section 5).
+The sweep deck holds one device per length and width at one corner, with every temperature and body voltage, so a full SKY130 run has 20 sweep decks and 16 mismatch decks. The widths follow the kit's width bins. At a fixed current per square, VGS moves by 10 to 18 mV between W = 0.42 and 7 um for the NMOS devices and by up to 60 mV for pfet_01v8_lvt (L = 0.5 um), and it stays within 1 mV above 7 um. Below 2 um the low-current hump of pfet_01v8_lvt (section 8) cuts its plateau under one decade at -40 °C and L = 4 um, so those widths are not swept for that device. The regular SKY130 PMOS `pfet_01v8` is swept like the others but has no table (section 5).
 
 ### 2.2 Reduction
 
@@ -65,12 +68,11 @@ Each mismatch deck sweeps VGS for 60 pairs at each width, every instance drawing
 
 ## 3 Stored tables
 
-Each device has one tab-separated file, `ilibs/data/KIT/DEVICE.tsv`, with one row per corner, temperature and length. Comment lines at the top name the generating command. The columns are given in the following table.
+Each device has one tab-separated file, `ilibs/data/KIT/DEVICE.tsv`, with one row per corner, temperature, length and width (600 rows for the NMOS devices, 400 for pfet_01v8_lvt). Comment lines at the top name the generating command. The columns are given in the following table.
 
 | Column | Unit | Meaning |
 |---|---|---|
-| corner, temp_c, l_um | | Process corner, temperature (°C), channel length (um) |
-| w_um | um | Width of the sweep device |
+| corner, temp_c, l_um, w_um | | Process corner, temperature (°C), channel length and width (um) |
 | n | | Slope factor |
 | ispec_sq_na | nA | Specific current per square |
 | vt0_mv | mV | EKV threshold at VSB = 0, in the device's own sign |
@@ -83,7 +85,7 @@ CI characterises a fixed subset again (nfet_01v8, tt and ss, -40 and 80 °C, L =
 
 ## 4 SKY130 results
 
-The figures of this section come from the committed tables, written by `ilibs characterise sky130` (`make characterise`) on ngspice-45. The EKV parameters at tt, 25 °C are given in the following table.
+The figures of this section come from the committed tables, written by `ilibs characterise sky130` (`make characterise`) on ngspice-45. The EKV parameters at tt, 25 °C and W = 4 um are given in the following table.
 
 | Device | L (um) | n | Ispec_sq (nA) | VT0 (mV) | gamma_fwd | gamma_rev |
 |---|---|---|---|---|---|---|
@@ -100,7 +102,7 @@ The figures of this section come from the committed tables, written by `ilibs ch
 | pfet_01v8_lvt | 2 | 1.471 | 123.5 | 447.47 | 0.278 | 0.232 |
 | pfet_01v8_lvt | 4 | 1.490 | 128.2 | 457.86 | 0.278 | 0.233 |
 
-At L = 1 um, VT0 of nfet_01v8 spans 580.36 mV (sf, 80 °C) to 687.08 mV (fs, -40 °C), and that of pfet_01v8_lvt spans 213.40 mV (fs, 80 °C) to 703.74 mV (sf, -40 °C). The kit's sf section is therefore the fast NMOS and slow PMOS corner, the reverse of its header's description, as the sense cell showed (ILIBS Architecture, section 5.1). The forward body slope of nfet_01v8 at L = 4 um is 0.265 at tt, 25 °C, against the 0.256 that the sense bench measures over 0.4 V of forward bias on the extracted `nvt_sense`.
+At L = 1 um and W = 4 um, VT0 of nfet_01v8 spans 580.36 mV (sf, 80 °C) to 687.08 mV (fs, -40 °C), and that of pfet_01v8_lvt spans 213.40 mV (fs, 80 °C) to 703.74 mV (sf, -40 °C). The kit's sf section is therefore the fast NMOS and slow PMOS corner, the reverse of its header's description, as the sense cell showed (ILIBS Architecture, section 5.1). The forward body slope of nfet_01v8 at L = 4 um is 0.265 at tt, 25 °C, against the 0.256 that the sense bench measures over 0.4 V of forward bias on the extracted `nvt_sense`.
 
 The Pelgrom coefficients are compared with the kit's mismatch cards, where the pair's A_VT is sqrt(2) times the one-device VT sigma times sqrt(W L), with nfet_01v8's size factors applied. The geometric mean over the five widths of stored over card A_VT is given in the following table (`tests/unit/ilibs_hand.test`, limit 15 %).
 
@@ -118,7 +120,7 @@ The other figures compared with a second method are given in the following table
 |---|---|---|---|---|
 | n, nfet_01v8, tt, -40 °C, L = 1 um | 1.415 | 1.421 (swing of 65.73 mV per decade between the raw points at 0.104 nA and 1.011 nA) | 10 % | Met |
 | n, nfet_01v8, tt, 80 °C, L = 1 um | 1.409 | 1.412 (98.94 mV per decade) | 10 % | Met |
-| Ispec_sq, nfet_01v8, tt, 25 °C, L = 1 um | 961.8 nA | 409.3 nA (2 n u0 Cox UT^2 of card nshort_model.21) | 10 % | Missed, ratio 2.35 |
+| Ispec_sq, nfet_01v8, tt, 25 °C, W = 4 um, L = 1 um | 961.8 nA | 409.3 nA (2 n u0 Cox UT^2 of card nshort_model.21) | 10 % | Missed, ratio 2.35 |
 | Ispec_sq, nfet_01v8_lvt | 774.1 nA | 424.5 nA (nlowvt_model.21) | 10 % | Missed, ratio 1.82 |
 | Ispec_sq, pfet_01v8_lvt | 166.8 nA | 50.73 nA (plowvt_model.20) | 10 % | Missed, ratio 3.29 |
 
@@ -126,22 +128,128 @@ The Ispec_sq misses stand in `signoff/pending`. The reduction returns Ispec_sq w
 
 The relation gm n UT / ID = 1 / (1 + q) with the plateau's n does not follow the simulated curves across weak inversion. The largest excess of the relation over the stored grid between IC = 0.01 and 1 is given in the following table. It was computed from the committed tables.
 
-| Device | tt, 25 °C, L = 1 um | Worst row of the table |
+| Device | tt, 25 °C, W = 4 um, L = 1 um | Worst row of the table |
 |---|---|---|
-| nfet_01v8 | +11.4 % at IC = 0.054 | +18.6 % (ff, -40 °C, L = 0.5 um, IC = 0.082) |
-| nfet_01v8_lvt | +13.8 % at IC = 0.082 | +26.3 % (fs, -40 °C, L = 4 um, IC = 0.125) |
-| pfet_01v8_lvt | +23.2 % at IC = 0.082 | +40.0 % (ss, -40 °C, L = 2 um, IC = 0.082) |
+| nfet_01v8 | +11.4 % at IC = 0.054 | +31.2 % (ss, -40 °C, L = 1 um, W = 1 um, IC = 0.125) |
+| nfet_01v8_lvt | +13.8 % at IC = 0.082 | +30.0 % (ss, -40 °C, L = 1 um, W = 0.42 um, IC = 0.125) |
+| pfet_01v8_lvt | +23.2 % at IC = 0.125 | +47.0 % (ff, -40 °C, L = 1 um, W = 64 um, IC = 0.125) |
 
-The simulated gm/ID falls from its plateau long before IC = 0.1, because the slope of the BSIM4 curves keeps falling through weak inversion. For nfet_01v8 at tt, 25 °C, L = 1 um, the grid gives 1/(UT gm/ID) = 1.73 at IC = 0.125, where the relation gives n (1 + q) = 1.58. A solver that takes gm/ID from the relation would miss the 10 % tolerance of the proof in weak inversion, so gm/ID must come from the stored grid.
+The simulated gm/ID falls from its plateau long before IC = 0.1, because the slope of the BSIM4 curves keeps falling through weak inversion. For nfet_01v8 at tt, 25 °C, L = 1 um, the grid gives 1/(UT gm/ID) = 1.73 at IC = 0.125, where the relation gives n (1 + q) = 1.58. A solver that took n from the plateau would miss the 10 % tolerance of the proof in weak inversion, so the solver takes n at the operating IC from the stored grid (section 5).
 
-## 5 Refused device
+## 5 Solver
 
-The regular PMOS `pfet_01v8` has no table. Its model conducts through a steep path at low current and through the main channel above it. At tt, -40 °C, L = 0.5 um (read off the raw sweep of the same run), gm/ID peaks at 35.3 /V at 17 pA, where 1/(UT gm/ID) is 1.41, and 1/(UT gm/ID) lies between 1.9 and 2.4 from 1 nA to 1 uA. The plateau therefore spans 0.74 to 0.97 decades in 16 of the device's 100 curves (all at -40 °C or -10 °C, L = 1 to 4 um), and the reduction refuses them. In the curves it accepts, the plateau it finds is the steep path's, which does not describe the device where a design would bias it. The blocks do not use this device (ILIBS Architecture, section 5.2), and the refusal stands in `signoff/pending`.
+The solver uses the EKV relations of the lecture "Weak Inversion Operation" (sections "Inversion Coefficient", "IC versus Overdrive Voltage" and "Maximum Current Efficiency") and the pair relation of its section "Matching", in the forms of the following table. UT is kT/q at the asked temperature.
 
-## 6 Run time
+| Relation | Form used |
+|---|---|
+| Inversion coefficient | IC = ID / (Ispec_sq W/L) = q^2 + q |
+| Current efficiency | gm/ID = 2 / (1 + sqrt(1 + 4 IC)) / (n(IC) UT) |
+| Gate voltage | VGS = VT + n UT (2q + ln q) at IC = 2, then dVGS = d(ln ID) / (gm/ID) up or down to the asked IC |
+| Threshold | VT = VT0 + gamma_fwd VSB for VSB < 0 (forward), VT0 + gamma_rev VSB otherwise |
+| Pair offset | sigma(Vos)^2 = (A_VT^2 + (A_beta / (gm/ID))^2 - 2 rho A_VT A_beta / (gm/ID)) / (W L) |
 
-The full SKY130 characterisation writes 36 decks (20 sweeps and 16 mismatch decks). On this 8-core machine it took 27.7 s of wall time with 8 workers and 98.5 s with `--jobs 2`, using 180 s to 184 s of CPU time. Both runs wrote identical tables. The CI subset (3 decks) takes about 7 s, and its comparison with the committed rows found no deviation in any column.
+The slope factor in the efficiency is taken at the operating IC, n(IC) = 2 / (1 + sqrt(1 + 4 IC)) / (UT gm/ID), from the stored gm/ID grid and linear in ln IC between its points. On an ideal EKV curve n(IC) is the constant n, and the relations reduce to the lecture's. On the kit's curves n(IC) at IC = 0.01 lies 5 to 17 % above the plateau's n at 25 °C (section 4). The gate voltage starts at IC = 2 (q = 1), the middle of the window in which VT0 was read with the same n, and integrates 1 / (gm/ID) over ln ID by Simpson's rule with 200 steps, so that it follows the simulated slope in weak inversion. The offset carries the correlation term because the stored rho of dVT and dbeta/beta is near -1 (NMOS) and +1 (pfet_01v8_lvt). The lecture's form assumes no correlation. With rho = -1, the two terms add.
 
-## 7 Known limits
+The figures are blended linearly in temperature and in ln L and ln W between the stored rows, and ln Ispec_sq is blended in place of Ispec_sq. The Pelgrom figures of a length are blended in ln W between the mismatch widths. With `--ic` or `--gmid` the width sets the row whose Ispec_sq sets the width, so W is found by fixed-point passes from the middle of the stored widths, which settle within 1e-9 in a few passes (60 at most, else the request fails). With `--gmid` the IC is found by bisection on the falling side of the blended gm/ID curve above its greatest value.
 
-The sweep device is 4 um wide at every length, and the narrow-width effect is not in the tables. The sense cell's W = 1 um units show it. At tt, 25 °C and 1.25 uA, the L = 4 um row predicts a VGS of 635.0 mV for the four parallel units (IC = 1.10), while the sense bench measures 650.95 mV on the extracted cell. The solver and its proof, the per-area use of the Pelgrom coefficients, and the refusal of sizes outside the fitted range belong to the next release.
+A request is refused, with the reason printed, when any of the following holds: a current, length, width, IC or gm/ID that is not a positive number (a word, an engineering suffix such as `1u`, nan or inf included); a temperature, length or width outside the stored range; IC outside 0.01 to 30; a gm/ID above the greatest or below the least of the curve; a size outside the fitted Pelgrom range; a corner that is not stored; none or more than one of `--ic`, `--gmid` and `--w`; or a device without a table. A stored point at another corner or temperature that falls outside a range is printed as refused in the spread list. `tests/unit/ilibs_solve.test` checks each limit on both sides with an ideal EKV table, on which the solver returns VT0 + n UT (2q + ln q) within 50 uV from IC = 0.01 to 30.
+
+## 6 Sizing requests
+
+A block's request is a Tcl file that names the kit and lists its devices with the options of `ilibs size` (`kit sky130`, then `device NAME DEVICE --id ... --l ... --ic ...`). It is read in a safe interpreter, so it can hold nothing but these two commands. `make` runs `ilibs size --request blocks/nvtctrl/sizing.tcl` on the committed tables, with no simulation. Its output, at tt and 25 °C, is given in the following table. The VGS span runs over the five corners and five stored temperatures at the same W and L.
+
+| Device | Model | ID (uA) | W (um) | L (um) | IC | VGS (mV) | gm/ID (1/V) | sigma(Vos) (mV) | VGS span (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| ptat_n1 | nfet_01v8 | 0.5 | 8.000 | 2 | 0.102 | 530.4 | 22.87 | 1.383 | 456 to 615 |
+| ptat_n2_unit | nfet_01v8 | 0.0625 | 8.000 | 2 | 0.0127 | 443.1 | 24.65 | 1.382 | 354 to 544 |
+| ptat_p | pfet_01v8_lvt | 0.5 | 3.083 | 4 | 5.0 | 612.2 | 9.85 | 3.691 | 394 to 844 |
+| sense | nfet_01v8 | 1.25 | 1.767 | 4 | 2.5 | 702.5 | 12.14 | 1.766 | 650 to 762 |
+| amp_in | nfet_01v8_lvt | 0.25 | 20.921 | 1 | 0.015 | 349.2 | 27.08 | 1.831 | 267 to 442 |
+| amp_mirror | pfet_01v8_lvt | 0.25 | 6.500 | 4 | 1.17 | 507.1 | 14.77 | 2.317 | 270 to 762 |
+| amp_tail | nfet_01v8_lvt | 0.5 | 0.968 | 4 | 3.0 | 572.2 | 12.98 | 4.011 | 519 to 632 |
+| amp_cs | nfet_01v8_lvt | 2 | 4.264 | 1 | 0.60 | 503.5 | 20.00 | 3.619 | 440 to 577 |
+| amp_load | pfet_01v8_lvt | 2 | 12.453 | 4 | 5.0 | 623.6 | 10.17 | 1.488 | 407 to 855 |
+
+The PTAT core's eight-unit device is listed as one W = 8 um unit at an eighth of the branch current, so its row holds the ratio exactly. The differences from the plan (ILIBS Architecture, sections 5.1 to 5.3) are the following. The sense device at IC = 2.5 needs W = 1.77 um at L = 4 um, while the landed `nvt_sense` holds four W = 1 um units, which the tables put at IC = 1.14 and VGS = 651.6 mV per unit at 0.3125 uA (`ilibs size sky130 nfet_01v8 --id 0.3125e-6 --l 4 --w 1`, against 650.95 mV from the sense bench on the extracted cell). The plan's IC of 2 to 3 for that cell matches the kit card's Ispec_sq, which is 2.35 times lower than the stored one (section 4). The input pair reaches W/L = 21 at IC = 0.015 and L = 1 um, with W L = 20.9 um^2, because W/L = 64 would put it below the stored IC of 0.01. The second stage reaches gm/ID = 20 /V (gm = 40 uS at 2 uA), not the planned 60 uS, because nfet_01v8_lvt reaches at most 29.6 /V at 25 °C, at IC = 0.01 and a width of its own. The amplifier's sizing revisits both when it is built.
+
+## 7 Proof
+
+`ilibs prove sky130` sizes every case of `tests/cases/proof_sky130.tcl` with the solver and writes, for each, decks from code of its own (`ilibs/lib/prove.tcl`), which shares no deck text with the characterisation. A drain current source drives each device, whose source is at 0 and whose body is at the case's VSB, and a voltage-controlled source of gain 10^4 drives the gate until the drain stands at VDD/2. One `.op` holds three such devices at 0.99, 1.00 and 1.01 times ID. The middle one gives VGS, and gm/ID is ln(1.01/0.99) over the VGS difference of the outer two. A case with a pair seed adds a deck of 60 such pairs at ID from the kit's mismatch section (tt_mm, every instance its own draw, `.option seed` from the case), and sigma(Vos) is the sample deviation of the 60 gate-voltage differences. A deck fails when its log reports an error, a failed operating point or no end marker, when a node is missing or not a number, or when a drain stands more than 1 mV off VDD/2. A failed deck or a refused case is a miss. At one point (nfet_01v8, W = L = 4 um, 1 uA) the difference quotient gave 17.397 /V against 17.40 /V from the device's own gm.
+
+The tolerances are 15 mV on VGS, 10 % on gm/ID and 30 % on sigma(Vos). A miss fails the command unless `signoff/pending` lists it as `ilibs:sky130:CASE`, and a listed case that passes fails it too. No pair of the list has a size used for the Pelgrom fit, which the command checks. The list holds, for each device, weak and moderate inversion at tt and 25 °C with a pair, 0.3 V forward and 0.4 V reverse bias, ss at -40 °C, ff at 80 °C, sf at -40 °C with forward bias, fs at 80 °C with reverse bias, a gm/ID request at 0 °C, a width request at 55 °C and IC = 20 at -10 °C, at lengths between and on the stored ones, and the small nfet_01v8 pair (W = L = 0.5 um). The currents of two pfet_01v8_lvt cases (pl_sf_cold_fwd lowered, pl_fs_hot_rev raised) were changed after that device's narrow widths were dropped, so that their widths lie inside 2 to 64 um. Their IC, corner, temperature and VSB are unchanged.
+
+The results of the `make test` run on the commit that added the proof are given in the following table. The errors are predicted minus simulated.
+
+| Case | Device | Point | VGS predicted (mV) | VGS simulated (mV) | VGS error (mV) | gm/ID error | sigma(Vos) error |
+|---|---|---|---|---|---|---|---|
+| nf_weak | nfet_01v8 | tt, 25 °C, L 1.5, IC 0.05, 0.2 uA | 507.35 | 505.72 | +1.63 | -0.1 % | -4.7 % |
+| nf_moderate | nfet_01v8 | tt, 25 °C, L 2, IC 3, 1 uA | 719.44 | 719.27 | +0.18 | -2.8 % | -12.3 % |
+| nf_forward | nfet_01v8 | tt, 25 °C, VSB -0.3 V, L 1, IC 0.5, 0.5 uA | 531.42 | 530.95 | +0.47 | +1.0 % |  |
+| nf_reverse | nfet_01v8 | tt, 25 °C, VSB 0.4 V, L 1, IC 0.5, 0.5 uA | 692.40 | 691.84 | +0.56 | -1.4 % |  |
+| nf_ss_cold | nfet_01v8 | ss, -40 °C, L 3, IC 2, 1 uA | 718.29 | 716.83 | +1.46 | -0.3 % |  |
+| nf_ff_hot | nfet_01v8 | ff, 80 °C, L 0.7, IC 0.03, 0.1 uA | 450.83 | 446.70 | +4.13 | -0.4 % |  |
+| nf_sf_cold_fwd | nfet_01v8 | sf, -40 °C, VSB -0.3 V, L 4, IC 0.2, 0.5 uA | 477.09 | 476.17 | +0.92 | +3.2 % |  |
+| nf_fs_hot_rev | nfet_01v8 | fs, 80 °C, VSB 0.4 V, L 0.5, IC 5, 8 uA | 985.51 | 979.46 | +6.05 | +0.5 % |  |
+| nf_gmid | nfet_01v8 | tt, 0 °C, L 1, gm/ID 18, 1 uA | 661.89 | 661.12 | +0.77 | -0.5 % |  |
+| nf_width | nfet_01v8 | tt, 55 °C, L 2, W 10, 1 uA | 527.59 | 526.85 | +0.74 | +0.0 % |  |
+| nf_strong | nfet_01v8 | tt, -10 °C, L 4, IC 20, 4 uA | 972.10 | 972.65 | -0.55 | -0.1 % |  |
+| nf_small_pair | nfet_01v8 | tt, 25 °C, L 0.5, W 0.5, 0.2 uA | 611.16 | 609.53 | +1.63 | -0.6 % | +5.2 % |
+| nl_weak | nfet_01v8_lvt | tt, 25 °C, L 1.5, IC 0.05, 0.2 uA | 378.04 | 376.25 | +1.79 | -0.2 % | +9.5 % |
+| nl_moderate | nfet_01v8_lvt | tt, 25 °C, L 2, IC 3, 1 uA | 571.83 | 571.79 | +0.04 | -0.3 % | +5.0 % |
+| nl_forward | nfet_01v8_lvt | tt, 25 °C, VSB -0.3 V, L 1, IC 0.5, 0.5 uA | 444.49 | 442.68 | +1.81 | +2.5 % |  |
+| nl_reverse | nfet_01v8_lvt | tt, 25 °C, VSB 0.4 V, L 1, IC 0.5, 0.5 uA | 571.13 | 571.47 | -0.33 | -2.2 % |  |
+| nl_ss_cold | nfet_01v8_lvt | ss, -40 °C, L 3, IC 2, 1 uA | 569.35 | 569.28 | +0.07 | -0.5 % |  |
+| nl_ff_hot | nfet_01v8_lvt | ff, 80 °C, L 0.7, IC 0.03, 0.1 uA | 339.49 | 337.07 | +2.42 | -0.4 % |  |
+| nl_sf_cold_fwd | nfet_01v8_lvt | sf, -40 °C, VSB -0.3 V, L 4, IC 0.2, 0.5 uA | 337.42 | 336.96 | +0.46 | +1.5 % |  |
+| nl_fs_hot_rev | nfet_01v8_lvt | fs, 80 °C, VSB 0.4 V, L 0.5, IC 5, 8 uA | 809.44 | 806.70 | +2.74 | -1.9 % |  |
+| nl_gmid | nfet_01v8_lvt | tt, 0 °C, L 1, gm/ID 18, 1 uA | 566.02 | 565.54 | +0.49 | -0.3 % |  |
+| nl_width | nfet_01v8_lvt | tt, 55 °C, L 2, W 10, 1 uA | 417.47 | 417.62 | -0.14 | +0.0 % |  |
+| nl_strong | nfet_01v8_lvt | tt, -10 °C, L 4, IC 20, 2 uA | 781.67 | 780.12 | +1.55 | -0.3 % |  |
+| pl_weak | pfet_01v8_lvt | tt, 25 °C, L 1.5, IC 0.05, 0.1 uA | 328.10 | 330.97 | -2.87 | -1.5 % | -9.8 % |
+| pl_moderate | pfet_01v8_lvt | tt, 25 °C, L 2, IC 3, 1 uA | 569.39 | 568.17 | +1.22 | +1.9 % | -11.5 % |
+| pl_forward | pfet_01v8_lvt | tt, 25 °C, VSB -0.3 V, L 1, IC 0.5, 0.5 uA | 356.21 | 353.54 | +2.67 | +3.4 % |  |
+| pl_reverse | pfet_01v8_lvt | tt, 25 °C, VSB 0.4 V, L 1, IC 0.5, 0.5 uA | 534.60 | 537.48 | -2.88 | -2.9 % |  |
+| pl_ss_cold | pfet_01v8_lvt | ss, -40 °C, L 3, IC 2, 1 uA | 715.86 | 715.07 | +0.80 | -0.2 % |  |
+| pl_ff_hot | pfet_01v8_lvt | ff, 80 °C, L 0.7, IC 0.03, 0.1 uA | 62.86 | 74.98 | -12.12 | +0.2 % |  |
+| pl_sf_cold_fwd | pfet_01v8_lvt | sf, -40 °C, VSB -0.3 V, L 4, IC 0.2, 0.2 uA | 557.22 | 553.94 | +3.28 | +2.7 % |  |
+| pl_fs_hot_rev | pfet_01v8_lvt | fs, 80 °C, VSB 0.4 V, L 0.5, IC 5, 4 uA | 401.87 | 396.44 | +5.44 | -5.6 % |  |
+| pl_gmid | pfet_01v8_lvt | tt, 0 °C, L 1, gm/ID 15, 1 uA | 549.69 | 548.20 | +1.49 | -0.2 % |  |
+| pl_width | pfet_01v8_lvt | tt, 55 °C, L 2, W 10, 1 uA | 475.88 | 476.50 | -0.62 | -0.0 % |  |
+| pl_strong | pfet_01v8_lvt | tt, -10 °C, L 4, IC 20, 2 uA | 811.11 | 812.07 | -0.96 | +0.2 % |  |
+| pr_weak | pfet_01v8 | tt, 25 °C, L 1.5, IC 0.05, 0.1 uA | refused, no table | | | | |
+| pr_moderate | pfet_01v8 | tt, 25 °C, L 2, IC 3, 1 uA | refused, no table | | | | |
+| pr_forward | pfet_01v8 | tt, 25 °C, VSB -0.3 V, L 1, IC 0.5, 0.5 uA | refused, no table | | | | |
+| pr_reverse | pfet_01v8 | tt, 25 °C, VSB 0.4 V, L 1, IC 0.5, 0.5 uA | refused, no table | | | | |
+
+The worst errors are -12.12 mV of VGS (pl_ff_hot, where pfet_01v8_lvt at ff, 80 °C needs only 75 mV of VSG), -5.6 % of gm/ID (pl_fs_hot_rev) and -12.3 % of sigma(Vos) (nf_moderate). The four pfet_01v8 cases are refused for want of a table and stand in `signoff/pending`.
+
+Before the tables had a width axis, the same list, run with the single W = 4 um row, missed VGS by up to 43.5 mV (pfet_01v8_lvt, W = 1.28 um) and 39.2 mV (nfet_01v8, W = 0.79 um, IC = 20), which led to the width axis of section 2.1.
+
+The faults of the following table are patches that signoff's faults check applies to a copy of the project, where `ilibs prove sky130` must fail and print `MISS (not listed)`.
+
+| Fault | Patch | Cases that miss |
+|---|---|---|
+| n dropped from the gm/ID relation | `tests/faults/drop_slope_factor.patch` | 34 of 38 (every case with a table) |
+| Sign of the body term reversed | `tests/faults/flip_body_sign.patch` | 12 of 38 (every case with a table and VSB not 0) |
+
+## 8 Refused devices
+
+The regular PMOS `pfet_01v8` has no table. Its model conducts through a steep path at low current and through the main channel above it. At tt, -40 °C, L = 0.5 um (read off the raw sweep of the same run), gm/ID peaks at 35.3 /V at 17 pA, where 1/(UT gm/ID) is 1.41, and 1/(UT gm/ID) lies between 1.9 and 2.4 from 1 nA to 1 uA. (These figures are for W = 4 um.) The plateau therefore spans less than one decade in 155 of the device's 600 curves, at every corner and mostly at -40 °C and -10 °C, and the reduction refuses them. In the curves it accepts, the plateau it finds is the steep path's, which does not describe the device where a design would bias it. The blocks do not use this device (ILIBS Architecture, section 5.2), and the refusal stands in `signoff/pending`.
+
+pfet_01v8_lvt shows a milder form of the same hump at narrow widths. At tt, -40 °C, L = 4 um and W = 0.42 um its gm/ID peaks at 29.4 /V near 12 pA and falls to about 21 /V from 1 nA, so the plateau spans 0.88 decades. Its widths below 2 um are therefore not swept, and `ilibs size` refuses them with the stored range named.
+
+## 9 Run time
+
+The full SKY130 characterisation writes 36 decks (20 sweeps and 16 mismatch decks). On this 8-core machine it took 38.3 s of wall time with 8 workers and 254 s of CPU time. The 2-worker time was not measured again after the width axis was added (it was 98.5 s with the single width). The proof writes 39 decks and took 21 s of wall time with 8 workers and about 150 s of CPU time.
+
+`ilibs size` was timed against one ngspice `.op` at the same point (ID = 1 uA, L = 1 um, IC = 1, tt, 25 °C), the second being the proof's bias deck for that point, as whole processes in turn, five runs each after a warm-up, on this machine. The medians are given in the following table. `ilibs size` also prints the 25 stored corners and temperatures.
+
+| Device | ilibs size (s) | ngspice .op (s) | Ratio |
+|---|---|---|---|
+| nfet_01v8 | 0.106 | 3.375 | 0.031 |
+| nfet_01v8_lvt | 0.108 | 3.353 | 0.033 |
+| pfet_01v8_lvt | 0.096 | 3.424 | 0.028 |
+
+## 10 Known limits
+
+The tables hold VSB = 0 gm/ID only, so the solver takes the same n(IC) under body bias. The forward and reverse cases show gm/ID errors of up to 3.4 %. The Pelgrom figures come from 25 °C and tt only, and the proof holds them at tt and 25 °C only. The solver does not know the number of fingers, and a device wider than 7 um is one wide device in both the tables and the proof.
