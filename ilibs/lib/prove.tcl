@@ -22,21 +22,8 @@ namespace eval ilibs::prove {
 # Each line of the list: case NAME DEVICE --option value ...
 # Returns a list of dicts: name device request (and seed for a pair case).
 proc ilibs::prove::cases {path kit} {
-    variable options
-    if {![file readable $path]} {
-        error "ilibs: case list $path is missing"
-    }
-    set reader [interp create -safe]
     set ::ilibs::prove::loaded {}
-    interp alias $reader case {} ilibs::prove::add_case
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set status [catch {$reader eval $text} message]
-    interp delete $reader
-    if {$status} {
-        error "ilibs: case list $path does not read: $message"
-    }
+    ilibs::request::evaluate $path "case list" {case ilibs::prove::add_case}
     set list $::ilibs::prove::loaded
     if {[llength $list] == 0} {
         error "ilibs: case list $path holds no case"
@@ -172,20 +159,8 @@ proc ilibs::prove::pair_deck {kit case prediction} {
 
 proc ilibs::prove::check_log {path} {
     variable marker
-    if {![file exists $path]} {
-        error "ilibs: log $path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error|aborted|singular matrix|no convergence|timestep too small|gmin stepping failed|source stepping failed|no such vector} $line]} {
-            error "ilibs: ngspice reported '[string trim $line]' in $path"
-        }
-    }
-    if {[string first $marker $text] < 0} {
-        error "ilibs: ngspice did not reach the end of the deck ($path)"
-    }
+    ilibs::runner::check_log $path $marker \
+        {^\s*error|aborted|singular matrix|no convergence|timestep too small|gmin stepping failed|source stepping failed|no such vector}
 }
 
 # Node voltages printed by the deck, in the device's own sign

@@ -31,23 +31,30 @@ proc ilibs::request::parse {words} {
     return $request
 }
 
-# A block's request file: kit NAME, then device NAME DEVICE --option value ...
-proc ilibs::request::read {path} {
+# Evaluates a list file in a safe interpreter that knows only the given
+# commands, each a name and the procedure it calls
+proc ilibs::request::evaluate {path what commands} {
     if {![file readable $path]} {
-        error "ilibs: request $path is missing"
+        error "ilibs: $what $path is missing"
     }
-    set reader [interp create -safe]
-    set ::ilibs::request::loaded [dict create kit "" devices {}]
-    interp alias $reader kit {} ilibs::request::set_kit
-    interp alias $reader device {} ilibs::request::add_device
     set channel [open $path r]
     set text [::read $channel]
     close $channel
+    set reader [interp create -safe]
+    foreach {name target} $commands {
+        interp alias $reader $name {} $target
+    }
     set status [catch {$reader eval $text} message]
     interp delete $reader
     if {$status} {
-        error "ilibs: request $path does not read: [regsub {^ilibs: } $message {}]"
+        error "ilibs: $what $path does not read: [regsub {^ilibs: } $message {}]"
     }
+}
+
+# A block's request file: kit NAME, then device NAME DEVICE --option value ...
+proc ilibs::request::read {path} {
+    set ::ilibs::request::loaded [dict create kit "" devices {}]
+    evaluate $path request {kit ilibs::request::set_kit device ilibs::request::add_device}
     set loaded $::ilibs::request::loaded
     if {[dict get $loaded kit] eq ""} {
         error "ilibs: request $path names no kit"

@@ -122,6 +122,24 @@ proc ilibs::runner::drain {pipe log deck} {
     dict set state finished [dict get $state done]
 }
 
+# A simulator's log: the end marker present, no line matching the pattern
+proc ilibs::runner::check_log {path marker pattern} {
+    if {![file exists $path]} {
+        error "ilibs: log $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[regexp -nocase $pattern $line]} {
+            error "ilibs: ngspice reported '[string trim $line]' in $path"
+        }
+    }
+    if {[string first $marker $text] < 0} {
+        error "ilibs: ngspice did not reach the end of the deck ($path)"
+    }
+}
+
 proc ilibs::runner::check_command {deck} {
     if {[dict exists $deck check]} {
         return [dict get $deck check]

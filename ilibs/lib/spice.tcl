@@ -161,18 +161,6 @@ proc ilibs::spice::read_output {path columns points sign} {
 # The simulator's log: its end marker present, no error reported
 proc ilibs::spice::check_log {path} {
     variable done
-    if {![file exists $path]} {
-        error "ilibs: log $path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error|aborted|iteration limit|singular matrix|timestep too small|no such vector|no such command} $line]} {
-            error "ilibs: ngspice reported '[string trim $line]' in $path"
-        }
-    }
-    if {[string first $done $text] < 0} {
-        error "ilibs: ngspice did not reach the end of the deck ($path)"
-    }
+    ilibs::runner::check_log $path $done \
+        {^\s*error|aborted|iteration limit|singular matrix|timestep too small|no such vector|no such command}
 }

@@ -31,7 +31,7 @@ CI runs `.ci/run`, which installs what is missing, runs `make test` with an empt
 | `ilibs/` | The sizing tool: `bin/ilibs`, Tcl packages in `lib/`, kit descriptions in `kits/`, generated tables in `data/KIT/` |
 | `layout/tiler/` | Kit-neutral placement, straps, rings and isolated wells |
 | `layout/sky130/` | `rules.tcl` (the kit's numbers) and `leaf/` (hand-drawn leaf cells) |
-| `blocks/nvtctrl/` | Schematics, floorplans and `benches/` |
+| `blocks/nvtctrl/` | Schematics, floorplans, the sizing request `sizing.tcl` and `benches/` |
 | `checks/` | The project's own layout checks |
 | `signoff/` | Configurations, the locked limits and `pending` |
 | `tests/` | `unit/`, `cases/`, `fixtures/` and `faults/` (deliberate test-bug patches) |
