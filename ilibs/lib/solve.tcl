@@ -313,6 +313,8 @@ proc ilibs::solve::bias {entry request corner temp} {
     set id [positive [dict get $request id] "drain current"]
     set length [positive [dict get $request l] length]
     set vsb [number [expr {[dict exists $request vsb] ? [dict get $request vsb] : 0}] "source-body voltage"]
+    # the body slopes hold over the characterised body voltages only
+    bracket [lsort -real $ilibs::spice::vsbs] $vsb "source-body voltage" V
     set given {}
     foreach key {ic gmid w} {
         if {[dict exists $request $key]} {

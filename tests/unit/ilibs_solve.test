@@ -193,6 +193,10 @@ foreach {name request corner temp outcome} {
     current-nan      {id nan l 1 ic 1}         tt 25    {*drain current 'nan' is not a number}
     length-empty     {id 1e-6 l {} ic 1}       tt 25    {*length '' is not a number}
     vsb-word         {id 1e-6 l 1 ic 1 vsb x}  tt 25    {*source-body voltage 'x' is not a number}
+    vsb-forward      {id 1e-6 l 1 ic 1 vsb -0.4}    tt 25 ok
+    vsb-past-forward {id 1e-6 l 1 ic 1 vsb -0.41}   tt 25 {*source-body voltage -0.41 V lies outside the stored -0.4 to 0.4 V}
+    vsb-reverse      {id 1e-6 l 1 ic 1 vsb 0.4}     tt 25 ok
+    vsb-past-reverse {id 1e-6 l 1 ic 1 vsb 0.41}    tt 25 {*source-body voltage 0.41 V lies outside*}
     temp-word        {id 1e-6 l 1 ic 1}        tt warm  {*temperature 'warm' is not a number}
     two-targets      {id 1e-6 l 1 ic 1 w 2}    tt 25    {*give exactly one of --ic, --gmid and --w, not 2}
     no-target        {id 1e-6 l 1}             tt 25    {*give exactly one of --ic, --gmid and --w, not 0}

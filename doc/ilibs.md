@@ -152,7 +152,7 @@ The slope factor in the efficiency is taken at the operating IC, n(IC) = 2 / (1 
 
 The figures are blended linearly in temperature and in ln L and ln W between the stored rows, and ln Ispec_sq is blended in place of Ispec_sq. The Pelgrom figures of a length are blended in ln W between the mismatch widths. With `--ic` or `--gmid` the width sets the row whose Ispec_sq sets the width, so W is found by fixed-point passes from the middle of the stored widths, which settle within 1e-9 in a few passes (60 at most, else the request fails). With `--gmid` the IC is found by bisection on the falling side of the blended gm/ID curve above its greatest value.
 
-A request is refused, with the reason printed, when any of the following holds: a current, length, width, IC or gm/ID that is not a positive number (a word, an engineering suffix such as `1u`, nan or inf included); a temperature, length or width outside the stored range; IC outside 0.01 to 30; a gm/ID above the greatest or below the least of the curve; a size outside the fitted Pelgrom range; a corner that is not stored; none or more than one of `--ic`, `--gmid` and `--w`; or a device without a table. A stored point at another corner or temperature that falls outside a range is printed as refused in the spread list. `tests/unit/ilibs_solve.test` checks each limit on both sides with an ideal EKV table, on which the solver returns VT0 + n UT (2q + ln q) within 50 uV from IC = 0.01 to 30.
+A request is refused, with the reason printed, when any of the following holds: a current, length, width, IC or gm/ID that is not a positive number (a word, an engineering suffix such as `1u`, nan or inf included); a temperature, length or width outside the stored range; a source-body voltage outside the swept -0.4 to 0.4 V; IC outside 0.01 to 30; a gm/ID above the greatest or below the least of the curve; a size outside the fitted Pelgrom range; a corner that is not stored; none or more than one of `--ic`, `--gmid` and `--w`; or a device without a table. A stored point at another corner or temperature that falls outside a range is printed as refused in the spread list. `tests/unit/ilibs_solve.test` checks each limit on both sides with an ideal EKV table, on which the solver returns VT0 + n UT (2q + ln q) within 50 uV from IC = 0.01 to 30.
 
 ## 6 Sizing requests
 
