@@ -12,7 +12,6 @@ namespace eval ilibs::prove {
     # drain error allowed against VDD/2
     variable held      0.001
     variable marker    "ilibs proof: end of deck"
-    variable options   {--id --l --ic --gmid --w --vsb --corner --temp --pair}
 }
 
 # ------------------------------------------------------------------
@@ -47,36 +46,29 @@ proc ilibs::prove::cases {path kit} {
     return $list
 }
 
+# The options of ilibs size, and --pair SEED
 proc ilibs::prove::add_case {args} {
-    variable options
-    if {[llength $args] < 2 || [llength $args] % 2} {
+    if {[llength $args] < 2} {
         error "usage: case NAME DEVICE --option value ..."
     }
     set words [lassign $args name device]
     if {![regexp {^[a-z0-9_]+$} $name]} {
         error "case name '$name' is not lower-case letters, digits and underscores"
     }
-    set request [dict create corner tt temp 25 vsb 0]
     set case [dict create name $name device $device]
-    foreach {key value} $words {
-        if {$key ni $options} {
-            error "case $name: no option '$key' (options: [join $options {, }])"
+    set index [lsearch -exact $words --pair]
+    if {$index >= 0 && $index % 2 == 0} {
+        set value [lindex $words $index+1]
+        if {![string is integer -strict $value] || $value < 1} {
+            error "case $name: the pair seed '$value' is not a positive whole number"
         }
-        if {$key eq "--pair"} {
-            if {![string is integer -strict $value] || $value < 1} {
-                error "case $name: the pair seed '$value' is not a positive whole number"
-            }
-            dict set case seed $value
-            continue
-        }
-        dict set request [string range $key 2 end] $value
+        dict set case seed $value
+        set words [lreplace $words $index $index+1]
     }
-    foreach key {id l} {
-        if {![dict exists $request $key]} {
-            error "case $name: no --$key"
-        }
+    if {[catch {ilibs::request::parse $words} request]} {
+        error "case $name: [regsub {^ilibs: } $request {}]"
     }
-    dict set case request $request
+    dict set case request [dict merge {corner tt temp 25 vsb 0} $request]
     lappend ::ilibs::prove::loaded $case
     return
 }
@@ -268,14 +260,11 @@ proc ilibs::prove::judge {case prediction simulation} {
         }
         set predicted [dict get $prediction $figure]
         set simulated [dict get $simulation $figure]
-        if {$figure eq "vgs"} {
-            set deviation [expr {$predicted - $simulated}]
-            set size [expr {abs($deviation)}]
-        } else {
-            set deviation [expr {($predicted - $simulated) / $simulated}]
-            set size [expr {abs($deviation)}]
+        set deviation [expr {$predicted - $simulated}]
+        if {$figure ne "vgs"} {
+            set deviation [expr {$deviation / $simulated}]
         }
-        set verdict [expr {$size <= [dict get $tolerance $figure] ? "pass" : "miss"}]
+        set verdict [expr {abs($deviation) <= [dict get $tolerance $figure] ? "pass" : "miss"}]
         lappend rows [list [dict get $case name] $figure $predicted $simulated $deviation $verdict]
     }
     return $rows

@@ -342,11 +342,13 @@ test cases-good {case list of a bias case and a pair case} -body {
 
 foreach {name text outcome} {
     twice    "case one dev --id 1e-6 --l 1 --ic 1\ncase one dev --id 1e-6 --l 1 --ic 2\n" {*names one twice}
-    option   "case one dev --id 1e-6 --l 1 --size 1\n"                   {*no option '--size'*}
+    option   "case one dev --id 1e-6 --l 1 --size 1\n"                   {*case one: size has no option '--size'*}
+    repeated "case one dev --id 1e-6 --l 1 --l 2 --ic 1\n"              {*case one: option --l is given twice}
+    odd      "case one dev --id 1e-6 --l\n"                              {*case one: option --l needs a value}
     device   "case one nodev --id 1e-6 --l 1 --ic 1\n"                   {*case one: kit fake has no device 'nodev'}
     corner   "case one dev --id 1e-6 --l 1 --ic 1 --corner ss --pair 3\n" {*a pair case must be at corner tt*}
     seed     "case one dev --id 1e-6 --l 1 --ic 1 --pair x\n"            {*pair seed 'x' is not a positive whole number}
-    current  "case one dev --l 1 --ic 1\n"                               {*case one: no --id}
+    current  "case one dev --l 1 --ic 1\n"                               {*case one: size needs --id}
     name     "case One dev --id 1e-6 --l 1 --ic 1\n"                     {*case name 'One' is not lower-case*}
     empty    "# nothing\n"                                               {*holds no case}
     brace    "case one dev --id \{1e-6 --l 1\n"                          {*does not read*}
