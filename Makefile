@@ -8,7 +8,10 @@ PYTHON_EXE ?= python3
 FLOORPLANS := blocks/nvtctrl/nvt_sense.tcl
 CONFIGS    := signoff/nvtctrl_sky130.toml
 
-.PHONY: all sizing layout guard-ring characterise test clean
+STUDY_CORNERS := tt ss ff sf fs
+SENSE_BODY    := $(foreach c,$(STUDY_CORNERS),build/study/sense_body_$(c)/sense_body.log)
+
+.PHONY: all sizing layout guard-ring characterise sense-body-sg13g2 test clean
 
 all: sizing layout
 
@@ -25,6 +28,17 @@ guard-ring: layout
 # full characterisation of every kit device, outside CI
 characterise:
 	ilibs/bin/ilibs characterise sky130
+	ilibs/bin/ilibs characterise sg13g2
+
+# the SG13G2 sense device against current, temperature and forward body
+# bias, one ngspice run per corner, and its reduction
+sense-body-sg13g2: $(SENSE_BODY)
+	tclsh blocks/nvtctrl_sg13g2/sense_body.tcl $(foreach c,$(STUDY_CORNERS),$(c) build/study/sense_body_$(c)/sense_body.log)
+
+build/study/sense_body_%/sense_body.log: blocks/nvtctrl_sg13g2/benches/sense_body_%.sp blocks/nvtctrl_sg13g2/benches/sense_body.cir
+	rm -rf $(@D) && mkdir -p $(@D)
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(@D)/
+	cd $(@D) && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/$< > sense_body.log 2>&1
 
 test: layout
 	PYTHON_EXE=$(PYTHON_EXE) CONFIGS="$(CONFIGS)" bash tests/run.sh

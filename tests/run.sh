@@ -34,9 +34,20 @@ step ilibs_subset ./ilibs/bin/ilibs characterise sky130 --devices nfet_01v8 \
     --corners tt,ss --temps -40,80 --lengths 1 --out build/ilibs/subset --work build/ilibs/subset_work
 step ilibs_compare ./ilibs/bin/ilibs compare build/ilibs/subset/nfet_01v8.tsv ilibs/data/sky130/nfet_01v8.tsv
 step ilibs_hand tclsh tests/unit/ilibs_hand.test
+# on SG13G2 every length stays in the subset's decks: the sweep's solver
+# noise at low current depends on the deck's other instances
+step ilibs_subset_sg13g2 ./ilibs/bin/ilibs characterise sg13g2 --devices sg13_lv_nmos \
+    --corners tt,ff --temps -40,80 --out build/ilibs/subset_sg13g2 --work build/ilibs/subset_sg13g2_work
+step ilibs_compare_sg13g2 ./ilibs/bin/ilibs compare build/ilibs/subset_sg13g2/sg13_lv_nmos.tsv \
+    ilibs/data/sg13g2/sg13_lv_nmos.tsv
 
 # sizing tool: every prediction of the fixed case list against ngspice
 step ilibs_prove ./ilibs/bin/ilibs prove sky130
+step ilibs_prove_sg13g2 ./ilibs/bin/ilibs prove sg13g2
+
+# the SG13G2 sense device's uncompensated spread and forward-body correction
+step sense_body tclsh tests/unit/sense_body.test
+step sense_body_sg13g2 make -s sense-body-sg13g2
 
 # own layout checks on the built cells
 step guard_ring_nvt_sense "$PYTHON_EXE" checks/guard_ring.py build/gds/nvt_sense.gds

@@ -87,9 +87,8 @@ proc ilibs::characterise::run {kit options} {
             lappend decks $deck
         }
     }
-    set spiceinit [expr {[dict exists $kit spiceinit_path] ? [dict get $kit spiceinit_path] : ""}]
     puts "ilibs: [llength $decks] decks on [dict get $plan jobs] workers in $work"
-    set results [ilibs::runner::run $decks [dict get $plan jobs] $spiceinit]
+    set results [ilibs::runner::run $decks [dict get $plan jobs] [ilibs::kit::simulator $kit]]
 
     # a device's table goes out only if every one of its curves was read
     set written {}

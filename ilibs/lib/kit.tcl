@@ -5,6 +5,8 @@
 namespace eval ilibs::kit {
     variable required {name pdk models corners mismatch mismatch_corner vdd vgs_min vgs_max temps instance devices}
     variable device_keys {polarity model lengths widths mismatch_widths}
+    # optional: sections (corner to model section, where the names differ)
+    # and env (variables that the kit's init file reads)
 }
 
 proc ilibs::kit::known {} {
@@ -41,6 +43,16 @@ proc ilibs::kit::load {name} {
             error "ilibs: device $device of kit $name has polarity '[dict get $facts polarity]', not n or p"
         }
     }
+    if {[dict exists $kit sections]} {
+        foreach corner [concat [dict get $kit corners] [list [dict get $kit mismatch_corner]]] {
+            if {![dict exists $kit sections $corner]} {
+                error "ilibs: kit $name names no model section for corner '$corner'"
+            }
+        }
+    }
+    if {[dict exists $kit env] && [catch {dict size [dict get $kit env]}]} {
+        error "ilibs: the env of kit $name is not a list of names and values"
+    }
     set base [file join $::env(PDK_ROOT) [dict get $kit pdk]]
     if {![file isdirectory $base]} {
         error "ilibs: kit $name is not installed: $base is missing"
@@ -56,6 +68,26 @@ proc ilibs::kit::load {name} {
         dict set kit ${key}_path $path
     }
     return $kit
+}
+
+# The model section that holds a corner
+proc ilibs::kit::section {kit corner} {
+    if {[dict exists $kit sections]} {
+        return [dict get $kit sections $corner]
+    }
+    return $corner
+}
+
+# What the runner needs besides the deck: the init file and the environment
+proc ilibs::kit::simulator {kit} {
+    set setup [dict create env {}]
+    if {[dict exists $kit spiceinit_path]} {
+        dict set setup spiceinit [dict get $kit spiceinit_path]
+    }
+    if {[dict exists $kit env]} {
+        dict set setup env [dict get $kit env]
+    }
+    return $setup
 }
 
 # Sources a kit file in a scope of its own and returns its dict

@@ -6,11 +6,10 @@ namespace eval ilibs::prove {
     # relative for gm/ID and sigma(Vos), volts for VGS
     variable tolerance {gmid 0.10 vgs 0.015 sigma 0.30}
     variable pairs     60
-    variable gain      1e4
+    # gate sweep step in V; ngspice interpolates the current between steps
+    variable sweep     0.001
     # current step of the gm/ID difference quotient
     variable step      0.01
-    # drain error allowed against VDD/2
-    variable held      0.001
     variable marker    "ilibs proof: end of deck"
 }
 
@@ -88,61 +87,71 @@ proc ilibs::prove::device_line {kit device name drain gate body width length} {
     return [string map $map [dict get $kit instance]]
 }
 
-# A drain current source into each device, and a high-gain source that
-# drives the gate until the drain stands at VDD/2. Source at 0, body at
-# -VSB, all in the device's own sign.
-proc ilibs::prove::servo {kit device tag current width length} {
-    variable gain
+# One device with its drain held at VDD/2 by a source of its own, whose
+# current ngspice measures. Source at 0, gate on the swept node g, body
+# at -VSB, all in the device's own sign.
+proc ilibs::prove::device {kit device tag width length} {
     set sign [polarity $kit $device]
-    return [list "I$tag 0 d$tag [format %.6e [expr {$sign * $current}]]" \
-                 "E$tag g$tag 0 d$tag half $gain" \
-                 [device_line $kit $device $tag d$tag g$tag b $width $length]]
+    return [list "Vd$tag d$tag 0 [expr {$sign * [dict get $kit vdd] / 2.0}]" \
+                 [device_line $kit $device $tag d$tag g b $width $length]]
 }
 
 proc ilibs::prove::deck_head {kit device title section request} {
     set sign [polarity $kit $device]
     return [list "* $title" ".lib \"[dict get $kit models_path]\" $section" \
                 ".temp [dict get $request temp]" \
-                "Vhalf half 0 [expr {$sign * [dict get $kit vdd] / 2.0}]" \
+                "Vg g 0 0" \
                 "Vbody b 0 [expr {-$sign * [dict get $request vsb]}]"]
 }
 
-proc ilibs::prove::deck_tail {nodes} {
+# The gate swept over the kit's range; each measure is {name tag current}
+# and gives the gate voltage at which the device tag carries that current
+proc ilibs::prove::deck_tail {kit device measures} {
+    variable sweep
     variable marker
-    return [list ".control" "set num_threads=1" "op" "print [join $nodes]" "echo \"$marker\"" ".endc" ".end"]
+    set sign [polarity $kit $device]
+    set lines [list ".control" "set num_threads=1" \
+                   [format "dc Vg %g %g %g" [expr {$sign * [dict get $kit vgs_min]}] \
+                        [expr {$sign * [dict get $kit vgs_max]}] [expr {$sign * $sweep}]]]
+    foreach measure $measures {
+        lassign $measure name tag current
+        lappend lines [format "meas dc %s when i(Vd%s)=%.6e" $name $tag [expr {-$sign * $current}]]
+    }
+    return [concat $lines [list "echo \"$marker\"" ".endc" ".end"]]
 }
 
-# Three devices at ID (1 - step), ID and ID (1 + step)
+# One device, its gate voltage at ID (1 - step), ID and ID (1 + step)
 proc ilibs::prove::bias_deck {kit case prediction} {
     variable step
     set device [dict get $case device]
     set request [dict get $case request]
     set id [dict get $request id]
-    set lines [deck_head $kit $device "ilibs proof [dict get $case name]" [dict get $request corner] $request]
-    set nodes {}
-    foreach tag {low mid high} factor [list [expr {1.0 - $step}] 1.0 [expr {1.0 + $step}]] {
-        lappend lines {*}[servo $kit $device $tag [expr {$id * $factor}] [dict get $prediction w] [dict get $prediction l]]
-        lappend nodes v(g$tag) v(d$tag)
+    set lines [deck_head $kit $device "ilibs proof [dict get $case name]" \
+                   [ilibs::kit::section $kit [dict get $request corner]] $request]
+    lappend lines {*}[device $kit $device m [dict get $prediction w] [dict get $prediction l]]
+    set measures {}
+    foreach name {glow gmid ghigh} factor [list [expr {1.0 - $step}] 1.0 [expr {1.0 + $step}]] {
+        lappend measures [list $name m [expr {$id * $factor}]]
     }
-    return [join [concat $lines [deck_tail $nodes]] \n]\n
+    return [join [concat $lines [deck_tail $kit $device $measures]] \n]\n
 }
 
-# Pairs at ID from the kit's mismatch section, each instance its own draw
+# Pairs from the kit's mismatch section, each instance its own draw, each
+# device's gate voltage at ID
 proc ilibs::prove::pair_deck {kit case prediction} {
     variable pairs
     set device [dict get $case device]
     set request [dict get $case request]
     set lines [deck_head $kit $device "ilibs proof pairs [dict get $case name]" [dict get $kit mismatch] $request]
     lappend lines ".option seed=[dict get $case seed]"
-    set nodes {}
+    set measures {}
     for {set pair 0} {$pair < $pairs} {incr pair} {
         foreach side {a b} {
-            lappend lines {*}[servo $kit $device $side$pair [dict get $request id] \
-                                  [dict get $prediction w] [dict get $prediction l]]
-            lappend nodes v(g$side$pair) v(d$side$pair)
+            lappend lines {*}[device $kit $device $side$pair [dict get $prediction w] [dict get $prediction l]]
+            lappend measures [list g$side$pair $side$pair [dict get $request id]]
         }
     }
-    return [join [concat $lines [deck_tail $nodes]] \n]\n
+    return [join [concat $lines [deck_tail $kit $device $measures]] \n]\n
 }
 
 # ------------------------------------------------------------------
@@ -152,51 +161,36 @@ proc ilibs::prove::pair_deck {kit case prediction} {
 proc ilibs::prove::check_log {path} {
     variable marker
     ilibs::runner::check_log $path $marker \
-        {^\s*error|aborted|singular matrix|no convergence|timestep too small|gmin stepping failed|source stepping failed|no such vector}
+        {^\s*error|aborted|failed|singular matrix|no convergence|timestep too small|no such vector}
 }
 
-# Node voltages printed by the deck, in the device's own sign
-proc ilibs::prove::voltages {path sign} {
+# The measured gate voltages of a deck's log, in the device's own sign
+proc ilibs::prove::gates {path sign names} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
     set values [dict create]
     foreach line [split $text \n] {
-        if {[regexp {^\s*v\(([a-z0-9]+)\)\s*=\s*(\S+)\s*$} $line -> node value]} {
+        if {[regexp {^\s*(g[a-z0-9]+)\s*=\s*(\S+)} $line -> name value]} {
             if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
-                error "ilibs: $path gives '$value' for v($node), not a number"
+                error "ilibs: $path gives '$value' for $name, not a number"
             }
-            dict set values $node [expr {$sign * $value}]
+            dict set values $name [expr {$sign * $value}]
         }
     }
-    return $values
-}
-
-# Gate voltages of the named devices, each with its drain held at VDD/2
-proc ilibs::prove::gates {path sign tags half} {
-    variable held
-    set values [voltages $path $sign]
     set gates {}
-    foreach tag $tags {
-        foreach node [list g$tag d$tag] {
-            if {![dict exists $values $node]} {
-                error "ilibs: $path gives no v($node)"
-            }
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "ilibs: $path measures no $name"
         }
-        set drain [dict get $values d$tag]
-        if {abs($drain - $half) > $held} {
-            error [format "ilibs: the servo of %s holds its drain at %.4f V, not %.2f V, so the device cannot carry its current" \
-                       $tag $drain $half]
-        }
-        lappend gates [dict get $values g$tag]
+        lappend gates [dict get $values $name]
     }
     return $gates
 }
 
 proc ilibs::prove::read_bias {kit device dir} {
     variable step
-    set half [expr {[dict get $kit vdd] / 2.0}]
-    lassign [gates [file join $dir deck.log] [polarity $kit $device] {low mid high} $half] low mid high
+    lassign [gates [file join $dir deck.log] [polarity $kit $device] {glow gmid ghigh}] low mid high
     if {!($high > $low)} {
         error "ilibs: the gate voltage does not rise with the drain current ($low V to $high V)"
     }
@@ -206,12 +200,11 @@ proc ilibs::prove::read_bias {kit device dir} {
 
 proc ilibs::prove::read_pairs {kit device dir} {
     variable pairs
-    set half [expr {[dict get $kit vdd] / 2.0}]
-    set tags {}
+    set names {}
     for {set pair 0} {$pair < $pairs} {incr pair} {
-        lappend tags a$pair b$pair
+        lappend names ga$pair gb$pair
     }
-    set gates [gates [file join $dir deck.log] [polarity $kit $device] $tags $half]
+    set gates [gates [file join $dir deck.log] [polarity $kit $device] $names]
     set offsets [lmap {a b} $gates {expr {$a - $b}}]
     return [dict create sigma [ilibs::pelgrom::sigma $offsets]]
 }
@@ -391,9 +384,8 @@ proc ilibs::prove::run {kit options} {
                                check ilibs::prove::check_log reader [list ilibs::prove::read_pairs $kit $device]]
         }
     }
-    set spiceinit [expr {[dict exists $kit spiceinit_path] ? [dict get $kit spiceinit_path] : ""}]
     puts "ilibs: [llength $cases] cases, [llength $decks] decks on [dict get $plan jobs] workers in [dict get $plan work]"
-    set outcomes [expr {[llength $decks] ? [ilibs::runner::run_all $decks [dict get $plan jobs] $spiceinit] : {}}]
+    set outcomes [expr {[llength $decks] ? [ilibs::runner::run_all $decks [dict get $plan jobs] [ilibs::kit::simulator $kit]] : {}}]
 
     lassign [verdicts [dict get $kit name] $cases $predictions $refusals $outcomes $listed] report misses unexpected
     set total [llength $cases]

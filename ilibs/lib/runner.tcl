@@ -16,13 +16,15 @@ proc ilibs::runner::cores {} {
 # Each deck is a dict: name, dir, text, reader, a command prefix that is
 # called with the deck's folder and returns its result, and optionally
 # check, a command prefix called with the log's path before the reader
-# (ilibs::spice::check_log if absent). Runs them with at most jobs ngspice
+# (ilibs::spice::check_log if absent). The setup is a dict that may hold
+# spiceinit, a file copied beside each deck, and env, variables set for
+# ngspice (ilibs::kit::simulator). Runs the decks with at most jobs ngspice
 # processes and returns a dict from name to result. Any failure stops new
 # launches and makes the whole call fail.
-proc ilibs::runner::run {decks jobs spiceinit} {
+proc ilibs::runner::run {decks jobs setup} {
     variable state
-    start_state $decks $jobs 1
-    while {[launch $jobs $spiceinit]} {
+    start_state $decks $jobs $setup 1
+    while {[launch $jobs $setup]} {
         vwait ilibs::runner::state
     }
     set failures [dict get $state failures]
@@ -34,16 +36,16 @@ proc ilibs::runner::run {decks jobs spiceinit} {
 
 # Runs every deck whatever the others do. Returns a dict from name to
 # {ok RESULT} or {error MESSAGE}.
-proc ilibs::runner::run_all {decks jobs spiceinit} {
+proc ilibs::runner::run_all {decks jobs setup} {
     variable state
-    start_state $decks $jobs 0
-    while {[launch $jobs $spiceinit]} {
+    start_state $decks $jobs $setup 0
+    while {[launch $jobs $setup]} {
         vwait ilibs::runner::state
     }
     return [dict get $state outcomes]
 }
 
-proc ilibs::runner::start_state {decks jobs stop} {
+proc ilibs::runner::start_state {decks jobs setup stop} {
     variable state
     if {![string is integer -strict $jobs] || $jobs < 1} {
         error "ilibs: --jobs must be a positive whole number, not '$jobs'"
@@ -51,18 +53,21 @@ proc ilibs::runner::start_state {decks jobs stop} {
     if {[auto_execok ngspice] eq ""} {
         error "ilibs: ngspice is not on PATH"
     }
+    if {[catch {dict size $setup}]} {
+        error "ilibs: the simulator setup is not a dict"
+    }
     set state [dict create queue $decks running 0 done 0 total [llength $decks] stop $stop \
                    failures {} results {} outcomes {} finished 0]
 }
 
 # Starts queued decks up to the limit; returns whether anything is left to wait for
-proc ilibs::runner::launch {jobs spiceinit} {
+proc ilibs::runner::launch {jobs setup} {
     variable state
     while {[dict get $state running] < $jobs && [llength [dict get $state queue]]
            && !([dict get $state stop] && [llength [dict get $state failures]])} {
         set deck [lindex [dict get $state queue] 0]
         dict set state queue [lrange [dict get $state queue] 1 end]
-        if {[catch {start $deck $spiceinit} message]} {
+        if {[catch {start $deck $setup} message]} {
             dict lappend state failures "[dict get $deck name]: $message"
             dict set state outcomes [dict get $deck name] [list error $message]
             continue
@@ -72,18 +77,24 @@ proc ilibs::runner::launch {jobs spiceinit} {
     return [expr {[dict get $state running] > 0}]
 }
 
-proc ilibs::runner::start {deck spiceinit} {
+proc ilibs::runner::start {deck setup} {
     set dir [dict get $deck dir]
     file delete -force $dir
     file mkdir $dir
     set channel [open [file join $dir deck.sp] w]
     puts -nonewline $channel [dict get $deck text]
     close $channel
-    if {$spiceinit ne ""} {
-        file copy -force $spiceinit [file join $dir .spiceinit]
+    if {[dict exists $setup spiceinit]} {
+        file copy -force [dict get $setup spiceinit] [file join $dir .spiceinit]
+    }
+    set assignments {}
+    if {[dict exists $setup env]} {
+        dict for {name value} [dict get $setup env] {
+            lappend assignments $name=$value
+        }
     }
     set log [open [file join $dir deck.log] w]
-    set pipe [open |[list sh -c {cd "$1" && exec ngspice -b deck.sp} ilibs $dir 2>@1] r]
+    set pipe [open |[list env {*}$assignments sh -c {cd "$1" && exec ngspice -b deck.sp} ilibs $dir 2>@1] r]
     fconfigure $pipe -blocking 0
     fileevent $pipe readable [list ilibs::runner::drain $pipe $log $deck]
 }

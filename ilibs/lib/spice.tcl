@@ -43,7 +43,7 @@ proc ilibs::spice::sweep_deck {kit device corner temps lengths} {
     set start [dict get $kit vgs_min]
     set stop [dict get $kit vgs_max]
 
-    set lines [header $kit "ilibs sweep $device $corner" $corner]
+    set lines [header $kit "ilibs sweep $device $corner" [ilibs::kit::section $kit $corner]]
     lappend lines "Vg g 0 0" "Vb b 0 0"
     set currents {}
     set index 0

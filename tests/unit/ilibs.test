@@ -534,6 +534,72 @@ test kit-fake-root {kit loads from a PDK_ROOT holding its files} -setup {
     restore_environment
 } -result {sky130.lib.spice spinit}
 
+test kit-sg13g2 {SG13G2 loads with its sections, init file and environment} -setup {
+    save_environment
+    set ::env(PDK_ROOT) [fake_pdk ihp_pdk {ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib
+                                            ihp-sg13g2/libs.tech/ngspice/.spiceinit}]
+} -body {
+    set sg [ilibs::kit::load sg13g2]
+    set setup [ilibs::kit::simulator $sg]
+    list [ilibs::kit::section $sg ss] [dict get $sg mismatch] [dict get $setup env] \
+        [file tail [dict get $setup spiceinit]]
+} -cleanup {
+    restore_environment
+} -result {mos_ss mos_tt_mismatch {PDK ihp-sg13g2} .spiceinit}
+
+# A kit file written for one test, in a copy of the kits folder
+proc kit_variant {name text} {
+    set folder [file join [temporaryDirectory] kits_$name]
+    file mkdir [file join $folder kits]
+    set channel [open [file join $folder kits $name.tcl] w]
+    puts $channel $text
+    close $channel
+    return $folder
+}
+
+set variant_base {
+    dict set kit name nosect
+    dict set kit pdk sky130A
+    dict set kit models libs.tech/combined/sky130.lib.spice
+    dict set kit corners {tt ss}
+    dict set kit mismatch mm
+    dict set kit mismatch_corner tt
+    dict set kit vdd 1.2
+    dict set kit vgs_min -0.4
+    dict set kit vgs_max 1.5
+    dict set kit temps {25}
+    dict set kit instance {X@name @d @g @s @b @model}
+    dict set kit devices {}
+}
+
+test kit-section-missing {sections that leave out a corner} -setup {
+    save_environment
+    set ::env(PDK_ROOT) [fake_pdk full_pdk $model_files]
+    set saved $ilibs::root
+    set ilibs::root [kit_variant nosect "$variant_base\ndict set kit sections {tt mos_tt}"]
+} -body {
+    ilibs::kit::load nosect
+} -cleanup {
+    set ilibs::root $saved
+    restore_environment
+} -returnCodes error -result {ilibs: kit nosect names no model section for corner 'ss'}
+
+test kit-env-garbled {environment that is not names and values} -setup {
+    save_environment
+    set ::env(PDK_ROOT) [fake_pdk full_pdk $model_files]
+    set saved $ilibs::root
+    set ilibs::root [kit_variant nosect "$variant_base\ndict set kit env {PDK}"]
+} -body {
+    ilibs::kit::load nosect
+} -cleanup {
+    set ilibs::root $saved
+    restore_environment
+} -returnCodes error -result {ilibs: the env of kit nosect is not a list of names and values}
+
+test kit-section-default {without sections a corner is its own section} -body {
+    ilibs::kit::section [dict create corners {tt}] tt
+} -result tt
+
 # The option checks need the kit's description only, so the kit is loaded
 # from the fake PDK_ROOT of the test above.
 save_environment
@@ -747,6 +813,26 @@ test runner-mixed {one failing deck among two fails the call} -body {
 test runner-jobs-zero {no workers} -body {
     ilibs::runner::run [list [runner_deck good $runner_good]] 0 ""
 } -returnCodes error -result {ilibs: --jobs must be a positive whole number, not '0'}
+
+proc read_setup {dir} {
+    set channel [open [file join $dir deck.log] r]
+    set text [read $channel]
+    close $channel
+    regexp -line {^ilibs value .*$} $text line
+    return [list [file exists [file join $dir .spiceinit]] [string trim $line]]
+}
+
+test runner-setup {init file copied beside the deck and the environment set for ngspice} -body {
+    set init [write_text runner_init "* an init file\n"]
+    set deck [runner_deck setup [list {echo "ilibs value $ilibs_runner_test"} {echo "ilibs: deck complete"}]]
+    dict set deck reader read_setup
+    set results [ilibs::runner::run [list $deck] 1 [dict create spiceinit $init env {ilibs_runner_test seen}]]
+    dict get $results setup
+} -output "*ilibs: 1/1 setup*" -match glob -result {1 {ilibs value seen}}
+
+test runner-setup-garbled {a setup that is not a dict} -body {
+    ilibs::runner::run [list [runner_deck good $runner_good]] 1 {spiceinit}
+} -returnCodes error -result {ilibs: the simulator setup is not a dict}
 
 # ------------------------------------------------------------------
 # Command line

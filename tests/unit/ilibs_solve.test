@@ -401,9 +401,9 @@ test judge-no-sigma {pair case whose simulation has no sigma} -body {
     ilibs::prove::judge [dict create name one seed 1] {vgs 0.6 gmid 10 sigma 1} {vgs 0.6 gmid 10}
 } -returnCodes error -result {ilibs: case one has no sigma to judge}
 
-# Printed node voltages of a bias deck
-proc bias_log {name low mid high {drain 0.6} {marker 1}} {
-    set text "Circuit: * ilibs proof\nv(glow) = $low\nv(dlow) = $drain\nv(gmid) = $mid\nv(dmid) = $drain\nv(ghigh) = $high\nv(dhigh) = $drain\n"
+# Measured gate voltages of a bias deck, as ngspice prints them
+proc bias_log {name low mid high {marker 1}} {
+    set text "Circuit: * ilibs proof\nglow                =  $low\ngmid                =  $mid\nghigh               =  $high\n"
     if {$marker} {
         append text "$ilibs::prove::marker\n"
     }
@@ -412,7 +412,7 @@ proc bias_log {name low mid high {drain 0.6} {marker 1}} {
     return [file join [temporaryDirectory] $name]
 }
 
-test read-bias {gm/ID from three operating points} -body {
+test read-bias {gm/ID from the gate voltages at three currents} -body {
     set dir [bias_log bias_good 0.5990 0.6 0.6010]
     set result [ilibs::prove::read_bias $fake_kit dev $dir]
     list [dict get $result vgs] [near [dict get $result gmid] [expr {log(1.01 / 0.99) / 0.002}] 1e-9]
@@ -421,38 +421,70 @@ test read-bias {gm/ID from three operating points} -body {
 test read-bias-pmos {PMOS voltages in the device's own sign} -body {
     set kit $fake_kit
     dict set kit devices dev polarity p
-    set dir [bias_log bias_pmos -0.5990 -0.6 -0.6010 -0.6]
-    dict get [ilibs::prove::read_bias $kit dev $dir] vgs
-} -result 0.6
-
-test read-bias-drain {drain held 2 mV off VDD/2} -body {
-    ilibs::prove::read_bias $fake_kit dev [bias_log bias_drain 0.599 0.6 0.601 0.602]
-} -returnCodes error -match glob -result {*servo of low holds its drain at 0.6020 V, not 0.60 V*}
-
-test read-bias-drain-inside {drain held 0.9 mV off VDD/2} -body {
-    dict get [ilibs::prove::read_bias $fake_kit dev [bias_log bias_drain_in 0.599 0.6 0.601 0.6009]] vgs
-} -result 0.6
+    set dir [bias_log bias_pmos -0.5990 -0.6 -0.6010]
+    set result [ilibs::prove::read_bias $kit dev $dir]
+    list [dict get $result vgs] [near [dict get $result gmid] [expr {log(1.01 / 0.99) / 0.002}] 1e-9]
+} -result {0.6 ok}
 
 test read-bias-falling {gate voltage that falls with the current} -body {
     ilibs::prove::read_bias $fake_kit dev [bias_log bias_falling 0.601 0.6 0.599]
 } -returnCodes error -match glob -result {*does not rise with the drain current*}
 
-test read-bias-word {node voltage that is not a number} -body {
-    ilibs::prove::read_bias $fake_kit dev [bias_log bias_word 0.599 abc 0.601]
-} -returnCodes error -match glob -result {*gives 'abc' for v(gmid), not a number}
+test read-bias-equal {the same gate voltage at both currents} -body {
+    ilibs::prove::read_bias $fake_kit dev [bias_log bias_equal 0.6 0.6 0.6]
+} -returnCodes error -match glob -result {*does not rise with the drain current*}
 
-test read-bias-missing-node {log without one node} -body {
+test read-bias-word {measure that is not a number} -body {
+    ilibs::prove::read_bias $fake_kit dev [bias_log bias_word 0.599 abc 0.601]
+} -returnCodes error -match glob -result {*gives 'abc' for gmid, not a number}
+
+test read-bias-missing-node {log without one measure} -body {
     set dir [file join [temporaryDirectory] bias_node]
-    write_text bias_node/deck.log "v(glow) = 0.5\nv(dlow) = 0.6\n"
+    write_text bias_node/deck.log "glow = 0.5\nghigh = 0.7\n"
     ilibs::prove::read_bias $fake_kit dev $dir
-} -returnCodes error -match glob -result {*gives no v(gmid)}
+} -returnCodes error -match glob -result {*measures no gmid}
+
+# The decks: the gate swept over the kit's range in the device's sign,
+# and each measure at the drain current with the source's sign
+proc deck_lines {polarity what} {
+    set kit $::fake_kit
+    dict set kit devices dev polarity $polarity
+    dict set kit vgs_min -0.4
+    dict set kit vgs_max 1.5
+    dict set kit instance {X@name @d @g @s @b @model w=@wu l=@lu}
+    dict set kit models_path /models.lib
+    set case [dict create name one device dev seed 7 \
+                  request [dict create id 1e-6 corner tt temp 25 vsb -0.3]]
+    set text [ilibs::prove::${what}_deck $kit $case {w 2 l 1}]
+    return [split $text \n]
+}
+
+test bias-deck-nmos {NMOS sweep, body and currents} -body {
+    set lines [deck_lines n bias]
+    list [lsearch -inline -glob $lines {dc Vg *}] [lsearch -inline -glob $lines {Vbody *}] \
+        [lsearch -inline -glob $lines {Vdm *}] [lsearch -all -inline -glob $lines {meas *}] \
+        [lsearch -inline -glob $lines {Xm *}]
+} -result {{dc Vg -0.4 1.5 0.001} {Vbody b 0 0.3} {Vdm dm 0 0.6} {{meas dc glow when i(Vdm)=-9.900000e-07} {meas dc gmid when i(Vdm)=-1.000000e-06} {meas dc ghigh when i(Vdm)=-1.010000e-06}} {Xm dm g 0 b fake_dev w=2.0000u l=1.0000u}}
+
+test bias-deck-pmos {PMOS sweep, body and currents in the other sign} -body {
+    set lines [deck_lines p bias]
+    list [lsearch -inline -glob $lines {dc Vg *}] [lsearch -inline -glob $lines {Vbody *}] \
+        [lsearch -inline -glob $lines {Vdm *}] [lsearch -inline -glob $lines {meas dc gmid *}]
+} -result {{dc Vg 0.4 -1.5 -0.001} {Vbody b 0 -0.3} {Vdm dm 0 -0.6} {meas dc gmid when i(Vdm)=1.000000e-06}}
+
+test pair-deck {60 pairs from the mismatch section with the case's seed} -body {
+    set lines [deck_lines n pair]
+    list [lindex $lines 1] [lsearch -inline -glob $lines {.option seed=*}] \
+        [llength [lsearch -all -glob $lines {X* fake_dev *}]] [llength [lsearch -all -glob $lines {meas dc g*}]] \
+        [lsearch -inline -glob $lines {meas dc gb59 *}]
+} -result {{.lib "/models.lib" mm} {.option seed=7} 120 120 {meas dc gb59 when i(Vdb59)=-1.000000e-06}}
 
 test check-log-good {log with the end marker} -body {
     ilibs::prove::check_log [file join [bias_log log_good 0.599 0.6 0.601] deck.log]
 } -result {}
 
 test check-log-short {log without the end marker} -body {
-    ilibs::prove::check_log [file join [bias_log log_short 0.599 0.6 0.601 0.6 0] deck.log]
+    ilibs::prove::check_log [file join [bias_log log_short 0.599 0.6 0.601 0] deck.log]
 } -returnCodes error -match glob -result {*did not reach the end of the deck*}
 
 test check-log-convergence {log reporting a failed operating point} -body {
@@ -463,25 +495,29 @@ test check-log-missing {no log} -body {
     ilibs::prove::check_log [file join [temporaryDirectory] none.log]
 } -returnCodes error -match glob -result {ilibs: log * is missing}
 
+test check-log-measure {log reporting a measure that found no crossing} -body {
+    ilibs::prove::check_log [write_text log_meas.log " meas dc gmid when i(vdm)=-1.000000e-06 failed!\n$ilibs::prove::marker\n"]
+} -returnCodes error -match glob -result {*reported 'meas dc gmid when i(vdm)=-1.000000e-06 failed!'*}
+
 test read-pairs {sigma of 60 offsets of +1 and -1 mV} -body {
     set text ""
     for {set pair 0} {$pair < 60} {incr pair} {
         set offset [expr {$pair % 2 ? 0.001 : -0.001}]
-        append text "v(ga$pair) = [expr {0.6 + $offset}]\nv(da$pair) = 0.6\nv(gb$pair) = 0.6\nv(db$pair) = 0.6\n"
+        append text "ga$pair = [expr {0.6 + $offset}]\ngb$pair = 0.6\n"
     }
     write_text pairs/deck.log $text
     near [dict get [ilibs::prove::read_pairs $fake_kit dev [file join [temporaryDirectory] pairs]] sigma] \
         [expr {0.001 * sqrt(60.0 / 59.0)}] 1e-12
 } -result ok
 
-test read-pairs-short {59 pairs printed} -body {
+test read-pairs-short {59 pairs measured} -body {
     set text ""
     for {set pair 0} {$pair < 59} {incr pair} {
-        append text "v(ga$pair) = 0.6\nv(da$pair) = 0.6\nv(gb$pair) = 0.6\nv(db$pair) = 0.6\n"
+        append text "ga$pair = 0.6\ngb$pair = 0.6\n"
     }
     write_text pairs_short/deck.log $text
     ilibs::prove::read_pairs $fake_kit dev [file join [temporaryDirectory] pairs_short]
-} -returnCodes error -match glob -result {*gives no v(ga59)}
+} -returnCodes error -match glob -result {*measures no ga59}
 
 # Verdicts: a good case, a missing case, a refused case and a failed deck
 set verdict_cases [list [dict create name good] [dict create name off] [dict create name refused] \
