@@ -25,10 +25,11 @@ layout:
 guard-ring: layout
 	$(PYTHON_EXE) checks/guard_ring.py build/gds/nvt_sense.gds
 
-# full characterisation of every kit device, outside CI
+# full characterisation of every kit device, outside CI; SKY130 comes
+# last because its refused pfet_01v8 makes the command fail
 characterise:
-	ilibs/bin/ilibs characterise sky130
 	ilibs/bin/ilibs characterise sg13g2
+	ilibs/bin/ilibs characterise sky130
 
 # the SG13G2 sense device against current, temperature and forward body
 # bias, one ngspice run per corner, and its reduction

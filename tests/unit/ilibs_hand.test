@@ -457,6 +457,48 @@ test avt-nfet-small "nfet_01v8 A_VT at 0.42 x 0.5 um over 64 x 4 um, stored and 
     list [expr {$stored > 1.3}] [expr {$card > 1.3}]
 } -result {1 1}
 
+# SG13G2: the mismatch cards give one VT sigma per device, delvto_mm over
+# sqrt(W L) in um, so the pair's A_VT is sqrt(2) delvto_mm at every size
+proc hand::sg13g2_avt {device} {
+    set path [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models sg13g2_moslv_mismatch.lib]
+    if {![file readable $path]} {
+        error "hand: $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set kind [string map {sg13_lv_ ""} $device]
+    if {![regexp -line "^\\.param\\s+sg13g2_lv_${kind}_delvto_mm\\s*=\\s*(\\S+)" $text -> sigma]
+        || ![string is double -strict $sigma]} {
+        error "hand: $path holds no delvto_mm for $device"
+    }
+    return [expr {sqrt(2.0) * $sigma * 1000.0}]
+}
+
+puts "A_VT of a pair, stored against the card, SG13G2 mos_tt_mismatch 25 C"
+foreach device {sg13_lv_nmos sg13_lv_pmos} {
+    foreach length {0.5 1 2 4} {
+        test avt-$device-$length "A_VT of $device at L = $length um, geometric mean over the widths" -body {
+            set path [file join $::root ilibs data sg13g2 $device.tsv]
+            lassign [ilibs::table::read $path] names rows
+            set reference [hand::row $path tt 25 $length]
+            set expected [hand::sg13g2_avt $device]
+            set sum 0.0
+            set count 0
+            foreach name $names {
+                if {[regexp {^avt_w(.+)_mv_um$} $name -> width]} {
+                    set stored [dict get $reference $name]
+                    puts [format "  %s L = %s W = %s: stored %.3f  card %.3f  ratio %.3f" \
+                              $device $length $width $stored $expected [expr {$stored / $expected}]]
+                    set sum [expr {$sum + log($stored / $expected)}]
+                    incr count
+                }
+            }
+            hand::compare "avt geometric mean, $device L = $length" [expr {exp($sum / $count)}] 1.0 0.15
+        } -result {}
+    }
+}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

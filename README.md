@@ -4,7 +4,7 @@ ILIBS is a Tcl sizing tool for analog design in weak and moderate inversion, pro
 
 ## 1 State
 
-The sense cell `nvt_sense` of NVTCTRL on SKY130 is built from its leaf cells by the tiler and passes DRC, LVS, extraction and its faults in `signoff`. The sizing tool characterises three of the four SKY130 devices, stores their tables in `ilibs/data/sky130/`, sizes the NVTCTRL devices from them, and proves its predictions against ngspice (the tool's datasheet is `doc/ilibs.md`). Everything else of the specification is listed in `signoff/pending`, which CI prints.
+The sense cell `nvt_sense` of NVTCTRL on SKY130 is built from its leaf cells by the tiler and passes DRC, LVS, extraction and its faults in `signoff`. The sizing tool characterises three of the four SKY130 devices and both SG13G2 low-voltage devices, stores their tables in `ilibs/data/KIT/`, sizes the NVTCTRL devices from them, and proves its predictions against ngspice on both kits (the tool's datasheet is `doc/ilibs.md`). A bench of the SG13G2 sense device gives the figures on which the SG13G2 port of NVTCTRL will start. Everything else of the specification is listed in `signoff/pending`, which CI prints.
 
 ## 2 Tools
 
@@ -17,8 +17,9 @@ The commands are given in the following table.
 | Command | Does |
 |---|---|
 | `make` | Prints the NVTCTRL sizing table from the committed tables (`ilibs size --request blocks/nvtctrl/sizing.tcl`, no simulation) and builds every layout from source (GDS to `build/gds/`) |
-| `make test` | The test command: builds the layouts, runs the unit tests and the own layout checks, characterises a fixed subset again and compares it with the stored tables, runs the sizing tool's proof (`ilibs prove sky130`), runs `signoff run` on every configuration (whose faults include the tool's two fault patches), and ends with one line `N passed, N failed` |
-| `make characterise` | Characterises every SKY130 device and rewrites `ilibs/data/sky130/` (outside CI, about 40 s on 8 cores). It ends with an error, because the tool refuses `pfet_01v8`, whose row stands in `signoff/pending` |
+| `make test` | The test command: builds the layouts, runs the unit tests and the own layout checks, characterises a fixed subset again and compares it with the stored tables, runs the sizing tool's proof on both kits (`ilibs prove sky130`, `ilibs prove sg13g2`), runs the SG13G2 sense bench, runs `signoff run` on every configuration (whose faults include the tool's two fault patches on each kit), and ends with one line `N passed, N failed` |
+| `make characterise` | Characterises every SG13G2 and SKY130 device and rewrites `ilibs/data/sg13g2/` and `ilibs/data/sky130/` (outside CI, about 55 s on 8 cores). It ends with an error, because the tool refuses SKY130's `pfet_01v8`, whose row stands in `signoff/pending` |
+| `make sense-body-sg13g2` | Runs the SG13G2 sense bench at the five corners (`blocks/nvtctrl_sg13g2/benches/`) and prints its reduction: the uncompensated VGS span and the forward-body correction |
 
 The sizing tool is called as `ilibs/bin/ilibs COMMAND`, and `ilibs/bin/ilibs help` lists its commands.
 
@@ -32,6 +33,7 @@ CI runs `.ci/run`, which installs what is missing, runs `make test` with an empt
 | `layout/tiler/` | Kit-neutral placement, straps, rings and isolated wells |
 | `layout/sky130/` | `rules.tcl` (the kit's numbers) and `leaf/` (hand-drawn leaf cells) |
 | `blocks/nvtctrl/` | Schematics, floorplans, the sizing request `sizing.tcl` and `benches/` |
+| `blocks/nvtctrl_sg13g2/` | The SG13G2 port's sense bench and its reduction `sense_body.tcl` |
 | `checks/` | The project's own layout checks |
 | `signoff/` | Configurations, the locked limits and `pending` |
 | `tests/` | `unit/`, `cases/`, `fixtures/` and `faults/` (deliberate test-bug patches) |

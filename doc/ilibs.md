@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-ilibs characterises a kit's transistors with ngspice and stores, per device, process corner, temperature, channel length and width, the EKV parameters that the solver needs: the slope factor n, the specific current per square Ispec_sq, the threshold VT0, the body-effect slopes for forward and reverse bias, and the simulated gm/ID at 20 inversion coefficients. Pelgrom coefficients come from Monte Carlo pairs of the kit's mismatch sections. The tables are generated files, committed in `ilibs/data/KIT/` with the command that wrote them in their header. The solver (`ilibs size`) sizes a device or a block's list of devices from the tables alone, and `ilibs prove` holds its predictions against independent ngspice runs. This release covers SKY130.
+ilibs characterises a kit's transistors with ngspice and stores, per device, process corner, temperature, channel length and width, the EKV parameters that the solver needs: the slope factor n, the specific current per square Ispec_sq, the threshold VT0, the body-effect slopes for forward and reverse bias, and the simulated gm/ID at 20 inversion coefficients. Pelgrom coefficients come from Monte Carlo pairs of the kit's mismatch sections. The tables are generated files, committed in `ilibs/data/KIT/` with the command that wrote them in their header. The solver (`ilibs size`) sizes a device or a block's list of devices from the tables alone, and `ilibs prove` holds its predictions against independent ngspice runs. It covers SKY130 (`nfet_01v8`, `nfet_01v8_lvt`, `pfet_01v8_lvt`; `pfet_01v8` is refused, section 8) and IHP SG13G2 (`sg13_lv_nmos`, `sg13_lv_pmos`). Everything that differs between the kits is in the kit files `ilibs/kits/KIT.tcl`: model file and sections, init file and its environment, sweep ranges, lengths and widths.
 
 The commands are given in the following table. Each takes `--help`.
 
@@ -20,22 +20,24 @@ An unknown kit, an unset PDK_ROOT, a missing model file, or a device, corner, te
 
 ### 2.1 Decks
 
-Each deck runs in a folder of its own under `build/ilibs/KIT/`, as one ngspice process with one thread, with the kit's init file copied beside it as `.spiceinit`. Up to `--jobs` decks run at once (by default, one per core), and a line `done/total name` is printed as each one ends. A deck fails when ngspice exits with an error, when its log reports an error, an aborted analysis or a missing vector, when it does not reach its closing echo, or when an output file is missing, short, or holds a line that is not a row of numbers. Every analysis is preceded by `destroy all`, so that a failed analysis leaves no earlier plot for `wrdata` to write. One failed deck stops further launches and makes the command fail, and the tables are written only after every deck has passed. A table is written beside its target and renamed, so a failed run leaves the committed table in place. No deck is retried, and nothing is limited by time.
+Each deck runs in a folder of its own under `build/ilibs/KIT/`, as one ngspice process with one thread, with the kit's init file copied beside it as `.spiceinit` and the environment that the kit file names (SG13G2's init file loads the PSP model from `$PDK_ROOT/$PDK`, so ngspice runs with PDK=ihp-sg13g2). Up to `--jobs` decks run at once (by default, one per core), and a line `done/total name` is printed as each one ends. A deck fails when ngspice exits with an error, when its log reports an error, an aborted analysis or a missing vector, when it does not reach its closing echo, or when an output file is missing, short, or holds a line that is not a row of numbers. Every analysis is preceded by `destroy all`, so that a failed analysis leaves no earlier plot for `wrdata` to write. One failed deck stops further launches and makes the command fail, and the tables are written only after every deck has passed. A table is written beside its target and renamed, so a failed run leaves the committed table in place. No deck is retried, and nothing is limited by time.
 
 The sweep settings are given in the following table. Voltages are in the device's own sign (VSG, VSD and VBS for a PMOS, so that a positive VSB is reverse bias for both polarities).
 
-| Setting | SKY130 |
-|---|---|
-| Model sections | tt, ss, ff, sf, fs of `libs.tech/combined/sky130.lib.spice` |
-| Temperatures | -40, -10, 25, 55, 80 °C, set by `option temp` inside one deck |
-| Channel lengths | 0.5, 1, 2, 4 um |
-| Widths of the sweep devices | 0.42, 1, 2, 4, 7 and 64 um at every length (2, 4, 7 and 64 um for pfet_01v8_lvt) |
-| VGS | -0.4 V to 1.8 V in 5 mV steps, at VDS = 0.6 V (VDD/2) |
-| VSB | -0.4 V (forward) to 0.4 V (reverse) in 0.1 V steps |
-| Mismatch section | tt_mm at 25 °C, `.option seed` fixed per device and length |
-| Mismatch pairs | 60 pairs at each of the widths 0.42, 1.5, 6, 24 and 64 um, all in one deck per length |
+| Setting | SKY130 | SG13G2 |
+|---|---|---|
+| Model sections | tt, ss, ff, sf, fs of `libs.tech/combined/sky130.lib.spice` | mos_tt, mos_ss, mos_ff, mos_sf, mos_fs of `libs.tech/ngspice/models/cornerMOSlv.lib`, named per corner in the kit file |
+| Temperatures | -40, -10, 25, 55, 80 °C, set by `option temp` inside one deck | The same |
+| Channel lengths | 0.5, 1, 2, 4 um | The same |
+| Widths of the sweep devices | 0.42, 1, 2, 4, 7 and 64 um at every length (2, 4, 7 and 64 um for pfet_01v8_lvt) | 0.3, 1, 2, 4, 8 and 16 um |
+| VGS | -0.4 V to 1.8 V in 5 mV steps, at VDS = 0.6 V (VDD/2) | -0.4 V to 1.5 V in 5 mV steps, at VDS = 0.6 V |
+| VSB | -0.4 V (forward) to 0.4 V (reverse) in 0.1 V steps | The same |
+| Mismatch section | tt_mm at 25 °C, `.option seed` fixed per device and length | mos_tt_mismatch at 25 °C, the same seeds |
+| Mismatch pairs | 60 pairs at each of the widths 0.42, 1.5, 6, 24 and 64 um, all in one deck per length | 60 pairs at each of 0.3, 1, 2.5, 6 and 16 um |
 
-The sweep deck holds one device per length and width at one corner, with every temperature and body voltage, so a full SKY130 run has 20 sweep decks and 16 mismatch decks. The widths follow the kit's width bins. At a fixed current per square, VGS moves by 10 to 18 mV between W = 0.42 and 7 um for the NMOS devices and by up to 60 mV for pfet_01v8_lvt (L = 0.5 um), and it stays within 1 mV above 7 um. Below 2 um the low-current hump of pfet_01v8_lvt (section 8) cuts its plateau under one decade at -40 °C and L = 4 um, so those widths are not swept for that device. The regular SKY130 PMOS `pfet_01v8` is swept like the others but has no table (section 5).
+The sweep deck holds one device per length and width at one corner, with every temperature and body voltage, so a full SKY130 run has 20 sweep decks and 16 mismatch decks. The widths follow the kit's width bins. At a fixed current per square, VGS moves by 10 to 18 mV between W = 0.42 and 7 um for the NMOS devices and by up to 60 mV for pfet_01v8_lvt (L = 0.5 um), and it stays within 1 mV above 7 um. Below 2 um the low-current hump of pfet_01v8_lvt (section 8) cuts its plateau under one decade at -40 °C and L = 4 um, so those widths are not swept for that device. The regular SKY130 PMOS `pfet_01v8` is swept like the others but has no table (section 8).
+
+A full SG13G2 run has 10 sweep decks and 8 mismatch decks. The SG13G2 model has no width bins, but its threshold moves with the width of a finger. At L = 1 um, tt, 25 °C and 100 nA per um of width, the NMOS VGS is 202 mV from W = 0.5 to 1 um and falls by about 15 mV for each doubling of W above 4 um, to 127 mV at 64 um and 110 mV at 200 um. At L = 4 um and 10 nA per um, the PMOS VSG is 316 to 318 mV from W = 8 to 16 um, 336 mV at 24 um and 463 mV at 64 um. These figures come from single-finger sweeps run here (`sg13_lv_nmos` and `sg13_lv_pmos` with ng = 1, ngspice-45). Measured devices settle above a few um, as reported in the PDK's issue tracker (IHP-Open-PDK issue 46, "VTH vs. W"). The SG13G2 tables therefore stop at W = 16 um, and a wider device is drawn as fingers or units of at most 16 um, which is what the tables describe.
 
 ### 2.2 Reduction
 
@@ -68,7 +70,7 @@ Each mismatch deck sweeps VGS for 60 pairs at each width, every instance drawing
 
 ## 3 Stored tables
 
-Each device has one tab-separated file, `ilibs/data/KIT/DEVICE.tsv`, with one row per corner, temperature, length and width (600 rows for the NMOS devices, 400 for pfet_01v8_lvt). Comment lines at the top name the generating command. The columns are given in the following table.
+Each device has one tab-separated file, `ilibs/data/KIT/DEVICE.tsv`, with one row per corner, temperature, length and width (600 rows for the SKY130 NMOS devices and both SG13G2 devices, 400 for pfet_01v8_lvt). Comment lines at the top name the generating command. The columns are given in the following table.
 
 | Column | Unit | Meaning |
 |---|---|---|
@@ -81,9 +83,13 @@ Each device has one tab-separated file, `ilibs/data/KIT/DEVICE.tsv`, with one ro
 | avt_wW_mv_um, abeta_wW_pct_um, rho_wW | mV um, % um | A_VT, A_beta and their correlation at mismatch width W (the same on every row of a length) |
 | gmid_icX | 1/V | Simulated gm/ID at IC = X |
 
-CI characterises a fixed subset again (nfet_01v8, tt and ss, -40 and 80 °C, L = 1 um, and its mismatch deck) and compares it with the committed rows by `ilibs compare`. The limits are 0.002 on n, 0.5 % on Ispec_sq and gm/ID, 0.5 mV on VT0, 0.002 on the body slopes, 1 % on A_VT and A_beta, and 0.01 on rho.
+CI characterises a fixed subset of each kit again and compares it with the committed rows by `ilibs compare`: nfet_01v8 at tt and ss, -40 and 80 °C, L = 1 um, with its mismatch deck, and sg13_lv_nmos at tt and ff, -40 and 80 °C, every length, with its four mismatch decks. The limits are 0.002 on n, 0.5 % on Ispec_sq and gm/ID, 0.5 mV on VT0, 0.002 on the body slopes, 1 % on A_VT and A_beta, and 0.01 on rho.
 
-## 4 SKY130 results
+The SG13G2 subset keeps every length because its sweeps carry solver noise that depends on the other devices in the deck. A subset of sg13_lv_pmos at L = 2 um alone (6 devices in the deck, not 24) missed 110 of the limits against the committed rows, by up to 0.025 in n (1.163 against 1.188, tt, -40 °C, W = 0.3 um), 6 % in Ispec_sq and 1.95 mV in VT0, all at -40 °C and mostly at tt. Its raw currents differed from the full deck's by 2 % near 1 pA and by 0.1 % at 0.27 uA, which are ngspice's default tolerances (abstol 1 pA, reltol 1e-3). Tighter tolerances do not serve the PSP model. On the 24-device deck of sg13_lv_pmos at tt, which takes 5.2 s at the defaults with no failed step, abstol = 1e-15 A made gmin stepping fail at 22 operating points and source stepping at 9 (each rescued by a transient operating point) and took 17.2 s. reltol = 1e-4 with abstol = 1e-14 A still logged 9 failed steps, and reltol = 1e-6 had not ended after about 4 minutes, when it was stopped. With every length in the deck, the subset reproduces the committed rows exactly (deviation 0 in every column, both SG13G2 devices). The stored SG13G2 figures at -40 °C therefore carry about 2 % of solver noise in n and 6 % in Ispec_sq for the narrowest devices (section 10).
+
+## 4 Results
+
+### 4.1 SKY130
 
 The figures of this section come from the committed tables, written by `ilibs characterise sky130` (`make characterise`) on ngspice-45. The EKV parameters at tt, 25 °C and W = 4 um are given in the following table.
 
@@ -136,6 +142,58 @@ The relation gm n UT / ID = 1 / (1 + q) with the plateau's n does not follow the
 
 The simulated gm/ID falls from its plateau long before IC = 0.1, because the slope of the BSIM4 curves keeps falling through weak inversion. For nfet_01v8 at tt, 25 °C, L = 1 um, the grid gives 1/(UT gm/ID) = 1.73 at IC = 0.125, where the relation gives n (1 + q) = 1.58. A solver that took n from the plateau would miss the 10 % tolerance of the proof in weak inversion, so the solver takes n at the operating IC from the stored grid (section 5).
 
+### 4.2 SG13G2
+
+The figures of this section come from the committed tables, written by `ilibs characterise sg13g2` on ngspice-45 with the PSP 103.6 model of the kit. The EKV parameters at tt, 25 °C and W = 4 um are given in the following table.
+
+| Device | L (um) | n | Ispec_sq (nA) | VT0 (mV) | gamma_fwd | gamma_rev |
+|---|---|---|---|---|---|---|
+| sg13_lv_nmos | 0.5 | 1.242 | 727.4 | 276.37 | 0.142 | 0.117 |
+| sg13_lv_nmos | 1 | 1.224 | 765.9 | 247.26 | 0.143 | 0.117 |
+| sg13_lv_nmos | 2 | 1.216 | 784.8 | 228.82 | 0.144 | 0.118 |
+| sg13_lv_nmos | 4 | 1.213 | 794.4 | 215.29 | 0.146 | 0.119 |
+| sg13_lv_pmos | 0.5 | 1.245 | 207.5 | 377.74 | 0.209 | 0.172 |
+| sg13_lv_pmos | 1 | 1.219 | 205.2 | 366.11 | 0.210 | 0.174 |
+| sg13_lv_pmos | 2 | 1.209 | 202.0 | 360.03 | 0.210 | 0.174 |
+| sg13_lv_pmos | 4 | 1.206 | 199.4 | 357.14 | 0.210 | 0.174 |
+
+Against SKY130's nfet_01v8 at the same size and point, the NMOS slope factor is lower (1.21 to 1.24 against 1.41 to 1.46), its threshold is about 380 mV lower (247.26 against 627.81 mV at L = 1 um), and its body effect is weaker (gamma_fwd 0.14 against 0.24 to 0.27). At L = 1 um and W = 4 um, VT0 of sg13_lv_nmos spans 166.79 mV (ff, 80 °C) to 328.65 mV (ss, -40 °C), and that of sg13_lv_pmos spans 290.25 mV (ff, 80 °C) to 435.34 mV (ss, -40 °C). At 25 °C the NMOS VT0 is 206.89 (ff), 227.07 (fs), 247.26 (tt), 268.54 (sf) and 289.91 mV (ss), and the PMOS VT0 is 318.88 (ff), 342.40 (sf), 366.11 (tt), 388.75 (fs) and 410.63 mV (ss). The kit's sf is therefore the slow NMOS and fast PMOS corner, as its name says, unlike SKY130's.
+
+The mismatch cards give one VT sigma per device, delvto_mm / sqrt(W L) with 3.9 mV um (NMOS) and 2.2 mV um (PMOS), so a pair's A_VT is 5.52 and 3.11 mV um at every size. The geometric mean over the five widths of stored over card A_VT is given in the following table (`tests/unit/ilibs_hand.test`, limit 15 %).
+
+| Device | Card A_VT (mV um) | L = 0.5 um | L = 1 um | L = 2 um | L = 4 um |
+|---|---|---|---|---|---|
+| sg13_lv_nmos | 5.52 | 1.014 | 0.980 | 1.009 | 1.028 |
+| sg13_lv_pmos | 3.11 | 1.034 | 1.026 | 0.944 | 0.968 |
+
+The cards also draw a mobility factor (factuo_mm 0.005 and 0.0033 um) and width and length offsets (4 nm and 2 nm), so the stored A_beta (0.58 to 2.43 % um) is a real term here, and rho lies between -0.21 and +0.31 (tt, 25 °C, every length and mismatch width of both devices).
+
+### 4.3 The SG13G2 sense device
+
+The SG13G2 port of NVTCTRL (release 3) starts from the sense NMOS at W = L = 2 um and its forward body bias (ILIBS Architecture, section 9). Its uncompensated VGS over the five corners and -40 to 80 °C, from the tables at VDS = 0.6 V (`ilibs size sg13g2 sg13_lv_nmos --id I --l 2 --w 2`, which prints every stored corner and temperature), and from the sense bench with the device diode-connected as in the cell (`make sense-body-sg13g2`, at the commit that added it), is given in the following table.
+
+| ID (uA) | Tables, VDS = 0.6 V (mV) | Bench, diode-connected (mV) |
+|---|---|---|
+| 0.1 | 85.6 (ff, 80 °C) to 276.2 (ss, -40 °C), span 190.6 | 102.0 to 283.4, span 181.4 |
+| 0.5 | 159.1 to 326.1, span 167.0 | 172.8 to 332.6, span 159.8 |
+| 2 | 248.7 to 388.6, span 139.9 | 259.3 to 393.8, span 134.5 |
+
+The least VGS is at ff, 80 °C and the greatest at ss, -40 °C at every current, in both columns. The architecture's 173 to 333 mV at 0.5 uA is the diode-connected figure, which the bench reproduces. The tables lie 13.7 mV lower at ff, 80 °C and 6.5 mV lower at ss, -40 °C, because they hold the device at VDS = 0.6 V, and the drain lowers the threshold more there than at VDS = VGS (0.17 to 0.33 V). The proof checks the tables at both ends (nm_sense_ss_cold and nm_sense_ff_hot in section 7, within 0.04 mV).
+
+The bench also steps BN, the body, from 0 to 0.6 V of forward bias. The drop of VGS at 0.5 uA and its secant slope (VGS(0) - VGS(BN)) / BN are given in the following table for the corners that need the most and the least correction. The `make sense-body-sg13g2` output prints all five corners at -40, 25 and 80 °C.
+
+| Corner | BN 0.1 V | BN 0.2 V | BN 0.3 V | BN 0.4 V | BN 0.5 V | BN 0.6 V |
+|---|---|---|---|---|---|---|
+| tt, 25 °C | 13.7 mV (0.137) | 28.3 (0.142) | 44.3 (0.148) | 61.8 (0.155) | 81.6 (0.163) | 104.5 (0.174) |
+| ss, -40 °C | 12.8 (0.128) | 26.4 (0.132) | 40.9 (0.136) | 56.6 (0.142) | 73.9 (0.148) | 93.1 (0.155) |
+| ff, 80 °C | 14.6 (0.146) | 30.4 (0.152) | 47.6 (0.159) | 66.5 (0.166) | 87.0 (0.174) | 107.8 (0.180) |
+
+The stored gamma_fwd at W = L = 2 um, tt, 25 °C is 0.1482, fitted over 0.4 V, which predicts 44.5 mV at 0.3 V against the 44.3 mV of the bench and the architecture's 44 mV. The secant slope rises from 0.137 at 0.1 V to 0.174 at 0.6 V, so the table's linear body term under-predicts the drop above 0.4 V (the solver refuses VSB beyond ±0.4 V). The slow cold corner, which needs the most correction, gets the least: 93.1 mV at BN = 0.6 V against an uncompensated span of 159.8 mV, so forward bias alone leaves about 67 mV of the spread at 0.5 uA, which is the finding R6 of the design review that release 3 starts from.
+
+The body current of the bench is largest hot: 136 nA at BN = 0.6 V (ff, 80 °C, 0.1 uA), 4.9 nA at 0.5 V and 0.18 nA at 0.4 V, and 1.3 nA at 0.6 V at tt, 25 °C. Unlike SKY130's junction model (ILIBS Architecture, section 5.1), this model's junction current falls with temperature, so the cold corners that need the most bias draw the least current. Neither kit models the vertical NPN that forward bias turns on.
+
+The reduction (`blocks/nvtctrl_sg13g2/sense_body.tcl`) refuses a log with a missing or repeated corner or row, a value that is not a number, a failed operating point or no end marker (`tests/unit/sense_body.test`).
+
 ## 5 Solver
 
 The solver uses the EKV relations of the lecture "Weak Inversion Operation" (sections "Inversion Coefficient", "IC versus Overdrive Voltage" and "Maximum Current Efficiency") and the pair relation of its section "Matching", in the forms of the following table. UT is kT/q at the asked temperature.
@@ -174,27 +232,29 @@ The PTAT core's eight-unit device is listed as one W = 8 um unit at an eighth of
 
 ## 7 Proof
 
-`ilibs prove sky130` sizes every case of `tests/cases/proof_sky130.tcl` with the solver and writes, for each, decks from code of its own (`ilibs/lib/prove.tcl`), which shares no deck text with the characterisation. A drain current source drives each device, whose source is at 0 and whose body is at the case's VSB, and a voltage-controlled source of gain 10^4 drives the gate until the drain stands at VDD/2. One `.op` holds three such devices at 0.99, 1.00 and 1.01 times ID. The middle one gives VGS, and gm/ID is ln(1.01/0.99) over the VGS difference of the outer two. A case with a pair seed adds a deck of 60 such pairs at ID from the kit's mismatch section (tt_mm, every instance its own draw, `.option seed` from the case), and sigma(Vos) is the sample deviation of the 60 gate-voltage differences. A deck fails when its log reports an error, a failed operating point or no end marker, when a node is missing or not a number, or when a drain stands more than 1 mV off VDD/2. A failed deck or a refused case is a miss. At one point (nfet_01v8, W = L = 4 um, 1 uA) the difference quotient gave 17.397 /V against 17.40 /V from the device's own gm.
+`ilibs prove KIT` sizes every case of `tests/cases/proof_KIT.tcl` with the solver and writes, for each, decks from code of its own (`ilibs/lib/prove.tcl`), which shares no deck text with the characterisation. Each device has its source at 0, its body at the case's VSB, and its drain held at VDD/2 by a voltage source of its own. The gate is swept over the kit's VGS range in 1 mV steps, and ngspice's `meas dc ... when` gives the gate voltage at which the drain source carries 0.99, 1.00 and 1.01 times ID, interpolating between steps. The middle one is VGS, and gm/ID is ln(1.01/0.99) over the VGS difference of the outer two. A case with a pair seed adds a deck of 60 pairs from the kit's mismatch section (every instance its own draw, `.option seed` from the case), and sigma(Vos) is the sample deviation of the 60 differences of gate voltage at ID. A deck fails when its log reports an error, a failed measure or operating point or no end marker, or when a measure is missing or not a number. A failed deck or a refused case is a miss.
+
+The plan's decks (ILIBS Architecture, section 3.3) held the drain at VDD/2 with a current source and an ideal high-gain servo on the gate, solved by one `.op`. That servo does not serve the SG13G2 models. With an unbounded servo (gain 10^4) every SG13G2 bias deck settled at a second operating point, with the gate at -6000 V (or at -3.5 V when started from a node set at the right VGS) and the current carried by the model's gate-induced drain leakage. With the gate bounded to the swept range by a tanh of the same gain, the bias decks of three devices converged, but the pair decks did not: 60 NMOS pairs failed gmin and source stepping and ran on in a transient operating point for minutes, and one PMOS pair failed on its own. The sweep has no loop to converge. On SKY130 both forms give the same figures within 0.01 mV of simulated VGS, 0.2 % of gm/ID and 0.0 % of sigma(Vos) on every case of the list below (the servo decks' run against the `make test` run at the commit that brought the sweep, b2acf30). At one point (nfet_01v8, W = L = 4 um, 1 uA) the servo's difference quotient gave 17.397 /V against 17.40 /V from the device's own gm.
 
 The tolerances are 15 mV on VGS, 10 % on gm/ID and 30 % on sigma(Vos). A miss fails the command unless `signoff/pending` lists it as `ilibs:sky130:CASE`, and a listed case that passes fails it too. No pair of the list has a size used for the Pelgrom fit, which the command checks. The list holds, for each device, weak and moderate inversion at tt and 25 °C with a pair, 0.3 V forward and 0.4 V reverse bias, ss at -40 °C, ff at 80 °C, sf at -40 °C with forward bias, fs at 80 °C with reverse bias, a gm/ID request at 0 °C, a width request at 55 °C and IC = 20 at -10 °C, at lengths between and on the stored ones, and the small nfet_01v8 pair (W = L = 0.5 um). The currents of two pfet_01v8_lvt cases (pl_sf_cold_fwd lowered, pl_fs_hot_rev raised) were changed after that device's narrow widths were dropped, so that their widths lie inside 2 to 64 um. Their IC, corner, temperature and VSB are unchanged.
 
-The results of the `make test` run on the commit that added the proof are given in the following table. The errors are predicted minus simulated.
+The SKY130 results of the `make test` run at commit b2acf30 (a clean clone, `.ci/run`) are given in the following table. The errors are predicted minus simulated.
 
 | Case | Device | Point | VGS predicted (mV) | VGS simulated (mV) | VGS error (mV) | gm/ID error | sigma(Vos) error |
 |---|---|---|---|---|---|---|---|
-| nf_weak | nfet_01v8 | tt, 25 °C, L 1.5, IC 0.05, 0.2 uA | 507.35 | 505.72 | +1.63 | -0.1 % | -4.7 % |
-| nf_moderate | nfet_01v8 | tt, 25 °C, L 2, IC 3, 1 uA | 719.44 | 719.27 | +0.18 | -2.8 % | -12.3 % |
+| nf_weak | nfet_01v8 | tt, 25 °C, L 1.5, IC 0.05, 0.2 uA | 507.35 | 505.72 | +1.63 | +0.0 % | -4.7 % |
+| nf_moderate | nfet_01v8 | tt, 25 °C, L 2, IC 3, 1 uA | 719.44 | 719.27 | +0.18 | -2.7 % | -12.3 % |
 | nf_forward | nfet_01v8 | tt, 25 °C, VSB -0.3 V, L 1, IC 0.5, 0.5 uA | 531.42 | 530.95 | +0.47 | +1.0 % |  |
 | nf_reverse | nfet_01v8 | tt, 25 °C, VSB 0.4 V, L 1, IC 0.5, 0.5 uA | 692.40 | 691.84 | +0.56 | -1.4 % |  |
-| nf_ss_cold | nfet_01v8 | ss, -40 °C, L 3, IC 2, 1 uA | 718.29 | 716.83 | +1.46 | -0.3 % |  |
+| nf_ss_cold | nfet_01v8 | ss, -40 °C, L 3, IC 2, 1 uA | 718.29 | 716.83 | +1.47 | -0.3 % |  |
 | nf_ff_hot | nfet_01v8 | ff, 80 °C, L 0.7, IC 0.03, 0.1 uA | 450.83 | 446.70 | +4.13 | -0.4 % |  |
-| nf_sf_cold_fwd | nfet_01v8 | sf, -40 °C, VSB -0.3 V, L 4, IC 0.2, 0.5 uA | 477.09 | 476.17 | +0.92 | +3.2 % |  |
+| nf_sf_cold_fwd | nfet_01v8 | sf, -40 °C, VSB -0.3 V, L 4, IC 0.2, 0.5 uA | 477.09 | 476.17 | +0.92 | +3.1 % |  |
 | nf_fs_hot_rev | nfet_01v8 | fs, 80 °C, VSB 0.4 V, L 0.5, IC 5, 8 uA | 985.51 | 979.46 | +6.05 | +0.5 % |  |
 | nf_gmid | nfet_01v8 | tt, 0 °C, L 1, gm/ID 18, 1 uA | 661.89 | 661.12 | +0.77 | -0.5 % |  |
 | nf_width | nfet_01v8 | tt, 55 °C, L 2, W 10, 1 uA | 527.59 | 526.85 | +0.74 | +0.0 % |  |
 | nf_strong | nfet_01v8 | tt, -10 °C, L 4, IC 20, 4 uA | 972.10 | 972.65 | -0.55 | -0.1 % |  |
 | nf_small_pair | nfet_01v8 | tt, 25 °C, L 0.5, W 0.5, 0.2 uA | 611.16 | 609.53 | +1.63 | -0.6 % | +5.2 % |
-| nl_weak | nfet_01v8_lvt | tt, 25 °C, L 1.5, IC 0.05, 0.2 uA | 378.04 | 376.25 | +1.79 | -0.2 % | +9.5 % |
+| nl_weak | nfet_01v8_lvt | tt, 25 °C, L 1.5, IC 0.05, 0.2 uA | 378.04 | 376.25 | +1.79 | -0.4 % | +9.5 % |
 | nl_moderate | nfet_01v8_lvt | tt, 25 °C, L 2, IC 3, 1 uA | 571.83 | 571.79 | +0.04 | -0.3 % | +5.0 % |
 | nl_forward | nfet_01v8_lvt | tt, 25 °C, VSB -0.3 V, L 1, IC 0.5, 0.5 uA | 444.49 | 442.68 | +1.81 | +2.5 % |  |
 | nl_reverse | nfet_01v8_lvt | tt, 25 °C, VSB 0.4 V, L 1, IC 0.5, 0.5 uA | 571.13 | 571.47 | -0.33 | -2.2 % |  |
@@ -202,13 +262,13 @@ The results of the `make test` run on the commit that added the proof are given 
 | nl_ff_hot | nfet_01v8_lvt | ff, 80 °C, L 0.7, IC 0.03, 0.1 uA | 339.49 | 337.07 | +2.42 | -0.4 % |  |
 | nl_sf_cold_fwd | nfet_01v8_lvt | sf, -40 °C, VSB -0.3 V, L 4, IC 0.2, 0.5 uA | 337.42 | 336.96 | +0.46 | +1.5 % |  |
 | nl_fs_hot_rev | nfet_01v8_lvt | fs, 80 °C, VSB 0.4 V, L 0.5, IC 5, 8 uA | 809.44 | 806.70 | +2.74 | -1.9 % |  |
-| nl_gmid | nfet_01v8_lvt | tt, 0 °C, L 1, gm/ID 18, 1 uA | 566.02 | 565.54 | +0.49 | -0.3 % |  |
-| nl_width | nfet_01v8_lvt | tt, 55 °C, L 2, W 10, 1 uA | 417.47 | 417.62 | -0.14 | +0.0 % |  |
+| nl_gmid | nfet_01v8_lvt | tt, 0 °C, L 1, gm/ID 18, 1 uA | 566.02 | 565.53 | +0.49 | -0.3 % |  |
+| nl_width | nfet_01v8_lvt | tt, 55 °C, L 2, W 10, 1 uA | 417.47 | 417.61 | -0.14 | +0.1 % |  |
 | nl_strong | nfet_01v8_lvt | tt, -10 °C, L 4, IC 20, 2 uA | 781.67 | 780.12 | +1.55 | -0.3 % |  |
 | pl_weak | pfet_01v8_lvt | tt, 25 °C, L 1.5, IC 0.05, 0.1 uA | 328.10 | 330.97 | -2.87 | -1.5 % | -9.8 % |
 | pl_moderate | pfet_01v8_lvt | tt, 25 °C, L 2, IC 3, 1 uA | 569.39 | 568.17 | +1.22 | +1.9 % | -11.5 % |
-| pl_forward | pfet_01v8_lvt | tt, 25 °C, VSB -0.3 V, L 1, IC 0.5, 0.5 uA | 356.21 | 353.54 | +2.67 | +3.4 % |  |
-| pl_reverse | pfet_01v8_lvt | tt, 25 °C, VSB 0.4 V, L 1, IC 0.5, 0.5 uA | 534.60 | 537.48 | -2.88 | -2.9 % |  |
+| pl_forward | pfet_01v8_lvt | tt, 25 °C, VSB -0.3 V, L 1, IC 0.5, 0.5 uA | 356.21 | 353.53 | +2.67 | +3.4 % |  |
+| pl_reverse | pfet_01v8_lvt | tt, 25 °C, VSB 0.4 V, L 1, IC 0.5, 0.5 uA | 534.60 | 537.48 | -2.88 | -2.8 % |  |
 | pl_ss_cold | pfet_01v8_lvt | ss, -40 °C, L 3, IC 2, 1 uA | 715.86 | 715.07 | +0.80 | -0.2 % |  |
 | pl_ff_hot | pfet_01v8_lvt | ff, 80 °C, L 0.7, IC 0.03, 0.1 uA | 62.86 | 74.98 | -12.12 | +0.2 % |  |
 | pl_sf_cold_fwd | pfet_01v8_lvt | sf, -40 °C, VSB -0.3 V, L 4, IC 0.2, 0.2 uA | 557.22 | 553.94 | +3.28 | +2.7 % |  |
@@ -223,14 +283,48 @@ The results of the `make test` run on the commit that added the proof are given 
 
 The worst errors are -12.12 mV of VGS (pl_ff_hot, where pfet_01v8_lvt at ff, 80 °C needs only 75 mV of VSG), -5.6 % of gm/ID (pl_fs_hot_rev) and -12.3 % of sigma(Vos) (nf_moderate). The four pfet_01v8 cases are refused for want of a table and stand in `signoff/pending`.
 
+`tests/cases/proof_sg13g2.tcl` is built the same way for sg13_lv_nmos and sg13_lv_pmos, with pair seeds of its own, and adds three cases of the release-3 sense device (W = L = 2 um, 0.5 uA) at both ends of its uncompensated spread and under 0.3 V of forward bias at ss, -40 °C. The current of one case (pm_sf_cold_fwd) was halved after the widths above 16 um were dropped, so that its width lies inside the tables. Its IC, corner, temperature and VSB are unchanged. The results of the same `make test` run are given in the following table.
+
+| Case | Device | Point | VGS predicted (mV) | VGS simulated (mV) | VGS error (mV) | gm/ID error | sigma(Vos) error |
+|---|---|---|---|---|---|---|---|
+| nm_weak | sg13_lv_nmos | tt, 25 °C, L 1.5, IC 0.05, 0.2 uA | 132.68 | 132.00 | +0.68 | -0.1 % | +15.9 % |
+| nm_moderate | sg13_lv_nmos | tt, 25 °C, L 2, IC 3, 2 uA | 328.31 | 328.79 | -0.47 | -0.0 % | +7.8 % |
+| nm_forward | sg13_lv_nmos | tt, 25 °C, VSB -0.3 V, L 1, IC 0.5, 0.5 uA | 205.51 | 206.22 | -0.70 | +1.3 % |  |
+| nm_reverse | sg13_lv_nmos | tt, 25 °C, VSB 0.4 V, L 1, IC 0.5, 0.5 uA | 298.67 | 298.38 | +0.29 | -0.8 % |  |
+| nm_ss_cold | sg13_lv_nmos | ss, -40 °C, L 3, IC 2, 1 uA | 352.41 | 352.24 | +0.17 | -0.0 % |  |
+| nm_ff_hot | sg13_lv_nmos | ff, 80 °C, L 0.7, IC 0.03, 0.1 uA | 53.90 | 52.77 | +1.13 | +0.0 % |  |
+| nm_sf_cold_fwd | sg13_lv_nmos | sf, -40 °C, VSB -0.3 V, L 4, IC 0.2, 0.5 uA | 170.09 | 169.74 | +0.35 | +2.4 % |  |
+| nm_fs_hot_rev | sg13_lv_nmos | fs, 80 °C, VSB 0.4 V, L 0.5, IC 5, 8 uA | 433.77 | 433.60 | +0.17 | +0.6 % |  |
+| nm_gmid | sg13_lv_nmos | tt, 0 °C, L 1, gm/ID 20, 1 uA | 308.92 | 309.26 | -0.34 | -0.1 % |  |
+| nm_width | sg13_lv_nmos | tt, 55 °C, L 2, W 10, 1 uA | 148.97 | 149.17 | -0.20 | -0.1 % |  |
+| nm_strong | sg13_lv_nmos | tt, -10 °C, L 4, IC 20, 4 uA | 507.36 | 507.30 | +0.06 | +0.0 % |  |
+| nm_sense_ss_cold | sg13_lv_nmos | ss, -40 °C, L 2, W 2, 0.5 uA | 326.06 | 326.04 | +0.01 | -0.0 % |  |
+| nm_sense_ss_fwd | sg13_lv_nmos | ss, -40 °C, VSB -0.3 V, L 2, W 2, 0.5 uA | 284.42 | 284.75 | -0.33 | +0.9 % |  |
+| nm_sense_ff_hot | sg13_lv_nmos | ff, 80 °C, L 2, W 2, 0.5 uA | 159.15 | 159.18 | -0.04 | +0.0 % |  |
+| nm_small_pair | sg13_lv_nmos | tt, 25 °C, L 0.5, W 0.5, 0.2 uA | 257.96 | 260.01 | -2.05 | +0.3 % | -4.5 % |
+| pm_weak | sg13_lv_pmos | tt, 25 °C, L 1.5, IC 0.05, 0.1 uA | 275.06 | 274.00 | +1.07 | -0.1 % | -10.9 % |
+| pm_moderate | sg13_lv_pmos | tt, 25 °C, L 2, IC 3, 1 uA | 448.89 | 448.96 | -0.07 | +0.1 % | +5.2 % |
+| pm_forward | sg13_lv_pmos | tt, 25 °C, VSB -0.3 V, L 1, IC 0.5, 0.5 uA | 295.48 | 296.39 | -0.90 | +1.2 % |  |
+| pm_reverse | sg13_lv_pmos | tt, 25 °C, VSB 0.4 V, L 1, IC 0.5, 0.5 uA | 428.01 | 426.63 | +1.37 | -0.4 % |  |
+| pm_ss_cold | sg13_lv_pmos | ss, -40 °C, L 3, IC 2, 1 uA | 476.76 | 476.17 | +0.60 | -0.0 % |  |
+| pm_ff_hot | sg13_lv_pmos | ff, 80 °C, L 0.7, IC 0.03, 0.1 uA | 168.40 | 167.24 | +1.16 | -0.4 % |  |
+| pm_sf_cold_fwd | sg13_lv_pmos | sf, -40 °C, VSB -0.3 V, L 4, IC 0.2, 0.1 uA | 268.76 | 269.34 | -0.58 | +1.1 % |  |
+| pm_fs_hot_rev | sg13_lv_pmos | fs, 80 °C, VSB 0.4 V, L 0.5, IC 5, 4 uA | 602.24 | 601.62 | +0.62 | +1.3 % |  |
+| pm_gmid | sg13_lv_pmos | tt, 0 °C, L 1, gm/ID 20, 1 uA | 413.25 | 413.33 | -0.08 | -0.1 % |  |
+| pm_width | sg13_lv_pmos | tt, 55 °C, L 2, W 10, 1 uA | 367.65 | 367.26 | +0.39 | +0.0 % |  |
+| pm_strong | sg13_lv_pmos | tt, -10 °C, L 4, IC 20, 2 uA | 628.56 | 628.47 | +0.09 | +0.1 % |  |
+
+The worst SG13G2 errors are -2.05 mV of VGS (nm_small_pair), +2.4 % of gm/ID (nm_sf_cold_fwd) and +15.9 % of sigma(Vos) (nm_weak). The first run of this list, before the widths were cut at 16 um, missed pm_sf_cold_fwd by 15.05 mV: its W of 26 um lay between the stored 16 and 64 um, across the PMOS threshold step of section 2.1.
+
 Before the tables had a width axis, the same list, run with the single W = 4 um row, missed VGS by up to 43.5 mV (pfet_01v8_lvt, W = 1.28 um) and 39.2 mV (nfet_01v8, W = 0.79 um, IC = 20), which led to the width axis of section 2.1.
 
-The faults of the following table are patches that signoff's faults check applies to a copy of the project, where `ilibs prove sky130` must fail and print `MISS (not listed)`.
+The faults of the following table are patches that signoff's faults check applies to a copy of the project, where `ilibs prove sky130` and, as faults of their own, `ilibs prove sg13g2` must fail and print `MISS (not listed)`. The SG13G2 entries stand in the SKY130 configuration until the SG13G2 port has one.
 
 | Fault | Patch | Cases that miss |
 |---|---|---|
 | n dropped from the gm/ID relation | `tests/faults/drop_slope_factor.patch` | 34 of 38 (every case with a table) |
 | Sign of the body term reversed | `tests/faults/flip_body_sign.patch` | 12 of 38 (every case with a table and VSB not 0) |
+| The same two patches, `ilibs prove sg13g2` | as above | 26 of 26, and 9 of 26 (every case with VSB not 0) |
 
 ## 8 Refused devices
 
@@ -240,9 +334,11 @@ pfet_01v8_lvt shows a milder form of the same hump at narrow widths. At tt, -40 
 
 ## 9 Run time
 
-The full SKY130 characterisation writes 36 decks (20 sweeps and 16 mismatch decks). On this 8-core machine it took 38.3 s of wall time with 8 workers and 254 s of CPU time. The 2-worker time was not measured again after the width axis was added (it was 98.5 s with the single width). The proof writes 39 decks and took 21 s of wall time with 8 workers and about 150 s of CPU time.
+The full SKY130 characterisation writes 36 decks (20 sweeps and 16 mismatch decks). On this 8-core machine it took 38.3 s of wall time with 8 workers and 254 s of CPU time. The 2-worker time was not measured again after the width axis was added (it was 98.5 s with the single width). The proof writes 39 decks. With the gate sweeps of section 7 it took 24.6 s of wall time with 8 workers and 178 s of CPU time (21 s and about 150 s with the servo decks).
 
-`ilibs size` was timed against one ngspice `.op` at the same point (ID = 1 uA, L = 1 um, IC = 1, tt, 25 °C), the second being the proof's bias deck for that point, as whole processes in turn, five runs each after a warm-up, on this machine. The medians are given in the following table. `ilibs size` also prints the 25 stored corners and temperatures.
+The full SG13G2 characterisation writes 18 decks (10 sweeps and 8 mismatch decks) and took 12.7 s of wall time with 8 workers and 78 s of CPU time. It rewrote both tables with no deviation from the committed ones (`ilibs compare`). The SG13G2 proof writes 31 decks and took 3.6 s of wall time and 17 s of CPU time. These three times were measured one after the other on this machine with nothing else running, at the state that follows commit b2acf30.
+
+`ilibs size` was timed against one ngspice `.op` at the same point (ID = 1 uA, L = 1 um, IC = 1, tt, 25 °C), the second being the proof's servo bias deck for that point, before the proof moved to gate sweeps, as whole processes in turn, five runs each after a warm-up, on this machine. The medians are given in the following table. `ilibs size` also prints the 25 stored corners and temperatures.
 
 | Device | ilibs size (s) | ngspice .op (s) | Ratio |
 |---|---|---|---|
@@ -250,6 +346,12 @@ The full SKY130 characterisation writes 36 decks (20 sweeps and 16 mismatch deck
 | nfet_01v8_lvt | 0.108 | 3.353 | 0.033 |
 | pfet_01v8_lvt | 0.096 | 3.424 | 0.028 |
 
+The comparison was not repeated on SG13G2.
+
 ## 10 Known limits
 
-The tables hold VSB = 0 gm/ID only, so the solver takes the same n(IC) under body bias. The forward and reverse cases show gm/ID errors of up to 3.4 %. The Pelgrom figures come from 25 °C and tt only, and the proof holds them at tt and 25 °C only. The solver does not know the number of fingers, and a device wider than 7 um is one wide device in both the tables and the proof.
+The tables hold VSB = 0 gm/ID only, so the solver takes the same n(IC) under body bias. The forward and reverse cases show gm/ID errors of up to 3.4 % (SKY130) and 2.4 % (SG13G2). The Pelgrom figures come from 25 °C and tt only, and the proof holds them at tt and 25 °C only. The solver does not know the number of fingers: a SKY130 device wider than 7 um is one wide device in both the tables and the proof, and on SG13G2, whose threshold moves with the finger's width, the tables stop at 16 um (section 2.1).
+
+The body term is linear, fitted over 0.4 V. On SG13G2 the secant slope rises from 0.148 at 0.3 V to 0.174 at 0.6 V of forward bias (section 4.3), and the solver refuses a VSB beyond ±0.4 V rather than extrapolate.
+
+On SG13G2 the stored n at -40 °C carries about 2 % of solver noise and Ispec_sq about 6 % for the narrowest devices, because ngspice's default tolerances act on the weak-inversion currents and the PSP operating points do not converge at tighter ones (section 3). The CI subset reproduces the committed rows exactly only because it keeps every length in its decks.
