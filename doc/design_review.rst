@@ -22,8 +22,9 @@ that part is built in this release. Built parts are the sense cell
 ``nvt_sense`` on SKY130 with its layout from leaf cells and the tiler, the
 guard-ring check ``checks/guard_ring.py``, the faults ``strap_open`` (caught
 by LVS) and ``dnw_guard_deleted`` (caught by the guard-ring check),
-signoff in CI, and ``ilibs`` on SKY130 (characterisation, solver and
-proof, with the ``drop_slope_factor`` and ``flip_body_sign`` faults).
+signoff in CI, and ``ilibs`` on SKY130 and SG13G2 (characterisation,
+solver and proof, with the ``drop_slope_factor`` and ``flip_body_sign``
+faults on each kit).
 
 2 Findings of the first review
 ==============================
@@ -84,7 +85,10 @@ R1 to R6 are serious and R7 to R12 are moderate.
        reverse cases for each device with a table. They pass within
        3.3 mV of VGS in ``ilibs prove sky130`` (``doc/ilibs.md``, section
        7). The ``flip_body_sign`` fault makes 12 cases miss, and signoff's
-       faults check requires it. SG13G2 not built yet.
+       faults check requires it. Built on SG13G2 the same way:
+       ``tests/cases/proof_sg13g2.tcl`` passes within 1.4 mV of VGS in
+       its forward and reverse cases, and the fault makes 9 of its 26
+       cases miss.
    * - R4
      - CI could not end within 60 minutes on 2 cores
      - One SKY130 model load takes about 6 s. With every Monte Carlo yield
@@ -126,7 +130,11 @@ R1 to R6 are serious and R7 to R12 are moderate.
        rail). Rows that no design can keep are recorded out of reach after
        three attempts.
      - Release-3 study, and the loop bench at every SG13G2 corner.
-     - SG13G2 port (not built yet).
+     - SG13G2 port (not built yet). Its starting figures are built: the
+       sense bench ``blocks/nvtctrl_sg13g2/benches/sense_body*.sp``
+       reproduces the spread (172.8 to 332.6 mV at 0.5 uA) and gives a
+       correction at 0.6 V of forward bias of 93.1 mV (ss, -40 °C) to
+       114.6 mV (sf, 80 °C) at 0.5 uA (``doc/ilibs.md``, section 4.3).
    * - R7
      - Pole-cancelling Miller resistor hid the quarter-Cm fault
      - With R = (CL + Cm)/(gm6 Cm), about 183 kOhm, the faulted margin is
