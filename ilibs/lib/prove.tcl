@@ -115,7 +115,7 @@ proc ilibs::prove::deck_tail {kit device measures} {
                         [expr {$sign * [dict get $kit vgs_max]}] [expr {$sign * $sweep}]]]
     foreach measure $measures {
         lassign $measure name tag current
-        lappend lines [format "meas dc %s when i(Vd%s)=%.6e" $name $tag [expr {-$sign * $current}]]
+        lappend lines [format "meas dc %s when i(Vd%s)=%.6e cross=last" $name $tag [expr {-$sign * $current}]]
     }
     return [concat $lines [list "echo \"$marker\"" ".endc" ".end"]]
 }

@@ -464,20 +464,20 @@ test bias-deck-nmos {NMOS sweep, body and currents} -body {
     list [lsearch -inline -glob $lines {dc Vg *}] [lsearch -inline -glob $lines {Vbody *}] \
         [lsearch -inline -glob $lines {Vdm *}] [lsearch -all -inline -glob $lines {meas *}] \
         [lsearch -inline -glob $lines {Xm *}]
-} -result {{dc Vg -0.4 1.5 0.001} {Vbody b 0 0.3} {Vdm dm 0 0.6} {{meas dc glow when i(Vdm)=-9.900000e-07} {meas dc gmid when i(Vdm)=-1.000000e-06} {meas dc ghigh when i(Vdm)=-1.010000e-06}} {Xm dm g 0 b fake_dev w=2.0000u l=1.0000u}}
+} -result {{dc Vg -0.4 1.5 0.001} {Vbody b 0 0.3} {Vdm dm 0 0.6} {{meas dc glow when i(Vdm)=-9.900000e-07 cross=last} {meas dc gmid when i(Vdm)=-1.000000e-06 cross=last} {meas dc ghigh when i(Vdm)=-1.010000e-06 cross=last}} {Xm dm g 0 b fake_dev w=2.0000u l=1.0000u}}
 
 test bias-deck-pmos {PMOS sweep, body and currents in the other sign} -body {
     set lines [deck_lines p bias]
     list [lsearch -inline -glob $lines {dc Vg *}] [lsearch -inline -glob $lines {Vbody *}] \
         [lsearch -inline -glob $lines {Vdm *}] [lsearch -inline -glob $lines {meas dc gmid *}]
-} -result {{dc Vg 0.4 -1.5 -0.001} {Vbody b 0 -0.3} {Vdm dm 0 -0.6} {meas dc gmid when i(Vdm)=1.000000e-06}}
+} -result {{dc Vg 0.4 -1.5 -0.001} {Vbody b 0 -0.3} {Vdm dm 0 -0.6} {meas dc gmid when i(Vdm)=1.000000e-06 cross=last}}
 
 test pair-deck {60 pairs from the mismatch section with the case's seed} -body {
     set lines [deck_lines n pair]
     list [lindex $lines 1] [lsearch -inline -glob $lines {.option seed=*}] \
         [llength [lsearch -all -glob $lines {X* fake_dev *}]] [llength [lsearch -all -glob $lines {meas dc g*}]] \
         [lsearch -inline -glob $lines {meas dc gb59 *}]
-} -result {{.lib "/models.lib" mm} {.option seed=7} 120 120 {meas dc gb59 when i(Vdb59)=-1.000000e-06}}
+} -result {{.lib "/models.lib" mm} {.option seed=7} 120 120 {meas dc gb59 when i(Vdb59)=-1.000000e-06 cross=last}}
 
 test check-log-good {log with the end marker} -body {
     ilibs::prove::check_log [file join [bias_log log_good 0.599 0.6 0.601] deck.log]

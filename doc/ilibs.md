@@ -232,7 +232,7 @@ The PTAT core's eight-unit device is listed as one W = 8 um unit at an eighth of
 
 ## 7 Proof
 
-`ilibs prove KIT` sizes every case of `tests/cases/proof_KIT.tcl` with the solver and writes, for each, decks from code of its own (`ilibs/lib/prove.tcl`), which shares no deck text with the characterisation. Each device has its source at 0, its body at the case's VSB, and its drain held at VDD/2 by a voltage source of its own. The gate is swept over the kit's VGS range in 1 mV steps, and ngspice's `meas dc ... when` gives the gate voltage at which the drain source carries 0.99, 1.00 and 1.01 times ID, interpolating between steps. The middle one is VGS, and gm/ID is ln(1.01/0.99) over the VGS difference of the outer two. A case with a pair seed adds a deck of 60 pairs from the kit's mismatch section (every instance its own draw, `.option seed` from the case), and sigma(Vos) is the sample deviation of the 60 differences of gate voltage at ID. A deck fails when its log reports an error, a failed measure or operating point or no end marker, or when a measure is missing or not a number. A failed deck or a refused case is a miss.
+`ilibs prove KIT` sizes every case of `tests/cases/proof_KIT.tcl` with the solver and writes, for each, decks from code of its own (`ilibs/lib/prove.tcl`), which shares no deck text with the characterisation. Each device has its source at 0, its body at the case's VSB, and its drain held at VDD/2 by a voltage source of its own. The gate is swept over the kit's VGS range in 1 mV steps, and ngspice's `meas dc ... when ... cross=last` gives the gate voltage at which the drain source carries 0.99, 1.00 and 1.01 times ID, interpolating between steps. The last crossing is taken, so that leakage at the low end of the sweep cannot give one. The middle one is VGS, and gm/ID is ln(1.01/0.99) over the VGS difference of the outer two. A case with a pair seed adds a deck of 60 pairs from the kit's mismatch section (every instance its own draw, `.option seed` from the case), and sigma(Vos) is the sample deviation of the 60 differences of gate voltage at ID. A deck fails when its log reports an error, a failed measure or operating point or no end marker, or when a measure is missing or not a number. A failed deck or a refused case is a miss.
 
 The plan's decks (ILIBS Architecture, section 3.3) held the drain at VDD/2 with a current source and an ideal high-gain servo on the gate, solved by one `.op`. That servo does not serve the SG13G2 models. With an unbounded servo (gain 10^4) every SG13G2 bias deck settled at a second operating point, with the gate at -6000 V (or at -3.5 V when started from a node set at the right VGS) and the current carried by the model's gate-induced drain leakage. With the gate bounded to the swept range by a tanh of the same gain, the bias decks of three devices converged, but the pair decks did not: 60 NMOS pairs failed gmin and source stepping and ran on in a transient operating point for minutes, and one PMOS pair failed on its own. The sweep has no loop to converge. On SKY130 both forms give the same figures within 0.01 mV of simulated VGS, 0.2 % of gm/ID and 0.0 % of sigma(Vos) on every case of the list below (the servo decks' run against the `make test` run at the commit that brought the sweep, b2acf30). At one point (nfet_01v8, W = L = 4 um, 1 uA) the servo's difference quotient gave 17.397 /V against 17.40 /V from the device's own gm.
 
