@@ -770,6 +770,22 @@ foreach path [lsort [glob -nocomplain -directory [file join $ilibs::root data sk
     } -match glob -result "ilibs: * rows of * match *"
 }
 
+# The sweep deck reads a corner's model section from the kit, and SG13G2's
+# instances take metres
+test sweep-deck-section {SG13G2 sweep deck at ss: section mos_ss and widths in um} -setup {
+    save_environment
+    set ::env(PDK_ROOT) [fake_pdk ihp_sweep {ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib
+                                              ihp-sg13g2/libs.tech/ngspice/.spiceinit}]
+} -body {
+    set sg [ilibs::kit::load sg13g2]
+    set deck [ilibs::spice::sweep_deck $sg sg13_lv_pmos ss {25} {1}]
+    set lines [split [dict get $deck text] \n]
+    list [regexp {cornerMOSlv.lib" mos_ss$} [lindex $lines 1]] [lsearch -inline -glob $lines {XM0 *}] \
+        [dict get $deck columns] [dict get $deck sign]
+} -cleanup {
+    restore_environment
+} -result {1 {XM0 d0 g 0 b sg13_lv_pmos w=0.3u l=1u} 6 -1}
+
 # ------------------------------------------------------------------
 # Runner
 # ------------------------------------------------------------------

@@ -472,6 +472,17 @@ test bias-deck-pmos {PMOS sweep, body and currents in the other sign} -body {
         [lsearch -inline -glob $lines {Vdm *}] [lsearch -inline -glob $lines {meas dc gmid *}]
 } -result {{dc Vg 0.4 -1.5 -0.001} {Vbody b 0 -0.3} {Vdm dm 0 -0.6} {meas dc gmid when i(Vdm)=1.000000e-06 cross=last}}
 
+test bias-deck-section {the bias deck takes the corner's section from the kit} -body {
+    set kit $::fake_kit
+    dict set kit vgs_min -0.4
+    dict set kit vgs_max 1.5
+    dict set kit instance {X@name @d @g @s @b @model}
+    dict set kit models_path /models.lib
+    dict set kit sections {tt mos_tt ss mos_ss}
+    set case [dict create name one device dev request [dict create id 1e-6 corner ss temp 25 vsb 0]]
+    lindex [split [ilibs::prove::bias_deck $kit $case {w 2 l 1}] \n] 1
+} -result {.lib "/models.lib" mos_ss}
+
 test pair-deck {60 pairs from the mismatch section with the case's seed} -body {
     set lines [deck_lines n pair]
     list [lindex $lines 1] [lsearch -inline -glob $lines {.option seed=*}] \
