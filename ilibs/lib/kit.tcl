@@ -80,7 +80,7 @@ proc ilibs::kit::section {kit corner} {
 
 # What the runner needs besides the deck: the init file and the environment
 proc ilibs::kit::simulator {kit} {
-    set setup [dict create env {}]
+    set setup [dict create]
     if {[dict exists $kit spiceinit_path]} {
         dict set setup spiceinit [dict get $kit spiceinit_path]
     }

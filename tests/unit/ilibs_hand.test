@@ -421,28 +421,35 @@ foreach device {nfet_01v8_lvt pfet_01v8_lvt} {
     } -result 1
 }
 
+# Geometric mean over a length's mismatch widths of stored A_VT (tt, 25 C
+# row) over the card's, which the command prefix gives for a width
+proc hand::avt_mean {path device length expected_command} {
+    lassign [ilibs::table::read $path] names rows
+    set reference [row $path tt 25 $length]
+    set sum 0.0
+    set count 0
+    foreach name $names {
+        if {[regexp {^avt_w(.+)_mv_um$} $name -> width]} {
+            set stored [dict get $reference $name]
+            set expected [{*}$expected_command $width]
+            puts [format "  %s L = %s W = %s: stored %.3f  card %.3f  ratio %.3f" \
+                      $device $length $width $stored $expected [expr {$stored / $expected}]]
+            set sum [expr {$sum + log($stored / $expected)}]
+            incr count
+        }
+    }
+    if {$count == 0} {
+        error "hand: $path has no A_VT column"
+    }
+    return [compare "avt geometric mean, $device L = $length" [expr {exp($sum / $count)}] 1.0 0.15]
+}
+
 puts "A_VT of a pair, stored against the card, tt_mm 25 C"
 foreach device {nfet_01v8 nfet_01v8_lvt pfet_01v8_lvt} {
     foreach length {0.5 1 2 4} {
         test avt-$device-$length "A_VT of $device at L = $length um, geometric mean over the widths" -body {
-            lassign [ilibs::table::read [file join $hand::committed $device.tsv]] names rows
-            set reference [hand::row [file join $hand::committed $device.tsv] tt 25 $length]
-            set widths {}
-            foreach name $names {
-                if {[regexp {^avt_w(.+)_mv_um$} $name -> width]} {
-                    lappend widths $width
-                }
-            }
-            set sum 0.0
-            foreach width $widths {
-                set stored [dict get $reference avt_w${width}_mv_um]
-                set expected [hand::avt_expected $device $length $width]
-                puts [format "  %s L = %s W = %s: stored %.3f  card %.3f  ratio %.3f" \
-                          $device $length $width $stored $expected [expr {$stored / $expected}]]
-                set sum [expr {$sum + log($stored / $expected)}]
-            }
-            set mean [expr {exp($sum / [llength $widths])}]
-            hand::compare "avt geometric mean, $device L = $length" $mean 1.0 0.15
+            hand::avt_mean [file join $hand::committed $device.tsv] $device $length \
+                [list hand::avt_expected $device $length]
         } -result {}
     }
 }
@@ -479,22 +486,9 @@ puts "A_VT of a pair, stored against the card, SG13G2 mos_tt_mismatch 25 C"
 foreach device {sg13_lv_nmos sg13_lv_pmos} {
     foreach length {0.5 1 2 4} {
         test avt-$device-$length "A_VT of $device at L = $length um, geometric mean over the widths" -body {
-            set path [file join $::root ilibs data sg13g2 $device.tsv]
-            lassign [ilibs::table::read $path] names rows
-            set reference [hand::row $path tt 25 $length]
-            set expected [hand::sg13g2_avt $device]
-            set sum 0.0
-            set count 0
-            foreach name $names {
-                if {[regexp {^avt_w(.+)_mv_um$} $name -> width]} {
-                    set stored [dict get $reference $name]
-                    puts [format "  %s L = %s W = %s: stored %.3f  card %.3f  ratio %.3f" \
-                              $device $length $width $stored $expected [expr {$stored / $expected}]]
-                    set sum [expr {$sum + log($stored / $expected)}]
-                    incr count
-                }
-            }
-            hand::compare "avt geometric mean, $device L = $length" [expr {exp($sum / $count)}] 1.0 0.15
+            set card [hand::sg13g2_avt $device]
+            hand::avt_mean [file join $::root ilibs data sg13g2 $device.tsv] $device $length \
+                [list apply {{card width} {return $card}} $card]
         } -result {}
     }
 }
