@@ -19,8 +19,9 @@ if {![file isdirectory $kit_dir]} {
 drc off
 snap internal
 source [file join $root layout $kit rules.tcl]
-source [file join $root layout tiler draw.tcl]
-source [file join $root layout tiler tiler.tcl]
+foreach part [lsort [glob -directory [file join $root layout tiler] *.tcl]] {
+    source $part
+}
 foreach leaf [lsort [glob -directory [file join $kit_dir leaf] *.tcl]] {
     source $leaf
 }
