@@ -1,14 +1,17 @@
 # ------------------------------------------------------------------
-# nfet_unit.tcl  nfet_01v8 unit with shorted end dummies
+# nfet_unit.tcl  nfet_01v8 unit with end dummies
 # ------------------------------------------------------------------
 
 namespace eval leaf {}
 
 # Draws the unit and returns its description: size, pins and tracks.
-# Columns alternate S and D from the left. Each end dummy is shorted
-# to the column beside it in li, so it carries no current whatever
-# net the tiler gives that column.
-proc leaf::nfet_unit {name w l nf {device nfet}} {
+# Columns alternate S and D from the left. With ends "shorted" each end
+# dummy shares the unit's diffusion and is shorted to the column beside
+# it in li, so it carries no current whatever net that column gets. With
+# ends "tied" each end dummy sits on a diffusion island of its own whose
+# gate and both contacts go to pin B, so that every one of its terminals
+# can be put on the body net.
+proc leaf::nfet_unit {name w l nf {device nfet} {ends shorted}} {
     set r $::rules
     foreach key {licon licon_gate_space diff_licon_end diff_space
                  pcon_diff_space poly_licon_end poly_endcap pin_width
@@ -28,18 +31,31 @@ proc leaf::nfet_unit {name w l nf {device nfet}} {
     if {$nf < 1} {
         error "nfet_unit: fingers must be 1 or more (got $nf)"
     }
+    if {$ends ni {shorted tied}} {
+        error "nfet_unit: ends must be shorted or tied (got '$ends')"
+    }
 
-    # horizontal plan
+    # horizontal plan: diffusion islands, each a run of contact columns
+    # with a gate between neighbours
+    set step [expr {$licon + 2 * $licon_gate_space + $l}]
+    if {$ends eq "shorted"} {
+        set islands [list [list [expr {$nf + 3}] [list dummy {*}[lrepeat $nf gate] dummy]]]
+    } else {
+        set islands [list {2 dummy} [list [expr {$nf + 1}] [lrepeat $nf gate]] {2 dummy}]
+    }
     set margin_x [expr {$diff_space / 2.0}]
-    set step     [expr {$licon + 2 * $licon_gate_space + $l}]
-    set column0  [expr {$margin_x + $diff_licon_end}]
-    set columns  [expr {$nf + 3}]
-    set diff_x2  [expr {$column0 + ($columns - 1) * $step + $licon + $diff_licon_end}]
-    set width    [expr {ceil(($diff_x2 + $margin_x) / $pitch_x - 1e-6) * $pitch_x}]
-    set shift    [expr {($width - $diff_x2 - $margin_x) / 2.0}]
-    set column0  [expr {$column0 + $shift}]
-    set diff_x1  [expr {$margin_x + $shift}]
-    set diff_x2  [expr {$diff_x2 + $shift}]
+    set x $margin_x
+    set plan {}
+    foreach island $islands {
+        lassign $island count kinds
+        set column0 [expr {$x + $diff_licon_end}]
+        set x2 [expr {$column0 + ($count - 1) * $step + $licon + $diff_licon_end}]
+        lappend plan [list $x $x2 $column0 $count $kinds]
+        set x [expr {$x2 + $diff_space}]
+    }
+    set used  [expr {$x - $diff_space + $margin_x}]
+    set width [expr {ceil($used / $pitch_x - 1e-6) * $pitch_x}]
+    set shift [expr {($width - $used) / 2.0}]
 
     # vertical plan
     set pad_bottom [expr {$pcon_diff_space + 0.06 + 2 * $licon + 0.08 + 0.03}]
@@ -48,70 +64,89 @@ proc leaf::nfet_unit {name w l nf {device nfet}} {
     set height     [expr {ceil(($pad_bottom + $w + $pad_top + 2 * $margin_y) / $track_pitch - 1e-6) * $track_pitch}]
     set diff_y1    [expr {($height - $w - $pad_bottom - $pad_top) / 2.0 + $pad_bottom}]
     set diff_y2    [expr {$diff_y1 + $w}]
-
-    draw::begin $name
-
-    # diffusion and gates
-    draw::rect ndiff $diff_x1 $diff_y1 $diff_x2 $diff_y2
-    set gates {}
-    for {set gate 0} {$gate < $columns - 1} {incr gate} {
-        set x1 [expr {$column0 + $gate * $step + $licon + $licon_gate_space}]
-        lappend gates [list $x1 [expr {$x1 + $l}]]
-    }
     set contact_y1 [expr {$diff_y1 + 0.06}]
     set contact_y2 [expr {$diff_y2 - 0.06}]
     set top_pc_y1  [expr {$diff_y2 + $pcon_diff_space}]
     set top_pc_y2  [expr {$top_pc_y1 + $licon}]
     set bot_pc_y2  [expr {$diff_y1 - $pcon_diff_space - 0.06}]
     set bot_pc_y1  [expr {$bot_pc_y2 - $licon}]
-    foreach gate $gates index [list dummy {*}[lrepeat $nf gate] dummy] {
-        lassign $gate x1 x2
-        set xc [expr {($x1 + $x2) / 2.0}]
-        if {$index eq "dummy"} {
-            draw::rect poly $x1 [expr {$diff_y1 - $poly_endcap}] $x2 [expr {$top_pc_y2 + $poly_licon_end}]
-            draw::rect pc [expr {$xc - $licon / 2}] $top_pc_y1 [expr {$xc + $licon / 2}] $top_pc_y2
-        } else {
-            draw::rect poly $x1 [expr {$bot_pc_y1 - $poly_licon_end}] $x2 [expr {$diff_y2 + $poly_endcap}]
-            draw::rect pc [expr {$xc - $licon / 2}] $bot_pc_y1 [expr {$xc + $licon / 2}] $bot_pc_y2
-            # gate mcon below the poly contact
-            set mcon_y2 [expr {$bot_pc_y1 - 0.08}]
-            set mcon_y1 [expr {$mcon_y2 - $licon}]
-            draw::rect li [expr {$xc - $licon / 2 - 0.08}] $mcon_y1 [expr {$xc + $licon / 2 + 0.08}] $bot_pc_y2
-            draw::rect mcon [expr {$xc - $licon / 2}] $mcon_y1 [expr {$xc + $licon / 2}] $mcon_y2
-        }
-    }
 
-    # source and drain columns
+    draw::begin $name
+
     set pins {}
-    for {set column 0} {$column < $columns} {incr column} {
-        set x1 [expr {$column0 + $column * $step}]
-        set x2 [expr {$x1 + $licon}]
-        draw::rect ndc $x1 $contact_y1 $x2 $contact_y2
-        draw::rect li $x1 [expr {$contact_y1 - 0.08}] $x2 [expr {$contact_y2 + 0.08}]
-        if {$column == 0 || $column == $columns - 1} {
-            continue
+    set gate_pins {}
+    set terminal_index 0
+    set last_island [expr {[llength $plan] - 1}]
+    foreach island $plan island_index [lsearch -all $plan *] {
+        lassign $island diff_x1 diff_x2 column0 count kinds
+        set diff_x1 [expr {$diff_x1 + $shift}]
+        set diff_x2 [expr {$diff_x2 + $shift}]
+        set column0 [expr {$column0 + $shift}]
+        set tied [expr {$ends eq "tied" && $kinds eq "dummy"}]
+        draw::rect ndiff $diff_x1 $diff_y1 $diff_x2 $diff_y2
+
+        # gates
+        foreach kind $kinds gate [lsearch -all $kinds *] {
+            set x1 [expr {$column0 + $gate * $step + $licon + $licon_gate_space}]
+            set x2 [expr {$x1 + $l}]
+            set xc [expr {($x1 + $x2) / 2.0}]
+            if {$kind eq "dummy"} {
+                draw::rect poly $x1 [expr {$diff_y1 - $poly_endcap}] $x2 [expr {$top_pc_y2 + $poly_licon_end}]
+                draw::rect pc [expr {$xc - $licon / 2}] $top_pc_y1 [expr {$xc + $licon / 2}] $top_pc_y2
+            } else {
+                draw::rect poly $x1 [expr {$bot_pc_y1 - $poly_licon_end}] $x2 [expr {$diff_y2 + $poly_endcap}]
+                draw::rect pc [expr {$xc - $licon / 2}] $bot_pc_y1 [expr {$xc + $licon / 2}] $bot_pc_y2
+                # gate mcon below the poly contact
+                set mcon_y2 [expr {$bot_pc_y1 - 0.08}]
+                set mcon_y1 [expr {$mcon_y2 - $licon}]
+                draw::rect li [expr {$xc - $licon / 2 - 0.08}] $mcon_y1 [expr {$xc + $licon / 2 + 0.08}] $bot_pc_y2
+                draw::rect mcon [expr {$xc - $licon / 2}] $mcon_y1 [expr {$xc + $licon / 2}] $mcon_y2
+                lappend gate_pins [list G $xc]
+            }
         }
-        draw::rect li $x1 $contact_y2 $x2 $top_pc_y2
-        draw::rect mcon $x1 $top_pc_y1 $x2 $top_pc_y2
-        set terminal [expr {$column % 2 ? "S" : "D"}]
-        set xc [expr {($x1 + $x2) / 2.0}]
-        lappend pins [list $terminal $xc]
-    }
 
-    # end dummies shorted in li
-    foreach {left right} [list 0 1 [expr {$columns - 2}] [expr {$columns - 1}]] {
-        set x1 [expr {$column0 + $left * $step}]
-        set x2 [expr {$column0 + $right * $step + $licon}]
-        draw::rect li $x1 $top_pc_y1 $x2 $top_pc_y2
-        draw::rect li $x1 $contact_y1 [expr {$x1 + $licon}] $top_pc_y2
-        draw::rect li [expr {$x2 - $licon}] $contact_y1 $x2 $top_pc_y2
-    }
+        # contact columns; a tied island's pin is its outer column
+        set pin_column [expr {$island_index == $last_island ? $count - 1 : 0}]
+        for {set column 0} {$column < $count} {incr column} {
+            set x1 [expr {$column0 + $column * $step}]
+            set x2 [expr {$x1 + $licon}]
+            set xc [expr {($x1 + $x2) / 2.0}]
+            draw::rect ndc $x1 $contact_y1 $x2 $contact_y2
+            draw::rect li $x1 [expr {$contact_y1 - 0.08}] $x2 [expr {$contact_y2 + 0.08}]
+            if {$tied} {
+                if {$column == $pin_column} {
+                    draw::rect mcon $x1 $top_pc_y1 $x2 $top_pc_y2
+                    lappend pins [list B $xc]
+                }
+                continue
+            }
+            if {$ends eq "shorted" && ($column == 0 || $column == $count - 1)} {
+                continue
+            }
+            draw::rect li $x1 $contact_y2 $x2 $top_pc_y2
+            draw::rect mcon $x1 $top_pc_y1 $x2 $top_pc_y2
+            lappend pins [list [expr {$terminal_index % 2 ? "D" : "S"}] $xc]
+            incr terminal_index
+        }
 
-    # gate pins over the gates
-    foreach gate [lrange $gates 1 end-1] {
-        lassign $gate x1 x2
-        lappend pins [list G [expr {($x1 + $x2) / 2.0}]]
+        # each dummy's gate and outer column on one li bar with the column
+        # beside it
+        if {$ends eq "shorted"} {
+            set pairs [list 0 1 [expr {$count - 2}] [expr {$count - 1}]]
+        } elseif {$tied} {
+            set pairs {0 1}
+        } else {
+            set pairs {}
+        }
+        foreach {left right} $pairs {
+            set x1 [expr {$column0 + $left * $step}]
+            set x2 [expr {$column0 + $right * $step + $licon}]
+            draw::rect li $x1 $top_pc_y1 $x2 $top_pc_y2
+            draw::rect li $x1 $contact_y1 [expr {$x1 + $licon}] $top_pc_y2
+            draw::rect li [expr {$x2 - $licon}] $contact_y1 $x2 $top_pc_y2
+        }
     }
+    set pins [concat $pins $gate_pins]
 
     # metal1 pin stripes through every track
     set stripe_y1 [expr {$m1_space / 2.0}]
