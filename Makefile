@@ -11,7 +11,7 @@ CONFIGS    := signoff/nvtctrl_sky130.toml
 STUDY_CORNERS := tt ss ff sf fs
 SENSE_BODY    := $(foreach c,$(STUDY_CORNERS),build/study/sense_body_$(c)/sense_body.log)
 
-.PHONY: all sizing layout guard-ring characterise sense-body-sg13g2 test clean
+.PHONY: all sizing layout guard-ring characterise sense-body-sg13g2 window test clean
 
 all: sizing layout
 
@@ -40,6 +40,21 @@ build/study/sense_body_%/sense_body.log: blocks/nvtctrl_sg13g2/benches/sense_bod
 	rm -rf $(@D) && mkdir -p $(@D)
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(@D)/
 	cd $(@D) && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/$< > sense_body.log 2>&1
+
+# VTREF window of the sense cell at the 11 corners, at the VTREF that the
+# divider gives at tt_room, and one of its points simulated again at a
+# fixed BN
+WINDOW := build/study/window
+window: layout
+	rm -rf $(WINDOW) && mkdir -p $(WINDOW)
+	signoff sim signoff/nvtctrl_sky130.toml balance --corner tt_room --out $(WINDOW)/balance > $(WINDOW)/balance.txt
+	signoff sim signoff/nvtctrl_sky130.toml window --out $(WINDOW)/sweep > $(WINDOW)/sweep.txt
+	vtref=$$(sed -n 's/^vtref_mv = //p' $(WINDOW)/balance/spec/balance/tt_room/run.log) && \
+	tclsh blocks/nvtctrl/window.tcl --vtref "$$vtref" --pending signoff/pending --dir $(WINDOW)/sweep && \
+	bn=$$(tclsh blocks/nvtctrl/window.tcl --vtref "$$vtref" --point fs_cold simulated --dir $(WINDOW)/sweep) && \
+	signoff sim signoff/nvtctrl_sky130.toml window_point --corner fs_cold --at bn_point=$$bn \
+	    --out $(WINDOW)/point > $(WINDOW)/point.txt && \
+	tclsh blocks/nvtctrl/window.tcl --vtref "$$vtref" --check $(WINDOW)/point
 
 test: layout
 	PYTHON_EXE=$(PYTHON_EXE) CONFIGS="$(CONFIGS)" bash tests/run.sh

@@ -18,7 +18,7 @@ namespace eval window {
     variable point_tolerance 1.0
 
     # pending key of an empty window
-    variable key nvtctrl_sky130:window
+    variable key nvtctrl_sky130:spec:vtref_window
 
     # The body current peaks hot (revised R14), so its limit is held at
     # every corner and not only at the cold ones.
@@ -315,7 +315,13 @@ proc window::report {logs vtref} {
         lassign $row law low high low_names high_names
         lappend lines [format "%-10s %9.2f %9.2f  %-${width}s  %s" $law $low $high $low_names $high_names]
     }
-    lappend lines "" [format "Middle of the overall window: %.2f mV" [middle $logs]]
+    lassign [window $logs] low high
+    if {$low <= $high} {
+        lappend lines "" [format "Middle of the overall window: %.2f mV" [middle $logs]]
+    } else {
+        lappend lines "" [format "Overall window empty; halfway between its edges: %.2f mV, %.2f mV past each" \
+                              [middle $logs] [expr {($low - $high) / 2.0}]]
+    }
     return $lines
 }
 

@@ -361,8 +361,8 @@ test cli-dir-missing {a folder without one corner's log} -body {
 
 test cli-empty {an empty window prints the table and exits 1} -body {
     lassign [run {*}[words [list fs_cold [list [shifted 80]]]]] code output
-    list $code [llength [lsearch -all -glob [split $output \n] Middle*]] [lindex [split $output \n] end]
-} -result {1 1 {window: the window is empty (low edge 590.00 mV above high edge 580.00 mV)}}
+    list $code [lindex [split $output \n] end-1] [lindex [split $output \n] end]
+} -result {1 {Overall window empty; halfway between its edges: 585.00 mV, 5.00 mV past each} {window: the window is empty (low edge 590.00 mV above high edge 580.00 mV)}}
 
 test cli-outside {a VTREF outside the window prints the table and exits 1} -body {
     lassign [run --vtref 509.9 {*}[words]] code output
@@ -401,22 +401,22 @@ proc pending_file {name rows} {
 set empty_words [words [list fs_cold [list [shifted 80]]]]
 
 test listed-empty {an empty window that the pending list holds is a listed miss} -body {
-    set pending [pending_file listed {"nvtctrl_sky130:window  empty under the simulated law"}]
+    set pending [pending_file listed {"nvtctrl_sky130:spec:vtref_window  empty under the simulated law"}]
     lassign [run --pending $pending {*}$empty_words] code output
     list $code [lindex [split $output \n] end]
-} -result {0 {MISS (listed as nvtctrl_sky130:window) the window is empty (low edge 590.00 mV above high edge 580.00 mV)}}
+} -result {0 {MISS (listed as nvtctrl_sky130:spec:vtref_window) the window is empty (low edge 590.00 mV above high edge 580.00 mV)}}
 
 test listed-unlisted {an empty window that the pending list does not hold fails} -body {
-    set pending [pending_file unlisted {"nvtctrl_sky130:windows  another key"}]
+    set pending [pending_file unlisted {"nvtctrl_sky130:spec:vtref_windows  another key"}]
     lassign [run --pending $pending {*}$empty_words] code output
     list $code [lindex [split $output \n] end]
 } -result {1 {window: the window is empty (low edge 590.00 mV above high edge 580.00 mV)}}
 
 test listed-passes {a window that holds VTREF while still listed fails} -body {
-    set pending [pending_file stale {"nvtctrl_sky130:window  empty"}]
+    set pending [pending_file stale {"nvtctrl_sky130:spec:vtref_window  empty"}]
     lassign [run --pending $pending {*}[words]] code output
     list $code [lindex [split $output \n] end]
-} -result {1 {window: VTREF lies within the window, but nvtctrl_sky130:window is still listed}}
+} -result {1 {window: VTREF lies within the window, but nvtctrl_sky130:spec:vtref_window is still listed}}
 
 test listed-missing {a missing pending list fails} -body {
     lassign [run --pending [file join [temporaryDirectory] nothing] {*}[words]] code output
