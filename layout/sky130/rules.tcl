@@ -30,3 +30,12 @@ set ::rules [dict create \
     nwell_dnwell_at     1.40 \
     min_gate_pin_l      0.52 \
 ]
+
+# MiM capacitor
+set ::rules [dict merge $::rules [dict create \
+    mim_width_min       1.00 \
+    mim_space           0.84 \
+    mim_m3_surround     0.14 \
+    mim_contact_inset   0.08 \
+    mim_metal_space     1.34 \
+]]
