@@ -84,12 +84,81 @@ proc tiler::check_centroid {rows groups} {
 }
 
 # ------------------------------------------------------------------
+# Placement and routes on blocked layers
+# ------------------------------------------------------------------
+
+# metal layers that each drawn route layer occupies
+set ::tiler::occupies [dict create \
+    m1   m1 \
+    m2   m2 \
+    m3   m3 \
+    m4   m4 \
+    via1 {m1 m2} \
+    via2 {m2 m3} \
+    via3 {m3 m4}]
+set ::tiler::blocked {}
+set ::tiler::routes  {}
+
+# Gap between two boxes, the larger of the x and y gaps, so that a
+# corner-to-corner approach counts as closer than it is.
+proc tiler::gap {first second} {
+    lassign $first  ax1 ay1 ax2 ay2
+    lassign $second bx1 by1 bx2 by2
+    set dx [expr {max(0.0, max($bx1 - $ax2, $ax1 - $bx2))}]
+    set dy [expr {max(0.0, max($by1 - $ay2, $ay1 - $by2))}]
+    return [expr {max($dx, $dy)}]
+}
+
+# Refuses a route closer to a blocked leaf than the MiM metal spacing.
+proc tiler::check_blocked {route leaf} {
+    lassign $route net kind layer route_box
+    lassign $leaf name instance layers leaf_box
+    set space [dict get $::rules mim_metal_space]
+    if {$layer in $layers && [tiler::gap $route_box $leaf_box] < $space - 1e-6} {
+        error [format "tiler: %s of net %s on %s comes within %s um of leaf %s (%s), which blocks %s" \
+                   $kind $net $layer $space $name $instance [join $layers " and "]]
+    }
+}
+
+# Places a leaf at (x, y) and records its box if it blocks layers.
+proc tiler::place {leaf x y instance} {
+    if {[dict exists $leaf blocked] && [llength [dict get $leaf blocked]] > 0} {
+        set leaf_box [list [draw::snap $x] [draw::snap $y] \
+                          [draw::snap [expr {$x + [dict get $leaf width]}]] \
+                          [draw::snap [expr {$y + [dict get $leaf height]}]]]
+        set entry [list [dict get $leaf name] $instance [dict get $leaf blocked] $leaf_box]
+        foreach route $::tiler::routes {
+            tiler::check_blocked $route $entry
+        }
+        lappend ::tiler::blocked $entry
+    }
+    box ${x}um ${y}um ${x}um ${y}um
+    getcell [dict get $leaf name]
+    identify $instance
+}
+
+# Draws one rectangle of a bus, riser or tie and records it.
+proc tiler::route {net kind layer x1 y1 x2 y2} {
+    set route_box [list [draw::snap $x1] [draw::snap $y1] [draw::snap $x2] [draw::snap $y2]]
+    foreach metal [dict get $::tiler::occupies $layer] {
+        set route [list $net $kind $metal $route_box]
+        foreach leaf $::tiler::blocked {
+            tiler::check_blocked $route $leaf
+        }
+        lappend ::tiler::routes $route
+    }
+    draw::rect $layer $x1 $y1 $x2 $y2
+}
+
+# ------------------------------------------------------------------
 # Array of leaves with metal2 buses and metal3 risers
 # ------------------------------------------------------------------
 
 # tokens: token -> {leaf-description {terminal net ...}}
-# Returns the array's extent and, for each net, its riser.
-proc tiler::array {pattern tokens {groups {}}} {
+# origin: lower-left corner of the array in um
+# Returns the array's extent and, for each net, its riser. Leaves
+# without pins get neither buses nor risers.
+proc tiler::array {pattern tokens {groups {}} {origin {0 0}}} {
     set rows [tiler::parse $pattern]
     if {[llength $groups] > 0} {
         tiler::check_centroid $rows $groups
@@ -101,6 +170,11 @@ proc tiler::array {pattern tokens {groups {}}} {
             }
         }
     }
+    if {[llength $origin] != 2 || ![string is double -strict [lindex $origin 0]]
+        || ![string is double -strict [lindex $origin 1]]} {
+        error "tiler: origin must be two numbers in um (got '$origin')"
+    }
+    lassign $origin origin_x origin_y
 
     # one leaf size for the whole array
     dict for {token entry} $tokens {
@@ -133,6 +207,7 @@ proc tiler::array {pattern tokens {groups {}}} {
     set via2        [dict get $r via2]
     set row_count   [llength $rows]
     set total_width [expr {[llength [lindex $rows 0]] * $width}]
+    set top         [expr {$origin_y + $row_count * $height}]
 
     # nets in order of first use, each with a riser right of the array
     set nets {}
@@ -150,7 +225,7 @@ proc tiler::array {pattern tokens {groups {}}} {
     set risers [dict create]
     set index 0
     foreach net $nets {
-        set x1 [expr {$total_width + 0.4 + $index * $riser_pitch}]
+        set x1 [expr {$origin_x + $total_width + 0.4 + $index * $riser_pitch}]
         dict set risers $net [list $x1 [expr {$x1 + $riser_width}]]
         incr index
     }
@@ -159,15 +234,13 @@ proc tiler::array {pattern tokens {groups {}}} {
     set crossings [dict create]
     set row_index 0
     foreach row $rows {
-        set y0 [expr {($row_count - 1 - $row_index) * $height}]
+        set y0 [expr {$origin_y + ($row_count - 1 - $row_index) * $height}]
         set column 0
         set row_nets {}
         foreach token $row {
             lassign [dict get $tokens $token] leaf map
-            set x0 [expr {$column * $width}]
-            box ${x0}um ${y0}um ${x0}um ${y0}um
-            getcell [dict get $leaf name]
-            identify [format "%s_r%dc%d" $token $row_index $column]
+            set x0 [expr {$origin_x + $column * $width}]
+            tiler::place $leaf $x0 $y0 [format "%s_r%dc%d" $token $row_index $column]
             foreach pin [dict get $leaf pins] {
                 lassign $pin terminal xc
                 set net [dict get $map $terminal]
@@ -190,13 +263,13 @@ proc tiler::array {pattern tokens {groups {}}} {
             }
             set yc [expr {$y0 + $track}]
             lassign [dict get $risers $net] riser_x1 riser_x2
-            draw::rect m2 0 [expr {$yc - $bus_width / 2}] $riser_x2 [expr {$yc + $bus_width / 2}]
+            tiler::route $net bus m2 $origin_x [expr {$yc - $bus_width / 2}] $riser_x2 [expr {$yc + $bus_width / 2}]
             foreach xc [dict get $crossings $row_index,$net] {
-                draw::rect via1 [expr {$xc - $via1 / 2}] [expr {$yc - $via1 / 2}] \
+                tiler::route $net bus via1 [expr {$xc - $via1 / 2}] [expr {$yc - $via1 / 2}] \
                     [expr {$xc + $via1 / 2}] [expr {$yc + $via1 / 2}]
             }
             set riser_xc [expr {($riser_x1 + $riser_x2) / 2}]
-            draw::rect via2 [expr {$riser_xc - $via2 / 2}] [expr {$yc - $via2 / 2}] \
+            tiler::route $net riser via2 [expr {$riser_xc - $via2 / 2}] [expr {$yc - $via2 / 2}] \
                 [expr {$riser_xc + $via2 / 2}] [expr {$yc + $via2 / 2}]
         }
         incr row_index
@@ -205,10 +278,14 @@ proc tiler::array {pattern tokens {groups {}}} {
     # risers over the whole array height
     dict for {net span} $risers {
         lassign $span x1 x2
-        draw::rect m3 $x1 0 $x2 [expr {$row_count * $height}]
+        tiler::route $net riser m3 $x1 $origin_y $x2 $top
     }
-    set right [expr {[lindex [dict get $risers [lindex $nets end]] 1] + 0.4}]
-    return [dict create x1 0 y1 0 x2 $right y2 [expr {$row_count * $height}] risers $risers]
+    if {[llength $nets] > 0} {
+        set right [expr {[lindex [dict get $risers [lindex $nets end]] 1] + 0.4}]
+    } else {
+        set right [expr {$origin_x + $total_width}]
+    }
+    return [dict create x1 $origin_x y1 $origin_y x2 $right y2 $top risers $risers]
 }
 
 # ------------------------------------------------------------------
@@ -239,9 +316,7 @@ proc tiler::ring {prefix kind extent gap} {
         $vertical   $outer_x1 [expr {$outer_y1 + $width}] left \
         $vertical   [expr {$outer_x2 - $width}] [expr {$outer_y1 + $width}] right]
     foreach {leaf x y side} $places {
-        box ${x}um ${y}um ${x}um ${y}um
-        getcell [dict get $leaf name]
-        identify ${prefix}_$side
+        tiler::place $leaf $x $y ${prefix}_$side
     }
     return [dict create x1 $outer_x1 y1 $outer_y1 x2 $outer_x2 y2 $outer_y2 width $width kind $kind]
 }
@@ -262,10 +337,10 @@ proc tiler::tie {extent ring net} {
     set xc [expr {($x1 + $x2) / 2}]
     set via1 [dict get $::rules via1]
     set via2 [dict get $::rules via2]
-    draw::rect m3 $x1 [expr {$yc - 0.2}] $x2 [dict get $extent y1]
-    draw::rect m2 [expr {$xc - 0.2}] [expr {$yc - 0.2}] [expr {$xc + 0.2}] [expr {$yc + 0.2}]
-    draw::rect via2 [expr {$xc - $via2 / 2}] [expr {$yc - $via2 / 2}] [expr {$xc + $via2 / 2}] [expr {$yc + $via2 / 2}]
-    draw::rect via1 [expr {$xc - $via1 / 2}] [expr {$yc - $via1 / 2}] [expr {$xc + $via1 / 2}] [expr {$yc + $via1 / 2}]
+    tiler::route $net tie m3 $x1 [expr {$yc - 0.2}] $x2 [dict get $extent y1]
+    tiler::route $net tie m2 [expr {$xc - 0.2}] [expr {$yc - 0.2}] [expr {$xc + 0.2}] [expr {$yc + 0.2}]
+    tiler::route $net tie via2 [expr {$xc - $via2 / 2}] [expr {$yc - $via2 / 2}] [expr {$xc + $via2 / 2}] [expr {$yc + $via2 / 2}]
+    tiler::route $net tie via1 [expr {$xc - $via1 / 2}] [expr {$yc - $via1 / 2}] [expr {$xc + $via1 / 2}] [expr {$yc + $via1 / 2}]
 }
 
 # Port label on a riser, at the array's top.
@@ -290,6 +365,8 @@ proc tiler::port_ring {ring net} {
 
 proc tiler::begin {name} {
     set ::tiler::top_name $name
+    set ::tiler::blocked {}
+    set ::tiler::routes  {}
     draw::begin $name
 }
 
