@@ -52,6 +52,12 @@ step sense_body_sg13g2 make -s sense-body-sg13g2
 # own layout checks on the built cells
 step guard_ring_nvt_sense "$PYTHON_EXE" checks/guard_ring.py build/gds/nvt_sense.gds
 
+# Miller capacitor at tt_room against its drawn area. The old run is
+# removed first, so that a failed bench cannot leave a stale log.
+rm -rf build/sim/cm
+step cm_bench signoff sim signoff/nvtctrl_sky130.toml cm --corner tt_room --out build/sim/cm
+step nvt_cm tclsh tests/unit/nvt_cm.test build/sim/cm/spec/cm/tt_room/run.log
+
 # sign-off: a verdict of OPEN or PASS, never FAIL or ERROR
 for config in $CONFIGS; do
     name=$(basename "$config" .toml)
