@@ -119,6 +119,34 @@ test leaf-garbled {a width that is not a number} -body {
     leaf::nfet_unit x 1u 4 1
 } -returnCodes error -match glob -result {*must be numbers*}
 
+test leaf-ends {an unknown end-dummy mode} -body {
+    leaf::nfet_unit x 1 4 1 nfet floating
+} -returnCodes error -match glob -result {*ends must be shorted or tied (got 'floating')*}
+
+test leaf-tied-pins {tied ends add one B pin on each outer column} -body {
+    fresh
+    set unit [leaf::nfet_unit x 1 4 1 nfet tied]
+    lmap pin [dict get $unit pins] {lindex $pin 0}
+} -result {B S D B G}
+
+test leaf-tied-islands {tied ends draw three diffusion islands, shorted ends one} -body {
+    fresh
+    leaf::nfet_unit x 1 4 2 nfet tied
+    set tied [painted ndiff]
+    fresh
+    leaf::nfet_unit x 1 4 2
+    list $tied [painted ndiff]
+} -result {3 1}
+
+test leaf-tied-order {the B pins lie outside every S, D and G pin} -body {
+    fresh
+    set pins [dict get [leaf::nfet_unit x 1 4 3 nfet tied] pins]
+    set inner [lmap pin $pins {expr {[lindex $pin 0] eq "B" ? [continue] : [lindex $pin 1]}}]
+    set outer [lmap pin $pins {expr {[lindex $pin 0] ne "B" ? [continue] : [lindex $pin 1]}}]
+    set inner [lsort -real $inner]
+    list [expr {[lindex $outer 0] < [lindex $inner 0]}] [expr {[lindex $outer 1] > [lindex $inner end]}]
+} -result {1 1}
+
 test ring-kind {an unknown ring kind} -body {
     leaf::ring_segment x moat h 10
 } -returnCodes error -match glob -result {*unknown kind 'moat'*}
