@@ -30,3 +30,16 @@ set ::rules [dict create \
     nwell_dnwell_at     1.40 \
     min_gate_pin_l      0.52 \
 ]
+
+# xhigh_po resistor
+set ::rules [dict merge $::rules [dict create \
+    res_width           0.35 \
+    res_head            2.16 \
+    res_l_delta         0.16 \
+    res_min_l           0.50 \
+    res_space           0.21 \
+    m2_space            0.14 \
+    via_end             0.03 \
+    mcon                0.17 \
+    mcon_m1_end         0.06 \
+]]

@@ -11,6 +11,7 @@ source [file join $root layout tiler draw.tcl]
 source [file join $root layout tiler tiler.tcl]
 source [file join $root layout sky130 leaf nfet_unit.tcl]
 source [file join $root layout sky130 leaf tap_ring.tcl]
+source [file join $root layout sky130 leaf xhigh_po_unit.tcl]
 
 # common centroid
 test centroid-shared {ABBA shares one centroid} -body {
@@ -86,6 +87,26 @@ test leaf-fingers {no fingers} -body {
 test leaf-garbled {a width that is not a number} -body {
     leaf::nfet_unit x 1u 4 1
 } -returnCodes error -match glob -result {*must be numbers*}
+
+test resistor-short {LENGTH just under the kit's 0.50 um} -body {
+    leaf::xhigh_po_unit x 0.495
+} -returnCodes error -match glob -result {*LENGTH = 0.495 um is under the kit's 0.50 um}
+
+test resistor-body {LENGTH just under the 0.51 um that a 0.35 um body needs} -body {
+    leaf::xhigh_po_unit x 0.505
+} -returnCodes error -match glob -result {*LENGTH = 0.505 um leaves a body under 0.35 um long (at least 0.51 um)}
+
+test resistor-garbled {a LENGTH that is not a number} -body {
+    leaf::xhigh_po_unit x 3um
+} -returnCodes error -match glob -result {*LENGTH must be a number in um (got '3um')}
+
+test resistor-empty {no LENGTH at all} -body {
+    leaf::xhigh_po_unit x ""
+} -returnCodes error -match glob -result {*LENGTH must be a number*}
+
+test resistor-grid {a LENGTH off the 0.005 um grid} -body {
+    leaf::xhigh_po_unit x 2.882
+} -returnCodes error -match glob -result {*LENGTH = 2.882 um is not on the 0.005 um grid}
 
 test ring-kind {an unknown ring kind} -body {
     leaf::ring_segment x moat h 10
