@@ -5,7 +5,7 @@
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON_EXE ?= python3
-FLOORPLANS := blocks/nvtctrl/nvt_sense.tcl
+FLOORPLANS := blocks/nvtctrl/nvt_sense.tcl blocks/nvtctrl/nvt_vref.tcl
 CONFIGS    := signoff/nvtctrl_sky130.toml
 
 STUDY_CORNERS := tt ss ff sf fs
