@@ -1,0 +1,187 @@
+#!/usr/bin/env tclsh
+# ------------------------------------------------------------------
+# corners.tcl  One bench figure over the corners of a run
+# ------------------------------------------------------------------
+#
+# Usage: tclsh corners.tcl FIGURE CORNER LOG [CORNER LOG ...]
+#        tclsh corners.tcl BENCH.FIGURE --out OUT [--limits LIMITS]
+# With --out every locked corner of LIMITS must have one run in
+# OUT/spec/BENCH. Exit 1 on any input that does not read, 2 on a wrong
+# command line.
+
+namespace eval corners {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable limits [file join $root signoff nvtctrl_sky130.limits.toml]
+}
+
+# The value printed as "NAME = number" in one log
+proc corners::read_figure {path name} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "corners: log $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set value ""
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$} $line -> key found]} {
+            continue
+        }
+        if {$key ne $name} {
+            continue
+        }
+        if {$value ne ""} {
+            error "corners: $path prints $name twice (line $number)"
+        }
+        if {![string is double -strict $found] || [regexp -nocase {nan|inf} $found]} {
+            error "corners: line $number of $path holds '$found' for $name, not a number"
+        }
+        set value $found
+    }
+    if {$value eq ""} {
+        error "corners: $path does not print $name"
+    }
+    return $value
+}
+
+# Corner names of the [[corner]] tables of a limits file, in order
+proc corners::locked {path} {
+    if {![file readable $path]} {
+        error "corners: limits file $path is missing"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set names {}
+    set inside 0
+    foreach line $lines {
+        if {[regexp {^\s*\[} $line]} {
+            set inside [regexp {^\s*\[\[corner\]\]\s*$} $line]
+            continue
+        }
+        if {$inside && [regexp {^\s*name\s*=\s*"([^"]+)"} $line -> name]} {
+            lappend names $name
+        }
+    }
+    if {[llength $names] == 0} {
+        error "corners: $path has no corners"
+    }
+    return $names
+}
+
+# Corner and log pairs of a signoff sim folder. A run with --at has
+# folders such as tt_room_vdd_1.08, which stand for tt_room.
+proc corners::folder_pairs {out bench names} {
+    set folder [file join $out spec $bench]
+    if {![file isdirectory $folder]} {
+        error "corners: $folder is missing"
+    }
+    set runs [lmap path [glob -nocomplain -directory $folder -type d *] {file tail $path}]
+    set pairs {}
+    foreach name $names {
+        set pattern "^[regsub -all {\W} $name {\\&}]"
+        append pattern {(_[a-z]+_[-+0-9.e]+)*$}
+        set matches [lsearch -all -inline -regexp $runs $pattern]
+        if {[llength $matches] == 0} {
+            error "corners: no log for corner $name in $folder"
+        }
+        if {[llength $matches] > 1} {
+            error "corners: corner $name has [llength $matches] runs in $folder ([join [lsort $matches] {, }]), give the logs in pairs"
+        }
+        lappend pairs $name [file join $folder [lindex $matches 0] run.log]
+    }
+    return $pairs
+}
+
+# Corner and log pairs to a dict from corner to value
+proc corners::read_all {name pairs} {
+    if {[llength $pairs] == 0 || [llength $pairs] % 2} {
+        error "corners: give each corner with its log (tt_room LOG tt_cold LOG ...)"
+    }
+    set values [dict create]
+    foreach {corner path} $pairs {
+        if {[dict exists $values $corner]} {
+            error "corners: corner $corner is given twice"
+        }
+        dict set values $corner [read_figure $path $name]
+    }
+    return $values
+}
+
+# Least and greatest value, each with every corner that holds it, and
+# the spread between them
+proc corners::extremes {values} {
+    set least {}
+    set greatest {}
+    dict for {corner value} $values {
+        if {$least eq "" || $value < [lindex $least 0]} {
+            set least [list $value [list $corner]]
+        } elseif {$value == [lindex $least 0]} {
+            lset least 1 end+1 $corner
+        }
+        if {$greatest eq "" || $value > [lindex $greatest 0]} {
+            set greatest [list $value [list $corner]]
+        } elseif {$value == [lindex $greatest 0]} {
+            lset greatest 1 end+1 $corner
+        }
+    }
+    set spread [expr {[lindex $greatest 0] - [lindex $least 0]}]
+    return [list $least $greatest $spread]
+}
+
+proc corners::report {figure values} {
+    set lines [list $figure]
+    dict for {corner value} $values {
+        lappend lines [format "  %-20s %s" $corner $value]
+    }
+    lassign [extremes $values] least greatest spread
+    lappend lines [format "  %-20s %s at %s" least [lindex $least 0] [join [lindex $least 1] {, }]]
+    lappend lines [format "  %-20s %s at %s" greatest [lindex $greatest 0] [join [lindex $greatest 1] {, }]]
+    lappend lines [format "  %-20s %.6g" spread $spread]
+    return $lines
+}
+
+# Command line to the report's lines
+proc corners::main {words} {
+    variable limits
+    set figure [lindex $words 0]
+    if {![regexp {^(?:([A-Za-z_][A-Za-z0-9_]*)\.)?([A-Za-z_][A-Za-z0-9_]*)$} $figure -> bench name]} {
+        error "corners: '$figure' is not a figure name (NAME or BENCH.NAME)"
+    }
+    set rest [lrange $words 1 end]
+    if {[lindex $rest 0] eq "--out"} {
+        if {$bench eq ""} {
+            error "corners: with --out the figure is BENCH.NAME (got '$figure')"
+        }
+        set limits_file $limits
+        switch -- [llength $rest] {
+            2 {}
+            4 {
+                if {[lindex $rest 2] ne "--limits"} {
+                    error "corners: unknown option '[lindex $rest 2]'"
+                }
+                set limits_file [lindex $rest 3]
+            }
+            default {
+                error "corners: usage: corners.tcl BENCH.FIGURE --out OUT \[--limits LIMITS\]"
+            }
+        }
+        set rest [folder_pairs [lindex $rest 1] $bench [locked $limits_file]]
+    }
+    return [report $figure [read_all $name $rest]]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "corners.tcl"} {
+    if {[llength $argv] < 2} {
+        puts stderr "usage: tclsh corners.tcl FIGURE CORNER LOG \[CORNER LOG ...\]"
+        puts stderr "       tclsh corners.tcl BENCH.FIGURE --out OUT \[--limits LIMITS\]"
+        exit 2
+    }
+    if {[catch {corners::main $argv} lines]} {
+        puts stderr $lines
+        exit 1
+    }
+    puts [join $lines \n]
+}
