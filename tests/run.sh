@@ -25,9 +25,11 @@ step() {
 
 # unit tests
 step tiler tclsh tests/unit/tiler.test
+step tiler_string tclsh tests/unit/tiler_string.test
 step guard_ring_cases "$PYTHON_EXE" tests/unit/test_guard_ring.py
 step ilibs tclsh tests/unit/ilibs.test
 step ilibs_solve tclsh tests/unit/ilibs_solve.test
+step corners tclsh tests/unit/corners.test
 
 # sizing tool: a fixed subset characterised again and held against the tables
 step ilibs_subset ./ilibs/bin/ilibs characterise sky130 --devices nfet_01v8 \
