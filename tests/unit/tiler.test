@@ -43,6 +43,7 @@ proc painted {layer} {
     }
     return $count
 }
+source [file join $root layout sky130 leaf xhigh_po_unit.tcl]
 
 # common centroid
 test centroid-shared {ABBA shares one centroid} -body {
@@ -146,6 +147,26 @@ test leaf-tied-order {the B pins lie outside every S, D and G pin} -body {
     set inner [lsort -real $inner]
     list [expr {[lindex $outer 0] < [lindex $inner 0]}] [expr {[lindex $outer 1] > [lindex $inner end]}]
 } -result {1 1}
+
+test resistor-short {LENGTH just under the kit's 0.50 um} -body {
+    leaf::xhigh_po_unit x 0.495
+} -returnCodes error -match glob -result {*LENGTH = 0.495 um is under the kit's 0.50 um}
+
+test resistor-body {LENGTH just under the 0.51 um that a 0.35 um body needs} -body {
+    leaf::xhigh_po_unit x 0.505
+} -returnCodes error -match glob -result {*LENGTH = 0.505 um leaves a body under 0.35 um long (at least 0.51 um)}
+
+test resistor-garbled {a LENGTH that is not a number} -body {
+    leaf::xhigh_po_unit x 3um
+} -returnCodes error -match glob -result {*LENGTH must be a number in um (got '3um')}
+
+test resistor-empty {no LENGTH at all} -body {
+    leaf::xhigh_po_unit x ""
+} -returnCodes error -match glob -result {*LENGTH must be a number*}
+
+test resistor-grid {a LENGTH off the 0.005 um grid} -body {
+    leaf::xhigh_po_unit x 2.882
+} -returnCodes error -match glob -result {*LENGTH = 2.882 um is not on the 0.005 um grid}
 
 test ring-kind {an unknown ring kind} -body {
     leaf::ring_segment x moat h 10
