@@ -3,10 +3,10 @@
 # ------------------------------------------------------------------
 
 # units from VTREF to VSS and from VDD to VTREF
-set B 28
-set T 29
+set B 16
+set T 17
 
-set unit_length 2.88
+set unit_length 4.96
 
 # B split over both ends, so both groups share the row's centre
 if {$B % 2} {

@@ -1,17 +1,17 @@
 * balance.sp  BN that holds the sense VGS at VTREF, with an ideal loop
 
 * The window bench's two bias laws, each on a sense cell whose body is
-* driven by a high-gain ideal amplifier comparing VS with VTREF.
+* driven by a high-gain ideal amplifier comparing VS with the divider's
+* VTREF.
 .param vptat_room = 74.8m
 .param r_length   = 20.31
 .param mirror     = 2.5
 .param tc1_res    = {-1.47e-3 - 5e-7 * sw_sky130_fd_pr__res_xhigh_po_rs}
 .param tc2_res    = 2.7e-6
-.param vtref_mv   = 581.82
 
 Vdd    VDD   0   {vdd}
 Vss    VSS   0   0
-Vref   VTREF 0   {vtref_mv * 1m}
+Xvref  VDD   VTREF VSS nvt_vref
 
 * simulated law
 Bsim   PS  0   V = {vptat_room} * (temper + 273.15) / 298.15
