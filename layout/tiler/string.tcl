@@ -196,10 +196,7 @@ proc tiler::string_row {pattern leaves ends tie} {
     # instances
     set column 0
     foreach token $row {
-        set x0 [expr {$column * $width}]
-        box ${x0}um 0um ${x0}um 0um
-        getcell [dict get $leaves $token name]
-        identify [format "%s_c%d" $token $column]
+        tiler::place [dict get $leaves $token] [expr {$column * $width}] 0 [format "%s_c%d" $token $column]
         incr column
     }
 
@@ -211,7 +208,7 @@ proc tiler::string_row {pattern leaves ends tie} {
         }
         set xc [dict get $pin_x $side]
         set yc [lindex [dict get $heads $side tracks] 0]
-        draw::rect m1 [expr {$from * $width + $xc - $bus_width / 2}] [expr {$yc - $bus_width / 2}] \
+        tiler::route $group strap m1 [expr {$from * $width + $xc - $bus_width / 2}] [expr {$yc - $bus_width / 2}] \
             [expr {$to * $width + $xc + $bus_width / 2}] [expr {$yc + $bus_width / 2}]
     }
 
@@ -223,15 +220,16 @@ proc tiler::string_row {pattern leaves ends tie} {
         }
         foreach segment $placed {
             lassign $segment net x1 x2 crossings riser_net yc
-            draw::rect m2 $x1 [expr {$yc - $bus_width / 2}] $x2 [expr {$yc + $bus_width / 2}]
+            set net [lindex [split $net :] 0]
+            tiler::route $net bus m2 $x1 [expr {$yc - $bus_width / 2}] $x2 [expr {$yc + $bus_width / 2}]
             foreach xc $crossings {
-                draw::rect via1 [expr {$xc - $via1 / 2}] [expr {$yc - $via1 / 2}] \
+                tiler::route $net bus via1 [expr {$xc - $via1 / 2}] [expr {$yc - $via1 / 2}] \
                     [expr {$xc + $via1 / 2}] [expr {$yc + $via1 / 2}]
             }
             if {$riser_net ne ""} {
                 lassign [dict get $risers $riser_net] riser_x1 riser_x2
                 set riser_xc [expr {($riser_x1 + $riser_x2) / 2}]
-                draw::rect via2 [expr {$riser_xc - $via2 / 2}] [expr {$yc - $via2 / 2}] \
+                tiler::route $net riser via2 [expr {$riser_xc - $via2 / 2}] [expr {$yc - $via2 / 2}] \
                     [expr {$riser_xc + $via2 / 2}] [expr {$yc + $via2 / 2}]
             }
         }
@@ -240,7 +238,7 @@ proc tiler::string_row {pattern leaves ends tie} {
     # risers over the whole row height
     dict for {net span} $risers {
         lassign $span x1 x2
-        draw::rect m3 $x1 0 $x2 $height
+        tiler::route $net riser m3 $x1 0 $x2 $height
     }
     set right [expr {[lindex [dict get $risers [lindex $nets end]] 1] + 0.4}]
     return [dict create x1 0 y1 0 x2 $right y2 $height risers $risers straps $straps ends $chain_ends]

@@ -134,6 +134,21 @@ test drawn-tracks {the tie bus and the jump below, the VSS and Q buses above, ea
     lsort -unique [lmap bus [shapes m2] {lindex $bus 1}]
 } -result {0.350 0.850 5.850 6.350}
 
+# blocked layers: the risers end right of the row at x2 = 8.0 um
+test string-blocked {a string's metal3 riser beside a leaf that blocks metal3 is refused} -body {
+    set ::tiler::blocked {}
+    set ::tiler::routes {}
+    tiler::place {name mim width 5 height 8 blocked {m3 m4}} 8.5 0 mim_c0
+    run {D A B B A D} {A {VSS Q} B {Q VSS}} 6
+} -returnCodes error -match glob -result {tiler: riser of net * on m3 comes within 1.34 um of leaf mim (mim_c0), which blocks m3 and m4}
+
+test string-blocked-clear {the same leaf 1.34 um past the last riser is accepted} -body {
+    set ::tiler::blocked {}
+    set ::tiler::routes {}
+    tiler::place {name mim width 5 height 8 blocked {m3 m4}} 8.94 0 mim_c0
+    dict get [run {D A B B A D} {A {VSS Q} B {Q VSS}} 6] x2
+} -result 8.0
+
 test tracks-shared {one net may share a track, another may not} -body {
     tiler::string_tracks {{N 0 5} {N 1 6} {M 2 3} {M 6.2 7}} {1 2} 0.14
 } -result {{N 0 5 1} {N 1 6 1} {M 2 3 2} {M 6.2 7 1}}
