@@ -11,7 +11,7 @@ CONFIGS    := signoff/nvtctrl_sky130.toml
 STUDY_CORNERS := tt ss ff sf fs
 SENSE_BODY    := $(foreach c,$(STUDY_CORNERS),build/study/sense_body_$(c)/sense_body.log)
 
-.PHONY: all sizing layout guard-ring characterise sense-body-sg13g2 window test clean
+.PHONY: all sizing layout guard-ring characterise sense-body-sg13g2 window vref test clean
 
 all: sizing layout
 
@@ -55,6 +55,16 @@ window: layout
 	signoff sim signoff/nvtctrl_sky130.toml window_point --corner fs_cold --at bn_point=$$bn \
 	    --out $(WINDOW)/point > $(WINDOW)/point.txt && \
 	tclsh blocks/nvtctrl/window.tcl --vtref "$$vtref" --check $(WINDOW)/point
+
+# VTREF divider at the 11 corners at 1.2 V and 1.08 V, and the spread of
+# its ratio
+VREF := build/study/vref
+vref: layout
+	rm -rf $(VREF) && mkdir -p $(VREF)
+	signoff sim signoff/nvtctrl_sky130.toml vref --out $(VREF)/1v20
+	signoff sim signoff/nvtctrl_sky130.toml vref --at vdd=1.08 --out $(VREF)/1v08
+	tclsh blocks/nvtctrl/corners.tcl vref.ratio --out $(VREF)/1v20
+	tclsh blocks/nvtctrl/corners.tcl vref.ratio --out $(VREF)/1v08
 
 test: layout
 	PYTHON_EXE=$(PYTHON_EXE) CONFIGS="$(CONFIGS)" bash tests/run.sh

@@ -22,9 +22,11 @@ that part is built in this release. Built parts are the sense cell
 ``nvt_sense`` on SKY130 with its layout from leaf cells and the tiler, the
 guard-ring check ``checks/guard_ring.py``, the faults ``strap_open`` (caught
 by LVS) and ``dnw_guard_deleted`` (caught by the guard-ring check),
-signoff in CI, and ``ilibs`` on SKY130 and SG13G2 (characterisation,
+signoff in CI, ``ilibs`` on SKY130 and SG13G2 (characterisation,
 solver and proof, with the ``drop_slope_factor`` and ``flip_body_sign``
-faults on each kit).
+faults on each kit), the VTREF window study, the VTREF divider
+``nvt_vref`` and the Miller capacitor ``nvt_cm`` with their xhigh_po and
+MiM leaves, and the tiler's refusal of routes over blocked leaves.
 
 2 Findings of the first review
 ==============================
@@ -164,8 +166,14 @@ R1 to R6 are serious and R7 to R12 are moderate.
        column. The tiler refuses a riser over a blocked leaf.
      - Tiler unit test on an amplifier-like pattern, and LVS of the
        amplifier.
-     - MiM leaves and the tiler's blocked-leaf check (not built yet). The
-       tiler is built without MiM leaves.
+     - Built: the MiM leaf declares metal3 and metal4 blocked, and the
+       tiler refuses a bus, riser or tie on a blocked layer within 1.34 um
+       (capm.11) of it, in either order of drawing. ``tests/unit/tiler.test``
+       holds a riser over a MiM column (refused), a MiM column on the side
+       away from the risers (accepted) and both sides of the 1.34 um
+       limit, and ``tests/unit/tiler_string.test`` the same for the
+       resistor string's risers. ``nvt_cm`` passes LVS. The amplifier and
+       its LVS are not built yet.
    * - R10
      - One Pelgrom coefficient cannot fit ``nfet_01v8``
      - The kit scales the mismatch of this device by 1.04 at W = L = 4 um
@@ -229,3 +237,85 @@ The case added by the second review is given in the following table.
        below half the planned value of that branch at the corner.
      - Startup bench (not built yet). The rule is carried in the pending
        list's row for the startup bench.
+
+4 Findings after the sense cell
+===============================
+
+The findings of the design review's study of the sense cell with its
+planned PTAT bias, and the runs that now cover them, are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 30 8 25 16 16
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R13
+     - VTREF at 0.62 V rails the loop at the fastest corner
+     - At sf, 80 °C the sense VGS is 613 mV at BN = 0 and 590 mV at
+       BN = 0.1 V, so with VTREF at 0.62 V the loop rails there and leaves
+       a 30 mV error.
+     - Serious
+     - VTREF is placed by a window study: the range for which every
+       corner's BN lies between the amplifier's lowest output (0.10 V)
+       and 0.45 V.
+     - Window study at the 11 corners, rerun when the sense cell or the
+       PTAT sizing changes, and BN at every corner.
+     - Built: ``make window`` (bench ``window.sp``, reduction
+       ``blocks/nvtctrl/window.tcl`` with ``tests/unit/window.test``) in
+       CI, and the design row ``vtref_window`` (bench ``balance.sp``) in
+       every ``signoff run``. The run gives no window under the bias that
+       ngspice simulates (W1), which is the listed miss
+       nvtctrl_sky130:spec:vtref_window. VTREF is 581.91 mV from
+       ``nvt_vref`` (``doc/nvt_sense.md``, section 5).
+   * - R14
+     - Body current of the sense cell
+     - Instances without junction geometry fall back to a fixed
+       saturation current that does not scale with temperature, and the
+       dummies inside the well had terminals on VSS and VS, so their
+       junctions were forward biased with the well.
+     - Moderate
+     - Schematics carry the drawn junction geometry, every dummy in the
+       well has all terminals on BN, and BN stays at or below 0.45 V.
+     - Body current at every corner.
+     - Built: every dummy of ``nvt_sense`` is on BN (end dummies on
+       islands of their own), the schematic carries ad = as = 0.285 um^2
+       and pd = ps = 2.57 um as extracted, and the window study prints
+       the body current at every corner and law: 5.3 pA, 2.84 nA and
+       124 nA at BN = 0.45 V and -40, 25 and 80 °C (tt). The design row
+       ``vtref_body_current`` holds it to 1 uA at every corner.
+   * - W1
+     - The kit resistor is flat over temperature in ngspice
+     - ngspice does not apply tc1 and tc2 to a resistor whose value is an
+       expression, which is how the kit models the xhigh_po body
+       (google/skywater-pdk issue 169). The PTAT bias then rises only as
+       T (0.98 to 1.48 uA at tt instead of 0.83 to 1.70 uA), and the
+       window study finds no VTREF: the window is empty by 5.35 mV
+       (fs_cold against sf_hot). With the declared coefficient it is
+       575.70 to 588.87 mV.
+     - Serious
+     - Found by the window study, not by a review. The study runs both
+       bias laws, and VTREF is placed halfway between the edges of the
+       empty window, inside the declared law's window.
+     - ``make window``, and the ``vtref_window`` row at every corner.
+     - Open: listed as nvtctrl_sky130:spec:vtref_window. The PTAT
+       reference and the amplifier (not built yet) must be designed for
+       both laws.
+   * - W2
+     - The VTREF divider's mismatch is larger than the amplifier's
+       offset budget
+     - Each 0.35 x 4.96 um xhigh_po unit has a mismatch sigma of 3.5 %,
+       and sixty samples of ``nvt_vref`` give a VTREF sigma of 3.86 mV,
+       which moves BN by about 15 mV per sigma.
+     - Moderate
+     - Found by a Monte Carlo run of the divider, not by a review. A
+       sigma near 1 mV needs units about four times wider (about sixteen
+       times the area).
+     - Monte Carlo of ``nvt_vref`` (``doc/nvt_vref.md``, section 3).
+     - Open, for the generator's offset and window budget.

@@ -30,6 +30,7 @@ step guard_ring_cases "$PYTHON_EXE" tests/unit/test_guard_ring.py
 step ilibs tclsh tests/unit/ilibs.test
 step ilibs_solve tclsh tests/unit/ilibs_solve.test
 step corners tclsh tests/unit/corners.test
+step window tclsh tests/unit/window.test
 
 # sizing tool: a fixed subset characterised again and held against the tables
 step ilibs_subset ./ilibs/bin/ilibs characterise sky130 --devices nfet_01v8 \
@@ -53,6 +54,10 @@ step sense_body_sg13g2 make -s sense-body-sg13g2
 
 # own layout checks on the built cells
 step guard_ring_nvt_sense "$PYTHON_EXE" checks/guard_ring.py build/gds/nvt_sense.gds
+
+# VTREF window of the sense cell and the divider over the corners
+step window_study make -s window
+step vref_study make -s vref
 
 # Miller capacitor at tt_room against its drawn area. The old run is
 # removed first, so that a failed bench cannot leave a stale log.
