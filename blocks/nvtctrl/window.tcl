@@ -3,6 +3,8 @@
 # window.tcl  VTREF window of the sense cell from window logs
 # ------------------------------------------------------------------
 
+source [file join [file dirname [file normalize [info script]]] corners.tcl]
+
 namespace eval window {
     variable corners {tt_room tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot
                       sf_cold sf_hot fs_cold fs_hot}
@@ -28,17 +30,22 @@ namespace eval window {
 # Reading
 # ------------------------------------------------------------------
 
+proc window::read_text {path {what log}} {
+    if {![file readable $path]} {
+        error "window: $what $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # One log: a dict from law to its points {bn vgs_mv body_na} in rising BN
 proc window::read_log {path} {
     variable laws
     variable points
     variable marker
-    if {![file readable $path]} {
-        error "window: log $path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path]
     if {[string first $marker $text] < 0} {
         error "window: $path does not reach the end of the bench"
     }
@@ -351,13 +358,7 @@ proc window::verdict {logs vtref} {
 # Whether the pending list holds the window's key
 proc window::listed {pending} {
     variable key
-    if {![file readable $pending]} {
-        error "window: pending list $pending is missing"
-    }
-    set channel [open $pending r]
-    set text [read $channel]
-    close $channel
-    foreach line [split $text \n] {
+    foreach line [split [read_text $pending "pending list"] \n] {
         if {[lindex [split [string trim $line]] 0] eq $key} {
             return 1
         }
@@ -372,31 +373,12 @@ proc window::read_point {folder} {
         error "window: [file join $folder spec window_point] holds [llength $logs] run logs, not one"
     }
     set path [lindex $logs 0]
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set values [dict create]
-    foreach line [split $text \n] {
+    foreach line [split [read_text $path] \n] {
         if {[regexp -nocase {^\s*error} $line]} {
             error "window: $path reports '[string trim $line]'"
         }
-        if {![regexp {^\s*(bn_v|vgs_mv)\s*=\s*(\S+)\s*$} $line - name value]} {
-            continue
-        }
-        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
-            error "window: $path gives $name = '$value', not a number"
-        }
-        if {[dict exists $values $name]} {
-            error "window: $path gives $name twice"
-        }
-        dict set values $name $value
     }
-    foreach name {bn_v vgs_mv} {
-        if {![dict exists $values $name]} {
-            error "window: $path gives no $name"
-        }
-    }
-    return [list [dict get $values bn_v] [dict get $values vgs_mv]]
+    return [lmap name {bn_v vgs_mv} {corners::read_figure $path $name}]
 }
 
 # Empty when the point's VGS lies within the tolerance of vtref, else the reason

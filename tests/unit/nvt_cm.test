@@ -18,6 +18,7 @@ namespace import ::tcltest::*
 file mkdir [file join $root build tests nvt_cm]
 configure -tmpdir [file join $root build tests nvt_cm]
 source [file join $root layout tiler tiler.tcl]
+source [file join $root blocks nvtctrl corners.tcl]
 
 # sw_cap_mim_ca (F/um^2 in the model) and sw_cap_mim_dw, sky130A nominal
 set density_ff_um2 2.0
@@ -39,24 +40,6 @@ proc read_text {path} {
     set text [read $channel]
     close $channel
     return $text
-}
-
-# The one value printed as "name = number" in a run log.
-proc read_figure {path name} {
-    set values [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S+)\\s*\$" [read_text $path]]
-    set count [expr {[llength $values] / 2}]
-    if {$count == 0} {
-        error "nvt_cm: $path prints no $name"
-    }
-    if {$count > 1} {
-        error "nvt_cm: $path prints $name $count times"
-    }
-    set value [lindex $values 1]
-    if {![string is double -strict $value] || [string match -nocase *nan* $value]
-        || [string match -nocase *inf* $value]} {
-        error "nvt_cm: $name in $path is not a number ('$value')"
-    }
-    return $value
 }
 
 # Unit side and unit count from the floorplan.
@@ -97,31 +80,31 @@ proc scratch {name text} {
 # ------------------------------------------------------------------
 
 test read-missing {a missing log fails} -body {
-    read_figure [file join [temporaryDirectory] no_such.log] cm_pf
-} -returnCodes error -match glob -result {nvt_cm: no file *no_such.log}
+    corners::read_figure [file join [temporaryDirectory] no_such.log] cm_pf
+} -returnCodes error -match glob -result {corners: log *no_such.log is missing}
 
 test read-absent {a log without cm_pf fails} -body {
-    read_figure [scratch absent.log "ct_sub_ff = 3.5\n"] cm_pf
-} -returnCodes error -match glob -result {*prints no cm_pf}
+    corners::read_figure [scratch absent.log "ct_sub_ff = 3.5\n"] cm_pf
+} -returnCodes error -match glob -result {*does not print cm_pf}
 
 test read-garbled {a garbled value fails} -body {
-    read_figure [scratch garbled.log "cm_pf = 1.04x\n"] cm_pf
-} -returnCodes error -match glob -result {*cm_pf * is not a number ('1.04x')}
+    corners::read_figure [scratch garbled.log "cm_pf = 1.04x\n"] cm_pf
+} -returnCodes error -match glob -result {*holds '1.04x' for cm_pf, not a number}
 
 test read-complex {a complex value as ngspice prints it fails} -body {
-    read_figure [scratch complex.log "cm_pf = 1.048e+00,0.000e+00\n"] cm_pf
-} -returnCodes error -match glob -result {*is not a number*}
+    corners::read_figure [scratch complex.log "cm_pf = 1.048e+00,0.000e+00\n"] cm_pf
+} -returnCodes error -match glob -result {*not a number*}
 
 test read-nan {nan fails} -body {
-    read_figure [scratch nan.log "cm_pf = nan\n"] cm_pf
-} -returnCodes error -match glob -result {*is not a number*}
+    corners::read_figure [scratch nan.log "cm_pf = nan\n"] cm_pf
+} -returnCodes error -match glob -result {*not a number*}
 
 test read-twice {two values fail} -body {
-    read_figure [scratch twice.log "cm_pf = 1.0\ncm_pf = 2.0\n"] cm_pf
-} -returnCodes error -match glob -result {*prints cm_pf 2 times}
+    corners::read_figure [scratch twice.log "cm_pf = 1.0\ncm_pf = 2.0\n"] cm_pf
+} -returnCodes error -match glob -result {*prints cm_pf twice*}
 
 test read-value {the value of a log line} -body {
-    read_figure [scratch good.log "ct_sub_ff = 3.5\ncm_pf = 1.0481791000e+00\n"] cm_pf
+    corners::read_figure [scratch good.log "ct_sub_ff = 3.5\ncm_pf = 1.0481791000e+00\n"] cm_pf
 } -result 1.0481791000e+00
 
 test floorplan-side {a floorplan without a numeric side fails} -body {
@@ -155,7 +138,7 @@ test compare-double {a factor of two fails} -body {
 test cm-drawn {cm_pf of the run log against the drawn area} -body {
     lassign [read_floorplan [file join $root blocks nvtctrl nvt_cm.tcl]] side units
     set hand [hand_pf $side $units]
-    set measured [read_figure $log_path cm_pf]
+    set measured [corners::read_figure $log_path cm_pf]
     set ratio [compare $measured $hand $tolerance]
     puts [format "nvt_cm: %d units of %s um, drawn %.4f pF, simulated %.4f pF, ratio %s" \
               $units $side $hand $measured $ratio]

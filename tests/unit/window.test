@@ -472,9 +472,9 @@ test check-line {the check prints the error} -body {
 foreach {name lines runs pattern} {
     missing  {}                                   0 {*holds 0 run logs, not one}
     two      {"bn_v = 0.4" "vgs_mv = 580"}        2 {*holds 2 run logs, not one}
-    no-vgs   {"bn_v = 0.4"}                       1 {*gives no vgs_mv}
-    garbled  {"bn_v = 0.4" "vgs_mv = 5.8o2e+02"}  1 {*gives vgs_mv = '5.8o2e+02', not a number}
-    twice    {"bn_v = 0.4" "vgs_mv = 580" "vgs_mv = 581"} 1 {*gives vgs_mv twice}
+    no-vgs   {"bn_v = 0.4"}                       1 {*does not print vgs_mv}
+    garbled  {"bn_v = 0.4" "vgs_mv = 5.8o2e+02"}  1 {*holds '5.8o2e+02' for vgs_mv, not a number}
+    twice    {"bn_v = 0.4" "vgs_mv = 580" "vgs_mv = 581"} 1 {*prints vgs_mv twice*}
     error    {"Error: no such vector v(vs)" "bn_v = 0.4" "vgs_mv = 580"} 1 {*reports 'Error: no such vector v(vs)'}
 } {
     test check-bad-$name "a second simulation that does not read fails" -body {
