@@ -95,16 +95,34 @@ proc corners::folder_pairs {out bench names} {
     return $pairs
 }
 
-# Corner and log pairs to a dict from corner to value
-proc corners::read_all {name pairs} {
-    if {[llength $pairs] == 0 || [llength $pairs] % 2} {
+# Corner and log pairs as a dict from corner to log. With known corners,
+# every one of them must be given and no other.
+proc corners::pairs {words {known {}}} {
+    if {[llength $words] == 0 || [llength $words] % 2} {
         error "corners: give each corner with its log (tt_room LOG tt_cold LOG ...)"
     }
-    set values [dict create]
-    foreach {corner path} $pairs {
-        if {[dict exists $values $corner]} {
+    set logs [dict create]
+    foreach {corner path} $words {
+        if {[llength $known] && $corner ni $known} {
+            error "corners: '$corner' is not a corner ([join $known {, }])"
+        }
+        if {[dict exists $logs $corner]} {
             error "corners: corner $corner is given twice"
         }
+        dict set logs $corner $path
+    }
+    foreach corner $known {
+        if {![dict exists $logs $corner]} {
+            error "corners: no log for corner $corner"
+        }
+    }
+    return $logs
+}
+
+# Corner and log pairs to a dict from corner to value
+proc corners::read_all {name pairs} {
+    set values [dict create]
+    dict for {corner path} [pairs $pairs] {
         dict set values $corner [read_figure $path $name]
     }
     return $values

@@ -125,23 +125,9 @@ proc window::grid_bn {index} {
 # Command line pairs: every corner once
 proc window::read_all {words} {
     variable corners
-    if {[llength $words] % 2} {
-        error "window: give each corner with its log (tt_room LOG tt_cold LOG ...)"
-    }
     set logs [dict create]
-    foreach {corner path} $words {
-        if {$corner ni $corners} {
-            error "window: '$corner' is not a corner ([join $corners {, }])"
-        }
-        if {[dict exists $logs $corner]} {
-            error "window: corner $corner is given twice"
-        }
+    dict for {corner path} [corners::pairs $words $corners] {
         dict set logs $corner [read_log $path]
-    }
-    foreach corner $corners {
-        if {![dict exists $logs $corner]} {
-            error "window: no log for corner $corner"
-        }
     }
     return $logs
 }

@@ -252,20 +252,20 @@ test report-table {the report names the edges and the middle} -body {
 
 test missing-corner {no log for fs_hot} -body {
     window::read_all [lrange [words] 0 end-2]
-} -returnCodes error -result {window: no log for corner fs_hot}
+} -returnCodes error -result {corners: no log for corner fs_hot}
 
 test unknown-corner {a corner the bench does not run} -body {
     window::read_all [concat [words] [list tt_warm [write_log warm [log_text]]]]
-} -returnCodes error -match glob -result {window: 'tt_warm' is not a corner*}
+} -returnCodes error -match glob -result {corners: 'tt_warm' is not a corner*}
 
 test twice-corner {tt_room given twice} -body {
     set words [words]
     window::read_all [concat [lrange $words 0 1] $words]
-} -returnCodes error -result {window: corner tt_room is given twice}
+} -returnCodes error -result {corners: corner tt_room is given twice}
 
 test odd-words {a corner without its log} -body {
     window::read_all {tt_room}
-} -returnCodes error -match glob -result {window: give each corner with its log*}
+} -returnCodes error -match glob -result {corners: give each corner with its log*}
 
 test missing-file {a log that does not exist} -body {
     window::read_log [file join [temporaryDirectory] none.log]
