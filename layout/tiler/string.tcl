@@ -128,8 +128,6 @@ proc tiler::string_row {pattern leaves ends tie} {
 
     set r $::rules
     set bus_width   [dict get $r bus_width]
-    set riser_width [dict get $r riser_width]
-    set riser_pitch [expr {$riser_width + [dict get $r m3_space] + 0.1}]
     set via1        [dict get $r via1]
     set via2        [dict get $r via2]
     set space       [dict get $r m2_space]
@@ -152,13 +150,7 @@ proc tiler::string_row {pattern leaves ends tie} {
             lappend nets [lindex $place 2]
         }
     }
-    set risers [dict create]
-    set index 0
-    foreach net $nets {
-        set x1 [expr {$total_width + 0.4 + $index * $riser_pitch}]
-        dict set risers $net [list $x1 [expr {$x1 + $riser_width}]]
-        incr index
-    }
+    set risers [tiler::riser_spans $nets $total_width]
 
     # metal2 segments per side: jumps, chain ends and dummy heads
     set pin_x [dict create]
@@ -236,10 +228,6 @@ proc tiler::string_row {pattern leaves ends tie} {
     }
 
     # risers over the whole row height
-    dict for {net span} $risers {
-        lassign $span x1 x2
-        tiler::route $net riser m3 $x1 0 $x2 $height
-    }
-    set right [expr {[lindex [dict get $risers [lindex $nets end]] 1] + 0.4}]
+    set right [tiler::draw_risers $risers $total_width 0 $height]
     return [dict create x1 0 y1 0 x2 $right y2 $height risers $risers straps $straps ends $chain_ends]
 }

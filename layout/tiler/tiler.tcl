@@ -150,6 +150,32 @@ proc tiler::route {net kind layer x1 y1 x2 y2} {
     draw::rect $layer $x1 $y1 $x2 $y2
 }
 
+# Metal3 risers right of x = left, one per net in order: net -> {x1 x2}
+proc tiler::riser_spans {nets left} {
+    set width [dict get $::rules riser_width]
+    set pitch [expr {$width + [dict get $::rules m3_space] + 0.1}]
+    set risers [dict create]
+    set index 0
+    foreach net $nets {
+        set x1 [expr {$left + 0.4 + $index * $pitch}]
+        dict set risers $net [list $x1 [expr {$x1 + $width}]]
+        incr index
+    }
+    return $risers
+}
+
+# Draws the risers from y1 to y2 and returns the right edge past the
+# last one, or left when there is none
+proc tiler::draw_risers {risers left y1 y2} {
+    set right $left
+    dict for {net span} $risers {
+        lassign $span x1 x2
+        tiler::route $net riser m3 $x1 $y1 $x2 $y2
+        set right [expr {$x2 + 0.4}]
+    }
+    return $right
+}
+
 # ------------------------------------------------------------------
 # Array of leaves with metal2 buses and metal3 risers
 # ------------------------------------------------------------------
@@ -201,8 +227,6 @@ proc tiler::array {pattern tokens {groups {}} {origin {0 0}}} {
 
     set r $::rules
     set bus_width   [dict get $r bus_width]
-    set riser_width [dict get $r riser_width]
-    set riser_pitch [expr {$riser_width + [dict get $r m3_space] + 0.1}]
     set via1        [dict get $r via1]
     set via2        [dict get $r via2]
     set row_count   [llength $rows]
@@ -222,13 +246,7 @@ proc tiler::array {pattern tokens {groups {}} {origin {0 0}}} {
             }
         }
     }
-    set risers [dict create]
-    set index 0
-    foreach net $nets {
-        set x1 [expr {$origin_x + $total_width + 0.4 + $index * $riser_pitch}]
-        dict set risers $net [list $x1 [expr {$x1 + $riser_width}]]
-        incr index
-    }
+    set risers [tiler::riser_spans $nets [expr {$origin_x + $total_width}]]
 
     # instances, rows from the top down
     set crossings [dict create]
@@ -276,15 +294,7 @@ proc tiler::array {pattern tokens {groups {}} {origin {0 0}}} {
     }
 
     # risers over the whole array height
-    dict for {net span} $risers {
-        lassign $span x1 x2
-        tiler::route $net riser m3 $x1 $origin_y $x2 $top
-    }
-    if {[llength $nets] > 0} {
-        set right [expr {[lindex [dict get $risers [lindex $nets end]] 1] + 0.4}]
-    } else {
-        set right [expr {$origin_x + $total_width}]
-    }
+    set right [tiler::draw_risers $risers [expr {$origin_x + $total_width}] $origin_y $top]
     return [dict create x1 $origin_x y1 $origin_y x2 $right y2 $top risers $risers]
 }
 
