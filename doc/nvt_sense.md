@@ -50,7 +50,7 @@ The plan (ILIBS Architecture, section 5.1) measured W = L = 2 um on the unextrac
 
 ## 5 VTREF window
 
-The loop holds VGS of this cell at VTREF by moving BN, so VTREF must be placed where every corner's BN stays between the amplifier's lowest planned output (0.10 V) and the ceiling set for the forward-biased well (0.45 V), with a body current of at most 1 uA. The bench `blocks/nvtctrl/benches/window.sp` biases the extracted cell as the PTAT reference will: 1.25 uA at 25 °C, proportional to absolute temperature and inversely to a kit xhigh_po resistor (74.8 mV times T / 298.15 K across a 20.31 um sky130_fd_pr__res_xhigh_po_0p35, copied 2.5 times into VS). It sweeps BN from 0 to 0.6 V in 5 mV steps and prints VGS and the body current. The reduction `blocks/nvtctrl/window.tcl` reads the 11 corners' logs and gives, for a VTREF, each corner's BN and body current, and the window of VTREF over every corner. `make window` runs both at the VTREF of `nvt_vref` (581.91 mV, section 1 of its datasheet), and the figures below come from that run.
+The loop holds VGS of this cell at VTREF by moving BN, so VTREF must be placed where every corner's BN stays between the amplifier's lowest planned output (0.10 V) and the ceiling set for the forward-biased well (0.45 V), with a body current of at most 1 uA. The bench `blocks/nvtctrl/benches/window.sp` biases the extracted cell as the PTAT reference will, through the subcircuit `blocks/nvtctrl/benches/ptat_bias.cir` that the window, window_point and balance benches share: 1.25 uA at 25 °C, proportional to absolute temperature and inversely to a kit xhigh_po resistor (74.8 mV times T / 298.15 K across a 20.31 um sky130_fd_pr__res_xhigh_po_0p35, copied 2.5 times into VS). It sweeps BN from 0 to 0.6 V in 5 mV steps and prints VGS and the body current. The reduction `blocks/nvtctrl/window.tcl` reads the 11 corners' logs and gives, for a VTREF, each corner's BN and body current, and the window of VTREF over every corner. `make window` runs both at the VTREF of `nvt_vref` (581.91 mV, section 1 of its datasheet), and the figures below come from that run.
 
 ngspice does not apply the temperature coefficient that the kit's model declares for the xhigh_po body (tc1 = -2.47e-3 per K at 2 kOhm/sq), because the model gives the body's value as an expression. In simulation the resistor is therefore flat, and the bias rises only as T. The bench drives a second copy of the cell with the declared coefficient applied to the driving voltage. The two bias laws are given in the following table (the sf and fs corners equal tt, because the resistor corner moves only with ss and ff).
 
