@@ -30,7 +30,11 @@ set lengths  {0.5 1 2 4}
 set widths   {0.3 1 2 4 8 16}
 set mismatch {0.3 1 2.5 6 16}
 
+# Current floor of the EKV fit, A per square. The PSP curves have no path
+# below the main channel, so the floor lies under the weak-inversion plateau.
+set floor 1e-11
+
 dict set kit devices sg13_lv_nmos [dict create polarity n model sg13_lv_nmos \
-    lengths $lengths widths $widths mismatch_widths $mismatch]
+    lengths $lengths widths $widths mismatch_widths $mismatch floor $floor]
 dict set kit devices sg13_lv_pmos [dict create polarity p model sg13_lv_pmos \
-    lengths $lengths widths $widths mismatch_widths $mismatch]
+    lengths $lengths widths $widths mismatch_widths $mismatch floor $floor]

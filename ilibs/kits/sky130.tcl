@@ -11,7 +11,8 @@ dict set kit mismatch        tt_mm
 dict set kit mismatch_corner tt
 dict set kit vdd             1.2
 dict set kit vgs_min         -0.4
-dict set kit vgs_max         1.8
+# pfet_01v8 reaches IC = 30 under 0.4 V of reverse bias only near 2.15 V
+dict set kit vgs_max         2.2
 dict set kit temps           {-40 -10 25 55 80}
 dict set kit instance        {X@name @d @g @s @b @model w=@w l=@l}
 
@@ -23,14 +24,19 @@ set lengths  {0.5 1 2 4}
 set widths   {0.42 1 2 4 7 64}
 set mismatch {0.42 1.5 6 24 64}
 
-dict set kit devices nfet_01v8 [dict create polarity n model sky130_fd_pr__nfet_01v8 \
-    lengths $lengths widths $widths mismatch_widths $mismatch]
-dict set kit devices pfet_01v8 [dict create polarity p model sky130_fd_pr__pfet_01v8 \
-    lengths $lengths widths $widths mismatch_widths $mismatch]
-dict set kit devices nfet_01v8_lvt [dict create polarity n model sky130_fd_pr__nfet_01v8_lvt \
-    lengths $lengths widths $widths mismatch_widths $mismatch]
+# Current floors of the EKV fit, A per square. The NMOS curves have no
+# path below the main channel, so their floor lies under the weak-inversion
+# plateau. Both PMOS models conduct through a steep path at picoamperes,
+# whose gm/ID reaches the main channel's only near 30 nA per square at
+# 80 C, so the fit reads them from there up.
+set floor_n 1e-11
+set floor_p 3e-8
 
-# Below 2 um the low-current hump of pfet_01v8_lvt cuts its gm/ID plateau
-# under one decade at -40 C and L = 4 um, so its narrow widths are not swept.
+dict set kit devices nfet_01v8 [dict create polarity n model sky130_fd_pr__nfet_01v8 \
+    lengths $lengths widths $widths mismatch_widths $mismatch floor $floor_n]
+dict set kit devices pfet_01v8 [dict create polarity p model sky130_fd_pr__pfet_01v8 \
+    lengths $lengths widths $widths mismatch_widths $mismatch floor $floor_p]
+dict set kit devices nfet_01v8_lvt [dict create polarity n model sky130_fd_pr__nfet_01v8_lvt \
+    lengths $lengths widths $widths mismatch_widths $mismatch floor $floor_n]
 dict set kit devices pfet_01v8_lvt [dict create polarity p model sky130_fd_pr__pfet_01v8_lvt \
-    lengths $lengths widths {2 4 7 64} mismatch_widths $mismatch]
+    lengths $lengths widths $widths mismatch_widths $mismatch floor $floor_p]

@@ -169,13 +169,20 @@ proc ilibs::characterise::read_sweep {kit device corner lengths deck dir} {
             set where "$device $corner, $temp C, L = $length um, W = $width um"
             if {[catch {
                 lassign [dict get $by_vsb 0.0] vgs ids
-                set fit [ilibs::reduce::curve $vgs $ids $temp $squares]
+                set fit [ilibs::reduce::curve $vgs $ids $temp $squares [dict get $kit devices $device floor]]
                 set vts {}
                 foreach vsb $ilibs::spice::vsbs {
                     lassign [dict get $by_vsb $vsb] vgs ids
                     lappend vts [ilibs::reduce::threshold $vgs $ids $temp $squares \
                                      [dict get $fit n] [dict get $fit ispec_sq]]
+                    if {$vsb != 0} {
+                        if {[catch {ilibs::reduce::grid $vgs $ids $squares [dict get $fit ispec_sq]} grid]} {
+                            error "at VSB = $vsb V: [regsub {^ilibs: } $grid {}]"
+                        }
+                        dict set fit body_grids $vsb $grid
+                    }
                 }
+                dict set fit vts $vts
                 dict set fit gamma [ilibs::reduce::body $ilibs::spice::vsbs $vts]
             } message]} {
                 # a curve the relations cannot read refuses the device, not the run

@@ -8,6 +8,7 @@ namespace eval ilibs::compare {
         n             absolute 0.002
         ispec_sq_na   relative 0.005
         vt0_mv        absolute 0.5
+        vt_vsb*       absolute 0.5
         gamma_*       absolute 0.002
         mm_area_*     relative 0.001
         avt_*         relative 0.01

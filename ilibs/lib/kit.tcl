@@ -4,7 +4,7 @@
 
 namespace eval ilibs::kit {
     variable required {name pdk models corners mismatch mismatch_corner vdd vgs_min vgs_max temps instance devices}
-    variable device_keys {polarity model lengths widths mismatch_widths}
+    variable device_keys {polarity model lengths widths mismatch_widths floor}
     # optional: sections (corner to model section, where the names differ)
     # and env (variables that the kit's init file reads)
 }
@@ -38,6 +38,10 @@ proc ilibs::kit::load {name} {
             if {![dict exists $facts $key]} {
                 error "ilibs: device $device of kit $name has no '$key'"
             }
+        }
+        set floor [dict get $facts floor]
+        if {![string is double -strict $floor] || !($floor > 0)} {
+            error "ilibs: device $device of kit $name has current floor '$floor', not a positive number"
         }
         if {[dict get $facts polarity] ni {n p}} {
             error "ilibs: device $device of kit $name has polarity '[dict get $facts polarity]', not n or p"

@@ -3,13 +3,15 @@
 # ------------------------------------------------------------------
 
 namespace eval ilibs::prove {
-    # relative for gm/ID and sigma(Vos), volts for VGS
-    variable tolerance {gmid 0.10 vgs 0.015 sigma 0.30}
+    # relative for gm/ID, gmb/gm and sigma(Vos), volts for VGS
+    variable tolerance {gmid 0.10 vgs 0.015 sigma 0.30 gmb 0.10}
     variable pairs     60
     # gate sweep step in V; ngspice interpolates the current between steps
     variable sweep     0.001
     # current step of the gm/ID difference quotient
     variable step      0.01
+    # body voltage step of the gmb/gm difference quotient, V
+    variable body_step 0.02
     variable marker    "ilibs proof: end of deck"
 }
 
@@ -90,10 +92,10 @@ proc ilibs::prove::device_line {kit device name drain gate body width length} {
 # One device with its drain held at VDD/2 by a source of its own, whose
 # current ngspice measures. Source at 0, gate on the swept node g, body
 # at -VSB, all in the device's own sign.
-proc ilibs::prove::device {kit device tag width length} {
+proc ilibs::prove::device {kit device tag width length {body b}} {
     set sign [polarity $kit $device]
     return [list "Vd$tag d$tag 0 [expr {$sign * [dict get $kit vdd] / 2.0}]" \
-                 [device_line $kit $device $tag d$tag g b $width $length]]
+                 [device_line $kit $device $tag d$tag g $body $width $length]]
 }
 
 proc ilibs::prove::deck_head {kit device title section request} {
@@ -120,19 +122,28 @@ proc ilibs::prove::deck_tail {kit device measures} {
     return [concat $lines [list "echo \"$marker\"" ".endc" ".end"]]
 }
 
-# One device, its gate voltage at ID (1 - step), ID and ID (1 + step)
+# One device, its gate voltage at ID (1 - step), ID and ID (1 + step), and
+# two more at ID with the body body_step below and above the case's VSB
 proc ilibs::prove::bias_deck {kit case prediction} {
     variable step
+    variable body_step
     set device [dict get $case device]
     set request [dict get $case request]
+    set sign [polarity $kit $device]
     set id [dict get $request id]
     set lines [deck_head $kit $device "ilibs proof [dict get $case name]" \
                    [ilibs::kit::section $kit [dict get $request corner]] $request]
     lappend lines {*}[device $kit $device m [dict get $prediction w] [dict get $prediction l]]
+    foreach tag {lo hi} offset [list [expr {-$body_step}] $body_step] {
+        set vsb [expr {[dict get $request vsb] + $offset}]
+        lappend lines "Vbody$tag b$tag 0 [format %.6g [expr {-$sign * $vsb}]]"
+        lappend lines {*}[device $kit $device $tag [dict get $prediction w] [dict get $prediction l] b$tag]
+    }
     set measures {}
     foreach name {glow gmid ghigh} factor [list [expr {1.0 - $step}] 1.0 [expr {1.0 + $step}]] {
         lappend measures [list $name m [expr {$id * $factor}]]
     }
+    lappend measures [list gbodylo lo $id] [list gbodyhi hi $id]
     return [join [concat $lines [deck_tail $kit $device $measures]] \n]\n
 }
 
@@ -190,12 +201,15 @@ proc ilibs::prove::gates {path sign names} {
 
 proc ilibs::prove::read_bias {kit device dir} {
     variable step
-    lassign [gates [file join $dir deck.log] [polarity $kit $device] {glow gmid ghigh}] low mid high
+    variable body_step
+    lassign [gates [file join $dir deck.log] [polarity $kit $device] {glow gmid ghigh gbodylo gbodyhi}] \
+        low mid high below above
     if {!($high > $low)} {
         error "ilibs: the gate voltage does not rise with the drain current ($low V to $high V)"
     }
     set gmid [expr {log((1.0 + $step) / (1.0 - $step)) / ($high - $low)}]
-    return [dict create vgs $mid gmid $gmid]
+    set gmb [expr {($above - $below) / (2.0 * $body_step)}]
+    return [dict create vgs $mid gmid $gmid gmb $gmb]
 }
 
 proc ilibs::prove::read_pairs {kit device dir} {
@@ -247,7 +261,11 @@ proc ilibs::prove::fit_size {kit device width length} {
 proc ilibs::prove::judge {case prediction simulation} {
     variable tolerance
     set rows {}
-    foreach figure [expr {[dict exists $case seed] ? {vgs gmid sigma} : {vgs gmid}}] {
+    set figures {vgs gmid gmb}
+    if {[dict exists $case seed]} {
+        lappend figures sigma
+    }
+    foreach figure $figures {
         if {![dict exists $simulation $figure] || ![dict exists $prediction $figure]} {
             error "ilibs: case [dict get $case name] has no $figure to judge"
         }
@@ -274,6 +292,10 @@ proc ilibs::prove::format_row {row} {
         gmid {
             set text [format "%-10.3f %-10.3f %+-9.1f" $predicted $simulated [expr {$deviation * 100}]]
             set unit "1/V, %"
+        }
+        gmb {
+            set text [format "%-10.4f %-10.4f %+-9.1f" $predicted $simulated [expr {$deviation * 100}]]
+            set unit "V/V, %"
         }
         sigma {
             set text [format "%-10.3f %-10.3f %+-9.1f" [expr {$predicted * 1e3}] [expr {$simulated * 1e3}] \

@@ -3,15 +3,21 @@
 # ------------------------------------------------------------------
 
 namespace eval ilibs::reduce {
-    # plateau of gm/ID: points within this fraction of the peak
-    variable plateau_band    0.05
-    variable plateau_decades 1.0
-    # moderate-inversion window, in normalised charge q
+    # fit window: from the gm/ID peak above the current floor up to where
+    # gm/ID falls to this fraction of that peak (IC near 2 on an EKV curve)
+    variable fit_fraction    0.5
+    variable fit_points      10
+    # greatest RMS deviation of ln(gm/ID) from the fitted EKV relation
+    variable fit_residual    0.12
+    # specific current per square searched, A, in steps of a quarter decade
+    variable ispec_range     {1e-12 1e-2}
+    # the gm/ID grid starts where gm/ID first comes within this fraction of
+    # its greatest value, below which leakage conducts
+    variable conduction_band 0.2
+    # threshold window, in normalised charge q
     variable window_q        {0.5 2.0}
     variable window_points   5
     variable n_range         {1.0 3.0}
-    # the q correction of n converges in a few passes
-    variable passes          6
 }
 
 # ------------------------------------------------------------------
@@ -102,30 +108,98 @@ proc ilibs::reduce::interpolate {xs ys x what} {
 # Slope factor, specific current and threshold
 # ------------------------------------------------------------------
 
-# Plateau of gm/ID around its peak: first and last index
-proc ilibs::reduce::plateau {gmid ids} {
-    variable plateau_band
-    variable plateau_decades
-    lassign [peak $gmid] top value
+# The main channel: from the gm/ID peak above the floor (A) up to where gm/ID
+# falls to fit_fraction of it. Returns the first and last index.
+proc ilibs::reduce::fit_window {gmid ids floor} {
+    variable fit_fraction
+    variable fit_points
     set last [expr {[llength $gmid] - 1}]
+    set top -1
+    for {set k 0} {$k <= $last} {incr k} {
+        if {[lindex $ids $k] >= $floor && ($top < 0 || [lindex $gmid $k] > [lindex $gmid $top])} {
+            set top $k
+        }
+    }
+    if {$top < 0} {
+        error [format "ilibs: no point of the sweep reaches the current floor of %.3g A" $floor]
+    }
     if {$top == $last} {
         error "ilibs: gm/ID peaks at the top of the sweep, so the curve holds no weak inversion"
     }
-    set floor [expr {(1.0 - $plateau_band) * $value}]
-    set low $top
-    while {$low > 0 && [lindex $gmid $low-1] >= $floor} {
-        incr low -1
+    set edge [expr {$fit_fraction * [lindex $gmid $top]}]
+    set end $top
+    while {$end < $last && [lindex $gmid $end+1] >= $edge} {
+        incr end
     }
-    set high $top
-    while {$high < $last && [lindex $gmid $high+1] >= $floor} {
-        incr high
+    if {$end == $last} {
+        error [format "ilibs: gm/ID does not fall to %.2f of its peak within the sweep" $fit_fraction]
     }
-    set decades [expr {log10([lindex $ids $high] / [lindex $ids $low])}]
-    if {$decades < $plateau_decades} {
-        error [format "ilibs: the gm/ID plateau spans %.2f decades of current, less than %.2f, so n cannot be read" \
-                   $decades $plateau_decades]
+    set count [expr {$end - $top + 1}]
+    if {$count < $fit_points} {
+        error [format "ilibs: the fit window holds %d points, fewer than %d" $count $fit_points]
     }
-    return [list $low $top $high]
+    return [list $top $end]
+}
+
+# Mean square deviation of ln(gm/ID) from the EKV relation at one Ispec per
+# square, with n at its best value for that Ispec: returns the deviation and n
+proc ilibs::reduce::deviation {ids gmid ut squares ispec_sq} {
+    set scale [expr {1.0 / ($ispec_sq * $squares)}]
+    set logs [lmap i $ids g $gmid {
+        expr {log(2.0 / (1.0 + sqrt(1.0 + 4.0 * $i * $scale)) / ($ut * $g))}
+    }]
+    set mean [expr {[tcl::mathop::+ {*}$logs] / [llength $logs]}]
+    set sum 0.0
+    foreach value $logs {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [list [expr {$sum / [llength $logs]}] [expr {exp($mean)}]]
+}
+
+# n and Ispec per square fitted to gm/ID = 2 / (1 + sqrt(1 + 4 IC)) / (n UT)
+# in the least-squares sense of ln(gm/ID): a quarter-decade scan of Ispec,
+# then golden-section steps inside the best bracket
+proc ilibs::reduce::fit {ids gmid temp_c squares} {
+    variable ispec_range
+    variable fit_residual
+    set ut [ilibs::ekv::ut $temp_c]
+    lassign [lmap value $ispec_range {expr {log($value)}}] low high
+    set step [expr {log(10.0) / 4.0}]
+    set count [expr {int(round(($high - $low) / $step))}]
+    set best 0
+    set values {}
+    for {set k 0} {$k <= $count} {incr k} {
+        set value [lindex [deviation $ids $gmid $ut $squares [expr {exp($low + $k * $step)}]] 0]
+        lappend values $value
+        if {$value < [lindex $values $best]} {
+            set best $k
+        }
+    }
+    if {$best == 0 || $best == $count} {
+        error [format "ilibs: the fitted specific current lies at the end of the searched %.0e to %.0e A" \
+                   {*}$ispec_range]
+    }
+    set a [expr {$low + ($best - 1) * $step}]
+    set b [expr {$low + ($best + 1) * $step}]
+    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    while {$b - $a > 1e-7} {
+        set c [expr {$b - $ratio * ($b - $a)}]
+        set d [expr {$a + $ratio * ($b - $a)}]
+        if {[lindex [deviation $ids $gmid $ut $squares [expr {exp($c)}]] 0]
+            < [lindex [deviation $ids $gmid $ut $squares [expr {exp($d)}]] 0]} {
+            set b $d
+        } else {
+            set a $c
+        }
+    }
+    set ispec_sq [expr {exp(($a + $b) / 2.0)}]
+    lassign [deviation $ids $gmid $ut $squares $ispec_sq] square n
+    set residual [expr {sqrt($square)}]
+    if {$residual > $fit_residual} {
+        error [format "ilibs: gm/ID deviates from the fitted EKV relation by %.4f RMS in ln(gm/ID), more than %.4f" \
+                   $residual $fit_residual]
+    }
+    return [list $n $ispec_sq $residual]
 }
 
 # VT from the points whose IC lies in the moderate-inversion window
@@ -148,63 +222,54 @@ proc ilibs::reduce::threshold {vgs ids temp_c squares n ispec_sq} {
     return [median $values]
 }
 
-# n, Ispec per square and VT of one curve; squares is W/L
-proc ilibs::reduce::curve {vgs ids temp_c squares} {
-    variable window_q
-    variable window_points
-    variable n_range
-    variable passes
-    check_sweep $vgs $ids
-    set ut [ilibs::ekv::ut $temp_c]
+# gm/ID at the stored IC grid, simulated and interpolated in ln ID, from
+# where the channel and not leakage conducts
+proc ilibs::reduce::grid {vgs ids squares ispec_sq} {
+    variable conduction_band
     set gmid [efficiency_curve $vgs $ids]
-    lassign [plateau $gmid $ids] low top high
-    set peak_gmid [lindex $gmid $top]
-    set n [expr {1.0 / ($ut * $peak_gmid)}]
-    lassign $window_q q_low q_high
-
-    # the plateau lies at a small but finite IC, so n is corrected for it
-    for {set pass 0} {$pass < $passes} {incr pass} {
-        set specific {}
-        foreach v [lrange $vgs $top+1 end] i [lrange $ids $top+1 end] g [lrange $gmid $top+1 end] {
-            set ratio [expr {$g * $n * $ut}]
-            if {$ratio <= 0 || $ratio >= 1} {
-                continue
-            }
-            set q [expr {1.0 / $ratio - 1.0}]
-            if {$q >= $q_low && $q <= $q_high} {
-                lappend specific [expr {$i / ([ilibs::ekv::ic_of_q $q] * $squares)}]
-            }
-        }
-        if {[llength $specific] < $window_points} {
-            error [format "ilibs: the sweep holds %d points with q between %.2f and %.2f, fewer than %d" \
-                       [llength $specific] $q_low $q_high $window_points]
-        }
-        set ispec_sq [median $specific]
-        set q_top [ilibs::ekv::q_of_ic [expr {[lindex $ids $top] / ($ispec_sq * $squares)}]]
-        set n [expr {1.0 / ($ut * $peak_gmid * (1.0 + $q_top))}]
+    set edge [expr {(1.0 - $conduction_band) * [lindex [peak $gmid] 1]}]
+    set low 0
+    while {[lindex $gmid $low] < $edge} {
+        incr low
     }
-
-    lassign $n_range n_low n_high
-    if {$n < $n_low || $n > $n_high} {
-        error [format "ilibs: slope factor %.3f lies outside %.1f to %.1f" $n $n_low $n_high]
+    # the curve is read up to the first point past the grid's top, because
+    # a short wide device leaves saturation near the top of the sweep
+    set top [expr {[lindex [ilibs::ekv::ic_grid] end] * $ispec_sq * $squares}]
+    set high $low
+    while {$high < [llength $ids] - 1 && [lindex $ids $high] < $top} {
+        incr high
     }
-    set vt [threshold $vgs $ids $temp_c $squares $n $ispec_sq]
-
-    # gm/ID on the stored IC grid, from the plateau up
-    set logs [lmap i [lrange $ids $low end] {expr {log($i)}}]
+    set logs [lmap i [lrange $ids $low $high] {expr {log($i)}}]
     foreach previous [lrange $logs 0 end-1] next [lrange $logs 1 end] {
         if {!($next > $previous)} {
-            error "ilibs: the drain current does not rise through [format %.3g [expr {exp($next)}]] A above the plateau"
+            error "ilibs: the drain current does not rise through [format %.3g [expr {exp($next)}]] A above the leakage"
         }
     }
-    set rising [lrange $gmid $low end]
+    set rising [lrange $gmid $low $high]
     set grid {}
     foreach ic [ilibs::ekv::ic_grid] {
         set target [expr {log($ic * $ispec_sq * $squares)}]
         lappend grid [interpolate $logs $rising $target [format "IC = %.3g" $ic]]
     }
-    return [dict create n $n ispec_sq $ispec_sq vt0 $vt gmid_grid $grid \
-                plateau [list [lindex $ids $low] [lindex $ids $high]]]
+    return $grid
+}
+
+# n, Ispec per square, VT and the gm/ID grid of one curve; squares is W/L
+# and floor the current per square below which the curve is not read
+proc ilibs::reduce::curve {vgs ids temp_c squares floor} {
+    variable n_range
+    check_sweep $vgs $ids
+    set gmid [efficiency_curve $vgs $ids]
+    lassign [fit_window $gmid $ids [expr {$floor * $squares}]] first last
+    lassign [fit [lrange $ids $first $last] [lrange $gmid $first $last] $temp_c $squares] n ispec_sq residual
+    lassign $n_range n_low n_high
+    if {$n < $n_low || $n > $n_high} {
+        error [format "ilibs: slope factor %.3f lies outside %.1f to %.1f" $n $n_low $n_high]
+    }
+    set vt [threshold $vgs $ids $temp_c $squares $n $ispec_sq]
+    return [dict create n $n ispec_sq $ispec_sq vt0 $vt residual $residual \
+                gmid_grid [grid $vgs $ids $squares $ispec_sq] \
+                window [list [lindex $ids $first] [lindex $ids $last]]]
 }
 
 # Body-effect slopes, as positive dVT/dVSB, anchored at VSB = 0

@@ -95,12 +95,12 @@ proc ilibs::request::add_device {args} {
 # ------------------------------------------------------------------
 
 proc ilibs::request::figures {result} {
-    return [format "%8.3f %7.3f %8.4f %9.1f %8.2f %9.3f" [dict get $result w] [dict get $result l] \
+    return [format "%8.3f %7.3f %8.4f %9.1f %8.2f %7.3f %9.3f" [dict get $result w] [dict get $result l] \
                 [dict get $result ic] [expr {[dict get $result vgs] * 1e3}] [dict get $result gmid] \
-                [expr {[dict get $result sigma] * 1e3}]]
+                [dict get $result gmb] [expr {[dict get $result sigma] * 1e3}]]
 }
 
-set ilibs::request::heading [format "%8s %7s %8s %9s %8s %9s" "W um" "L um" IC "VGS mV" "gm/ID" "Vos mV"]
+set ilibs::request::heading [format "%8s %7s %8s %9s %8s %7s %9s" "W um" "L um" IC "VGS mV" "gm/ID" "gmb/gm" "Vos mV"]
 
 # One device: the asked point, then every stored corner and temperature
 proc ilibs::request::single {kit sizing request} {

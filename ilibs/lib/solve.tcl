@@ -7,6 +7,8 @@ namespace eval ilibs::solve {
     # anchor of the gate-voltage integral: the middle of the VT window, q = 1
     variable ic_anchor 2.0
     variable steps     200
+    # half-width of the body path gain's difference, V
+    variable body_step 0.05
     # fixed-point passes for the width, whose own row sets Ispec
     variable passes    60
     variable tables    [dict create]
@@ -134,32 +136,41 @@ proc ilibs::solve::blend {a b weight} {
     return [expr {$a + ($b - $a) * $weight}]
 }
 
-# Per-IC slope factor of one stored row: n(IC) = efficiency(IC) / (UT gm/ID)
-proc ilibs::solve::slope_profile {row} {
+# Per-IC slope factor of one stored row at one body voltage:
+# n(IC) = efficiency(IC) / (UT gm/ID)
+proc ilibs::solve::slope_profile {row vsb} {
     set ut [ilibs::ekv::ut [dict get $row temp_c]]
     set profile {}
-    foreach ic [ilibs::ekv::ic_grid] name [ilibs::table::grid_names] {
+    foreach ic [ilibs::ekv::ic_grid] name [ilibs::table::grid_names $vsb] {
         set gmid [dict get $row $name]
         if {!($gmid > 0)} {
-            error "ilibs: stored gm/ID $gmid at IC = [format %.3g $ic] is not positive"
+            error "ilibs: stored gm/ID $gmid at IC = [format %.3g $ic], VSB = $vsb V is not positive"
         }
         lappend profile [expr {[ilibs::ekv::efficiency $ic] / ($ut * $gmid)}]
     }
     return $profile
 }
 
-# The figures of one stored row that the solver blends
+# The figures of one stored row that the solver blends; the thresholds and
+# slope profiles run over the swept body voltages
 proc ilibs::solve::row_figures {row widths} {
     set mismatch {}
     foreach width $widths {
         lappend mismatch [list [dict get $row avt_w${width}_mv_um] \
                               [dict get $row abeta_w${width}_pct_um] [dict get $row rho_w${width}]]
     }
+    set vts {}
+    set profiles {}
+    foreach vsb $ilibs::spice::vsbs {
+        set name [expr {$vsb == 0 ? "vt0_mv" : "vt_[ilibs::table::vsb_tag $vsb]_mv"}]
+        lappend vts [expr {[dict get $row $name] / 1000.0}]
+        lappend profiles [slope_profile $row $vsb]
+    }
     return [dict create n [dict get $row n] \
                 log_ispec [expr {log([dict get $row ispec_sq_na] * 1e-9)}] \
                 vt0 [expr {[dict get $row vt0_mv] / 1000.0}] \
                 gamma_fwd [dict get $row gamma_fwd] gamma_rev [dict get $row gamma_rev] \
-                profile [slope_profile $row] mismatch $mismatch]
+                vts $vts profiles $profiles mismatch $mismatch]
 }
 
 proc ilibs::solve::blend_figures {a b weight} {
@@ -167,7 +178,10 @@ proc ilibs::solve::blend_figures {a b weight} {
     foreach key {n log_ispec vt0 gamma_fwd gamma_rev} {
         dict set result $key [blend [dict get $a $key] [dict get $b $key] $weight]
     }
-    dict set result profile [lmap x [dict get $a profile] y [dict get $b profile] {blend $x $y $weight}]
+    dict set result vts [lmap x [dict get $a vts] y [dict get $b vts] {blend $x $y $weight}]
+    dict set result profiles [lmap x [dict get $a profiles] y [dict get $b profiles] {
+        lmap u $x v $y {blend $u $v $weight}
+    }]
     dict set result mismatch [lmap x [dict get $a mismatch] y [dict get $b mismatch] {
         lmap u $x v $y {blend $u $v $weight}
     }]
@@ -211,27 +225,47 @@ proc ilibs::solve::point {entry corner temp length width} {
 # Relations
 # ------------------------------------------------------------------
 
+# Swept body voltages around VSB and the weight of the upper one
+proc ilibs::solve::body_bracket {vsb} {
+    lassign [bracket $ilibs::spice::vsbs $vsb "source-body voltage" V] low high weight
+    return [list [lsearch -real -exact $ilibs::spice::vsbs $low] [lsearch -real -exact $ilibs::spice::vsbs $high] $weight]
+}
+
+# Slope profile at VSB, linear in VSB between the swept body voltages
+proc ilibs::solve::profile_at {figures vsb} {
+    lassign [body_bracket $vsb] low high weight
+    set profiles [dict get $figures profiles]
+    return [lmap x [lindex $profiles $low] y [lindex $profiles $high] {blend $x $y $weight}]
+}
+
 # n at any IC of the stored range, linear in ln IC between grid points
-proc ilibs::solve::slope_at {figures ic} {
+proc ilibs::solve::slope_on {profile ic} {
     check_ic $ic
     set grid [ilibs::ekv::ic_grid]
     set position [expr {log($ic / [lindex $grid 0]) / log([lindex $grid 1] / [lindex $grid 0])}]
     set k [expr {max(0, min(int(floor($position)), [llength $grid] - 2))}]
     set weight [expr {$position - $k}]
-    set profile [dict get $figures profile]
     return [blend [lindex $profile $k] [lindex $profile $k+1] $weight]
 }
 
-# gm/ID = 2 / (1 + sqrt(1 + 4 IC)) / (n UT)
-proc ilibs::solve::gmid {figures ic} {
-    set n [slope_at $figures $ic]
-    return [expr {[ilibs::ekv::efficiency $ic] / ($n * [ilibs::ekv::ut [dict get $figures temp]])}]
+proc ilibs::solve::slope_at {figures ic {vsb 0}} {
+    return [slope_on [profile_at $figures $vsb] $ic]
 }
 
-# VT = VT0 + gamma VSB, gamma_fwd for forward bias (VSB < 0)
+# gm/ID = 2 / (1 + sqrt(1 + 4 IC)) / (n UT)
+proc ilibs::solve::efficiency_on {profile temp ic} {
+    return [expr {[ilibs::ekv::efficiency $ic] / ([slope_on $profile $ic] * [ilibs::ekv::ut $temp])}]
+}
+
+proc ilibs::solve::gmid {figures ic {vsb 0}} {
+    return [efficiency_on [profile_at $figures $vsb] [dict get $figures temp] $ic]
+}
+
+# VT at VSB, linear between the thresholds of the swept body voltages
 proc ilibs::solve::threshold {figures vsb} {
-    set gamma [dict get $figures [expr {$vsb < 0 ? "gamma_fwd" : "gamma_rev"}]]
-    return [expr {[dict get $figures vt0] + $gamma * $vsb}]
+    lassign [body_bracket $vsb] low high weight
+    set vts [dict get $figures vts]
+    return [blend [lindex $vts $low] [lindex $vts $high] $weight]
 }
 
 # VGS = VT + n UT (2q + ln q) at the anchor, then dVGS = dln(ID) / (gm/ID)
@@ -240,26 +274,39 @@ proc ilibs::solve::gate {figures ic vsb} {
     variable ic_anchor
     variable steps
     check_ic $ic
-    set ut [ilibs::ekv::ut [dict get $figures temp]]
+    set temp [dict get $figures temp]
+    set profile [profile_at $figures $vsb]
+    set ut [ilibs::ekv::ut $temp]
     set start [expr {log($ic_anchor)}]
     set span [expr {log($ic) - $start}]
     set sum 0.0
     for {set k 0} {$k <= $steps} {incr k} {
         set weight [expr {$k == 0 || $k == $steps ? 1 : ($k % 2 ? 4 : 2)}]
         set x [expr {exp($start + $span * $k / double($steps))}]
-        set sum [expr {$sum + $weight / [gmid $figures $x]}]
+        set sum [expr {$sum + $weight / [efficiency_on $profile $temp $x]}]
     }
     set integral [expr {$sum * $span / (3.0 * $steps)}]
     set anchor [expr {[dict get $figures n] * $ut * [ilibs::ekv::overdrive $ic_anchor]}]
     return [expr {[threshold $figures $vsb] + $anchor + $integral}]
 }
 
+# Body path gain gmb/gm = dVGS/dVSB at a fixed drain current, as a central
+# difference over body_step, one-sided at the ends of the swept range
+proc ilibs::solve::body_gain {figures ic vsb} {
+    variable body_step
+    set low [expr {max($vsb - $body_step, [lindex $ilibs::spice::vsbs 0])}]
+    set high [expr {min($vsb + $body_step, [lindex $ilibs::spice::vsbs end])}]
+    return [expr {([gate $figures $ic $high] - [gate $figures $ic $low]) / ($high - $low)}]
+}
+
 # IC at a wanted gm/ID, on the falling side of the stored curve's peak
-proc ilibs::solve::ic_of_gmid {figures target} {
+proc ilibs::solve::ic_of_gmid {figures target vsb} {
     variable ic_range
     lassign $ic_range low high
     set grid [ilibs::ekv::ic_grid]
-    set values [lmap ic $grid {gmid $figures $ic}]
+    set profile [profile_at $figures $vsb]
+    set temp [dict get $figures temp]
+    set values [lmap ic $grid {efficiency_on $profile $temp $ic}]
     lassign [ilibs::reduce::peak $values] top greatest
     set least [lindex $values end]
     if {$target > $greatest || $target < $least} {
@@ -269,7 +316,7 @@ proc ilibs::solve::ic_of_gmid {figures target} {
     set above $high
     for {set step 0} {$step < 100} {incr step} {
         set middle [expr {sqrt($below * $above)}]
-        if {[gmid $figures $middle] > $target} {
+        if {[efficiency_on $profile $temp $middle] > $target} {
             set below $middle
         } else {
             set above $middle
@@ -307,7 +354,7 @@ proc ilibs::solve::offset_sigma {figures gmid} {
 # ------------------------------------------------------------------
 
 # One device at one corner and temperature. Request: id, l, and one of ic,
-# gmid and w; vsb defaults to 0. Returns w l ic vgs gmid sigma.
+# gmid and w; vsb defaults to 0. Returns w l ic vgs gmid gmb sigma.
 proc ilibs::solve::bias {entry request corner temp} {
     variable passes
     set id [positive [dict get $request id] "drain current"]
@@ -343,7 +390,7 @@ proc ilibs::solve::bias {entry request corner temp} {
         for {set pass 0} {$pass < $passes} {incr pass} {
             set figures [point $entry $corner $temp $length $width]
             if {$given eq "gmid"} {
-                set ic [ic_of_gmid $figures $target]
+                set ic [ic_of_gmid $figures $target $vsb]
             }
             set next [expr {$id * $length / ($ic * [dict get $figures ispec_sq])}]
             if {abs($next - $width) <= 1e-9 * $width} {
@@ -360,9 +407,9 @@ proc ilibs::solve::bias {entry request corner temp} {
         set ic [expr {$id * $length / ($width * [dict get $figures ispec_sq])}]
         check_ic $ic
     }
-    set efficiency [gmid $figures $ic]
+    set efficiency [gmid $figures $ic $vsb]
     return [dict create w $width l $length ic $ic vgs [gate $figures $ic $vsb] gmid $efficiency \
-                sigma [offset_sigma $figures $efficiency]]
+                gmb [body_gain $figures $ic $vsb] sigma [offset_sigma $figures $efficiency]]
 }
 
 # The request at its own corner and temperature, then the same device

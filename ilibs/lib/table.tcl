@@ -6,8 +6,22 @@ namespace eval ilibs::table {
     variable keys {corner temp_c l_um w_um}
 }
 
-proc ilibs::table::grid_names {} {
-    return [lmap ic [ilibs::ekv::ic_grid] {format "gmid_ic%.3g" $ic}]
+# Body voltages other than 0 carry a tag in the names of their columns
+proc ilibs::table::vsb_tag {vsb} {
+    return [format "vsb%+.1f" $vsb]
+}
+
+proc ilibs::table::body_voltages {} {
+    return [lmap vsb $ilibs::spice::vsbs {if {$vsb == 0} continue else {set vsb}}]
+}
+
+proc ilibs::table::grid_names {{vsb 0}} {
+    set prefix [expr {$vsb == 0 ? "gmid" : "gmid_[vsb_tag $vsb]"}]
+    return [lmap ic [ilibs::ekv::ic_grid] {format "%s_ic%.3g" $prefix $ic}]
+}
+
+proc ilibs::table::threshold_names {} {
+    return [lmap vsb [body_voltages] {format "vt_%s_mv" [vsb_tag $vsb]}]
 }
 
 proc ilibs::table::columns {kit device} {
@@ -15,7 +29,11 @@ proc ilibs::table::columns {kit device} {
     foreach width [dict get $kit devices $device mismatch_widths] {
         lappend names avt_w${width}_mv_um abeta_w${width}_pct_um rho_w${width}
     }
-    return [concat $names [grid_names]]
+    lappend names {*}[threshold_names] {*}[grid_names]
+    foreach vsb [body_voltages] {
+        lappend names {*}[grid_names $vsb]
+    }
+    return $names
 }
 
 proc ilibs::table::row {kit device corner temp length width fit mismatch} {
@@ -32,8 +50,18 @@ proc ilibs::table::row {kit device corner temp length width fit mismatch} {
         lassign $entry width area avt abeta rho
         lappend row [format %.3f $avt] [format %.3f $abeta] [format %.3f $rho]
     }
+    foreach vsb $ilibs::spice::vsbs vt [dict get $fit vts] {
+        if {$vsb != 0} {
+            lappend row [format %.2f [expr {$vt * 1000}]]
+        }
+    }
     foreach value [dict get $fit gmid_grid] {
         lappend row [format %.3f $value]
+    }
+    foreach vsb [body_voltages] {
+        foreach value [dict get $fit body_grids $vsb] {
+            lappend row [format %.3f $value]
+        }
     }
     return $row
 }
@@ -55,7 +83,10 @@ proc ilibs::table::write {path kit device rows command} {
     puts $channel "# avt (mV um) and abeta (% um) are sigma(dVT) and sigma(dbeta/beta) of a pair times sqrt(W L),\
                    and rho their correlation, per mismatch width, from $ilibs::pelgrom::pairs pairs of section [dict get $kit mismatch] at 25 C,\
                    the same on every row of a length."
-    puts $channel "# gmid_ic* is the simulated gm/ID (1/V) at each stored inversion coefficient, at VSB = 0."
+    puts $channel "# n and ispec_sq are fitted to the EKV gm/ID relation above [format %.3g [dict get $facts floor]] A per square,\
+                   from the gm/ID peak to half of it. vt_vsb*_mv is the threshold at each other swept VSB."
+    puts $channel "# gmid_ic* is the simulated gm/ID (1/V) at each stored inversion coefficient, at VSB = 0,\
+                   and gmid_vsb*_ic* the same at each other VSB, with IC taken from ispec_sq of VSB = 0."
     puts $channel [join [columns $kit $device] \t]
     foreach row $rows {
         puts $channel [join $row \t]

@@ -45,8 +45,10 @@ case pl_fs_hot_rev    pfet_01v8_lvt  --id 4e-6    --l 0.5 --ic 5    --corner fs 
 case pl_gmid          pfet_01v8_lvt  --id 1e-6    --l 1   --gmid 15 --temp 0
 case pl_width         pfet_01v8_lvt  --id 1e-6    --l 2   --w 10    --temp 55
 case pl_strong        pfet_01v8_lvt  --id 2e-6    --l 4   --ic 20   --temp -10
+case pl_narrow        pfet_01v8_lvt  --id 0.1e-6  --l 1   --w 1
+case pl_body_moderate pfet_01v8_lvt  --id 1e-6    --l 2.26 --ic 3.1 --temp 12 --vsb -0.25
 
-# pfet_01v8, which has no table
+# pfet_01v8
 case pr_weak          pfet_01v8      --id 0.1e-6  --l 1.5 --ic 0.05 --pair 2401
 case pr_moderate      pfet_01v8      --id 1e-6    --l 2   --ic 3
 case pr_forward       pfet_01v8      --id 0.5e-6  --l 1   --ic 0.5  --vsb -0.3

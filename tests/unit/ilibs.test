@@ -61,34 +61,24 @@ proc reference_sweep {vgs} {
     }
 }
 
-proc reference_fit {vgs ids} {
-    return [ilibs::reduce::curve $vgs $ids [dict get $::reference temp] [dict get $::reference squares]]
+# Floor of the synthetic curves, A per square, far below their weak inversion
+set synthetic_floor 1e-15
+
+proc reference_fit {vgs ids {floor 1e-15}} {
+    return [ilibs::reduce::curve $vgs $ids [dict get $::reference temp] [dict get $::reference squares] $floor]
 }
 
-# A 5 mV sweep that starts at the gate voltage giving a gm/ID plateau of the
-# wanted span. The start sets the peak and with it the upper end of the
-# plateau, so the start is refined until it no longer moves.
-proc plateau_sweep {decades} {
-    dict with ::reference {}
-    set grid [ramp 0.3 1.4 0.005]
-    set start [gate 0.005 $n $vt0 $temp]
-    for {set pass 0} {$pass < 10} {incr pass} {
-        set vgs [concat $start [lmap v $grid {if {$v > $start} {set v} else continue}]]
-        set ids [ekv_currents $vgs $n $ispec $vt0 $temp $squares]
-        set gmid [ilibs::reduce::efficiency_curve $vgs $ids]
-        set floor [expr {(1.0 - $ilibs::reduce::plateau_band) * [lindex $gmid 0]}]
-        set high 0
-        while {[lindex $gmid $high+1] >= $floor} {
-            incr high
-        }
-        set ic [expr {[lindex $ids $high] / ($ispec * $squares) / 10.0 ** $decades}]
-        set next [gate $ic $n $vt0 $temp]
-        if {$next == $start} {
-            return [list $vgs $ids]
-        }
-        set start $next
-    }
-    error "plateau start did not settle"
+# EKV current with a steep low-current path in parallel, of n = 1.05 and
+# 0.4 V lower in threshold, which saturates at IC = 1e-4 of the main channel
+# and so rules the sweep's lowest decades only
+proc humped_currents {vgs n ispec vt0 temp squares} {
+    set main [ekv_currents $vgs $n $ispec $vt0 $temp $squares]
+    set most [expr {1e-4 * $ispec * $squares}]
+    set slope [expr {1.05 * [ilibs::ekv::ut $temp]}]
+    return [lmap v $vgs i $main {
+        set path [expr {$most * exp(min(($v - $vt0 + 0.4) / $slope, 600.0))}]
+        expr {$i + $path / (1.0 + $path / $most)}
+    }]
 }
 
 # A 5 mV sweep whose last point lies exactly at the given IC
@@ -167,7 +157,8 @@ set gammas {forward 0.26 reverse 0.21}
 foreach {name n ispec vt0 temp squares} $devices {
     test curve-$name "n, Ispec_sq and VT0 of a synthetic $name curve" -body {
         set vgs [ramp -0.4 1.8 0.005]
-        set fit [ilibs::reduce::curve $vgs [ekv_currents $vgs $n $ispec $vt0 $temp $squares] $temp $squares]
+        set fit [ilibs::reduce::curve $vgs [ekv_currents $vgs $n $ispec $vt0 $temp $squares] $temp $squares \
+                     $synthetic_floor]
         set slope [expr {$n * [ilibs::ekv::ut $temp]}]
         set efficiency [expr {[ilibs::ekv::efficiency 0.01] / $slope}]
         concat [within n [dict get $fit n] $n [expr {0.01 * $n}]] \
@@ -178,7 +169,8 @@ foreach {name n ispec vt0 temp squares} $devices {
 
     test body-$name "forward and reverse body slopes of a synthetic $name" -body {
         set vgs [ramp -0.4 1.8 0.005]
-        set fit [ilibs::reduce::curve $vgs [ekv_currents $vgs $n $ispec $vt0 $temp $squares] $temp $squares]
+        set fit [ilibs::reduce::curve $vgs [ekv_currents $vgs $n $ispec $vt0 $temp $squares] $temp $squares \
+                     $synthetic_floor]
         set vts {}
         foreach vsb $ilibs::spice::vsbs {
             set shifted [expr {$vt0 + [dict get $gammas [expr {$vsb < 0 ? "forward" : "reverse"}]] * $vsb}]
@@ -195,6 +187,26 @@ foreach {name n ispec vt0 temp squares} $devices {
     } -result {}
 }
 
+# The steep path carries 0.33 % of the current at IC = 0.03, where the
+# floor lets the fit begin
+foreach {name n ispec vt0 temp squares} $devices {
+    test hump-$name "n and Ispec_sq of a synthetic $name curve with a steep low-current path" -body {
+        set vgs [ramp -0.4 1.8 0.005]
+        set ids [humped_currents $vgs $n $ispec $vt0 $temp $squares]
+        set fit [ilibs::reduce::curve $vgs $ids $temp $squares [expr {0.03 * $ispec}]]
+        concat [within n [dict get $fit n] $n [expr {0.01 * $n}]] \
+            [within Ispec_sq [dict get $fit ispec_sq] $ispec [expr {0.01 * $ispec}]]
+    } -result {}
+}
+
+test hump-unfloored {the same path read from the bottom is refused or gives a slope factor far from the main channel's} -body {
+    set vgs [ramp -0.4 1.8 0.005]
+    if {[catch {ilibs::reduce::curve $vgs [humped_currents $vgs 1.55 80e-9 0.5 25 4] 25 4 $synthetic_floor} fit]} {
+        return [string match "*deviates from the fitted EKV relation*" $fit]
+    }
+    expr {abs([dict get $fit n] / 1.55 - 1.0) > 0.05}
+} -result 1
+
 test pair-recovers {dVT of 2 mV and dbeta/beta of 1 % from a full pair sweep} -body {
     lassign [pair_sweep [ramp -0.4 1.8 0.005] 0.002 0.01] vgs first second
     lassign [ilibs::pelgrom::pair $vgs $first $second] dvt dbeta
@@ -210,37 +222,89 @@ test pelgrom-coefficients {A_VT, A_beta and correlation of three pairs on 4 um2}
 # Extraction limits
 # ------------------------------------------------------------------
 
-test plateau-short {gm/ID plateau of 0.99 decades is refused} -body {
-    reference_fit {*}[plateau_sweep 0.99]
-} -returnCodes error -match glob -result {*plateau spans 0.99 decades of current, less than 1.00*}
+test floor-inside {a floor at a sweep point's current starts the window there} -body {
+    lassign [reference_sweep [ramp -0.4 1.8 0.005]] vgs ids
+    set fit [reference_fit $vgs $ids [expr {[lindex $ids 150] / 4.0}]]
+    expr {[lindex [dict get $fit window] 0] == [lindex $ids 150]}
+} -result 1
 
-test plateau-enough {gm/ID plateau of 1.01 decades is read} -body {
-    lassign [dict get [reference_fit {*}[plateau_sweep 1.01]] plateau] low high
-    format %.2f [expr {log10($high / $low)}]
-} -result 1.01
+test floor-past {a floor just above that current starts it one point higher} -body {
+    lassign [reference_sweep [ramp -0.4 1.8 0.005]] vgs ids
+    set fit [reference_fit $vgs $ids [expr {[lindex $ids 150] * (1.0 + 1e-9) / 4.0}]]
+    expr {[lindex [dict get $fit window] 0] == [lindex $ids 151]}
+} -result 1
 
-test plateau-top {gm/ID still rising at the top of the sweep} -body {
+test floor-above-all {no point of the sweep reaches the floor} -body {
+    lassign [reference_sweep [ramp -0.4 1.8 0.005]] vgs ids
+    reference_fit $vgs $ids [expr {[lindex $ids end] * 1.001 / 4.0}]
+} -returnCodes error -match glob -result {ilibs: no point of the sweep reaches the current floor of *}
+
+test floor-top {gm/ID still rising at the top of the sweep} -body {
     lassign [reference_sweep [ramp -0.4 0.0 0.005]] vgs ids
     reference_fit $vgs [lmap i $ids {expr {$i + 1e-12}}]
 } -returnCodes error -match glob -result {*peaks at the top of the sweep*}
 
-# 36 mV steps leave four or five points in the q window, by where they start
-test window-short-curve {four points with q in the window} -body {
-    reference_fit {*}[reference_sweep [ramp -0.395 1.8 0.036]]
-} -returnCodes error -result {ilibs: the sweep holds 4 points with q between 0.50 and 2.00, fewer than 5}
+# The window runs from the greatest gm/ID above the floor to the last point
+# at or above half of it
+test window-fraction-inside {a point at just over half the peak closes the window} -body {
+    ilibs::reduce::fit_window {10 9 8 7 6 5.5 5.2 5.1 5.05 5.0000001 4.9 4} {1 2 3 4 5 6 7 8 9 10 11 12} 0.5
+} -result {0 9}
 
-test window-count-curve {the passing coarse sweep holds exactly five} -setup {
-    set saved $ilibs::reduce::window_points
-    set ilibs::reduce::window_points 6
-} -body {
-    reference_fit {*}[reference_sweep [ramp -0.38 1.8 0.036]]
-} -cleanup {
-    set ilibs::reduce::window_points $saved
-} -returnCodes error -match glob -result {*holds 5 points with q between*}
+test window-fraction-past {a point at just under half the peak is left out} -body {
+    ilibs::reduce::fit_window {10 9 8 7 6 5.5 5.2 5.1 5.05 4.9999999 4.9 4} {1 2 3 4 5 6 7 8 9 10 11 12} 0.5
+} -returnCodes error -result {ilibs: the fit window holds 9 points, fewer than 10}
 
-test window-enough-curve {five points with q in the window} -body {
-    format %.2f [dict get [reference_fit {*}[reference_sweep [ramp -0.38 1.8 0.036]]] n]
-} -result 1.40
+test window-peak-later {the greatest gm/ID above the floor opens the window, later in the sweep} -body {
+    ilibs::reduce::fit_window {9 10 9 8 7 6 5.5 5.2 5.1 5.05 5.01 4} {1 2 3 4 5 6 7 8 9 10 11 12} 0.5
+} -result {1 10}
+
+test window-peak-earlier {the greatest gm/ID above the floor opens the window, earlier in the sweep} -body {
+    ilibs::reduce::fit_window {10 9.5 9 8 7 6 5.5 5.2 5.1 5.05 5.01 4} {1 2 3 4 5 6 7 8 9 10 11 12} 0.5
+} -result {0 10}
+
+test window-below-floor {a higher gm/ID under the floor does not open the window} -body {
+    ilibs::reduce::fit_window {20 10 9 8 7 6 5.5 5.2 5.1 5.05 5.01 4} {1 2 3 4 5 6 7 8 9 10 11 12} 1.5
+} -result {1 10}
+
+test window-no-fall {gm/ID that never falls to half its peak} -body {
+    ilibs::reduce::fit_window {10 9 8 7 6 5.5 5.2 5.1 5.05 5.01 5.005 5.001} {1 2 3 4 5 6 7 8 9 10 11 12} 0.5
+} -returnCodes error -result {ilibs: gm/ID does not fall to 0.50 of its peak within the sweep}
+
+# gm/ID of the reference curve with an alternating ripple of atanh(a) in
+# ln(gm/ID), which no smooth EKV curve can follow
+proc rippled_fit {residual} {
+    dict with ::reference {}
+    set a [expr {tanh($residual)}]
+    set ids [lmap ic [ilibs::ekv::ic_grid] {expr {$ic * $ispec * $squares}}]
+    set k 0
+    set gmid [lmap ic [ilibs::ekv::ic_grid] {
+        expr {[ilibs::ekv::efficiency $ic] / ($n * [ilibs::ekv::ut $temp]) * (1.0 + ([incr k] % 2 ? $a : -$a))}
+    }]
+    return [ilibs::reduce::fit $ids $gmid $temp $squares]
+}
+
+test residual-inside {a ripple of 0.98 times the residual limit is read} -body {
+    lassign [rippled_fit [expr {0.98 * $ilibs::reduce::fit_residual}]] n ispec residual
+    expr {$residual <= $ilibs::reduce::fit_residual}
+} -result 1
+
+test residual-past {a ripple of 1.02 times the limit is refused} -body {
+    rippled_fit [expr {1.02 * $ilibs::reduce::fit_residual}]
+} -returnCodes error -match glob -result {ilibs: gm/ID deviates from the fitted EKV relation by * RMS in ln(gm/ID), more than 0.1200}
+
+test residual-none {the unrippled grid gives n and Ispec_sq back} -body {
+    lassign [rippled_fit 0.0] n ispec residual
+    concat [within n $n 1.4 1e-4] [within Ispec_sq $ispec 500e-9 5e-12] [within residual $residual 0.0 1e-6]
+} -result {}
+
+test residual-flat {a flat gm/ID puts the specific current at the end of the search} -body {
+    ilibs::reduce::fit {1e-9 2e-9 4e-9 8e-9 1.6e-8} {30 30 30 30 30} 25 4
+} -returnCodes error -match glob -result {ilibs: the fitted specific current lies at the end of the searched *}
+
+test curve-garbled {a current that is not a number stops the reduction} -body {
+    lassign [reference_sweep [ramp -0.4 1.8 0.005]] vgs ids
+    reference_fit $vgs [lreplace $ids 100 100 1e-9x]
+} -returnCodes error -match glob -result {ilibs: sweep point '* 1e-9x' is not a pair of numbers}
 
 test window-short-threshold {four points between IC 0.75 and 6} -body {
     ilibs::reduce::threshold {*}[points_at {0.1 0.3 1 2 3 4 10 20}] 25 4 1.4 500e-9
@@ -259,7 +323,7 @@ foreach {name n vt0 outcome} {
 } {
     test slope-$name "slope factor $n against 1.0 to 3.0" -body {
         set vgs [ramp -0.4 1.8 0.005]
-        format %.3f [dict get [ilibs::reduce::curve $vgs [ekv_currents $vgs $n 500e-9 $vt0 25 4] 25 4] n]
+        format %.3f [dict get [ilibs::reduce::curve $vgs [ekv_currents $vgs $n 500e-9 $vt0 25 4] 25 4 1e-15] n]
     } -returnCodes [expr {[string match ilibs:* $outcome] ? "error" : "ok"}] -result $outcome
 }
 
@@ -273,12 +337,28 @@ test grid-reaches {sweep that stops at IC 30.1} -body {
     within gm/ID(30) [lindex [dict get $fit gmid_grid] end] $expected [expr {0.01 * $expected}]
 } -result {}
 
-test grid-not-rising {current that steps back once above the plateau} -body {
+test grid-not-rising {current that steps back once above the leakage} -body {
     lassign [reference_sweep [ramp -0.4 1.8 0.005]] vgs ids
-    set index [expr {[llength $ids] - 20}]
+    set index [lsearch -real -bisect $ids [expr {5.0 * 500e-9 * 4}]]
     lset ids $index [expr {[lindex $ids $index-1] * 0.999}]
     reference_fit $vgs $ids
-} -returnCodes error -match glob -result {ilibs: the drain current does not rise through * A above the plateau}
+} -returnCodes error -match glob -result {ilibs: the drain current does not rise through * A above the leakage}
+
+test grid-falling-top {a current that falls past the grid's top, as a short device leaving saturation does} -body {
+    lassign [reference_sweep [ramp -0.4 1.8 0.005]] vgs ids
+    set index [expr {[lsearch -real -bisect $ids [expr {30.0 * 500e-9 * 4}]] + 2}]
+    set ids [concat [lrange $ids 0 $index] [lmap i [lrange $ids $index+1 end] {expr {[lindex $ids $index] * 0.999}}]]
+    set fit [reference_fit $vgs $ids]
+    set expected [expr {[ilibs::ekv::efficiency 30] / (1.4 * [ilibs::ekv::ut 25])}]
+    within gm/ID(30) [lindex [dict get $fit gmid_grid] end] $expected [expr {0.01 * $expected}]
+} -result {}
+
+test grid-low-end {a sweep whose gm/ID reaches 80 % of its peak only above IC = 0.01} -body {
+    dict with ::reference {}
+    set vgs [ramp -0.4 1.8 0.005]
+    set ids [lmap i [ekv_currents $vgs $n $ispec $vt0 $temp $squares] {expr {$i + 0.05 * $ispec * $squares}}]
+    reference_fit $vgs $ids
+} -returnCodes error -match glob -result {*IC = 0.01 lies outside the sweep*}
 
 test body-no-forward {body sweep with no VSB below zero} -body {
     ilibs::reduce::body {0.0 0.1 0.2} {0.5 0.52 0.54}
@@ -596,6 +676,41 @@ test kit-env-garbled {environment that is not names and values} -setup {
     restore_environment
 } -returnCodes error -result {ilibs: the env of kit nosect is not a list of names and values}
 
+# A device line with the given current floor
+proc floored_kit {floor} {
+    return "$::variant_base\ndict set kit devices dev \[dict create polarity n model m lengths 1 widths 1 mismatch_widths 1 floor $floor\]"
+}
+
+foreach {name floor outcome} {
+    floor-word     abc    {ilibs: device dev of kit nosect has current floor 'abc', not a positive number}
+    floor-zero     0      {ilibs: device dev of kit nosect has current floor '0', not a positive number}
+    floor-positive 1e-15  nosect
+} {
+    test kit-$name "a device whose current floor is $floor" -setup {
+        save_environment
+        set ::env(PDK_ROOT) [fake_pdk full_pdk $model_files]
+        set saved $ilibs::root
+        set ilibs::root [kit_variant nosect [floored_kit $floor]]
+    } -body {
+        dict get [ilibs::kit::load nosect] name
+    } -cleanup {
+        set ilibs::root $saved
+        restore_environment
+    } -returnCodes [expr {$outcome eq "nosect" ? "ok" : "error"}] -result $outcome
+}
+
+test kit-floor-missing {a device with no current floor} -setup {
+    save_environment
+    set ::env(PDK_ROOT) [fake_pdk full_pdk $model_files]
+    set saved $ilibs::root
+    set ilibs::root [kit_variant nosect "$variant_base\ndict set kit devices dev {polarity n model m lengths 1 widths 1 mismatch_widths 1}"]
+} -body {
+    ilibs::kit::load nosect
+} -cleanup {
+    set ilibs::root $saved
+    restore_environment
+} -returnCodes error -result {ilibs: device dev of kit nosect has no 'floor'}
+
 test kit-section-default {without sections a corner is its own section} -body {
     ilibs::kit::section [dict create corners {tt}] tt
 } -result tt
@@ -639,9 +754,15 @@ test seed-spelling {mismatch seed of a length spelt 1.0 is that of 1} -body {
 # ------------------------------------------------------------------
 
 set table_kit [dict create name fake pdk fake_pdk models models.lib corners {tt ss} mismatch mm vdd 1.2 \
-                   devices [dict create dev [dict create model fake_dev widths {4} mismatch_widths {1 4}]]]
+                   devices [dict create dev [dict create model fake_dev widths {4} mismatch_widths {1 4} floor 1e-11]]]
 set table_fit [dict create n 1.4 ispec_sq 500e-9 vt0 0.5 gamma {forward 0.26 reverse 0.21} \
+                   vts [lmap vsb $ilibs::spice::vsbs {expr {0.5 + 0.25 * $vsb}}] \
                    gmid_grid [lmap ic [ilibs::ekv::ic_grid] {expr {[ilibs::ekv::efficiency $ic] / 0.035}}]]
+foreach vsb [ilibs::table::body_voltages] {
+    dict set table_fit body_grids $vsb [lmap ic [ilibs::ekv::ic_grid] {
+        expr {[ilibs::ekv::efficiency $ic] / (0.035 + 0.01 * $vsb)}
+    }]
+}
 # width, area, A_VT, A_beta, correlation
 set table_mismatch {
     {1  1.0  8.0  1.5  0.10}
@@ -752,7 +873,7 @@ test compare-missing-column {fresh table without a column of the reference} -bod
     puts $channel [join [lrange [dict values [lindex $rows 0]] 0 end-1] \t]
     close $channel
     ilibs::compare::tables $path $reference_table
-} -returnCodes error -match glob -result {ilibs: column gmid_ic30 of *reference.tsv is missing from *short_columns.tsv}
+} -returnCodes error -match glob -result {ilibs: column gmid_vsb+0.4_ic30 of *reference.tsv is missing from *short_columns.tsv}
 
 test compare-missing-row {fresh row that the reference lacks} -body {
     set fresh [table_file extra_row [list [table_row 1] [table_row 4]]]

@@ -48,9 +48,16 @@ proc ideal_vt0 {temp length width} {
 
 set fake_kit [dict create name fake pdk fake_pdk models models.lib corners {tt ss} mismatch mm mismatch_corner tt vdd 1.2 \
                   devices [dict create dev [dict create polarity n model fake_dev lengths {1 2} \
-                                                widths {1 4} mismatch_widths {1.5 3}]]]
+                                                widths {1 4} mismatch_widths {1.5 3} floor 1e-11]]]
 # width, area, A_VT, A_beta, correlation
 set fake_mismatch {{1.5 1.5 8.0 1.5 0.1} {3 3 6.0 1.0 -0.3}}
+
+# Slope factor at a body voltage; body_slope 0 keeps n = 1.4 everywhere
+set body_slope 0.0
+
+proc ideal_n {vsb} {
+    return [expr {[dict get $::ideal n] - $::body_slope * $vsb}]
+}
 
 proc ideal_rows {{corners {tt ss}} {skip {}}} {
     set rows {}
@@ -67,9 +74,18 @@ proc ideal_rows {{corners {tt ss}} {skip {}}} {
                                  vt0 [ideal_vt0 $temp $length $width] \
                                  gamma [dict create forward [dict get $::ideal gamma_fwd] \
                                             reverse [dict get $::ideal gamma_rev]] \
+                                 vts [lmap vsb $ilibs::spice::vsbs {
+                                     expr {[ideal_vt0 $temp $length $width] + [dict get $::ideal \
+                                               [expr {$vsb < 0 ? "gamma_fwd" : "gamma_rev"}]] * $vsb}
+                                 }] \
                                  gmid_grid [lmap ic [ilibs::ekv::ic_grid] {
                                      expr {[ilibs::ekv::efficiency $ic] / ($n * $ut)}
                                  }]]
+                    foreach vsb [ilibs::table::body_voltages] {
+                        dict set fit body_grids $vsb [lmap ic [ilibs::ekv::ic_grid] {
+                            expr {[ilibs::ekv::efficiency $ic] / ([ideal_n $vsb] * $ut)}
+                        }]
+                    }
                     lappend rows [ilibs::table::row $::fake_kit dev $corner $temp $length $width \
                                       $fit $::fake_mismatch]
                 }
@@ -126,6 +142,34 @@ test ideal-forward {0.3 V of forward bias lowers VGS by gamma_fwd 0.3} -body {
 test ideal-reverse {0.4 V of reverse bias raises VGS by gamma_rev 0.4} -body {
     set zero [dict get [bias {id 1e-6 l 1 ic 1}] vgs]
     near [expr {[dict get [bias {id 1e-6 l 1 ic 1 vsb 0.4}] vgs] - $zero}] [expr {0.21 * 0.4}] 1e-9
+} -result ok
+
+# The ideal VT is linear on each side, so the central difference across
+# VSB = 0 averages the two slopes and the ends of the range are one-sided
+foreach {vsb expected} {-0.3 0.26 0.2 0.21 0.0 0.235 -0.4 0.26 0.4 0.21 -0.05 0.26 0.05 0.21} {
+    test ideal-body-gain-$vsb "gmb/gm at VSB $vsb V is the threshold's slope there" -body {
+        near [dict get [bias [dict create id 1e-6 l 1 ic 1 vsb $vsb]] gmb] $expected 1e-6
+    } -result ok
+}
+
+test body-grid-between {gm/ID at VSB -0.25 V from the grids of -0.3 and -0.2 V} -setup {
+    set ::body_slope 0.2
+} -body {
+    set entry [ilibs::solve::table $fake_kit dev [ideal_folder body_sloped]]
+    set result [ilibs::solve::bias $entry {id 1e-6 l 1 ic 1 vsb -0.25} tt 25]
+    near [dict get $result gmid] [expr {[ilibs::ekv::efficiency 1] / ([ideal_n -0.25] * [ilibs::ekv::ut 25])}] 1e-3
+} -cleanup {
+    set ::body_slope 0.0
+} -result ok
+
+test body-grid-edge {gm/ID at the last swept VSB is that grid's} -setup {
+    set ::body_slope 0.2
+} -body {
+    set entry [ilibs::solve::table $fake_kit dev [ideal_folder body_edge]]
+    set result [ilibs::solve::bias $entry {id 1e-6 l 1 ic 1 vsb 0.4} tt 25]
+    near [dict get $result gmid] [expr {[ilibs::ekv::efficiency 1] / ([ideal_n 0.4] * [ilibs::ekv::ut 25])}] 1e-3
+} -cleanup {
+    set ::body_slope 0.0
 } -result ok
 
 test ideal-blend {VT0 between stored temperature, length and width} -body {
@@ -387,23 +431,32 @@ foreach {name figure predicted simulated verdict} {
     sigma-inside      sigma 1.299   1.0     pass
     sigma-past        sigma 1.301   1.0     miss
     sigma-past-low    sigma 0.699   1.0     miss
+    gmb-inside-high   gmb   0.2199  0.2     pass
+    gmb-past-high     gmb   0.2201  0.2     miss
+    gmb-inside-low    gmb   0.1801  0.2     pass
+    gmb-past-low      gmb   0.1799  0.2     miss
 } {
     test judge-$name "$figure $predicted against $simulated" -body {
         set case [dict create name one seed 1]
-        set prediction [dict create vgs 0.6 gmid 10.0 sigma 1.0 $figure $predicted]
-        set simulation [dict create vgs 0.6 gmid 10.0 sigma 1.0 $figure $simulated]
+        set prediction [dict create vgs 0.6 gmid 10.0 gmb 0.2 sigma 1.0 $figure $predicted]
+        set simulation [dict create vgs 0.6 gmid 10.0 gmb 0.2 sigma 1.0 $figure $simulated]
         set row [lsearch -inline -index 1 [ilibs::prove::judge $case $prediction $simulation] $figure]
         lindex $row 5
     } -result $verdict
 }
 
 test judge-no-sigma {pair case whose simulation has no sigma} -body {
-    ilibs::prove::judge [dict create name one seed 1] {vgs 0.6 gmid 10 sigma 1} {vgs 0.6 gmid 10}
+    ilibs::prove::judge [dict create name one seed 1] {vgs 0.6 gmid 10 gmb 0.2 sigma 1} {vgs 0.6 gmid 10 gmb 0.2}
 } -returnCodes error -result {ilibs: case one has no sigma to judge}
 
+test judge-no-gmb {case whose simulation has no gmb/gm} -body {
+    ilibs::prove::judge [dict create name one] {vgs 0.6 gmid 10 gmb 0.2} {vgs 0.6 gmid 10}
+} -returnCodes error -result {ilibs: case one has no gmb to judge}
+
 # Measured gate voltages of a bias deck, as ngspice prints them
-proc bias_log {name low mid high {marker 1}} {
+proc bias_log {name low mid high {marker 1} {below 0.595} {above 0.605}} {
     set text "Circuit: * ilibs proof\nglow                =  $low\ngmid                =  $mid\nghigh               =  $high\n"
+    append text "gbodylo             =  $below\ngbodyhi             =  $above\n"
     if {$marker} {
         append text "$ilibs::prove::marker\n"
     }
@@ -415,16 +468,24 @@ proc bias_log {name low mid high {marker 1}} {
 test read-bias {gm/ID from the gate voltages at three currents} -body {
     set dir [bias_log bias_good 0.5990 0.6 0.6010]
     set result [ilibs::prove::read_bias $fake_kit dev $dir]
-    list [dict get $result vgs] [near [dict get $result gmid] [expr {log(1.01 / 0.99) / 0.002}] 1e-9]
-} -result {0.6 ok}
+    list [dict get $result vgs] [near [dict get $result gmid] [expr {log(1.01 / 0.99) / 0.002}] 1e-9] \
+        [near [dict get $result gmb] 0.25 1e-9]
+} -result {0.6 ok ok}
 
 test read-bias-pmos {PMOS voltages in the device's own sign} -body {
     set kit $fake_kit
     dict set kit devices dev polarity p
-    set dir [bias_log bias_pmos -0.5990 -0.6 -0.6010]
+    set dir [bias_log bias_pmos -0.5990 -0.6 -0.6010 1 -0.595 -0.605]
     set result [ilibs::prove::read_bias $kit dev $dir]
-    list [dict get $result vgs] [near [dict get $result gmid] [expr {log(1.01 / 0.99) / 0.002}] 1e-9]
-} -result {0.6 ok}
+    list [dict get $result vgs] [near [dict get $result gmid] [expr {log(1.01 / 0.99) / 0.002}] 1e-9] \
+        [near [dict get $result gmb] 0.25 1e-9]
+} -result {0.6 ok ok}
+
+test read-bias-no-body {log without the raised body's measure} -body {
+    set dir [file join [temporaryDirectory] bias_body]
+    write_text bias_body/deck.log "glow = 0.599\ngmid = 0.6\nghigh = 0.601\ngbodylo = 0.595\n"
+    ilibs::prove::read_bias $fake_kit dev $dir
+} -returnCodes error -match glob -result {*measures no gbodyhi}
 
 test read-bias-falling {gate voltage that falls with the current} -body {
     ilibs::prove::read_bias $fake_kit dev [bias_log bias_falling 0.601 0.6 0.599]
@@ -464,7 +525,12 @@ test bias-deck-nmos {NMOS sweep, body and currents} -body {
     list [lsearch -inline -glob $lines {dc Vg *}] [lsearch -inline -glob $lines {Vbody *}] \
         [lsearch -inline -glob $lines {Vdm *}] [lsearch -all -inline -glob $lines {meas *}] \
         [lsearch -inline -glob $lines {Xm *}]
-} -result {{dc Vg -0.4 1.5 0.001} {Vbody b 0 0.3} {Vdm dm 0 0.6} {{meas dc glow when i(Vdm)=-9.900000e-07 cross=last} {meas dc gmid when i(Vdm)=-1.000000e-06 cross=last} {meas dc ghigh when i(Vdm)=-1.010000e-06 cross=last}} {Xm dm g 0 b fake_dev w=2.0000u l=1.0000u}}
+} -result {{dc Vg -0.4 1.5 0.001} {Vbody b 0 0.3} {Vdm dm 0 0.6} {{meas dc glow when i(Vdm)=-9.900000e-07 cross=last} {meas dc gmid when i(Vdm)=-1.000000e-06 cross=last} {meas dc ghigh when i(Vdm)=-1.010000e-06 cross=last} {meas dc gbodylo when i(Vdlo)=-1.000000e-06 cross=last} {meas dc gbodyhi when i(Vdhi)=-1.000000e-06 cross=last}} {Xm dm g 0 b fake_dev w=2.0000u l=1.0000u}}
+
+test bias-deck-body {the two body-stepped devices sit 20 mV below and above the case's VSB} -body {
+    set lines [deck_lines n bias]
+    list [lsearch -all -inline -glob $lines {Vbody[lh]* *}] [lsearch -all -inline -glob $lines {X[lh]? *}]
+} -result {{{Vbodylo blo 0 0.32} {Vbodyhi bhi 0 0.28}} {{Xlo dlo g 0 blo fake_dev w=2.0000u l=1.0000u} {Xhi dhi g 0 bhi fake_dev w=2.0000u l=1.0000u}}}
 
 test bias-deck-pmos {PMOS sweep, body and currents in the other sign} -body {
     set lines [deck_lines p bias]
@@ -533,10 +599,11 @@ test read-pairs-short {59 pairs measured} -body {
 # Verdicts: a good case, a missing case, a refused case and a failed deck
 set verdict_cases [list [dict create name good] [dict create name off] [dict create name refused] \
                        [dict create name broken] [dict create name unrun seed 1]]
-set verdict_predictions [dict create good {vgs 0.6 gmid 10 sigma 1} off {vgs 0.7 gmid 10 sigma 1} \
-                             broken {vgs 0.6 gmid 10 sigma 1} unrun {vgs 0.6 gmid 10 sigma 1}]
-set verdict_outcomes [dict create "good bias" {ok {vgs 0.6 gmid 10}} "off bias" {ok {vgs 0.6 gmid 10}} \
-                          "broken bias" {error {ilibs: ngspice reported 'Error: x'}} "unrun bias" {ok {vgs 0.6 gmid 10}}]
+set verdict_predictions [dict create good {vgs 0.6 gmid 10 gmb 0.2 sigma 1} off {vgs 0.7 gmid 10 gmb 0.2 sigma 1} \
+                             broken {vgs 0.6 gmid 10 gmb 0.2 sigma 1} unrun {vgs 0.6 gmid 10 gmb 0.2 sigma 1}]
+set verdict_outcomes [dict create "good bias" {ok {vgs 0.6 gmid 10 gmb 0.2}} "off bias" {ok {vgs 0.6 gmid 10 gmb 0.2}} \
+                          "broken bias" {error {ilibs: ngspice reported 'Error: x'}} \
+                          "unrun bias" {ok {vgs 0.6 gmid 10 gmb 0.2}}]
 
 proc verdicts {listed} {
     return [ilibs::prove::verdicts fake $::verdict_cases $::verdict_predictions \
@@ -582,7 +649,7 @@ foreach {name words status pattern} {
     size-no-device  {size sky130}                                             1 {*size needs a kit and a device*}
     size-past       {size sky130 nfet_01v8 --id 1e-6 --l 1 --ic 31}           1 {*inversion coefficient 31 lies outside*}
     size-word       {size sky130 nfet_01v8 --id 1uA --l 1 --ic 1}             1 {*drain current '1uA' is not a number*}
-    size-no-table   {size sky130 pfet_01v8 --id 1e-6 --l 1 --ic 1}            1 {*pfet_01v8 of kit sky130 has no table*}
+    size-no-table   {size sky130 pfet_01v8 --id 1e-6 --l 1 --ic 1 --data none} 1 {*pfet_01v8 of kit sky130 has no table*}
     request-missing {size --request none.tcl}                                 1 {*request none.tcl is missing*}
     request-option  {size --request none.tcl --corner ss}                     1 {*takes only --data, not '--corner'*}
     prove-no-kit    {prove}                                                   2 {*prove needs a kit*}
