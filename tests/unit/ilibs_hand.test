@@ -409,6 +409,371 @@ foreach {device model} {
 }
 
 # ------------------------------------------------------------------
+# Specific current from the square law
+# ------------------------------------------------------------------
+
+# ILIBS_HAND_DATA names another table folder for these tests, so that a
+# table can be tried before it is committed.
+namespace eval hand {
+    variable committed
+    variable square_data   [expr {[info exists ::env(ILIBS_HAND_DATA)] ? $::env(ILIBS_HAND_DATA) : $committed}]
+    variable square_folder [file join $::root build ilibs square_law]
+    variable square_length 4
+    variable square_stop   1.8
+    variable square_step   0.002
+    variable square_done   "hand: square-law deck complete"
+    variable square_outcome {}
+    # fit window above the stored VT0 (V)
+    variable square_low    0.2
+    variable square_high   0.5
+    variable square_fewest 10
+}
+
+proc hand::square_count {} {
+    variable square_stop
+    variable square_step
+    return [expr {int(round($square_stop / $square_step)) + 1}]
+}
+
+# Each device diode-connected in its own sign, source and body at 0, so a
+# PMOS is swept to negative gate and drain voltages
+proc hand::square_deck {} {
+    variable width
+    variable square_length
+    variable square_stop
+    variable square_step
+    variable square_done
+
+    # source and drain end 0.285 um past the gate, as the unit leaves draw them
+    set area [expr {$width * 0.285}]
+    set perimeter [expr {2.0 * ($width + 0.285)}]
+    set junctions "ad=$area as=$area pd=$perimeter ps=$perimeter"
+
+    set lines [list "* ilibs hand test, square law of diode-connected devices" \
+                   ".lib \"[model_path sky130.lib.spice]\" tt" ".temp 25"]
+    set sweeps {}
+    foreach {device sign} {nfet_01v8 1 pfet_01v8 -1} {
+        lappend lines "V$device $device 0 0" \
+            "X$device $device $device 0 0 sky130_fd_pr__$device w=$width l=$square_length $junctions"
+        lappend sweeps "destroy all" \
+            "dc V$device 0 [expr {$sign * $square_stop}] [expr {$sign * $square_step}]" \
+            "wrdata square_$device.dat i(V$device)"
+    }
+    lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        {*}$sweeps "echo \"$square_done\"" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+proc hand::square_check_log {path} {
+    variable square_done
+    if {![file exists $path]} {
+        error "hand: ngspice log $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error|aborted|iteration limit|singular matrix|timestep too small|no such vector} $line]} {
+            error "hand: ngspice reported '[string trim $line]' in $path"
+        }
+    }
+    if {[string first $square_done $text] < 0} {
+        error "hand: ngspice did not reach the end of the deck ($path)"
+    }
+}
+
+proc hand::square_run {folder} {
+    if {[auto_execok ngspice] eq ""} {
+        error "hand: ngspice is not on PATH"
+    }
+    file delete -force $folder
+    file mkdir $folder
+    set channel [open [file join $folder deck.sp] w]
+    puts -nonewline $channel [square_deck]
+    close $channel
+    file copy [model_path spinit] [file join $folder .spiceinit]
+    if {[catch {exec sh -c {cd "$1" && exec ngspice -b deck.sp >deck.log 2>&1} hand $folder} message]} {
+        error "hand: ngspice failed on [file join $folder deck.sp]: $message"
+    }
+    square_check_log [file join $folder deck.log]
+}
+
+# Gate voltage and drain current of a wrdata file, both as magnitudes
+proc hand::square_read {path count} {
+    if {![file exists $path]} {
+        error "hand: square-law output $path is missing"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set header [lindex $lines 0]
+    if {[catch {llength $header} size] || $size != 2 || ![string match {i(*)} [lindex $header 1]]} {
+        error "hand: $path has header '[string range $header 0 60]', not a sweep and one current"
+    }
+    set points {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {[catch {llength $line} size] || $size != 2} {
+            error "hand: line $number of $path does not hold 2 numbers"
+        }
+        foreach value $line {
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                error "hand: line $number of $path holds '$value', not a number"
+            }
+        }
+        lappend points [list [expr {abs([lindex $line 0])}] [expr {abs([lindex $line 1])}]]
+    }
+    if {[llength $points] != $count} {
+        error "hand: $path has [llength $points] rows, not $count"
+    }
+    return $points
+}
+
+# The deck runs once for both devices, and its failure fails each of them
+proc hand::square_points {device} {
+    variable square_folder
+    variable square_outcome
+    if {$square_outcome eq ""} {
+        set status [catch {square_run $square_folder} message]
+        set square_outcome [list $status $message]
+    }
+    lassign $square_outcome status message
+    if {$status} {
+        error $message
+    }
+    return [square_read [file join $square_folder square_$device.dat] [square_count]]
+}
+
+# Least-squares line of sqrt(ID) against VGS from low to high (V). Returns
+# its slope (sqrt(A)/V) and the VGS at which it meets zero.
+proc hand::square_slope {points low high} {
+    variable square_fewest
+    set top [tcl::mathfunc::max {*}[lmap point $points {lindex $point 0}]]
+    if {$high > $top + 1e-9} {
+        error [format "hand: the sweep ends at %.3f V, below the top of the fit at %.3f V" $top $high]
+    }
+    set count 0
+    set sum_v 0.0
+    set sum_y 0.0
+    set sum_vv 0.0
+    set sum_vy 0.0
+    foreach point $points {
+        lassign $point vgs current
+        if {$vgs < $low - 1e-9 || $vgs > $high + 1e-9} {
+            continue
+        }
+        set root [expr {sqrt($current)}]
+        incr count
+        set sum_v [expr {$sum_v + $vgs}]
+        set sum_y [expr {$sum_y + $root}]
+        set sum_vv [expr {$sum_vv + $vgs * $vgs}]
+        set sum_vy [expr {$sum_vy + $vgs * $root}]
+    }
+    if {$count < $square_fewest} {
+        error [format "hand: %d points from %.3f V to %.3f V, fewer than %d" $count $low $high $square_fewest]
+    }
+    set slope [expr {($count * $sum_vy - $sum_v * $sum_y) / ($count * $sum_vv - $sum_v * $sum_v)}]
+    if {!($slope > 0)} {
+        error [format "hand: sqrt(ID) does not rise from %.3f V to %.3f V" $low $high]
+    }
+    return [list $slope [expr {($sum_v - $sum_y / $slope) / $count}]]
+}
+
+# Ispec_sq (nA) and beta_sq (A/V^2) from the slope, n and W/L
+proc hand::square_figures {slope n ratio temp_c} {
+    set ut [ut $temp_c]
+    set beta [expr {2.0 * $n * $slope * $slope / $ratio}]
+    return [list [expr {2.0 * $n * $beta * $ut * $ut * 1e9}] $beta]
+}
+
+# Ispec_sq (nA) from the window set by VT0 and the offsets (V) above it
+proc hand::square_ispec {points vt0 n ratio temp_c low high} {
+    lassign [square_slope $points [expr {$vt0 + $low}] [expr {$vt0 + $high}]] slope
+    return [lindex [square_figures $slope $n $ratio $temp_c] 0]
+}
+
+# Synthetic curves of the sweep's gate voltages. The square law is zero
+# below VT0, and the EKV curve is the reduction's own relation.
+proc hand::square_law_curve {n ispec_sq vt0 ratio temp_c} {
+    variable square_step
+    set scale [expr {$ispec_sq * 1e-9 * $ratio / (4.0 * $n * $n * [ut $temp_c] ** 2)}]
+    set points {}
+    for {set k 0} {$k < [square_count]} {incr k} {
+        set vgs [expr {$k * $square_step}]
+        lappend points [list $vgs [expr {$vgs > $vt0 ? $scale * ($vgs - $vt0) ** 2 : 0.0}]]
+    }
+    return $points
+}
+
+proc hand::ekv_curve {n ispec_sq vt0 ratio temp_c} {
+    variable square_step
+    set ut [ut $temp_c]
+    set points {}
+    for {set k 0} {$k < [square_count]} {incr k} {
+        set vgs [expr {$k * $square_step}]
+        set ic [ilibs::ekv::ic_of_overdrive [expr {($vgs - $vt0) / ($n * $ut)}]]
+        lappend points [list $vgs [expr {$ic * $ispec_sq * 1e-9 * $ratio}]]
+    }
+    return $points
+}
+
+# Own reduction on synthetic curves and files
+close [file tempfile hand::scratch]
+file delete $hand::scratch
+file mkdir $hand::scratch
+
+proc hand::write_scratch {name text} {
+    variable scratch
+    set path [file join $scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+foreach n {1.2 1.6} {
+    test square-synthetic-$n "Ispec_sq, beta_sq and VT0 of a square-law curve with n = $n" -body {
+        set ut [hand::ut 25]
+        set points [hand::square_law_curve $n 1141.6 0.60127 2.5 25]
+        lassign [hand::square_slope $points 0.80127 1.10127] slope threshold
+        lassign [hand::square_figures $slope $n 2.5 25] ispec beta
+        set expected [expr {1141.6e-9 / (2.0 * $n * $ut * $ut)}]
+        list [expr {abs($ispec / 1141.6 - 1.0) < 1e-3}] [expr {abs($beta / $expected - 1.0) < 1e-3}] \
+            [expr {abs($threshold - 0.60127) < 1e-4}]
+    } -result {1 1 1}
+}
+
+test square-ekv-below "the ideal EKV curve reads 75 to 90 % of its Ispec_sq through the fit" -body {
+    set points [hand::ekv_curve 1.4526 1141.6 0.60127 1.0 25]
+    set ispec [hand::square_ispec $points 0.60127 1.4526 1.0 25 $hand::square_low $hand::square_high]
+    expr {$ispec > 0.75 * 1141.6 && $ispec < 0.90 * 1141.6}
+} -result 1
+
+# Stored figures 1.39 and 1.41 times the curve's, and 0.61 and 0.59 times
+foreach {scale expected} {1.39 1 1.41 0 0.61 1 0.59 0} {
+    test square-limit-$scale "stored Ispec_sq $scale times the square-law figure" -body {
+        set points [hand::square_law_curve 1.4526 1000.0 0.6 1.0 25]
+        set ispec [hand::square_ispec $points 0.6 1.4526 1.0 25 $hand::square_low $hand::square_high]
+        expr {[hand::compare "limit case $scale" [expr {$scale * 1000.0}] $ispec 0.40] eq ""}
+    } -result $expected
+}
+
+test square-fewest "a window of 10 points is read" -body {
+    set points [hand::square_law_curve 1.4526 1000.0 0.6 1.0 25]
+    llength [hand::square_slope $points 0.8 0.818]
+} -result 2
+
+test square-too-few "a window of 9 points fails" -body {
+    set points [hand::square_law_curve 1.4526 1000.0 0.6 1.0 25]
+    hand::square_slope $points 0.8 0.816
+} -returnCodes error -result {hand: 9 points from 0.800 V to 0.816 V, fewer than 10}
+
+# the end of the sweep is its greatest VGS, whatever the order of the rows
+foreach order {rising falling} {
+    test square-past-sweep-$order "a window past the end of a $order sweep fails" -body {
+        set points [hand::square_law_curve 1.4526 1000.0 1.4 1.0 25]
+        if {$order eq "falling"} {
+            set points [lreverse $points]
+        }
+        hand::square_slope $points 1.6 1.9
+    } -returnCodes error -result {hand: the sweep ends at 1.800 V, below the top of the fit at 1.900 V}
+}
+
+test square-flat "a current that does not rise fails" -body {
+    set points [lmap point [hand::square_law_curve 1.4526 1000.0 0.6 1.0 25] {list [lindex $point 0] 1e-6}]
+    hand::square_slope $points 0.8 1.1
+} -returnCodes error -result {hand: sqrt(ID) does not rise from 0.800 V to 1.100 V}
+
+test square-read "a wrdata file in the PMOS sign reads as magnitudes" -body {
+    set path [hand::write_scratch pmos.dat " v-sweep i(Vp)\n 0.0 1e-15\n-2.0e-03 2.5e-12\n-4.0e-03 3.0e-12\n"]
+    hand::square_read $path 3
+} -result {{0.0 1e-15} {0.002 2.5e-12} {0.004 3e-12}}
+
+test square-missing "a missing output file fails" -body {
+    hand::square_read [file join $hand::scratch gone.dat] 3
+} -returnCodes error -match glob -result {hand: square-law output *gone.dat is missing}
+
+test square-garbled "a row that is not a number fails" -body {
+    set path [hand::write_scratch garbled.dat " v-sweep i(Vn)\n 0.0 1e-15\n 2.0e-03 nan\n 4.0e-03 3.0e-12\n"]
+    hand::square_read $path 3
+} -returnCodes error -match glob -result {hand: line 3 of *garbled.dat holds 'nan', not a number}
+
+test square-short "a file with rows missing fails" -body {
+    set path [hand::write_scratch short.dat " v-sweep i(Vn)\n 0.0 1e-15\n 2.0e-03 2e-12\n"]
+    hand::square_read $path 3
+} -returnCodes error -match glob -result {hand: *short.dat has 2 rows, not 3}
+
+test square-header "a file without a current column fails" -body {
+    set path [hand::write_scratch header.dat " v-sweep\n 0.0\n 2.0e-03\n 4.0e-03\n"]
+    hand::square_read $path 3
+} -returnCodes error -match glob -result {hand: *header.dat has header 'v-sweep', not a sweep and one current}
+
+test square-empty "an empty file fails" -body {
+    hand::square_read [hand::write_scratch empty.dat ""] 3
+} -returnCodes error -match glob -result {hand: *empty.dat has header '', not a sweep and one current}
+
+test square-log "a log without the closing echo fails" -body {
+    hand::square_check_log [hand::write_scratch deck.log "Circuit: * deck\nNo. of Data Rows : 901\n"]
+} -returnCodes error -match glob -result {hand: ngspice did not reach the end of the deck*}
+
+test square-log-error "a log that reports an error fails" -body {
+    hand::square_check_log [hand::write_scratch error.log "Error: no such vector i(vn)\n$hand::square_done\n"]
+} -returnCodes error -match glob -result {hand: ngspice reported 'Error: no such vector i(vn)'*}
+
+file delete -force $hand::scratch
+
+# Against the stored tables. W/L = 1 and the stored n is used. On an ideal
+# EKV curve the fit reads about 0.8 of Ispec_sq, because IC = q^2 + q
+# still bends over the window (q of 2.7 to 6.7 for nfet_01v8), so the
+# limit is 40 %, which leaves room for that and still catches a factor of 2.
+set listed [dict create nfet_01v8 ilibs:sky130:ispec_square]
+
+puts "Specific current per square from the square law, tt 25 C, W = L = 4 um"
+foreach device {nfet_01v8 pfet_01v8} {
+    test square-$device "Ispec per square of $device against the slope of sqrt(ID)" -body {
+        set path [file join $hand::square_data $device.tsv]
+        if {![file exists $path]} {
+            error "hand: table $path is missing, so the square-law Ispec_sq of $device has nothing to meet"
+        }
+        set reference [hand::row $path tt 25 $hand::square_length]
+        set n [dict get $reference n]
+        set vt0 [expr {[dict get $reference vt0_mv] / 1000.0}]
+        set stored [dict get $reference ispec_sq_na]
+        set ratio [expr {double($hand::width) / $hand::square_length}]
+        set points [hand::square_points $device]
+
+        set low [expr {$vt0 + $hand::square_low}]
+        set high [expr {$vt0 + $hand::square_high}]
+        lassign [hand::square_slope $points $low $high] slope threshold
+        lassign [hand::square_figures $slope $n $ratio 25] ispec beta
+        puts [format "  %s: n %.4f, VT0 %.2f mV, fit %.3f to %.3f V, slope %.5g sqrt(A)/V, line at zero %.3f V, beta_sq %.4g uA/V^2" \
+                  $device $n [expr {1000.0 * $vt0}] $low $high $slope $threshold [expr {1e6 * $beta}]]
+
+        set moved {}
+        foreach shift {-0.1 0.1} {
+            set other [hand::square_ispec $points $vt0 $n $ratio 25 \
+                           [expr {$hand::square_low + $shift}] [expr {$hand::square_high + $shift}]]
+            lappend moved [format "%+.1f V: %.1f nA (%+.1f %%)" $shift $other [expr {100.0 * ($other / $ispec - 1.0)}]]
+        }
+        set ideal [hand::square_ispec [hand::ekv_curve $n $stored $vt0 $ratio 25] $vt0 $n $ratio 25 \
+                       $hand::square_low $hand::square_high]
+        puts "  $device: window moved by [join $moved {, by }]"
+        puts [format "  %s: the stored row's ideal EKV curve through the same fit gives %.1f nA" $device $ideal]
+
+        set miss [hand::compare "ispec_sq_na square law, $device" $stored $ispec 0.40]
+        if {![dict exists $listed $device]} {
+            return $miss
+        }
+        if {$miss eq ""} {
+            return "listed miss [dict get $listed $device] now meets its tolerance"
+        }
+        puts "  MISS (listed as [dict get $listed $device]) $miss"
+        return ""
+    } -result {}
+}
+
+# ------------------------------------------------------------------
 # A_VT against the matching constants
 # ------------------------------------------------------------------
 

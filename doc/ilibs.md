@@ -129,8 +129,11 @@ The other figures compared with a second method are given in the following table
 | Ispec_sq, nfet_01v8, tt, 25 °C, W = 4 um, L = 1 um | 961.8 nA | 409.3 nA (2 n u0 Cox UT^2 of card nshort_model.21) | 10 % | Missed, ratio 2.35 |
 | Ispec_sq, nfet_01v8_lvt | 774.1 nA | 424.5 nA (nlowvt_model.21) | 10 % | Missed, ratio 1.82 |
 | Ispec_sq, pfet_01v8_lvt | 166.8 nA | 50.73 nA (plowvt_model.20) | 10 % | Missed, ratio 3.29 |
+| Ispec_sq, nfet_01v8, tt, 25 °C, W = L = 4 um | 1141.6 nA | 588.7 nA (square law, below) | 40 % | Missed, ratio 1.94 |
 
 The Ispec_sq misses stand in `signoff/pending`. The reduction returns Ispec_sq within 0.2 % from synthetic EKV curves (`tests/unit/ilibs.test`), so the gap lies between the ideal relation and the model card. The card's u0 is a fitting parameter of BSIM4, whose negative mobility coefficient ua and whose moderate-inversion smoothing give the model more current in moderate inversion than u0 and the oxide predict. The stored Ispec_sq is the one for which the relation's gm/ID matches the simulated gm/ID at IC = 1, within 0.2 % (nfet_01v8), 2.3 % (nfet_01v8_lvt) and 6.9 % (pfet_01v8_lvt) at tt, 25 °C, L = 1 um.
+
+The square-law figure comes from one deck of diode-connected devices (W = L = 4 um, tt, 25 °C, VGS from 0 to 1.8 V in 2 mV steps, in the device's own sign). A least-squares line is fitted to sqrt(ID) from VT0 + 0.2 V to VT0 + 0.5 V of the stored row, and its slope s gives Ispec_sq = 4 n^2 UT^2 s^2 / (W/L) with the stored n. For nfet_01v8 the slope is 1.028e-2 sqrt(A)/V and beta_sq = 2 n s^2 is 307 uA/V^2. Moving the window down or up by 0.1 V changes the figure by +5.4 % and -4.2 %. The limit is 40 %, because the fit does not return Ispec_sq even from an ideal EKV curve. At q of 2.7 to 6.7, IC = q^2 + q still bends, and the stored row's own EKV curve reads 906.9 nA (0.79 of its Ispec_sq) through the same fit. The remaining factor of 1.54 lies in the model, whose sqrt(ID) slope falls as VGS rises. pfet_01v8 has no table (section 8), so its square-law test fails until the table is written. Its deck alone gives a slope of 5.603e-3 sqrt(A)/V from VSG = 1.2 to 1.5 V, where the line meets zero at 1.008 V, so beta_sq / 2n is 31.4 uA/V^2 per square.
 
 The relation gm n UT / ID = 1 / (1 + q) with the plateau's n does not follow the simulated curves across weak inversion. The largest excess of the relation over the stored grid between IC = 0.01 and 1 is given in the following table. It was computed from the committed tables.
 
