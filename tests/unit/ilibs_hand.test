@@ -727,7 +727,7 @@ file delete -force $hand::scratch
 # EKV curve the fit reads about 0.8 of Ispec_sq, because IC = q^2 + q
 # still bends over the window (q of 2.7 to 6.7 for nfet_01v8), so the
 # limit is 40 %, which leaves room for that and still catches a factor of 2.
-set listed [dict create nfet_01v8 ilibs:sky130:ispec_square]
+set listed [dict create nfet_01v8 ilibs:sky130:ispec_square pfet_01v8 ilibs:sky130:ispec_square]
 
 puts "Specific current per square from the square law, tt 25 C, W = L = 4 um"
 foreach device {nfet_01v8 pfet_01v8} {
