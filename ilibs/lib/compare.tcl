@@ -7,6 +7,7 @@ namespace eval ilibs::compare {
     variable limits {
         n             absolute 0.002
         ispec_sq_na   relative 0.005
+        fit_residual  absolute 0.002
         vt0_mv        absolute 0.5
         vt_vsb*       absolute 0.5
         gamma_*       absolute 0.002

@@ -25,7 +25,7 @@ proc ilibs::table::threshold_names {} {
 }
 
 proc ilibs::table::columns {kit device} {
-    set names {corner temp_c l_um w_um n ispec_sq_na vt0_mv gamma_fwd gamma_rev mm_area_min_um2 mm_area_max_um2}
+    set names {corner temp_c l_um w_um n ispec_sq_na fit_residual vt0_mv gamma_fwd gamma_rev mm_area_min_um2 mm_area_max_um2}
     foreach width [dict get $kit devices $device mismatch_widths] {
         lappend names avt_w${width}_mv_um abeta_w${width}_pct_um rho_w${width}
     }
@@ -41,6 +41,7 @@ proc ilibs::table::row {kit device corner temp length width fit mismatch} {
     set row [list $corner $temp $length $width \
                  [format %.4f [dict get $fit n]] \
                  [format %.5g [expr {[dict get $fit ispec_sq] * 1e9}]] \
+                 [format %.4f [dict get $fit residual]] \
                  [format %.2f [expr {[dict get $fit vt0] * 1000}]] \
                  [format %.4f [dict get $fit gamma forward]] \
                  [format %.4f [dict get $fit gamma reverse]] \
@@ -84,7 +85,7 @@ proc ilibs::table::write {path kit device rows command} {
                    and rho their correlation, per mismatch width, from $ilibs::pelgrom::pairs pairs of section [dict get $kit mismatch] at 25 C,\
                    the same on every row of a length."
     puts $channel "# n and ispec_sq are fitted to the EKV gm/ID relation above [format %.3g [dict get $facts floor]] A per square,\
-                   from the gm/ID peak to half of it. vt_vsb*_mv is the threshold at each other swept VSB."
+                   from the gm/ID peak to half of it, and fit_residual is the RMS deviation of ln(gm/ID) from that fit. vt_vsb*_mv is the threshold at each other swept VSB."
     puts $channel "# gmid_ic* is the simulated gm/ID (1/V) at each stored inversion coefficient, at VSB = 0,\
                    and gmid_vsb*_ic* the same at each other VSB, with IC taken from ispec_sq of VSB = 0."
     puts $channel [join [columns $kit $device] \t]

@@ -755,7 +755,7 @@ test seed-spelling {mismatch seed of a length spelt 1.0 is that of 1} -body {
 
 set table_kit [dict create name fake pdk fake_pdk models models.lib corners {tt ss} mismatch mm vdd 1.2 \
                    devices [dict create dev [dict create model fake_dev widths {4} mismatch_widths {1 4} floor 1e-11]]]
-set table_fit [dict create n 1.4 ispec_sq 500e-9 vt0 0.5 gamma {forward 0.26 reverse 0.21} \
+set table_fit [dict create n 1.4 ispec_sq 500e-9 residual 0.01 vt0 0.5 gamma {forward 0.26 reverse 0.21} \
                    vts [lmap vsb $ilibs::spice::vsbs {expr {0.5 + 0.25 * $vsb}}] \
                    gmid_grid [lmap ic [ilibs::ekv::ic_grid] {expr {[ilibs::ekv::efficiency $ic] / 0.035}}]]
 foreach vsb [ilibs::table::body_voltages] {
@@ -797,12 +797,12 @@ test table-round-trip {written row reads back field for field} -body {
 
 test table-areas-rising {mismatch areas given smallest first} -body {
     set row [ilibs::table::row $table_kit dev tt 25 1 4 $table_fit $table_mismatch]
-    lrange $row 9 10
+    lrange $row 10 11
 } -result {1 4}
 
 test table-areas-falling {mismatch areas given largest first} -body {
     set row [ilibs::table::row $table_kit dev tt 25 1 4 $table_fit [lreverse $table_mismatch]]
-    lrange $row 9 10
+    lrange $row 10 11
 } -result {1 4}
 
 test table-missing {no table file} -body {
@@ -840,6 +840,9 @@ set limit_cases {
     abeta_w1_pct_um    1.515    1.5152
     rho_w4             0.2099   0.2101
     gmid_ic30          4.785    4.787
+    fit_residual       0.0119   0.0121
+    vt_vsb-0.3_mv      425.49   425.51
+    gmid_vsb+0.2_ic30  4.527    4.528
 }
 set reference_table [table_file reference [list [table_row 1] [table_row 2]]]
 

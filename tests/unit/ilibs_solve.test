@@ -70,7 +70,7 @@ proc ideal_rows {{corners {tt ss}} {skip {}}} {
                     }
                     set ut [ilibs::ekv::ut $temp]
                     set n [dict get $::ideal n]
-                    set fit [dict create n $n ispec_sq [dict get $::ideal ispec $corner] \
+                    set fit [dict create n $n ispec_sq [dict get $::ideal ispec $corner] residual 0.0 \
                                  vt0 [ideal_vt0 $temp $length $width] \
                                  gamma [dict create forward [dict get $::ideal gamma_fwd] \
                                             reverse [dict get $::ideal gamma_rev]] \
