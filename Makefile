@@ -25,8 +25,7 @@ layout:
 guard-ring: layout
 	$(PYTHON_EXE) checks/guard_ring.py build/gds/nvt_sense.gds
 
-# full characterisation of every kit device, outside CI; SKY130 comes
-# last because its refused pfet_01v8 makes the command fail
+# full characterisation of every kit device, outside CI
 characterise:
 	ilibs/bin/ilibs characterise sg13g2
 	ilibs/bin/ilibs characterise sky130

@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-ilibs characterises a kit's transistors with ngspice and stores, per device, process corner, temperature, channel length and width, the EKV parameters that the solver needs: the slope factor n, the specific current per square Ispec_sq, the threshold VT0, the body-effect slopes for forward and reverse bias, and the simulated gm/ID at 20 inversion coefficients. Pelgrom coefficients come from Monte Carlo pairs of the kit's mismatch sections. The tables are generated files, committed in `ilibs/data/KIT/` with the command that wrote them in their header. The solver (`ilibs size`) sizes a device or a block's list of devices from the tables alone, and `ilibs prove` holds its predictions against independent ngspice runs. It covers SKY130 (`nfet_01v8`, `nfet_01v8_lvt`, `pfet_01v8_lvt`; `pfet_01v8` is refused, section 8) and IHP SG13G2 (`sg13_lv_nmos`, `sg13_lv_pmos`). Everything that differs between the kits is in the kit files `ilibs/kits/KIT.tcl`: model file and sections, init file and its environment, sweep ranges, lengths and widths.
+ilibs characterises a kit's transistors with ngspice and stores, per device, process corner, temperature, channel length and width, the EKV parameters that the solver needs: the slope factor n, the specific current per square Ispec_sq, the threshold VT0, the body-effect slopes for forward and reverse bias, and, at every swept source-body voltage, the threshold and the simulated gm/ID at 20 inversion coefficients. Pelgrom coefficients come from Monte Carlo pairs of the kit's mismatch sections. The tables are generated files, committed in `ilibs/data/KIT/` with the command that wrote them in their header. The solver (`ilibs size`) sizes a device or a block's list of devices from the tables alone, and `ilibs prove` holds its predictions against independent ngspice runs. It covers SKY130 (`nfet_01v8`, `nfet_01v8_lvt`, `pfet_01v8`, `pfet_01v8_lvt`) and IHP SG13G2 (`sg13_lv_nmos`, `sg13_lv_pmos`). Everything that differs between the kits is in the kit files `ilibs/kits/KIT.tcl`: model file and sections, init file and its environment, sweep ranges, lengths, widths and the current floor of each device (section 2.2).
 
 The commands are given in the following table. Each takes `--help`.
 
@@ -10,7 +10,7 @@ The commands are given in the following table. Each takes `--help`.
 |---|---|
 | `ilibs characterise KIT [--devices ...] [--corners ...] [--temps ...] [--lengths ...] [--jobs N] [--out DIR] [--work DIR]` | Writes and runs the decks, reduces the curves and writes one table per device |
 | `ilibs compare NEW REFERENCE` | Finds every row of NEW in REFERENCE and fails on a missing row or a column past its limit |
-| `ilibs size KIT DEVICE --id I --l L (--ic IC \| --gmid G \| --w W) [--vsb V] [--corner C] [--temp T] [--data DIR]` | W, L, IC, VGS, gm/ID and pair sigma(Vos) at the asked point, then the same W and L at every stored corner and temperature |
+| `ilibs size KIT DEVICE --id I --l L (--ic IC \| --gmid G \| --w W) [--vsb V] [--corner C] [--temp T] [--data DIR]` | W, L, IC, VGS, gm/ID, the body path gain gmb/gm and pair sigma(Vos) at the asked point, then the same W and L at every stored corner and temperature |
 | `ilibs size --request FILE [--data DIR]` | One row per device of a block's request (section 6) |
 | `ilibs prove KIT [--cases FILE] [--pending FILE] [--data DIR] [--jobs N] [--work DIR]` | The proof of section 7 |
 
@@ -29,40 +29,53 @@ The sweep settings are given in the following table. Voltages are in the device'
 | Model sections | tt, ss, ff, sf, fs of `libs.tech/combined/sky130.lib.spice` | mos_tt, mos_ss, mos_ff, mos_sf, mos_fs of `libs.tech/ngspice/models/cornerMOSlv.lib`, named per corner in the kit file |
 | Temperatures | -40, -10, 25, 55, 80 °C, set by `option temp` inside one deck | The same |
 | Channel lengths | 0.5, 1, 2, 4 um | The same |
-| Widths of the sweep devices | 0.42, 1, 2, 4, 7 and 64 um at every length (2, 4, 7 and 64 um for pfet_01v8_lvt) | 0.3, 1, 2, 4, 8 and 16 um |
-| VGS | -0.4 V to 1.8 V in 5 mV steps, at VDS = 0.6 V (VDD/2) | -0.4 V to 1.5 V in 5 mV steps, at VDS = 0.6 V |
+| Widths of the sweep devices | 0.42, 1, 2, 4, 7 and 64 um at every length | 0.3, 1, 2, 4, 8 and 16 um |
+| VGS | -0.4 V to 2.2 V in 5 mV steps, at VDS = 0.6 V (VDD/2) | -0.4 V to 1.5 V in 5 mV steps, at VDS = 0.6 V |
 | VSB | -0.4 V (forward) to 0.4 V (reverse) in 0.1 V steps | The same |
 | Mismatch section | tt_mm at 25 °C, `.option seed` fixed per device and length | mos_tt_mismatch at 25 °C, the same seeds |
 | Mismatch pairs | 60 pairs at each of the widths 0.42, 1.5, 6, 24 and 64 um, all in one deck per length | 60 pairs at each of 0.3, 1, 2.5, 6 and 16 um |
 
-The sweep deck holds one device per length and width at one corner, with every temperature and body voltage, so a full SKY130 run has 20 sweep decks and 16 mismatch decks. The widths follow the kit's width bins. At a fixed current per square, VGS moves by 10 to 18 mV between W = 0.42 and 7 um for the NMOS devices and by up to 60 mV for pfet_01v8_lvt (L = 0.5 um), and it stays within 1 mV above 7 um. Below 2 um the low-current hump of pfet_01v8_lvt (section 8) cuts its plateau under one decade at -40 °C and L = 4 um, so those widths are not swept for that device. The regular SKY130 PMOS `pfet_01v8` is swept like the others but has no table (section 8).
+The sweep deck holds one device per length and width at one corner, with every temperature and body voltage, so a full SKY130 run has 20 sweep decks and 16 mismatch decks. The widths follow the kit's width bins. At a fixed current per square, VGS moves by 10 to 18 mV between W = 0.42 and 7 um for the NMOS devices and by up to 60 mV for pfet_01v8_lvt (L = 0.5 um), and it stays within 1 mV above 7 um. The SKY130 sweep runs to 2.2 V, past the devices' 1.8 V rating, because the stored grid reaches IC = 30 and pfet_01v8 gets there under 0.4 V of reverse bias only near 2.15 V (sf, 80 °C, L = 0.5 um). At 1.8 V that device reaches IC = 17.5 at worst (sf, 80 °C, L = 4 um, W = 64 um, VSB = 0.4 V), so its stored points above that describe a gate drive that no design at the 1.2 V supply applies. The drain stays at 0.6 V, so near the top of the sweep a short wide device leaves saturation and its current stops rising. The reduction reads each curve only up to the first point past IC = 30.
 
 A full SG13G2 run has 10 sweep decks and 8 mismatch decks. The SG13G2 model has no width bins, but its threshold moves with the width of a finger. At L = 1 um, tt, 25 °C and 100 nA per um of width, the NMOS VGS is 202 mV from W = 0.5 to 1 um and falls by about 15 mV for each doubling of W above 4 um, to 127 mV at 64 um and 110 mV at 200 um. At L = 4 um and 10 nA per um, the PMOS VSG is 316 to 318 mV from W = 8 to 16 um, 336 mV at 24 um and 463 mV at 64 um. These figures come from single-finger sweeps run here (`sg13_lv_nmos` and `sg13_lv_pmos` with ng = 1, ngspice-45). Measured devices settle above a few um, as reported in the PDK's issue tracker (IHP-Open-PDK issue 46, "VTH vs. W"). The SG13G2 tables therefore stop at W = 16 um, and a wider device is drawn as fingers or units of at most 16 um, which is what the tables describe.
 
 ### 2.2 Reduction
 
-The reduction uses the charge-based EKV relations of the lecture "Weak Inversion Operation" (sections on the inversion coefficient and on current efficiency), in the forms that the solver will use: IC = ID / (Ispec_sq W/L) = q^2 + q, gm n UT / ID = 1 / (1 + q), and VGS - VT = n UT (2q + ln q). gm/ID is taken as the central difference of ln ID over VGS. The steps are given in the following table.
+The reduction uses the charge-based EKV relations of the lecture "Weak Inversion Operation" (sections on the inversion coefficient and on current efficiency), in the forms that the solver will use: IC = ID / (Ispec_sq W/L) = q^2 + q, gm n UT / ID = 1 / (1 + q) = 2 / (1 + sqrt(1 + 4 IC)), and VGS - VT = n UT (2q + ln q). gm/ID is taken as the central difference of ln ID over VGS.
+
+n and Ispec_sq describe the main channel, where a design biases the device. Each curve is read only above a current floor, stated per device in the kit file as a current per square and multiplied by W/L. The fit window starts at the greatest gm/ID above the floor, so that leakage at the bottom of the sweep is left out, and ends at the last point whose gm/ID is at least half of that value, which lies near IC = 2 on an ideal curve. Over the window, n and Ispec_sq are fitted to the gm/ID relation in the least-squares sense of ln(gm/ID). For a given Ispec_sq the best n is the geometric mean of 2 / (1 + sqrt(1 + 4 IC)) / (UT gm/ID) over the window, so the fit searches Ispec_sq alone, in quarter-decade steps from 1 pA to 10 mA per square and then by golden-section steps inside the best bracket. The fit needs no flat gm/ID region, so a curve whose plateau is shorter than a decade is still reduced. The steps are given in the following table.
 
 | Quantity | Rule |
 |---|---|
-| n | 1 / (UT (gm/ID)max (1 + q)), where (gm/ID)max is the peak of the weak-inversion plateau and q its own small charge, iterated with Ispec_sq |
-| Ispec_sq | Median of ID / (IC W/L) over the points past the peak with q = ID / (gm n UT) - 1 between 0.5 and 2 |
+| n, Ispec_sq | Least-squares fit of the gm/ID relation over the fit window, as above |
+| fit_residual | RMS deviation of ln(gm/ID) from the fitted relation over the window |
 | VT0 | Median of VGS - n UT (2q + ln q) over the points with IC between 0.75 and 6, at VSB = 0 |
-| gamma_fwd, gamma_rev | VT found by the same rule at every VSB, with n and Ispec_sq of VSB = 0, and a slope through VT0 fitted over the forward and the reverse points apart, stored as a positive dVT/dVSB |
-| gm/ID grid | Simulated gm/ID interpolated in ln ID at 20 log-spaced IC from 0.01 to 30, at VSB = 0 |
+| VT at each VSB | The same rule on the curve of that VSB, with n and Ispec_sq of VSB = 0 |
+| gamma_fwd, gamma_rev | A slope through VT0 fitted to those thresholds over the forward and the reverse points apart, stored as a positive dVT/dVSB |
+| gm/ID grids | Simulated gm/ID interpolated in ln ID at 20 log-spaced IC from 0.01 to 30, at every swept VSB, with IC taken from Ispec_sq of VSB = 0 |
 
-A curve is refused, with the device, corner, temperature and length named, when any limit of the following table is broken. A device with a refused curve gets no table, and the command fails after writing the tables of the other devices.
+The floors are given in the following table. Both SKY130 PMOS models conduct through a steep path at picoamperes below the main channel (section 8), and their floor of 30 nA per square lies above it at every corner and temperature. The NMOS devices of both kits and the SG13G2 PMOS have no such path, so their floor lies under the weak-inversion plateau and the window starts at the gm/ID peak.
+
+| Device | Floor per square |
+|---|---|
+| nfet_01v8, nfet_01v8_lvt | 10 pA |
+| pfet_01v8, pfet_01v8_lvt | 30 nA |
+| sg13_lv_nmos, sg13_lv_pmos | 10 pA |
+
+A curve is refused, with the device, corner, temperature, length, width and, for another body voltage, the VSB named, when any limit of the following table is broken. A device with a refused curve gets no table, and the command fails after writing the tables of the other devices.
 
 | Limit | Value |
 |---|---|
-| Plateau | The points within 5 % of the peak gm/ID must span 1 decade of current or more |
-| Peak | Not at the top of the sweep |
-| Moderate-inversion window | 5 points or more |
+| Floor | One point of the sweep or more at or above the floor |
+| Peak | The greatest gm/ID above the floor not at the top of the sweep |
+| Fit window | gm/ID falls to half of its peak within the sweep, and the window holds 10 points or more |
+| Fit | Ispec_sq not at an end of the searched range, and fit_residual 0.12 or less |
 | n | 1.0 to 3.0 |
-| Grid | The sweep must reach IC = 30, and IC = 0.01 must lie above the plateau's low end |
+| Threshold window | 5 points or more with IC between 0.75 and 6, at every VSB |
+| Grid | At every VSB, the sweep must reach IC = 30, and IC = 0.01 must lie above the first point whose gm/ID reaches 80 % of the curve's greatest, below which leakage conducts. The current must rise from there up to the first point past IC = 30 |
 | Body slopes | One forward and one reverse point or more, both slopes positive |
 
-The plateau rule requires the sweep to reach a decade into weak inversion. On an ideal EKV curve the gm/ID falls 5 % below its weak-inversion value at IC = 0.055, so a plateau of one decade means that the sweep reaches IC = 0.0055 or less.
+Below the floor the grid keeps the simulated gm/ID, so for the SKY130 PMOS at IC = 0.01 to about 0.05 it holds what the model gives there, the low-current path included. The residual limit lies above the greatest residual of the committed tables, 0.098 (nfet_01v8, ss, -40 °C, L = 1 um, W = 1 um). The NMOS curves of SKY130 deviate most, because their 1/(UT gm/ID) rises by about 10 % between IC = 0.001 and 0.1 and falls again towards IC = 1, a shape that no single n follows. On a synthetic EKV curve with a parallel steep path that saturates at IC = 1e-4, the fit above a floor of IC = 0.03 returns n and Ispec_sq within 1 % (`tests/unit/ilibs.test`).
 
 ### 2.3 Mismatch
 
@@ -70,22 +83,25 @@ Each mismatch deck sweeps VGS for 60 pairs at each width, every instance drawing
 
 ## 3 Stored tables
 
-Each device has one tab-separated file, `ilibs/data/KIT/DEVICE.tsv`, with one row per corner, temperature, length and width (600 rows for the SKY130 NMOS devices and both SG13G2 devices, 400 for pfet_01v8_lvt). Comment lines at the top name the generating command. The columns are given in the following table.
+Each device has one tab-separated file, `ilibs/data/KIT/DEVICE.tsv`, with one row per corner, temperature, length and width (600 rows for every device of both kits). Comment lines at the top name the generating command. The columns are given in the following table.
 
 | Column | Unit | Meaning |
 |---|---|---|
 | corner, temp_c, l_um, w_um | | Process corner, temperature (°C), channel length and width (um) |
 | n | | Slope factor |
 | ispec_sq_na | nA | Specific current per square |
+| fit_residual | | RMS deviation of ln(gm/ID) from the fitted relation |
 | vt0_mv | mV | EKV threshold at VSB = 0, in the device's own sign |
 | gamma_fwd, gamma_rev | V/V | dVT/dVSB over 0.4 V of forward and of reverse bias |
 | mm_area_min_um2, mm_area_max_um2 | um^2 | Fitted range of areas at this length |
 | avt_wW_mv_um, abeta_wW_pct_um, rho_wW | mV um, % um | A_VT, A_beta and their correlation at mismatch width W (the same on every row of a length) |
-| gmid_icX | 1/V | Simulated gm/ID at IC = X |
+| vt_vsbV_mv | mV | EKV threshold at each other swept VSB = V (-0.4 to +0.4 V) |
+| gmid_icX | 1/V | Simulated gm/ID at IC = X, at VSB = 0 |
+| gmid_vsbV_icX | 1/V | Simulated gm/ID at IC = X and VSB = V |
 
-CI characterises a fixed subset of each kit again and compares it with the committed rows by `ilibs compare`: nfet_01v8 at tt and ss, -40 and 80 °C, L = 1 um, with its mismatch deck, and sg13_lv_nmos at tt and ff, -40 and 80 °C, every length, with its four mismatch decks. The limits are 0.002 on n, 0.5 % on Ispec_sq and gm/ID, 0.5 mV on VT0, 0.002 on the body slopes, 1 % on A_VT and A_beta, and 0.01 on rho.
+CI characterises a fixed subset of each kit again and compares it with the committed rows by `ilibs compare`: nfet_01v8 at tt and ss, -40 and 80 °C, L = 1 um, with its mismatch deck, and sg13_lv_nmos at tt and ff, -40 and 80 °C, every length, with its four mismatch decks. The limits are 0.002 on n and on fit_residual, 0.5 % on Ispec_sq and gm/ID, 0.5 mV on every threshold, 0.002 on the body slopes, 1 % on A_VT and A_beta, and 0.01 on rho.
 
-The SG13G2 subset keeps every length because its sweeps carry solver noise that depends on the other devices in the deck. A subset of sg13_lv_pmos at L = 2 um alone (6 devices in the deck, not 24) missed 110 of the limits against the committed rows, by up to 0.025 in n (1.163 against 1.188, tt, -40 °C, W = 0.3 um), 6 % in Ispec_sq and 1.95 mV in VT0, all at -40 °C and mostly at tt. Its raw currents differed from the full deck's by 2 % near 1 pA and by 0.1 % at 0.27 uA, which are ngspice's default tolerances (abstol 1 pA, reltol 1e-3). Tighter tolerances do not serve the PSP model. On the 24-device deck of sg13_lv_pmos at tt, which takes 5.2 s at the defaults with no failed step, abstol = 1e-15 A made gmin stepping fail at 22 operating points and source stepping at 9 (each rescued by a transient operating point) and took 17.2 s. reltol = 1e-4 with abstol = 1e-14 A still logged 9 failed steps, and reltol = 1e-6 had not ended after about 4 minutes, when it was stopped. With every length in the deck, the subset reproduces the committed rows exactly (deviation 0 in every column, both SG13G2 devices). The stored SG13G2 figures at -40 °C therefore carry about 2 % of solver noise in n and 6 % in Ispec_sq for the narrowest devices (section 10).
+The SG13G2 subset keeps every length because its sweeps carry solver noise that depends on the other devices in the deck. The figures of the rest of this paragraph were measured with the earlier reduction, which read n from the gm/ID peak deep in weak inversion, where that noise is largest. A subset of sg13_lv_pmos at L = 2 um alone (6 devices in the deck, not 24) missed 110 of the limits against the committed rows, by up to 0.025 in n (1.163 against 1.188, tt, -40 °C, W = 0.3 um), 6 % in Ispec_sq and 1.95 mV in VT0, all at -40 °C and mostly at tt. Its raw currents differed from the full deck's by 2 % near 1 pA and by 0.1 % at 0.27 uA, which are ngspice's default tolerances (abstol 1 pA, reltol 1e-3). Tighter tolerances do not serve the PSP model. On the 24-device deck of sg13_lv_pmos at tt, which takes 5.2 s at the defaults with no failed step, abstol = 1e-15 A made gmin stepping fail at 22 operating points and source stepping at 9 (each rescued by a transient operating point) and took 17.2 s. reltol = 1e-4 with abstol = 1e-14 A still logged 9 failed steps, and reltol = 1e-6 had not ended after about 4 minutes, when it was stopped. With every length in the deck, the subset reproduces the committed rows exactly (deviation 0 in every column, both SG13G2 devices). The stored SG13G2 figures at -40 °C therefore carry about 2 % of solver noise in n and 6 % in Ispec_sq for the narrowest devices (section 10).
 
 ## 4 Results
 
@@ -93,22 +109,28 @@ The SG13G2 subset keeps every length because its sweeps carry solver noise that 
 
 The figures of this section come from the committed tables, written by `ilibs characterise sky130` (`make characterise`) on ngspice-45. The EKV parameters at tt, 25 °C and W = 4 um are given in the following table.
 
-| Device | L (um) | n | Ispec_sq (nA) | VT0 (mV) | gamma_fwd | gamma_rev |
-|---|---|---|---|---|---|---|
-| nfet_01v8 | 0.5 | 1.448 | 992.4 | 662.98 | 0.238 | 0.200 |
-| nfet_01v8 | 1 | 1.411 | 961.8 | 627.81 | 0.257 | 0.211 |
-| nfet_01v8 | 2 | 1.460 | 1211.2 | 619.57 | 0.261 | 0.219 |
-| nfet_01v8 | 4 | 1.453 | 1141.6 | 601.27 | 0.265 | 0.223 |
-| nfet_01v8_lvt | 0.5 | 1.382 | 970.9 | 551.40 | 0.190 | 0.158 |
-| nfet_01v8_lvt | 1 | 1.294 | 774.1 | 505.14 | 0.200 | 0.164 |
-| nfet_01v8_lvt | 2 | 1.251 | 692.7 | 479.26 | 0.215 | 0.175 |
-| nfet_01v8_lvt | 4 | 1.207 | 599.7 | 457.12 | 0.224 | 0.184 |
-| pfet_01v8_lvt | 0.5 | 1.522 | 137.5 | 382.67 | 0.248 | 0.207 |
-| pfet_01v8_lvt | 1 | 1.535 | 166.8 | 456.42 | 0.274 | 0.229 |
-| pfet_01v8_lvt | 2 | 1.471 | 123.5 | 447.47 | 0.278 | 0.232 |
-| pfet_01v8_lvt | 4 | 1.490 | 128.2 | 457.86 | 0.278 | 0.233 |
+| Device | L (um) | n | Ispec_sq (nA) | VT0 (mV) | gamma_fwd | gamma_rev | fit_residual |
+|---|---|---|---|---|---|---|---|
+| nfet_01v8 | 0.5 | 1.524 | 1103.8 | 666.95 | 0.237 | 0.199 | 0.0376 |
+| nfet_01v8 | 1 | 1.488 | 1071.0 | 631.39 | 0.256 | 0.211 | 0.0379 |
+| nfet_01v8 | 2 | 1.524 | 1426.4 | 629.06 | 0.260 | 0.218 | 0.0277 |
+| nfet_01v8 | 4 | 1.518 | 1349.4 | 610.81 | 0.264 | 0.223 | 0.0269 |
+| nfet_01v8_lvt | 0.5 | 1.452 | 1061.5 | 553.76 | 0.188 | 0.157 | 0.0383 |
+| nfet_01v8_lvt | 1 | 1.372 | 795.8 | 502.29 | 0.200 | 0.163 | 0.0455 |
+| nfet_01v8_lvt | 2 | 1.331 | 705.2 | 475.59 | 0.216 | 0.174 | 0.0464 |
+| nfet_01v8_lvt | 4 | 1.295 | 589.5 | 450.77 | 0.225 | 0.183 | 0.0517 |
+| pfet_01v8 | 0.5 | 2.049 | 673.1 | 1052.57 | 0.276 | 0.230 | 0.0240 |
+| pfet_01v8 | 1 | 2.050 | 716.6 | 1090.10 | 0.290 | 0.238 | 0.0239 |
+| pfet_01v8 | 2 | 2.003 | 657.0 | 1103.26 | 0.283 | 0.236 | 0.0225 |
+| pfet_01v8 | 4 | 2.041 | 683.7 | 1113.31 | 0.276 | 0.234 | 0.0225 |
+| pfet_01v8_lvt | 0.5 | 2.133 | 453.8 | 462.40 | 0.225 | 0.186 | 0.0072 |
+| pfet_01v8_lvt | 1 | 2.062 | 448.6 | 520.63 | 0.251 | 0.208 | 0.0026 |
+| pfet_01v8_lvt | 2 | 2.007 | 354.2 | 513.76 | 0.249 | 0.209 | 0.0009 |
+| pfet_01v8_lvt | 4 | 1.987 | 334.4 | 517.95 | 0.251 | 0.210 | 0.0007 |
 
-At L = 1 um and W = 4 um, VT0 of nfet_01v8 spans 580.36 mV (sf, 80 °C) to 687.08 mV (fs, -40 °C), and that of pfet_01v8_lvt spans 213.40 mV (fs, 80 °C) to 703.74 mV (sf, -40 °C). The kit's sf section is therefore the fast NMOS and slow PMOS corner, the reverse of its header's description, as the sense cell showed (ILIBS Architecture, section 5.1). The forward body slope of nfet_01v8 at L = 4 um is 0.265 at tt, 25 °C, against the 0.256 that the sense bench measures over 0.4 V of forward bias on the extracted `nvt_sense`.
+Against the earlier reduction, which read n from the gm/ID peak, the NMOS n rose by 4 to 7 % (nfet_01v8 at L = 1 um from 1.411) and Ispec_sq moved by -2 to +18 %, because the fit now spans moderate inversion. pfet_01v8_lvt changed most. Its old n of 1.47 to 1.54 and Ispec_sq of 124 to 167 nA at this point were those of the low-current path (section 8), and its main channel has n of 1.99 to 2.13 and 2.6 to 3.3 times the specific current. Across the whole table n spans 1.415 to 1.711 (nfet_01v8), 1.248 to 1.511 (nfet_01v8_lvt), 1.945 to 2.151 (pfet_01v8) and 1.798 to 2.542 (pfet_01v8_lvt). pfet_01v8 at tt, 25 °C, L = 1 um and W = 4 um has n = 2.050 and Ispec_sq = 716.6 nA.
+
+At L = 1 um and W = 4 um, VT0 of nfet_01v8 spans 588.49 mV (sf, 80 °C) to 679.87 mV (fs, -40 °C), that of pfet_01v8 spans 967.23 mV (fs, 80 °C) to 1213.78 mV (sf, -40 °C), and that of pfet_01v8_lvt spans 258.58 mV (fs, 80 °C) to 802.11 mV (sf, -40 °C). The kit's sf section is therefore the fast NMOS and slow PMOS corner, the reverse of its header's description, as the sense cell showed (ILIBS Architecture, section 5.1). pfet_01v8 needs 1.057 V of VSG at IC = 1 (tt, 25 °C, L = 1 um, 0.5 uA), so at the 1.2 V supply it serves only where its source sits at the rail. The forward body slope of nfet_01v8 at L = 4 um is 0.264 at tt, 25 °C, against the 0.256 that the sense bench measures over 0.4 V of forward bias on the extracted `nvt_sense`.
 
 The Pelgrom coefficients are compared with the kit's mismatch cards, where the pair's A_VT is sqrt(2) times the one-device VT sigma times sqrt(W L), with nfet_01v8's size factors applied. The geometric mean over the five widths of stored over card A_VT is given in the following table (`tests/unit/ilibs_hand.test`, limit 15 %).
 
@@ -124,43 +146,45 @@ The other figures compared with a second method are given in the following table
 
 | Figure | Stored | Second method | Limit | Result |
 |---|---|---|---|---|
-| n, nfet_01v8, tt, -40 °C, L = 1 um | 1.415 | 1.421 (swing of 65.73 mV per decade between the raw points at 0.104 nA and 1.011 nA) | 10 % | Met |
-| n, nfet_01v8, tt, 80 °C, L = 1 um | 1.409 | 1.412 (98.94 mV per decade) | 10 % | Met |
-| Ispec_sq, nfet_01v8, tt, 25 °C, W = 4 um, L = 1 um | 961.8 nA | 409.3 nA (2 n u0 Cox UT^2 of card nshort_model.21) | 10 % | Missed, ratio 2.35 |
-| Ispec_sq, nfet_01v8_lvt | 774.1 nA | 424.5 nA (nlowvt_model.21) | 10 % | Missed, ratio 1.82 |
-| Ispec_sq, pfet_01v8_lvt | 166.8 nA | 50.73 nA (plowvt_model.20) | 10 % | Missed, ratio 3.29 |
-| Ispec_sq, nfet_01v8, tt, 25 °C, W = L = 4 um | 1141.6 nA | 588.7 nA (square law, below) | 40 % | Missed, ratio 1.94 |
+| n, nfet_01v8, tt, -40 °C, L = 1 um | 1.524 | 1.421 (swing of 65.73 mV per decade between the raw points at 0.104 nA and 1.011 nA) | 10 % | Met, ratio 1.073 |
+| n, nfet_01v8, tt, 80 °C, L = 1 um | 1.474 | 1.412 (98.94 mV per decade) | 10 % | Met, ratio 1.044 |
+| Ispec_sq, nfet_01v8, tt, 25 °C, W = 4 um, L = 1 um | 1071 nA | 431.6 nA (2 n u0 Cox UT^2 of card nshort_model.21) | 10 % | Missed, ratio 2.48 |
+| Ispec_sq, nfet_01v8_lvt | 795.8 nA | 450.1 nA (nlowvt_model.21) | 10 % | Missed, ratio 1.77 |
+| Ispec_sq, pfet_01v8_lvt | 448.6 nA | 68.14 nA (plowvt_model.20) | 10 % | Missed, ratio 6.58 |
+| Ispec_sq, nfet_01v8, tt, 25 °C, W = L = 4 um | 1349 nA | 639.6 nA (square law, below) | 40 % | Missed, ratio 2.11 |
+| Ispec_sq, pfet_01v8, tt, 25 °C, W = L = 4 um | 683.7 nA | 344.7 nA (square law) | 40 % | Missed, ratio 1.98 |
 
-The Ispec_sq misses stand in `signoff/pending`. The reduction returns Ispec_sq within 0.2 % from synthetic EKV curves (`tests/unit/ilibs.test`), so the gap lies between the ideal relation and the model card. The card's u0 is a fitting parameter of BSIM4, whose negative mobility coefficient ua and whose moderate-inversion smoothing give the model more current in moderate inversion than u0 and the oxide predict. The stored Ispec_sq is the one for which the relation's gm/ID matches the simulated gm/ID at IC = 1, within 0.2 % (nfet_01v8), 2.3 % (nfet_01v8_lvt) and 6.9 % (pfet_01v8_lvt) at tt, 25 °C, L = 1 um.
+The Ispec_sq misses stand in `signoff/pending`. The swing reads n at 0.1 to 1 nA, two decades below the fit window's upper part, so the fitted n lies 4 to 7 % above it. The reduction returns Ispec_sq within 1 % from synthetic EKV curves, with and without a low-current path (`tests/unit/ilibs.test`), so the gap to the card lies between the ideal relation and the model. The card's u0 is a fitting parameter of BSIM4, whose negative mobility coefficient ua and whose moderate-inversion smoothing give the model more current in moderate inversion than u0 and the oxide predict, and the fitted n enters the card figure as well. pfet_01v8_lvt's ratio grew from 3.29 to 6.58 when the fit moved from the low-current path to the main channel.
 
-The square-law figure comes from one deck of diode-connected devices (W = L = 4 um, tt, 25 °C, VGS from 0 to 1.8 V in 2 mV steps, in the device's own sign). A least-squares line is fitted to sqrt(ID) from VT0 + 0.2 V to VT0 + 0.5 V of the stored row, and its slope s gives Ispec_sq = 4 n^2 UT^2 s^2 / (W/L) with the stored n. For nfet_01v8 the slope is 1.028e-2 sqrt(A)/V and beta_sq = 2 n s^2 is 307 uA/V^2. Moving the window down or up by 0.1 V changes the figure by +5.4 % and -4.2 %. The limit is 40 %, because the fit does not return Ispec_sq even from an ideal EKV curve. At q of 2.7 to 6.7, IC = q^2 + q still bends, and the stored row's own EKV curve reads 906.9 nA (0.79 of its Ispec_sq) through the same fit. The remaining factor of 1.54 lies in the model, whose sqrt(ID) slope falls as VGS rises. pfet_01v8 has no table (section 8), so its square-law test fails until the table is written. Its deck alone gives a slope of 5.603e-3 sqrt(A)/V from VSG = 1.2 to 1.5 V, where the line meets zero at 1.008 V, so beta_sq / 2n is 31.4 uA/V^2 per square.
+The square-law figure comes from one deck of diode-connected devices (W = L = 4 um, tt, 25 °C, VGS from 0 to 1.8 V in 2 mV steps, in the device's own sign). A least-squares line is fitted to sqrt(ID) from VT0 + 0.2 V to VT0 + 0.5 V of the stored row, and its slope s gives Ispec_sq = 4 n^2 UT^2 s^2 / (W/L) with the stored n. For nfet_01v8 the slope is 1.0254e-2 sqrt(A)/V and beta_sq = 2 n s^2 is 319.2 uA/V^2, and for pfet_01v8 (VSG from 1.313 to 1.613 V) 5.5987e-3 sqrt(A)/V and 127.9 uA/V^2. Moving the window down or up by 0.1 V changes the figure by +5.4 % and -4.0 % (nfet_01v8) and by +0.4 % and -1.8 % (pfet_01v8). The limit is 40 %, because the fit does not return Ispec_sq even from an ideal EKV curve. At q of 2.7 to 6.7, IC = q^2 + q still bends, and the stored row's own EKV curve reads 1062.2 nA (0.79 of its Ispec_sq, nfet_01v8) and 500.9 nA (0.73, pfet_01v8) through the same fit. The remaining factors of 1.66 and 1.45 lie in the model, whose sqrt(ID) slope falls as VGS rises. The two methods therefore lie a factor of about 2 apart on both devices, and both rows are listed misses.
 
-The relation gm n UT / ID = 1 / (1 + q) with the plateau's n does not follow the simulated curves across weak inversion. The largest excess of the relation over the stored grid between IC = 0.01 and 1 is given in the following table. It was computed from the committed tables.
+The relation gm n UT / ID = 1 / (1 + q) with the fitted n does not follow the simulated curves across weak and moderate inversion. The largest deviation of the relation from the stored grid between IC = 0.01 and 1 is given in the following table. It was computed from the committed tables.
 
 | Device | tt, 25 °C, W = 4 um, L = 1 um | Worst row of the table |
 |---|---|---|
-| nfet_01v8 | +11.4 % at IC = 0.054 | +31.2 % (ss, -40 °C, L = 1 um, W = 1 um, IC = 0.125) |
-| nfet_01v8_lvt | +13.8 % at IC = 0.082 | +30.0 % (ss, -40 °C, L = 1 um, W = 0.42 um, IC = 0.125) |
-| pfet_01v8_lvt | +23.2 % at IC = 0.125 | +47.0 % (ff, -40 °C, L = 1 um, W = 64 um, IC = 0.125) |
+| nfet_01v8 | +6.2 % at IC = 0.054 | +15.6 % (ss, -40 °C, L = 1 um, W = 1 um, IC = 0.125) |
+| nfet_01v8_lvt | +7.5 % at IC = 0.082 | +14.4 % (ss, -40 °C, L = 1 um, W = 0.42 um, IC = 0.125) |
+| pfet_01v8 | +5.9 % at IC = 0.023 | +18.3 % (sf, -40 °C, L = 1 um, W = 0.42 um, IC = 0.01) |
+| pfet_01v8_lvt | -10.4 % at IC = 0.01 | -17.7 % (ff, 25 °C, L = 0.5 um, W = 0.42 um, IC = 0.01) |
 
-The simulated gm/ID falls from its plateau long before IC = 0.1, because the slope of the BSIM4 curves keeps falling through weak inversion. For nfet_01v8 at tt, 25 °C, L = 1 um, the grid gives 1/(UT gm/ID) = 1.73 at IC = 0.125, where the relation gives n (1 + q) = 1.58. A solver that took n from the plateau would miss the 10 % tolerance of the proof in weak inversion, so the solver takes n at the operating IC from the stored grid (section 5).
+For nfet_01v8 at tt, 25 °C, L = 1 um, the grid gives 1/(UT gm/ID) = 1.74 at IC = 0.125, where the relation gives n (1 + q) = 1.65. The PMOS deviations at IC = 0.01 lie below the floor, where the low-current path adds to the current. The solver therefore takes n at the operating IC from the stored grid (section 5).
 
 ### 4.2 SG13G2
 
 The figures of this section come from the committed tables, written by `ilibs characterise sg13g2` on ngspice-45 with the PSP 103.6 model of the kit. The EKV parameters at tt, 25 °C and W = 4 um are given in the following table.
 
-| Device | L (um) | n | Ispec_sq (nA) | VT0 (mV) | gamma_fwd | gamma_rev |
-|---|---|---|---|---|---|---|
-| sg13_lv_nmos | 0.5 | 1.242 | 727.4 | 276.37 | 0.142 | 0.117 |
-| sg13_lv_nmos | 1 | 1.224 | 765.9 | 247.26 | 0.143 | 0.117 |
-| sg13_lv_nmos | 2 | 1.216 | 784.8 | 228.82 | 0.144 | 0.118 |
-| sg13_lv_nmos | 4 | 1.213 | 794.4 | 215.29 | 0.146 | 0.119 |
-| sg13_lv_pmos | 0.5 | 1.245 | 207.5 | 377.74 | 0.209 | 0.172 |
-| sg13_lv_pmos | 1 | 1.219 | 205.2 | 366.11 | 0.210 | 0.174 |
-| sg13_lv_pmos | 2 | 1.209 | 202.0 | 360.03 | 0.210 | 0.174 |
-| sg13_lv_pmos | 4 | 1.206 | 199.4 | 357.14 | 0.210 | 0.174 |
+| Device | L (um) | n | Ispec_sq (nA) | VT0 (mV) | gamma_fwd | gamma_rev | fit_residual |
+|---|---|---|---|---|---|---|---|
+| sg13_lv_nmos | 0.5 | 1.231 | 713.2 | 275.78 | 0.142 | 0.116 | 0.0063 |
+| sg13_lv_nmos | 1 | 1.214 | 753.0 | 246.74 | 0.143 | 0.117 | 0.0048 |
+| sg13_lv_nmos | 2 | 1.208 | 771.6 | 228.21 | 0.145 | 0.118 | 0.0037 |
+| sg13_lv_nmos | 4 | 1.206 | 780.7 | 214.57 | 0.146 | 0.119 | 0.0028 |
+| sg13_lv_pmos | 0.5 | 1.232 | 212.3 | 380.10 | 0.208 | 0.172 | 0.0076 |
+| sg13_lv_pmos | 1 | 1.209 | 208.8 | 367.88 | 0.210 | 0.174 | 0.0056 |
+| sg13_lv_pmos | 2 | 1.200 | 203.9 | 361.13 | 0.210 | 0.174 | 0.0042 |
+| sg13_lv_pmos | 4 | 1.198 | 199.7 | 357.68 | 0.210 | 0.174 | 0.0033 |
 
-Against SKY130's nfet_01v8 at the same size and point, the NMOS slope factor is lower (1.21 to 1.24 against 1.41 to 1.46), its threshold is about 380 mV lower (247.26 against 627.81 mV at L = 1 um), and its body effect is weaker (gamma_fwd 0.14 against 0.24 to 0.27). At L = 1 um and W = 4 um, VT0 of sg13_lv_nmos spans 166.79 mV (ff, 80 °C) to 328.65 mV (ss, -40 °C), and that of sg13_lv_pmos spans 290.25 mV (ff, 80 °C) to 435.34 mV (ss, -40 °C). At 25 °C the NMOS VT0 is 206.89 (ff), 227.07 (fs), 247.26 (tt), 268.54 (sf) and 289.91 mV (ss), and the PMOS VT0 is 318.88 (ff), 342.40 (sf), 366.11 (tt), 388.75 (fs) and 410.63 mV (ss). The kit's sf is therefore the slow NMOS and fast PMOS corner, as its name says, unlike SKY130's.
+The PSP curves follow the EKV relation closely, with a residual of at most 0.0088 (sg13_lv_nmos) and 0.0111 (sg13_lv_pmos) over the whole tables, so the fit moved n by less than 1 % and Ispec_sq by less than 3 % from the earlier plateau reading. Against SKY130's nfet_01v8 at the same size and point, the NMOS slope factor is lower (1.21 to 1.23 against 1.49 to 1.52), its threshold is about 385 mV lower (246.74 against 631.39 mV at L = 1 um), and its body effect is weaker (gamma_fwd 0.14 against 0.24 to 0.26). At L = 1 um and W = 4 um, VT0 of sg13_lv_nmos spans 165.72 mV (ff, 80 °C) to 331.20 mV (ss, -40 °C), and that of sg13_lv_pmos spans 291.50 mV (ff, 80 °C) to 439.69 mV (ss, -40 °C). At 25 °C the NMOS VT0 is 206.49 (ff), 226.62 (fs), 246.74 (tt), 268.05 (sf) and 289.45 mV (ss), and the PMOS VT0 is 320.59 (ff), 344.14 (sf), 367.88 (tt), 390.40 (fs) and 413.25 mV (ss). The kit's sf is therefore the slow NMOS and fast PMOS corner, as its name says, unlike SKY130's.
 
 The mismatch cards give one VT sigma per device, delvto_mm / sqrt(W L) with 3.9 mV um (NMOS) and 2.2 mV um (PMOS), so a pair's A_VT is 5.52 and 3.11 mV um at every size. The geometric mean over the five widths of stored over card A_VT is given in the following table (`tests/unit/ilibs_hand.test`, limit 15 %).
 
@@ -204,157 +228,168 @@ The solver uses the EKV relations of the lecture "Weak Inversion Operation" (sec
 | Relation | Form used |
 |---|---|
 | Inversion coefficient | IC = ID / (Ispec_sq W/L) = q^2 + q |
-| Current efficiency | gm/ID = 2 / (1 + sqrt(1 + 4 IC)) / (n(IC) UT) |
+| Current efficiency | gm/ID = 2 / (1 + sqrt(1 + 4 IC)) / (n(IC, VSB) UT) |
 | Gate voltage | VGS = VT + n UT (2q + ln q) at IC = 2, then dVGS = d(ln ID) / (gm/ID) up or down to the asked IC |
-| Threshold | VT = VT0 + gamma_fwd VSB for VSB < 0 (forward), VT0 + gamma_rev VSB otherwise |
+| Threshold | VT(VSB), linear between the stored thresholds of the two swept body voltages around VSB |
+| Body path gain | gmb/gm = dVGS/dVSB at the asked ID, the difference of VGS at VSB + 0.05 V and VSB - 0.05 V over 0.1 V, one-sided at -0.4 and +0.4 V |
 | Pair offset | sigma(Vos)^2 = (A_VT^2 + (A_beta / (gm/ID))^2 - 2 rho A_VT A_beta / (gm/ID)) / (W L) |
 
-The slope factor in the efficiency is taken at the operating IC, n(IC) = 2 / (1 + sqrt(1 + 4 IC)) / (UT gm/ID), from the stored gm/ID grid and linear in ln IC between its points. On an ideal EKV curve n(IC) is the constant n, and the relations reduce to the lecture's. On the kit's curves n(IC) at IC = 0.01 lies 5 to 17 % above the plateau's n at 25 °C (section 4). The gate voltage starts at IC = 2 (q = 1), the middle of the window in which VT0 was read with the same n, and integrates 1 / (gm/ID) over ln ID by Simpson's rule with 200 steps, so that it follows the simulated slope in weak inversion. The offset carries the correlation term because the stored rho of dVT and dbeta/beta is near -1 (NMOS) and +1 (pfet_01v8_lvt). The lecture's form assumes no correlation. With rho = -1, the two terms add.
+The slope factor in the efficiency is taken at the operating IC and VSB, n(IC, VSB) = 2 / (1 + sqrt(1 + 4 IC)) / (UT gm/ID), from the stored gm/ID grids, linear in ln IC between the grid's points and linear in VSB between the swept body voltages, which lie 0.1 V apart. On an ideal EKV curve n(IC, VSB) is the constant n, and the relations reduce to the lecture's. On the kit's curves it departs from the fitted n by up to 18 % between IC = 0.01 and 1 (section 4.1). Under 0.3 V of forward bias the slope of the curve changes as well: with only the VSB = 0 grid, the solver's gm/ID lay up to 3.4 % (SKY130) and 2.4 % (SG13G2) from the proof's simulation, and 7.5 % at one moderate-inversion point (section 7). The gate voltage starts at IC = 2 (q = 1), the middle of the window in which VT0 was read with the same n, and integrates 1 / (gm/ID) over ln ID by Simpson's rule with 200 steps, so that it follows the simulated slope in weak inversion. The body path gain is the ratio that sets how strongly a body-driven loop such as NVTCTRL's acts on the drain current. At a fixed current dID = gm dVGS + gmb dVBS = 0, so the slope of the solver's VGS over VSB gives gmb/gm directly, with the threshold and gm/ID of both body voltages. The offset carries the correlation term because the stored rho of dVT and dbeta/beta is near -1 (NMOS) and +1 (pfet_01v8_lvt). The lecture's form assumes no correlation. With rho = -1, the two terms add.
 
 The figures are blended linearly in temperature and in ln L and ln W between the stored rows, and ln Ispec_sq is blended in place of Ispec_sq. The Pelgrom figures of a length are blended in ln W between the mismatch widths. With `--ic` or `--gmid` the width sets the row whose Ispec_sq sets the width, so W is found by fixed-point passes from the middle of the stored widths, which settle within 1e-9 in a few passes (60 at most, else the request fails). With `--gmid` the IC is found by bisection on the falling side of the blended gm/ID curve above its greatest value.
 
-A request is refused, with the reason printed, when any of the following holds: a current, length, width, IC or gm/ID that is not a positive number (a word, an engineering suffix such as `1u`, nan or inf included); a temperature, length or width outside the stored range; a source-body voltage outside the swept -0.4 to 0.4 V; IC outside 0.01 to 30; a gm/ID above the greatest or below the least of the curve; a size outside the fitted Pelgrom range; a corner that is not stored; none or more than one of `--ic`, `--gmid` and `--w`; or a device without a table. A stored point at another corner or temperature that falls outside a range is printed as refused in the spread list. `tests/unit/ilibs_solve.test` checks each limit on both sides with an ideal EKV table, on which the solver returns VT0 + n UT (2q + ln q) within 50 uV from IC = 0.01 to 30.
+A request is refused, with the reason printed, when any of the following holds: a current, length, width, IC or gm/ID that is not a positive number (a word, an engineering suffix such as `1u`, nan or inf included); a temperature, length or width outside the stored range; a source-body voltage outside the swept -0.4 to 0.4 V; IC outside 0.01 to 30; a gm/ID above the greatest or below the least of the curve; a size outside the fitted Pelgrom range; a corner that is not stored; none or more than one of `--ic`, `--gmid` and `--w`; or a device without a table. A stored point at another corner or temperature that falls outside a range is printed as refused in the spread list. `tests/unit/ilibs_solve.test` checks each limit on both sides with an ideal EKV table, on which the solver returns VT0 + n UT (2q + ln q) within 50 uV from IC = 0.01 to 30, gmb/gm equal to the threshold's slope within 1e-6, and gm/ID between two body grids within 0.1 %.
 
 ## 6 Sizing requests
 
 A block's request is a Tcl file that names the kit and lists its devices with the options of `ilibs size` (`kit sky130`, then `device NAME DEVICE --id ... --l ... --ic ...`). It is read in a safe interpreter, so it can hold nothing but these two commands. `make` runs `ilibs size --request blocks/nvtctrl/sizing.tcl` on the committed tables, with no simulation. Its output, at tt and 25 °C, is given in the following table. The VGS span runs over the five corners and five stored temperatures at the same W and L.
 
-| Device | Model | ID (uA) | W (um) | L (um) | IC | VGS (mV) | gm/ID (1/V) | sigma(Vos) (mV) | VGS span (mV) |
-|---|---|---|---|---|---|---|---|---|---|
-| ptat_n1 | nfet_01v8 | 0.5 | 8.000 | 2 | 0.102 | 530.4 | 22.87 | 1.383 | 456 to 615 |
-| ptat_n2_unit | nfet_01v8 | 0.0625 | 8.000 | 2 | 0.0127 | 443.1 | 24.65 | 1.382 | 354 to 544 |
-| ptat_p | pfet_01v8_lvt | 0.5 | 3.083 | 4 | 5.0 | 612.2 | 9.85 | 3.691 | 394 to 844 |
-| sense | nfet_01v8 | 1.25 | 1.767 | 4 | 2.5 | 702.5 | 12.14 | 1.766 | 650 to 762 |
-| amp_in | nfet_01v8_lvt | 0.25 | 20.921 | 1 | 0.015 | 349.2 | 27.08 | 1.831 | 267 to 442 |
-| amp_mirror | pfet_01v8_lvt | 0.25 | 6.500 | 4 | 1.17 | 507.1 | 14.77 | 2.317 | 270 to 762 |
-| amp_tail | nfet_01v8_lvt | 0.5 | 0.968 | 4 | 3.0 | 572.2 | 12.98 | 4.011 | 519 to 632 |
-| amp_cs | nfet_01v8_lvt | 2 | 4.264 | 1 | 0.60 | 503.5 | 20.00 | 3.619 | 440 to 577 |
-| amp_load | pfet_01v8_lvt | 2 | 12.453 | 4 | 5.0 | 623.6 | 10.17 | 1.488 | 407 to 855 |
+| Device | Model | ID (uA) | W (um) | L (um) | IC | VGS (mV) | gm/ID (1/V) | gmb/gm | sigma(Vos) (mV) | VGS span (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ptat_n1 | nfet_01v8 | 0.5 | 8.000 | 2 | 0.0874 | 530.5 | 22.87 | 0.248 | 1.383 | 457 to 614 |
+| ptat_n2_unit | nfet_01v8 | 0.0625 | 8.000 | 2 | 0.0109 | 443.1 | 24.65 | 0.260 | 1.382 | 415 to 543 (10 refused) |
+| ptat_p | pfet_01v8_lvt | 0.5 | 1.230 | 4 | 5.0 | 707.6 | 7.04 | 0.206 | 6.203 | 506 to 922 |
+| sense | nfet_01v8 | 1.25 | 1.502 | 4 | 2.5 | 719.1 | 11.25 | 0.236 | 1.865 | 668 to 777 |
+| amp_in | nfet_01v8_lvt | 0.25 | 20.431 | 1 | 0.015 | 349.4 | 27.06 | 0.196 | 1.851 | 267 to 442 |
+| amp_mirror | pfet_01v8_lvt | 0.25 | 6.500 | 4 | 0.430 | 508.0 | 14.78 | 0.256 | 2.317 | 271 to 763 |
+| amp_tail | nfet_01v8_lvt | 0.5 | 0.879 | 4 | 3.0 | 580.7 | 12.47 | 0.205 | 4.298 | 529 to 640 |
+| amp_cs | nfet_01v8_lvt | 2 | 4.264 | 1 | 0.587 | 502.8 | 20.00 | 0.184 | 3.619 | 440 to 577 |
+| amp_load | pfet_01v8_lvt | 2 | 4.679 | 4 | 5.0 | 735.0 | 7.08 | 0.199 | 2.553 | 540 to 942 |
 
-The PTAT core's eight-unit device is listed as one W = 8 um unit at an eighth of the branch current, so its row holds the ratio exactly. The differences from the plan (ILIBS Architecture, sections 5.1 to 5.3) are the following. The sense device at IC = 2.5 needs W = 1.77 um at L = 4 um, while the landed `nvt_sense` holds four W = 1 um units, which the tables put at IC = 1.14 and VGS = 651.6 mV per unit at 0.3125 uA (`ilibs size sky130 nfet_01v8 --id 0.3125e-6 --l 4 --w 1`, against 650.95 mV from the sense bench on the extracted cell). The plan's IC of 2 to 3 for that cell matches the kit card's Ispec_sq, which is 2.35 times lower than the stored one (section 4). The input pair reaches W/L = 21 at IC = 0.015 and L = 1 um, with W L = 20.9 um^2, because W/L = 64 would put it below the stored IC of 0.01. The second stage reaches gm/ID = 20 /V (gm = 40 uS at 2 uA), not the planned 60 uS, because nfet_01v8_lvt reaches at most 29.6 /V at 25 °C, at IC = 0.01 and a width of its own. The amplifier's sizing revisits both when it is built.
+The PTAT core's eight-unit device is listed as one W = 8 um unit at an eighth of the branch current, so its row holds the ratio exactly. At 55 and 80 °C that unit falls below IC = 0.01 (0.0090 at tt, 80 °C), the bottom of the stored grid, so those ten points are refused. The differences from the plan (ILIBS Architecture, sections 5.1 to 5.3) are the following. The sense device at IC = 2.5 needs W = 1.50 um at L = 4 um, while the landed `nvt_sense` holds four W = 1 um units, which the tables put at IC = 0.96, VGS = 651.9 mV and gmb/gm = 0.233 per unit at 0.3125 uA (`ilibs size sky130 nfet_01v8 --id 0.3125e-6 --l 4 --w 1`, against 650.95 mV from the sense bench on the extracted cell). The plan's IC of 2 to 3 for that cell matches the kit card's Ispec_sq, which is 2.5 times lower than the stored one (section 4.1). The input pair reaches W/L = 20 at IC = 0.015 and L = 1 um, because W/L = 64 would put it below the stored IC of 0.01. The second stage reaches gm/ID = 20 /V (gm = 40 uS at 2 uA), not the planned 60 uS, because nfet_01v8_lvt reaches at most 27.6 /V at 25 °C and L = 1 um, at IC = 0.01. The PMOS rows moved most with the main-channel fit: pfet_01v8_lvt's Ispec_sq is about 3 times the earlier figure, so IC = 5 now asks for a third of the width and lies deeper in strong inversion (gm/ID 7.0 /V against 9.9 /V before). The amplifier's sizing revisits these IC targets when it is built.
 
 ## 7 Proof
 
-`ilibs prove KIT` sizes every case of `tests/cases/proof_KIT.tcl` with the solver and writes, for each, decks from code of its own (`ilibs/lib/prove.tcl`), which shares no deck text with the characterisation. Each device has its source at 0, its body at the case's VSB, and its drain held at VDD/2 by a voltage source of its own. The gate is swept over the kit's VGS range in 1 mV steps, and ngspice's `meas dc ... when ... cross=last` gives the gate voltage at which the drain source carries 0.99, 1.00 and 1.01 times ID, interpolating between steps. The last crossing is taken, so that leakage at the low end of the sweep cannot give one. The middle one is VGS, and gm/ID is ln(1.01/0.99) over the VGS difference of the outer two. A case with a pair seed adds a deck of 60 pairs from the kit's mismatch section (every instance its own draw, `.option seed` from the case), and sigma(Vos) is the sample deviation of the 60 differences of gate voltage at ID. A deck fails when its log reports an error, a failed measure or operating point or no end marker, or when a measure is missing or not a number. A failed deck or a refused case is a miss.
+`ilibs prove KIT` sizes every case of `tests/cases/proof_KIT.tcl` with the solver and writes, for each, decks from code of its own (`ilibs/lib/prove.tcl`), which shares no deck text with the characterisation. Each device has its source at 0, its body at the case's VSB, and its drain held at VDD/2 by a voltage source of its own. The gate is swept over the kit's VGS range in 1 mV steps, and ngspice's `meas dc ... when ... cross=last` gives the gate voltage at which the drain source carries 0.99, 1.00 and 1.01 times ID, interpolating between steps. The last crossing is taken, so that leakage at the low end of the sweep cannot give one. The middle one is VGS, and gm/ID is ln(1.01/0.99) over the VGS difference of the outer two. Two more devices of the same size share the gate, with their bodies 20 mV below and above the case's VSB, and the difference of their gate voltages at ID over 40 mV is gmb/gm. A case with a pair seed adds a deck of 60 pairs from the kit's mismatch section (every instance its own draw, `.option seed` from the case), and sigma(Vos) is the sample deviation of the 60 differences of gate voltage at ID. A deck fails when its log reports an error, a failed measure or operating point or no end marker, or when a measure is missing or not a number. A failed deck or a refused case is a miss.
 
 The plan's decks (ILIBS Architecture, section 3.3) held the drain at VDD/2 with a current source and an ideal high-gain servo on the gate, solved by one `.op`. That servo does not serve the SG13G2 models. With an unbounded servo (gain 10^4) every SG13G2 bias deck settled at a second operating point, with the gate at -6000 V (or at -3.5 V when started from a node set at the right VGS) and the current carried by the model's gate-induced drain leakage. With the gate bounded to the swept range by a tanh of the same gain, the bias decks of three devices converged, but the pair decks did not: 60 NMOS pairs failed gmin and source stepping and ran on in a transient operating point for minutes, and one PMOS pair failed on its own. The sweep has no loop to converge. On SKY130 both forms give the same figures within 0.01 mV of simulated VGS, 0.2 % of gm/ID and 0.0 % of sigma(Vos) on every case of the list below (the servo decks' run against the `make test` run at the commit that brought the sweep, b2acf30). At one point (nfet_01v8, W = L = 4 um, 1 uA) the servo's difference quotient gave 17.397 /V against 17.40 /V from the device's own gm.
 
-The tolerances are 15 mV on VGS, 10 % on gm/ID and 30 % on sigma(Vos). A miss fails the command unless `signoff/pending` lists it as `ilibs:sky130:CASE`, and a listed case that passes fails it too. No pair of the list has a size used for the Pelgrom fit, which the command checks. The list holds, for each device, weak and moderate inversion at tt and 25 °C with a pair, 0.3 V forward and 0.4 V reverse bias, ss at -40 °C, ff at 80 °C, sf at -40 °C with forward bias, fs at 80 °C with reverse bias, a gm/ID request at 0 °C, a width request at 55 °C and IC = 20 at -10 °C, at lengths between and on the stored ones, and the small nfet_01v8 pair (W = L = 0.5 um). The currents of two pfet_01v8_lvt cases (pl_sf_cold_fwd lowered, pl_fs_hot_rev raised) were changed after that device's narrow widths were dropped, so that their widths lie inside 2 to 64 um. Their IC, corner, temperature and VSB are unchanged.
+The tolerances are 15 mV on VGS, 10 % on gm/ID and on gmb/gm, and 30 % on sigma(Vos). gmb/gm is held on every case, so every kit has body-path cases at VSB = 0 and under forward and reverse bias. A miss fails the command unless `signoff/pending` lists it as `ilibs:KIT:CASE`, and a listed case that passes fails it too. No pair of the list has a size used for the Pelgrom fit, which the command checks. The list holds, for each device, weak and moderate inversion at tt and 25 °C with a pair (pfet_01v8's moderate case has none), 0.3 V forward and 0.4 V reverse bias, ss at -40 °C, ff at 80 °C, sf at -40 °C with forward bias, fs at 80 °C with reverse bias, a gm/ID request at 0 °C, a width request at 55 °C and IC = 20 at -10 °C, at lengths between and on the stored ones, and the small nfet_01v8 pair (W = L = 0.5 um). pfet_01v8 has the first four cases only. Two pfet_01v8_lvt cases test this release's changes: pl_narrow at W = 1 um, below the widths that the earlier reduction refused, and pl_body_moderate at the point where the VSB = 0 grid put gm/ID 7.5 % high under 0.25 V of forward bias. The currents of two pfet_01v8_lvt cases (pl_sf_cold_fwd lowered, pl_fs_hot_rev raised) were changed when that device's narrow widths were dropped, and are kept.
 
-The SKY130 results of the `make test` run at commit b2acf30 (a clean clone, `.ci/run`) are given in the following table. The errors are predicted minus simulated.
+The SKY130 results of `ilibs prove sky130` on the committed tables at commit 3688de1 are given in the following table. The errors are predicted minus simulated, relative for gm/ID, gmb/gm and sigma(Vos).
 
-| Case | Device | Point | VGS predicted (mV) | VGS simulated (mV) | VGS error (mV) | gm/ID error | sigma(Vos) error |
-|---|---|---|---|---|---|---|---|
-| nf_weak | nfet_01v8 | tt, 25 °C, L 1.5, IC 0.05, 0.2 uA | 507.35 | 505.72 | +1.63 | +0.0 % | -4.7 % |
-| nf_moderate | nfet_01v8 | tt, 25 °C, L 2, IC 3, 1 uA | 719.44 | 719.27 | +0.18 | -2.7 % | -12.3 % |
-| nf_forward | nfet_01v8 | tt, 25 °C, VSB -0.3 V, L 1, IC 0.5, 0.5 uA | 531.42 | 530.95 | +0.47 | +1.0 % |  |
-| nf_reverse | nfet_01v8 | tt, 25 °C, VSB 0.4 V, L 1, IC 0.5, 0.5 uA | 692.40 | 691.84 | +0.56 | -1.4 % |  |
-| nf_ss_cold | nfet_01v8 | ss, -40 °C, L 3, IC 2, 1 uA | 718.29 | 716.83 | +1.47 | -0.3 % |  |
-| nf_ff_hot | nfet_01v8 | ff, 80 °C, L 0.7, IC 0.03, 0.1 uA | 450.83 | 446.70 | +4.13 | -0.4 % |  |
-| nf_sf_cold_fwd | nfet_01v8 | sf, -40 °C, VSB -0.3 V, L 4, IC 0.2, 0.5 uA | 477.09 | 476.17 | +0.92 | +3.1 % |  |
-| nf_fs_hot_rev | nfet_01v8 | fs, 80 °C, VSB 0.4 V, L 0.5, IC 5, 8 uA | 985.51 | 979.46 | +6.05 | +0.5 % |  |
-| nf_gmid | nfet_01v8 | tt, 0 °C, L 1, gm/ID 18, 1 uA | 661.89 | 661.12 | +0.77 | -0.5 % |  |
-| nf_width | nfet_01v8 | tt, 55 °C, L 2, W 10, 1 uA | 527.59 | 526.85 | +0.74 | +0.0 % |  |
-| nf_strong | nfet_01v8 | tt, -10 °C, L 4, IC 20, 4 uA | 972.10 | 972.65 | -0.55 | -0.1 % |  |
-| nf_small_pair | nfet_01v8 | tt, 25 °C, L 0.5, W 0.5, 0.2 uA | 611.16 | 609.53 | +1.63 | -0.6 % | +5.2 % |
-| nl_weak | nfet_01v8_lvt | tt, 25 °C, L 1.5, IC 0.05, 0.2 uA | 378.04 | 376.25 | +1.79 | -0.4 % | +9.5 % |
-| nl_moderate | nfet_01v8_lvt | tt, 25 °C, L 2, IC 3, 1 uA | 571.83 | 571.79 | +0.04 | -0.3 % | +5.0 % |
-| nl_forward | nfet_01v8_lvt | tt, 25 °C, VSB -0.3 V, L 1, IC 0.5, 0.5 uA | 444.49 | 442.68 | +1.81 | +2.5 % |  |
-| nl_reverse | nfet_01v8_lvt | tt, 25 °C, VSB 0.4 V, L 1, IC 0.5, 0.5 uA | 571.13 | 571.47 | -0.33 | -2.2 % |  |
-| nl_ss_cold | nfet_01v8_lvt | ss, -40 °C, L 3, IC 2, 1 uA | 569.35 | 569.28 | +0.07 | -0.5 % |  |
-| nl_ff_hot | nfet_01v8_lvt | ff, 80 °C, L 0.7, IC 0.03, 0.1 uA | 339.49 | 337.07 | +2.42 | -0.4 % |  |
-| nl_sf_cold_fwd | nfet_01v8_lvt | sf, -40 °C, VSB -0.3 V, L 4, IC 0.2, 0.5 uA | 337.42 | 336.96 | +0.46 | +1.5 % |  |
-| nl_fs_hot_rev | nfet_01v8_lvt | fs, 80 °C, VSB 0.4 V, L 0.5, IC 5, 8 uA | 809.44 | 806.70 | +2.74 | -1.9 % |  |
-| nl_gmid | nfet_01v8_lvt | tt, 0 °C, L 1, gm/ID 18, 1 uA | 566.02 | 565.53 | +0.49 | -0.3 % |  |
-| nl_width | nfet_01v8_lvt | tt, 55 °C, L 2, W 10, 1 uA | 417.47 | 417.61 | -0.14 | +0.1 % |  |
-| nl_strong | nfet_01v8_lvt | tt, -10 °C, L 4, IC 20, 2 uA | 781.67 | 780.12 | +1.55 | -0.3 % |  |
-| pl_weak | pfet_01v8_lvt | tt, 25 °C, L 1.5, IC 0.05, 0.1 uA | 328.10 | 330.97 | -2.87 | -1.5 % | -9.8 % |
-| pl_moderate | pfet_01v8_lvt | tt, 25 °C, L 2, IC 3, 1 uA | 569.39 | 568.17 | +1.22 | +1.9 % | -11.5 % |
-| pl_forward | pfet_01v8_lvt | tt, 25 °C, VSB -0.3 V, L 1, IC 0.5, 0.5 uA | 356.21 | 353.53 | +2.67 | +3.4 % |  |
-| pl_reverse | pfet_01v8_lvt | tt, 25 °C, VSB 0.4 V, L 1, IC 0.5, 0.5 uA | 534.60 | 537.48 | -2.88 | -2.8 % |  |
-| pl_ss_cold | pfet_01v8_lvt | ss, -40 °C, L 3, IC 2, 1 uA | 715.86 | 715.07 | +0.80 | -0.2 % |  |
-| pl_ff_hot | pfet_01v8_lvt | ff, 80 °C, L 0.7, IC 0.03, 0.1 uA | 62.86 | 74.98 | -12.12 | +0.2 % |  |
-| pl_sf_cold_fwd | pfet_01v8_lvt | sf, -40 °C, VSB -0.3 V, L 4, IC 0.2, 0.2 uA | 557.22 | 553.94 | +3.28 | +2.7 % |  |
-| pl_fs_hot_rev | pfet_01v8_lvt | fs, 80 °C, VSB 0.4 V, L 0.5, IC 5, 4 uA | 401.87 | 396.44 | +5.44 | -5.6 % |  |
-| pl_gmid | pfet_01v8_lvt | tt, 0 °C, L 1, gm/ID 15, 1 uA | 549.69 | 548.20 | +1.49 | -0.2 % |  |
-| pl_width | pfet_01v8_lvt | tt, 55 °C, L 2, W 10, 1 uA | 475.88 | 476.50 | -0.62 | -0.0 % |  |
-| pl_strong | pfet_01v8_lvt | tt, -10 °C, L 4, IC 20, 2 uA | 811.11 | 812.07 | -0.96 | +0.2 % |  |
-| pr_weak | pfet_01v8 | tt, 25 °C, L 1.5, IC 0.05, 0.1 uA | refused, no table | | | | |
-| pr_moderate | pfet_01v8 | tt, 25 °C, L 2, IC 3, 1 uA | refused, no table | | | | |
-| pr_forward | pfet_01v8 | tt, 25 °C, VSB -0.3 V, L 1, IC 0.5, 0.5 uA | refused, no table | | | | |
-| pr_reverse | pfet_01v8 | tt, 25 °C, VSB 0.4 V, L 1, IC 0.5, 0.5 uA | refused, no table | | | | |
+| Case | Device | Point | VGS predicted (mV) | VGS simulated (mV) | VGS error (mV) | gm/ID error | gmb/gm predicted | gmb/gm error | sigma(Vos) error |
+|---|---|---|---|---|---|---|---|---|---|
+| nf_weak | nfet_01v8 | tt, 25 °C, L 1.5, IC 0.05, 0.2 uA | 513.63 | 512.09 | +1.54 | -0.2 % | 0.2483 | -0.5 % | -3.7 % |
+| nf_moderate | nfet_01v8 | tt, 25 °C, L 2, IC 3, 1 uA | 736.80 | 737.73 | -0.93 | -4.8 % | 0.2310 | +0.3 % | -15.2 % |
+| nf_forward | nfet_01v8 | tt, 25 °C, VSB -0.3 V, L 1, IC 0.5, 0.5 uA | 531.19 | 531.64 | -0.45 | -0.5 % | 0.2865 | +0.1 % |  |
+| nf_reverse | nfet_01v8 | tt, 25 °C, VSB 0.4 V, L 1, IC 0.5, 0.5 uA | 691.53 | 692.53 | -1.00 | -0.5 % | 0.1934 | +1.6 % |  |
+| nf_ss_cold | nfet_01v8 | ss, -40 °C, L 3, IC 2, 1 uA | 724.74 | 723.11 | +1.63 | -0.5 % | 0.2402 | -0.5 % |  |
+| nf_ff_hot | nfet_01v8 | ff, 80 °C, L 0.7, IC 0.03, 0.1 uA | 456.71 | 452.48 | +4.23 | -0.5 % | 0.2421 | -0.4 % |  |
+| nf_sf_cold_fwd | nfet_01v8 | sf, -40 °C, VSB -0.3 V, L 4, IC 0.2, 0.5 uA | 479.80 | 480.02 | -0.22 | -0.0 % | 0.3082 | -0.1 % |  |
+| nf_fs_hot_rev | nfet_01v8 | fs, 80 °C, VSB 0.4 V, L 0.5, IC 5, 8 uA | 1023.60 | 1018.66 | +4.94 | +0.1 % | 0.1799 | +2.6 % |  |
+| nf_gmid | nfet_01v8 | tt, 0 °C, L 1, gm/ID 18, 1 uA | 660.96 | 660.95 | +0.01 | -0.6 % | 0.2296 | -0.5 % |  |
+| nf_width | nfet_01v8 | tt, 55 °C, L 2, W 10, 1 uA | 527.76 | 526.85 | +0.91 | -0.0 % | 0.2462 | +0.4 % |  |
+| nf_strong | nfet_01v8 | tt, -10 °C, L 4, IC 20, 4 uA | 1002.57 | 1004.07 | -1.51 | -0.2 % | 0.2336 | +0.1 % |  |
+| nf_small_pair | nfet_01v8 | tt, 25 °C, L 0.5, W 0.5, 0.2 uA | 611.39 | 609.53 | +1.86 | -0.6 % | 0.2201 | +3.2 % | +5.2 % |
+| nl_weak | nfet_01v8_lvt | tt, 25 °C, L 1.5, IC 0.05, 0.2 uA | 377.45 | 376.45 | +1.00 | -0.4 % | 0.1966 | -1.0 % | +9.5 % |
+| nl_moderate | nfet_01v8_lvt | tt, 25 °C, L 2, IC 3, 1 uA | 570.94 | 571.73 | -0.79 | -0.3 % | 0.1872 | -0.4 % | +5.0 % |
+| nl_forward | nfet_01v8_lvt | tt, 25 °C, VSB -0.3 V, L 1, IC 0.5, 0.5 uA | 446.29 | 446.26 | +0.03 | -0.1 % | 0.2301 | -0.3 % |  |
+| nl_reverse | nfet_01v8_lvt | tt, 25 °C, VSB 0.4 V, L 1, IC 0.5, 0.5 uA | 574.44 | 575.00 | -0.56 | -0.1 % | 0.1531 | +1.8 % |  |
+| nl_ss_cold | nfet_01v8_lvt | ss, -40 °C, L 3, IC 2, 1 uA | 566.07 | 566.17 | -0.10 | -0.5 % | 0.1978 | -0.8 % |  |
+| nl_ff_hot | nfet_01v8_lvt | ff, 80 °C, L 0.7, IC 0.03, 0.1 uA | 345.50 | 342.78 | +2.73 | -0.4 % | 0.1917 | -0.4 % |  |
+| nl_sf_cold_fwd | nfet_01v8_lvt | sf, -40 °C, VSB -0.3 V, L 4, IC 0.2, 0.5 uA | 333.38 | 334.26 | -0.87 | -0.2 % | 0.2684 | -0.2 % |  |
+| nl_fs_hot_rev | nfet_01v8_lvt | fs, 80 °C, VSB 0.4 V, L 0.5, IC 5, 8 uA | 817.98 | 816.58 | +1.40 | -1.8 % | 0.1464 | +2.2 % |  |
+| nl_gmid | nfet_01v8_lvt | tt, 0 °C, L 1, gm/ID 18, 1 uA | 565.32 | 565.44 | -0.12 | -0.3 % | 0.1839 | -0.4 % |  |
+| nl_width | nfet_01v8_lvt | tt, 55 °C, L 2, W 10, 1 uA | 416.75 | 417.61 | -0.86 | +0.1 % | 0.1973 | -0.3 % |  |
+| nl_strong | nfet_01v8_lvt | tt, -10 °C, L 4, IC 20, 2 uA | 790.16 | 789.16 | +0.99 | -0.3 % | 0.1888 | -1.0 % |  |
+| pl_weak | pfet_01v8_lvt | tt, 25 °C, L 1.5, IC 0.05, 0.1 uA | 392.70 | 394.04 | -1.34 | -1.3 % | 0.2680 | -1.2 % | -14.9 % |
+| pl_moderate | pfet_01v8_lvt | tt, 25 °C, L 2, IC 3, 1 uA | 646.97 | 647.07 | -0.10 | +0.0 % | 0.2196 | -2.8 % | -9.1 % |
+| pl_forward | pfet_01v8_lvt | tt, 25 °C, VSB -0.3 V, L 1, IC 0.5, 0.5 uA | 408.18 | 407.38 | +0.80 | -0.6 % | 0.3055 | -1.4 % |  |
+| pl_reverse | pfet_01v8_lvt | tt, 25 °C, VSB 0.4 V, L 1, IC 0.5, 0.5 uA | 582.47 | 584.83 | -2.36 | -0.2 % | 0.2111 | +0.4 % |  |
+| pl_ss_cold | pfet_01v8_lvt | ss, -40 °C, L 3, IC 2, 1 uA | 813.99 | 813.84 | +0.15 | +0.3 % | 0.2209 | -2.9 % |  |
+| pl_ff_hot | pfet_01v8_lvt | ff, 80 °C, L 0.7, IC 0.03, 0.1 uA | 106.96 | 118.19 | -11.23 | -0.4 % | 0.2562 | -3.8 % |  |
+| pl_sf_cold_fwd | pfet_01v8_lvt | sf, -40 °C, VSB -0.3 V, L 4, IC 0.2, 0.2 uA | 653.91 | 651.14 | +2.77 | -0.0 % | 0.3284 | -2.9 % |  |
+| pl_fs_hot_rev | pfet_01v8_lvt | fs, 80 °C, VSB 0.4 V, L 0.5, IC 5, 4 uA | 448.75 | 448.51 | +0.24 | -1.4 % | 0.1656 | -1.1 % |  |
+| pl_gmid | pfet_01v8_lvt | tt, 0 °C, L 1, gm/ID 15, 1 uA | 551.18 | 548.93 | +2.25 | +0.4 % | 0.2523 | -1.6 % |  |
+| pl_width | pfet_01v8_lvt | tt, 55 °C, L 2, W 10, 1 uA | 476.82 | 476.50 | +0.32 | -0.0 % | 0.2591 | -1.9 % |  |
+| pl_strong | pfet_01v8_lvt | tt, -10 °C, L 4, IC 20, 2 uA | 1003.03 | 1003.93 | -0.90 | -0.1 % | 0.1437 | -4.2 % |  |
+| pl_narrow | pfet_01v8_lvt | tt, 25 °C, L 1, W 1, 0.1 uA | 406.25 | 406.17 | +0.08 | +0.0 % | 0.2685 | -2.2 % |  |
+| pl_body_moderate | pfet_01v8_lvt | tt, 12 °C, VSB -0.25 V, L 2.26, IC 3.1, 1 uA | 616.36 | 614.66 | +1.70 | +0.1 % | 0.2477 | -3.7 % |  |
+| pr_weak | pfet_01v8 | tt, 25 °C, L 1.5, IC 0.05, 0.1 uA | 947.58 | 948.13 | -0.55 | +0.0 % | 0.2741 | +0.1 % | -2.3 % |
+| pr_moderate | pfet_01v8 | tt, 25 °C, L 2, IC 3, 1 uA | 1199.77 | 1198.77 | +1.00 | -0.2 % | 0.2411 | -0.4 % |  |
+| pr_forward | pfet_01v8 | tt, 25 °C, VSB -0.3 V, L 1, IC 0.5, 0.5 uA | 952.37 | 953.25 | -0.88 | -0.2 % | 0.3189 | -0.3 % |  |
+| pr_reverse | pfet_01v8 | tt, 25 °C, VSB 0.4 V, L 1, IC 0.5, 0.5 uA | 1129.25 | 1131.26 | -2.01 | -0.3 % | 0.2145 | +1.6 % |  |
 
-The worst errors are -12.12 mV of VGS (pl_ff_hot, where pfet_01v8_lvt at ff, 80 °C needs only 75 mV of VSG), -5.6 % of gm/ID (pl_fs_hot_rev) and -12.3 % of sigma(Vos) (nf_moderate). The four pfet_01v8 cases are refused for want of a table and stand in `signoff/pending`.
+The worst SKY130 errors are -11.23 mV of VGS (pl_ff_hot, where pfet_01v8_lvt at ff, 80 °C needs only 118 mV of VSG), -4.8 % of gm/ID (nf_moderate), -4.2 % of gmb/gm (pl_strong) and -15.2 % of sigma(Vos) (nf_moderate). pfet_01v8 meets every tolerance, within 2.01 mV, 0.3 % of gm/ID and 1.6 % of gmb/gm.
 
-`tests/cases/proof_sg13g2.tcl` is built the same way for sg13_lv_nmos and sg13_lv_pmos, with pair seeds of its own, and adds three cases of the release-3 sense device (W = L = 2 um, 0.5 uA) at both ends of its uncompensated spread and under 0.3 V of forward bias at ss, -40 °C. The current of one case (pm_sf_cold_fwd) was halved after the widths above 16 um were dropped, so that its width lies inside the tables. Its IC, corner, temperature and VSB are unchanged. The results of the same `make test` run are given in the following table.
+`tests/cases/proof_sg13g2.tcl` is built the same way for sg13_lv_nmos and sg13_lv_pmos, with pair seeds of its own, and adds three cases of the release-3 sense device (W = L = 2 um, 0.5 uA) at both ends of its uncompensated spread and under 0.3 V of forward bias at ss, -40 °C. The current of one case (pm_sf_cold_fwd) was halved when the widths above 16 um were dropped, so that its width lies inside the tables. The results of the same commit are given in the following table.
 
-| Case | Device | Point | VGS predicted (mV) | VGS simulated (mV) | VGS error (mV) | gm/ID error | sigma(Vos) error |
-|---|---|---|---|---|---|---|---|
-| nm_weak | sg13_lv_nmos | tt, 25 °C, L 1.5, IC 0.05, 0.2 uA | 132.68 | 132.00 | +0.68 | -0.1 % | +15.9 % |
-| nm_moderate | sg13_lv_nmos | tt, 25 °C, L 2, IC 3, 2 uA | 328.31 | 328.79 | -0.47 | -0.0 % | +7.8 % |
-| nm_forward | sg13_lv_nmos | tt, 25 °C, VSB -0.3 V, L 1, IC 0.5, 0.5 uA | 205.51 | 206.22 | -0.70 | +1.3 % |  |
-| nm_reverse | sg13_lv_nmos | tt, 25 °C, VSB 0.4 V, L 1, IC 0.5, 0.5 uA | 298.67 | 298.38 | +0.29 | -0.8 % |  |
-| nm_ss_cold | sg13_lv_nmos | ss, -40 °C, L 3, IC 2, 1 uA | 352.41 | 352.24 | +0.17 | -0.0 % |  |
-| nm_ff_hot | sg13_lv_nmos | ff, 80 °C, L 0.7, IC 0.03, 0.1 uA | 53.90 | 52.77 | +1.13 | +0.0 % |  |
-| nm_sf_cold_fwd | sg13_lv_nmos | sf, -40 °C, VSB -0.3 V, L 4, IC 0.2, 0.5 uA | 170.09 | 169.74 | +0.35 | +2.4 % |  |
-| nm_fs_hot_rev | sg13_lv_nmos | fs, 80 °C, VSB 0.4 V, L 0.5, IC 5, 8 uA | 433.77 | 433.60 | +0.17 | +0.6 % |  |
-| nm_gmid | sg13_lv_nmos | tt, 0 °C, L 1, gm/ID 20, 1 uA | 308.92 | 309.26 | -0.34 | -0.1 % |  |
-| nm_width | sg13_lv_nmos | tt, 55 °C, L 2, W 10, 1 uA | 148.97 | 149.17 | -0.20 | -0.1 % |  |
-| nm_strong | sg13_lv_nmos | tt, -10 °C, L 4, IC 20, 4 uA | 507.36 | 507.30 | +0.06 | +0.0 % |  |
-| nm_sense_ss_cold | sg13_lv_nmos | ss, -40 °C, L 2, W 2, 0.5 uA | 326.06 | 326.04 | +0.01 | -0.0 % |  |
-| nm_sense_ss_fwd | sg13_lv_nmos | ss, -40 °C, VSB -0.3 V, L 2, W 2, 0.5 uA | 284.42 | 284.75 | -0.33 | +0.9 % |  |
-| nm_sense_ff_hot | sg13_lv_nmos | ff, 80 °C, L 2, W 2, 0.5 uA | 159.15 | 159.18 | -0.04 | +0.0 % |  |
-| nm_small_pair | sg13_lv_nmos | tt, 25 °C, L 0.5, W 0.5, 0.2 uA | 257.96 | 260.01 | -2.05 | +0.3 % | -4.5 % |
-| pm_weak | sg13_lv_pmos | tt, 25 °C, L 1.5, IC 0.05, 0.1 uA | 275.06 | 274.00 | +1.07 | -0.1 % | -10.9 % |
-| pm_moderate | sg13_lv_pmos | tt, 25 °C, L 2, IC 3, 1 uA | 448.89 | 448.96 | -0.07 | +0.1 % | +5.2 % |
-| pm_forward | sg13_lv_pmos | tt, 25 °C, VSB -0.3 V, L 1, IC 0.5, 0.5 uA | 295.48 | 296.39 | -0.90 | +1.2 % |  |
-| pm_reverse | sg13_lv_pmos | tt, 25 °C, VSB 0.4 V, L 1, IC 0.5, 0.5 uA | 428.01 | 426.63 | +1.37 | -0.4 % |  |
-| pm_ss_cold | sg13_lv_pmos | ss, -40 °C, L 3, IC 2, 1 uA | 476.76 | 476.17 | +0.60 | -0.0 % |  |
-| pm_ff_hot | sg13_lv_pmos | ff, 80 °C, L 0.7, IC 0.03, 0.1 uA | 168.40 | 167.24 | +1.16 | -0.4 % |  |
-| pm_sf_cold_fwd | sg13_lv_pmos | sf, -40 °C, VSB -0.3 V, L 4, IC 0.2, 0.1 uA | 268.76 | 269.34 | -0.58 | +1.1 % |  |
-| pm_fs_hot_rev | sg13_lv_pmos | fs, 80 °C, VSB 0.4 V, L 0.5, IC 5, 4 uA | 602.24 | 601.62 | +0.62 | +1.3 % |  |
-| pm_gmid | sg13_lv_pmos | tt, 0 °C, L 1, gm/ID 20, 1 uA | 413.25 | 413.33 | -0.08 | -0.1 % |  |
-| pm_width | sg13_lv_pmos | tt, 55 °C, L 2, W 10, 1 uA | 367.65 | 367.26 | +0.39 | +0.0 % |  |
-| pm_strong | sg13_lv_pmos | tt, -10 °C, L 4, IC 20, 2 uA | 628.56 | 628.47 | +0.09 | +0.1 % |  |
+| Case | Device | Point | VGS predicted (mV) | VGS simulated (mV) | VGS error (mV) | gm/ID error | gmb/gm predicted | gmb/gm error | sigma(Vos) error |
+|---|---|---|---|---|---|---|---|---|---|
+| nm_weak | sg13_lv_nmos | tt, 25 °C, L 1.5, IC 0.05, 0.2 uA | 131.96 | 131.19 | +0.77 | -0.4 % | 0.1293 | +0.1 % | +15.6 % |
+| nm_moderate | sg13_lv_nmos | tt, 25 °C, L 2, IC 3, 2 uA | 326.91 | 327.35 | -0.44 | +0.1 % | 0.1325 | -0.0 % | +8.0 % |
+| nm_forward | sg13_lv_nmos | tt, 25 °C, VSB -0.3 V, L 1, IC 0.5, 0.5 uA | 204.90 | 205.38 | -0.49 | -0.1 % | 0.1665 | -0.0 % |  |
+| nm_reverse | sg13_lv_nmos | tt, 25 °C, VSB 0.4 V, L 1, IC 0.5, 0.5 uA | 297.04 | 297.53 | -0.49 | +0.0 % | 0.1110 | +2.3 % |  |
+| nm_ss_cold | sg13_lv_nmos | ss, -40 °C, L 3, IC 2, 1 uA | 355.67 | 355.32 | +0.35 | -0.0 % | 0.1260 | +0.0 % |  |
+| nm_ff_hot | sg13_lv_nmos | ff, 80 °C, L 0.7, IC 0.03, 0.1 uA | 52.68 | 51.53 | +1.14 | -0.0 % | 0.1462 | +0.2 % |  |
+| nm_sf_cold_fwd | sg13_lv_nmos | sf, -40 °C, VSB -0.3 V, L 4, IC 0.2, 0.5 uA | 174.68 | 174.63 | +0.05 | +0.4 % | 0.1434 | +0.1 % |  |
+| nm_fs_hot_rev | sg13_lv_nmos | fs, 80 °C, VSB 0.4 V, L 0.5, IC 5, 8 uA | 430.34 | 430.55 | -0.21 | +0.0 % | 0.1162 | +1.9 % |  |
+| nm_gmid | sg13_lv_nmos | tt, 0 °C, L 1, gm/ID 20, 1 uA | 308.97 | 309.26 | -0.29 | -0.1 % | 0.1302 | +0.3 % |  |
+| nm_width | sg13_lv_nmos | tt, 55 °C, L 2, W 10, 1 uA | 148.96 | 149.17 | -0.21 | -0.1 % | 0.1290 | -0.0 % |  |
+| nm_strong | sg13_lv_nmos | tt, -10 °C, L 4, IC 20, 4 uA | 505.31 | 505.30 | +0.01 | +0.0 % | 0.1322 | +0.3 % |  |
+| nm_sense_ss_cold | sg13_lv_nmos | ss, -40 °C, L 2, W 2, 0.5 uA | 326.15 | 326.04 | +0.10 | -0.0 % | 0.1259 | +0.2 % |  |
+| nm_sense_ss_fwd | sg13_lv_nmos | ss, -40 °C, VSB -0.3 V, L 2, W 2, 0.5 uA | 284.84 | 284.75 | +0.09 | +0.2 % | 0.1523 | +0.2 % |  |
+| nm_sense_ff_hot | sg13_lv_nmos | ff, 80 °C, L 2, W 2, 0.5 uA | 159.13 | 159.18 | -0.06 | +0.0 % | 0.1409 | +0.2 % |  |
+| nm_small_pair | sg13_lv_nmos | tt, 25 °C, L 0.5, W 0.5, 0.2 uA | 257.96 | 260.01 | -2.05 | +0.3 % | 0.1352 | +0.3 % | -4.5 % |
+| pm_weak | sg13_lv_pmos | tt, 25 °C, L 1.5, IC 0.05, 0.1 uA | 275.49 | 274.23 | +1.26 | -0.5 % | 0.1945 | +0.5 % | -10.8 % |
+| pm_moderate | sg13_lv_pmos | tt, 25 °C, L 2, IC 3, 1 uA | 449.61 | 449.59 | +0.01 | +0.0 % | 0.1891 | +0.3 % | +5.3 % |
+| pm_forward | sg13_lv_pmos | tt, 25 °C, VSB -0.3 V, L 1, IC 0.5, 0.5 uA | 297.11 | 297.07 | +0.04 | -0.0 % | 0.2324 | +0.5 % |  |
+| pm_reverse | sg13_lv_pmos | tt, 25 °C, VSB 0.4 V, L 1, IC 0.5, 0.5 uA | 427.66 | 427.29 | +0.37 | -0.1 % | 0.1604 | +2.6 % |  |
+| pm_ss_cold | sg13_lv_pmos | ss, -40 °C, L 3, IC 2, 1 uA | 479.76 | 479.15 | +0.61 | +0.0 % | 0.1775 | +0.4 % |  |
+| pm_ff_hot | sg13_lv_pmos | ff, 80 °C, L 0.7, IC 0.03, 0.1 uA | 168.71 | 167.50 | +1.20 | -0.3 % | 0.2125 | +0.6 % |  |
+| pm_sf_cold_fwd | sg13_lv_pmos | sf, -40 °C, VSB -0.3 V, L 4, IC 0.2, 0.1 uA | 269.88 | 269.68 | +0.20 | +0.5 % | 0.2142 | +0.7 % |  |
+| pm_fs_hot_rev | sg13_lv_pmos | fs, 80 °C, VSB 0.4 V, L 0.5, IC 5, 4 uA | 602.86 | 602.64 | +0.22 | +0.1 % | 0.1663 | +1.9 % |  |
+| pm_gmid | sg13_lv_pmos | tt, 0 °C, L 1, gm/ID 20, 1 uA | 413.38 | 413.34 | +0.05 | -0.1 % | 0.1832 | +0.5 % |  |
+| pm_width | sg13_lv_pmos | tt, 55 °C, L 2, W 10, 1 uA | 367.73 | 367.26 | +0.47 | +0.0 % | 0.1954 | +0.5 % |  |
+| pm_strong | sg13_lv_pmos | tt, -10 °C, L 4, IC 20, 2 uA | 629.35 | 629.20 | +0.15 | +0.1 % | 0.1941 | +0.3 % |  |
 
-The worst SG13G2 errors are -2.05 mV of VGS (nm_small_pair), +2.4 % of gm/ID (nm_sf_cold_fwd) and +15.9 % of sigma(Vos) (nm_weak). The first run of this list, before the widths were cut at 16 um, missed pm_sf_cold_fwd by 15.05 mV: its W of 26 um lay between the stored 16 and 64 um, across the PMOS threshold step of section 2.1.
+The worst SG13G2 errors are -2.05 mV of VGS (nm_small_pair), -0.5 % of gm/ID (pm_weak), +2.6 % of gmb/gm (pm_reverse) and +15.6 % of sigma(Vos) (nm_weak).
+
+The gm/ID grids at every VSB bring the body-biased cases into line. The gm/ID errors of the cases with VSB not 0, before (VSB = 0 grid only, the `make test` run at commit b2acf30, and pl_body_moderate run on the tables of commit 39c3e6f) and after this change, are given in the following table.
+
+| Device | Worst before | Worst after |
+|---|---|---|
+| nfet_01v8 | +3.1 % (nf_sf_cold_fwd) | -0.5 % (nf_forward) |
+| nfet_01v8_lvt | +2.5 % (nl_forward) | -1.8 % (nl_fs_hot_rev) |
+| pfet_01v8_lvt | +7.5 % (pl_body_moderate), -5.6 % (pl_fs_hot_rev) | -1.4 % (pl_fs_hot_rev) |
+| pfet_01v8 | no table | -0.3 % (pr_reverse) |
+| sg13_lv_nmos | +2.4 % (nm_sf_cold_fwd) | +0.4 % (nm_sf_cold_fwd) |
+| sg13_lv_pmos | +1.3 % (pm_fs_hot_rev) | +0.5 % (pm_sf_cold_fwd) |
 
 Before the tables had a width axis, the same list, run with the single W = 4 um row, missed VGS by up to 43.5 mV (pfet_01v8_lvt, W = 1.28 um) and 39.2 mV (nfet_01v8, W = 0.79 um, IC = 20), which led to the width axis of section 2.1.
 
-The faults of the following table are patches that signoff's faults check applies to a copy of the project, where `ilibs prove sky130` and, as faults of their own, `ilibs prove sg13g2` must fail and print `MISS (not listed)`. The SG13G2 entries stand in the SKY130 configuration until the SG13G2 port has one.
+The faults of the following table are patches that signoff's faults check applies to a copy of the project, where `ilibs prove sky130` and, as faults of their own, `ilibs prove sg13g2` must fail and print `MISS (not listed)`. The SG13G2 entries stand in the SKY130 configuration until the SG13G2 port has one. The counts come from runs of both proofs on copies with each patch applied, at commit 3688de1.
 
 | Fault | Patch | Cases that miss |
 |---|---|---|
-| n dropped from the gm/ID relation | `tests/faults/drop_slope_factor.patch` | 34 of 38 (every case with a table) |
-| Sign of the body term reversed | `tests/faults/flip_body_sign.patch` | 12 of 38 (every case with a table and VSB not 0) |
-| The same two patches, `ilibs prove sg13g2` | as above | 26 of 26, and 9 of 26 (every case with VSB not 0) |
+| n dropped from the gm/ID relation | `tests/faults/drop_slope_factor.patch` | 40 of 40 (sky130) and 26 of 26 (sg13g2) |
+| Sign of the body term reversed | `tests/faults/flip_body_sign.patch` | 40 of 40 and 26 of 26, every one on gmb/gm, and on VGS the 15 SKY130 cases with VSB not 0 |
 
-## 8 Refused devices
+## 8 The low-current path of the SKY130 PMOS
 
-The regular PMOS `pfet_01v8` has no table. Its model conducts through a steep path at low current and through the main channel above it. At tt, -40 °C, L = 0.5 um (read off the raw sweep of the same run), gm/ID peaks at 35.3 /V at 17 pA, where 1/(UT gm/ID) is 1.41, and 1/(UT gm/ID) lies between 1.9 and 2.4 from 1 nA to 1 uA. (These figures are for W = 4 um.) The plateau therefore spans less than one decade in 155 of the device's 600 curves, at every corner and mostly at -40 °C and -10 °C, and the reduction refuses them. In the curves it accepts, the plateau it finds is the steep path's, which does not describe the device where a design would bias it. The blocks do not use this device (ILIBS Architecture, section 5.2), and the refusal stands in `signoff/pending`.
+Both SKY130 PMOS models conduct through a steep path at low current and through the main channel above it. The path's 1/(UT gm/ID) is about 1.3 to 1.45, and the main channel's lies near 2.0 to 2.4 before moderate inversion bends it. The value of 1/(UT gm/ID) against the current per square, read off the raw sweeps of the characterisation decks (tt, W = 4 um, L = 1 um), is given in the following table.
 
-pfet_01v8_lvt shows a milder form of the same hump at narrow widths. At tt, -40 °C, L = 4 um and W = 0.42 um its gm/ID peaks at 29.4 /V near 12 pA and falls to about 21 /V from 1 nA, so the plateau spans 0.88 decades. Its widths below 2 um are therefore not swept, and `ilibs size` refuses them with the stored range named.
+| Device, temperature | 10 pA | 100 pA | 1 nA | 3 nA | 10 nA | 30 nA | 100 nA |
+|---|---|---|---|---|---|---|---|
+| pfet_01v8, -40 °C | 1.47 | 1.81 | 2.29 | 2.38 | 2.36 | 2.29 | 2.36 |
+| pfet_01v8, 25 °C | 1.34 | 1.45 | 1.77 | 2.03 | 2.19 | 2.23 | 2.29 |
+| pfet_01v8, 80 °C | 1.31 | 1.36 | 1.56 | 1.73 | 1.94 | 2.08 | 2.20 |
+| pfet_01v8_lvt, -40 °C | 1.56 | 1.62 | 1.87 | 2.09 | 2.35 | 2.52 | 2.75 |
+| pfet_01v8_lvt, 25 °C | 1.54 | 1.56 | 1.69 | 1.82 | 1.98 | 2.18 | 2.45 |
+
+The path hands over to the main channel near 1 nA per square at -40 °C and only near 30 nA per square at 80 °C, which sets the floor of 30 nA per square for both devices (section 2.2). The NMOS devices show no such path. Their 1/(UT gm/ID) has one least value, near 30 pA per square, and rises smoothly from there (by 3.8 % at 1 nA per square for nfet_01v8 at tt, -40 °C). The earlier reduction read n from the global gm/ID peak, which for both PMOS devices is the path's. It refused 155 of pfet_01v8's 600 curves, whose plateau spanned less than a decade, and stored the path's n of about 1.5 for pfet_01v8_lvt, whose widths below 2 um it refused for the same reason (0.88 decades at tt, -40 °C, L = 4 um, W = 0.42 um). With the floor both devices have tables at every width, and the fit's residual stays at or below 0.025 (pfet_01v8) and 0.015 (pfet_01v8_lvt). The path is a property of the kit's models, and the tables do not say whether silicon shows it. Below the floor the stored grid keeps the simulated gm/ID, path included, so a design biased there gets what the models give.
 
 ## 9 Run time
 
-The full SKY130 characterisation writes 36 decks (20 sweeps and 16 mismatch decks). On this 8-core machine it took 38.3 s of wall time with 8 workers and 254 s of CPU time. The 2-worker time was not measured again after the width axis was added (it was 98.5 s with the single width). The proof writes 39 decks. With the gate sweeps of section 7 it took 24.6 s of wall time with 8 workers and 178 s of CPU time (21 s and about 150 s with the servo decks).
+The full SKY130 characterisation writes 36 decks (20 sweeps and 16 mismatch decks). On this 8-core machine it took 66.7 s of wall time with 8 workers and 311 s of CPU time. It took 38.3 s and 254 s before this change: the longer sweep to 2.2 V, the fourth device's table and the fits and grids at nine body voltages, which run in the main process as each deck ends, account for the rest. The full SG13G2 characterisation writes 18 decks and took 22.4 s of wall time and 80 s of CPU time. The SKY130 proof writes 48 decks and took 31.3 s of wall time and 207 s of CPU time, and the SG13G2 proof writes 31 decks and took 5.0 s and 19 s. These four times were measured one after the other on this machine with nothing else running, at commit 3688de1.
 
-The full SG13G2 characterisation writes 18 decks (10 sweeps and 8 mismatch decks) and took 12.7 s of wall time with 8 workers and 78 s of CPU time. It rewrote both tables with no deviation from the committed ones (`ilibs compare`). The SG13G2 proof writes 31 decks and took 3.6 s of wall time and 17 s of CPU time. These three times were measured one after the other on this machine with nothing else running, at the state that follows commit b2acf30.
-
-`ilibs size` was timed against one ngspice `.op` at the same point (ID = 1 uA, L = 1 um, IC = 1, tt, 25 °C), the second being the proof's servo bias deck for that point, before the proof moved to gate sweeps, as whole processes in turn, five runs each after a warm-up, on this machine. The medians are given in the following table. `ilibs size` also prints the 25 stored corners and temperatures.
-
-| Device | ilibs size (s) | ngspice .op (s) | Ratio |
-|---|---|---|---|
-| nfet_01v8 | 0.106 | 3.375 | 0.031 |
-| nfet_01v8_lvt | 0.108 | 3.353 | 0.033 |
-| pfet_01v8_lvt | 0.096 | 3.424 | 0.028 |
-
-The comparison was not repeated on SG13G2.
+`ilibs size` at ID = 1 uA, L = 1 um, IC = 1, tt, 25 °C takes 0.37 to 0.46 s as a whole process (median of five runs after a warm-up: 0.461 s for nfet_01v8, 0.365 s for nfet_01v8_lvt, 0.398 s for pfet_01v8 and 0.392 s for pfet_01v8_lvt), most of it reading the table, whose rows now hold 218 columns. That is about a tenth of the 3.4 s that one ngspice `.op` of the same point took in the earlier servo deck, which was measured at commit b2acf30 and not again. The comparison was not repeated on SG13G2.
 
 ## 10 Known limits
 
-The tables hold VSB = 0 gm/ID only, so the solver takes the same n(IC) under body bias. The forward and reverse cases show gm/ID errors of up to 3.4 % (SKY130) and 2.4 % (SG13G2). The Pelgrom figures come from 25 °C and tt only, and the proof holds them at tt and 25 °C only. The solver does not know the number of fingers: a SKY130 device wider than 7 um is one wide device in both the tables and the proof, and on SG13G2, whose threshold moves with the finger's width, the tables stop at 16 um (section 2.1).
+The NMOS curves of SKY130 follow the EKV gm/ID relation to within a residual of 0.098, and the relation with the fitted n lies up to 15.6 % from their simulated gm/ID between IC = 0.01 and 1 (section 4.1). The solver takes gm/ID from the stored grids, so its predictions do not carry that deviation, but n and Ispec_sq are the best single figures over the window and not a description of every point. The SKY130 PMOS tables are fitted above 30 nA per square only, and at IC below about 0.05 their grid holds the low-current path of section 8. The SKY130 sweep runs to 2.2 V, past the 1.8 V rating, to reach IC = 30 on pfet_01v8. The Pelgrom figures come from 25 °C and tt only, and the proof holds them at tt and 25 °C only. The solver does not know the number of fingers: a SKY130 device wider than 7 um is one wide device in both the tables and the proof, and on SG13G2, whose threshold moves with the finger's width, the tables stop at 16 um (section 2.1).
 
-The body term is linear, fitted over 0.4 V. On SG13G2 the secant slope rises from 0.148 at 0.3 V to 0.174 at 0.6 V of forward bias (section 4.3), and the solver refuses a VSB beyond ±0.4 V rather than extrapolate.
+The threshold and gm/ID are interpolated linearly between body voltages 0.1 V apart, and the solver refuses a VSB beyond ±0.4 V rather than extrapolate. On SG13G2 the secant body slope rises from 0.148 at 0.3 V to 0.174 at 0.6 V of forward bias (section 4.3). gamma_fwd and gamma_rev remain in the tables as the secant slopes over 0.4 V.
 
-On SG13G2 the stored n at -40 °C carries about 2 % of solver noise and Ispec_sq about 6 % for the narrowest devices, because ngspice's default tolerances act on the weak-inversion currents and the PSP operating points do not converge at tighter ones (section 3). The CI subset reproduces the committed rows exactly only because it keeps every length in its decks.
+On SG13G2 the stored figures at -40 °C carry solver noise for the narrowest devices, because ngspice's default tolerances act on the weak-inversion currents and the PSP operating points do not converge at tighter ones (section 3). The CI subset reproduces the committed rows exactly only because it keeps every length in its decks.
