@@ -169,13 +169,12 @@ proc ilibs::solve::row_figures {row widths} {
     return [dict create n [dict get $row n] \
                 log_ispec [expr {log([dict get $row ispec_sq_na] * 1e-9)}] \
                 vt0 [expr {[dict get $row vt0_mv] / 1000.0}] \
-                gamma_fwd [dict get $row gamma_fwd] gamma_rev [dict get $row gamma_rev] \
                 vts $vts profiles $profiles mismatch $mismatch]
 }
 
 proc ilibs::solve::blend_figures {a b weight} {
     set result [dict create]
-    foreach key {n log_ispec vt0 gamma_fwd gamma_rev} {
+    foreach key {n log_ispec vt0} {
         dict set result $key [blend [dict get $a $key] [dict get $b $key] $weight]
     }
     dict set result vts [lmap x [dict get $a vts] y [dict get $b vts] {blend $x $y $weight}]
@@ -246,10 +245,6 @@ proc ilibs::solve::slope_on {profile ic} {
     set k [expr {max(0, min(int(floor($position)), [llength $grid] - 2))}]
     set weight [expr {$position - $k}]
     return [blend [lindex $profile $k] [lindex $profile $k+1] $weight]
-}
-
-proc ilibs::solve::slope_at {figures ic {vsb 0}} {
-    return [slope_on [profile_at $figures $vsb] $ic]
 }
 
 # gm/ID = 2 / (1 + sqrt(1 + 4 IC)) / (n UT)
