@@ -75,7 +75,7 @@ A curve is refused, with the device, corner, temperature, length, width and, for
 | Grid | At every VSB, the sweep must reach IC = 30, and IC = 0.01 must lie above the first point whose gm/ID reaches 80 % of the curve's greatest, below which leakage conducts. The current must rise from there up to the first point past IC = 30 |
 | Body slopes | One forward and one reverse point or more, both slopes positive |
 
-Below the floor the grid keeps the simulated gm/ID, so for the SKY130 PMOS at IC = 0.01 to about 0.05 it holds what the model gives there, the low-current path included. The residual limit lies above the greatest residual of the committed tables, 0.098 (nfet_01v8, ss, -40 °C, L = 1 um, W = 1 um). The NMOS curves of SKY130 deviate most, because their 1/(UT gm/ID) rises by about 10 % between IC = 0.001 and 0.1 and falls again towards IC = 1, a shape that no single n follows. On a synthetic EKV curve with a parallel steep path that saturates at IC = 1e-4, the fit above a floor of IC = 0.03 returns n and Ispec_sq within 1 % (`tests/unit/ilibs.test`).
+Below the floor the grid keeps the simulated gm/ID, so for the SKY130 PMOS at IC = 0.01 to about 0.05 it holds what the model gives there, the low-current path included. The residual limit lies above the greatest residual of the committed tables, 0.098 (nfet_01v8, ss, -40 °C, L = 1 um, W = 1 um). The NMOS curves of SKY130 deviate most, because their gm/ID falls faster than the relation allows between IC = 0.001 and 0.1 and slower towards IC = 1, a shape that no single n follows. On a synthetic EKV curve with a parallel steep path that saturates at IC = 1e-4, the fit above a floor of IC = 0.03 returns n and Ispec_sq within 1 % (`tests/unit/ilibs.test`).
 
 ### 2.3 Mismatch
 
@@ -184,7 +184,7 @@ The figures of this section come from the committed tables, written by `ilibs ch
 | sg13_lv_pmos | 2 | 1.200 | 203.9 | 361.13 | 0.210 | 0.174 | 0.0042 |
 | sg13_lv_pmos | 4 | 1.198 | 199.7 | 357.68 | 0.210 | 0.174 | 0.0033 |
 
-The PSP curves follow the EKV relation closely, with a residual of at most 0.0088 (sg13_lv_nmos) and 0.0111 (sg13_lv_pmos) over the whole tables, so the fit moved n by less than 1 % and Ispec_sq by less than 3 % from the earlier plateau reading. Against SKY130's nfet_01v8 at the same size and point, the NMOS slope factor is lower (1.21 to 1.23 against 1.49 to 1.52), its threshold is about 385 mV lower (246.74 against 631.39 mV at L = 1 um), and its body effect is weaker (gamma_fwd 0.14 against 0.24 to 0.26). At L = 1 um and W = 4 um, VT0 of sg13_lv_nmos spans 165.72 mV (ff, 80 °C) to 331.20 mV (ss, -40 °C), and that of sg13_lv_pmos spans 291.50 mV (ff, 80 °C) to 439.69 mV (ss, -40 °C). At 25 °C the NMOS VT0 is 206.49 (ff), 226.62 (fs), 246.74 (tt), 268.05 (sf) and 289.45 mV (ss), and the PMOS VT0 is 320.59 (ff), 344.14 (sf), 367.88 (tt), 390.40 (fs) and 413.25 mV (ss). The kit's sf is therefore the slow NMOS and fast PMOS corner, as its name says, unlike SKY130's.
+The PSP curves follow the EKV relation closely, with a residual of at most 0.0088 (sg13_lv_nmos) and 0.0111 (sg13_lv_pmos) over the whole tables, so the fit moved n by about 1 % and Ispec_sq by less than 3 % from the earlier plateau reading. Against SKY130's nfet_01v8 at the same size and point, the NMOS slope factor is lower (1.21 to 1.23 against 1.49 to 1.52), its threshold is about 385 mV lower (246.74 against 631.39 mV at L = 1 um), and its body effect is weaker (gamma_fwd 0.14 against 0.24 to 0.26). At L = 1 um and W = 4 um, VT0 of sg13_lv_nmos spans 165.72 mV (ff, 80 °C) to 331.20 mV (ss, -40 °C), and that of sg13_lv_pmos spans 291.50 mV (ff, 80 °C) to 439.69 mV (ss, -40 °C). At 25 °C the NMOS VT0 is 206.49 (ff), 226.62 (fs), 246.74 (tt), 268.05 (sf) and 289.45 mV (ss), and the PMOS VT0 is 320.59 (ff), 344.14 (sf), 367.88 (tt), 390.40 (fs) and 413.25 mV (ss). The kit's sf is therefore the slow NMOS and fast PMOS corner, as its name says, unlike SKY130's.
 
 The mismatch cards give one VT sigma per device, delvto_mm / sqrt(W L) with 3.9 mV um (NMOS) and 2.2 mV um (PMOS), so a pair's A_VT is 5.52 and 3.11 mV um at every size. The geometric mean over the five widths of stored over card A_VT is given in the following table (`tests/unit/ilibs_hand.test`, limit 15 %).
 
@@ -384,7 +384,7 @@ The path hands over to the main channel near 1 nA per square at -40 °C and only
 
 The full SKY130 characterisation writes 36 decks (20 sweeps and 16 mismatch decks). On this 8-core machine it took 66.7 s of wall time with 8 workers and 311 s of CPU time. It took 38.3 s and 254 s before this change: the longer sweep to 2.2 V, the fourth device's table and the fits and grids at nine body voltages, which run in the main process as each deck ends, account for the rest. The full SG13G2 characterisation writes 18 decks and took 22.4 s of wall time and 80 s of CPU time. The SKY130 proof writes 48 decks and took 31.3 s of wall time and 207 s of CPU time, and the SG13G2 proof writes 31 decks and took 5.0 s and 19 s. These four times were measured one after the other on this machine with nothing else running, at commit 3688de1.
 
-`ilibs size` at ID = 1 uA, L = 1 um, IC = 1, tt, 25 °C takes 0.37 to 0.46 s as a whole process (median of five runs after a warm-up: 0.461 s for nfet_01v8, 0.365 s for nfet_01v8_lvt, 0.398 s for pfet_01v8 and 0.392 s for pfet_01v8_lvt), most of it reading the table, whose rows now hold 218 columns. That is about a tenth of the 3.4 s that one ngspice `.op` of the same point took in the earlier servo deck, which was measured at commit b2acf30 and not again. The comparison was not repeated on SG13G2.
+`ilibs size` at ID = 1 uA, L = 1 um, IC = 1, tt, 25 °C takes 0.37 to 0.46 s as a whole process (median of five runs after a warm-up: 0.461 s for nfet_01v8, 0.365 s for nfet_01v8_lvt, 0.398 s for pfet_01v8 and 0.392 s for pfet_01v8_lvt), most of it reading the table, whose rows now hold 215 columns. That is about a tenth of the 3.4 s that one ngspice `.op` of the same point took in the earlier servo deck, which was measured at commit b2acf30 and not again. The comparison was not repeated on SG13G2.
 
 ## 10 Known limits
 
