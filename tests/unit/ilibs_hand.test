@@ -6,10 +6,14 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-namespace eval ilibs {}
+namespace eval ilibs {
+    variable root [file join $::root ilibs]
+}
 source [file join $root ilibs lib ekv.tcl]
 source [file join $root ilibs lib table.tcl]
 source [file join $root ilibs lib kit.tcl]
+source [file join $root ilibs lib spice.tcl]
+source [file join $root ilibs lib runner.tcl]
 
 namespace eval hand {
     variable boltzmann 1.380649e-23
@@ -412,16 +416,11 @@ foreach {device model} {
 # Specific current from the square law
 # ------------------------------------------------------------------
 
-# ILIBS_HAND_DATA names another table folder for these tests, so that a
-# table can be tried before it is committed.
 namespace eval hand {
-    variable committed
-    variable square_data   [expr {[info exists ::env(ILIBS_HAND_DATA)] ? $::env(ILIBS_HAND_DATA) : $committed}]
     variable square_folder [file join $::root build ilibs square_law]
     variable square_length 4
     variable square_stop   1.8
     variable square_step   0.002
-    variable square_done   "hand: square-law deck complete"
     variable square_outcome {}
     # fit window above the stored VT0 (V)
     variable square_low    0.2
@@ -442,7 +441,6 @@ proc hand::square_deck {} {
     variable square_length
     variable square_stop
     variable square_step
-    variable square_done
 
     # source and drain end 0.285 um past the gate, as the unit leaves draw them
     set area [expr {$width * 0.285}]
@@ -460,89 +458,41 @@ proc hand::square_deck {} {
             "wrdata square_$device.dat i(V$device)"
     }
     lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-        {*}$sweeps "echo \"$square_done\"" ".endc" ".end"
+        {*}$sweeps "echo \"$ilibs::spice::done\"" ".endc" ".end"
     return [join $lines \n]\n
 }
 
-proc hand::square_check_log {path} {
-    variable square_done
-    if {![file exists $path]} {
-        error "hand: ngspice log $path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error|aborted|iteration limit|singular matrix|timestep too small|no such vector} $line]} {
-            error "hand: ngspice reported '[string trim $line]' in $path"
-        }
-    }
-    if {[string first $square_done $text] < 0} {
-        error "hand: ngspice did not reach the end of the deck ($path)"
-    }
+# One output of the deck as {VGS ID} pairs, both positive in the device's
+# own sign, read by the tool's own reader
+proc hand::square_curve {path sign} {
+    lassign [ilibs::spice::read_output $path 1 [square_count] $sign] vgs vectors
+    return [lmap v $vgs i [lindex $vectors 0] {list $v $i}]
 }
 
-proc hand::square_run {folder} {
-    if {[auto_execok ngspice] eq ""} {
-        error "hand: ngspice is not on PATH"
-    }
-    file delete -force $folder
-    file mkdir $folder
-    set channel [open [file join $folder deck.sp] w]
-    puts -nonewline $channel [square_deck]
-    close $channel
-    file copy [model_path spinit] [file join $folder .spiceinit]
-    if {[catch {exec sh -c {cd "$1" && exec ngspice -b deck.sp >deck.log 2>&1} hand $folder} message]} {
-        error "hand: ngspice failed on [file join $folder deck.sp]: $message"
-    }
-    square_check_log [file join $folder deck.log]
+proc hand::square_read {dir} {
+    return [dict create nfet_01v8 [square_curve [file join $dir square_nfet_01v8.dat] 1] \
+                pfet_01v8 [square_curve [file join $dir square_pfet_01v8.dat] -1]]
 }
 
-# Gate voltage and drain current of a wrdata file, both as magnitudes
-proc hand::square_read {path count} {
-    if {![file exists $path]} {
-        error "hand: square-law output $path is missing"
-    }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    set header [lindex $lines 0]
-    if {[catch {llength $header} size] || $size != 2 || ![string match {i(*)} [lindex $header 1]]} {
-        error "hand: $path has header '[string range $header 0 60]', not a sweep and one current"
-    }
-    set points {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        if {[catch {llength $line} size] || $size != 2} {
-            error "hand: line $number of $path does not hold 2 numbers"
-        }
-        foreach value $line {
-            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
-                error "hand: line $number of $path holds '$value', not a number"
-            }
-        }
-        lappend points [list [expr {abs([lindex $line 0])}] [expr {abs([lindex $line 1])}]]
-    }
-    if {[llength $points] != $count} {
-        error "hand: $path has [llength $points] rows, not $count"
-    }
-    return $points
-}
-
-# The deck runs once for both devices, and its failure fails each of them
+# The deck runs once, through the tool's runner and log check, for both
+# devices, and its failure fails each of them
 proc hand::square_points {device} {
     variable square_folder
     variable square_outcome
     if {$square_outcome eq ""} {
-        set status [catch {square_run $square_folder} message]
-        set square_outcome [list $status $message]
+        set status [catch {
+            set kit [ilibs::kit::load sky130]
+            set deck [dict create name "square law" dir $square_folder text [square_deck] \
+                          reader hand::square_read]
+            dict get [ilibs::runner::run [list $deck] 1 [ilibs::kit::simulator $kit]] "square law"
+        } result]
+        set square_outcome [list $status $result]
     }
-    lassign $square_outcome status message
+    lassign $square_outcome status result
     if {$status} {
-        error $message
+        error $result
     }
-    return [square_read [file join $square_folder square_$device.dat] [square_count]]
+    return [dict get $result $device]
 }
 
 # Least-squares line of sqrt(ID) against VGS from low to high (V). Returns
@@ -685,41 +635,31 @@ test square-flat "a current that does not rise fails" -body {
     hand::square_slope $points 0.8 1.1
 } -returnCodes error -result {hand: sqrt(ID) does not rise from 0.800 V to 1.100 V}
 
-test square-read "a wrdata file in the PMOS sign reads as magnitudes" -body {
-    set path [hand::write_scratch pmos.dat " v-sweep i(Vp)\n 0.0 1e-15\n-2.0e-03 2.5e-12\n-4.0e-03 3.0e-12\n"]
-    hand::square_read $path 3
-} -result {{0.0 1e-15} {0.002 2.5e-12} {0.004 3e-12}}
+test square-read "a wrdata file in the PMOS sign reads in the device's own sign" -setup {
+    set saved $hand::square_stop
+    set hand::square_stop 0.004
+} -body {
+    hand::square_curve [hand::write_scratch pmos.dat " v-sweep i(Vp)\n 0.0 1e-15\n-2.0e-03 2.5e-12\n-4.0e-03 3.0e-12\n"] -1
+} -cleanup {
+    set hand::square_stop $saved
+} -result {{-0.0 1e-15} {0.002 2.5e-12} {0.004 3e-12}}
 
 test square-missing "a missing output file fails" -body {
-    hand::square_read [file join $hand::scratch gone.dat] 3
-} -returnCodes error -match glob -result {hand: square-law output *gone.dat is missing}
+    hand::square_curve [file join $hand::scratch gone.dat] 1
+} -returnCodes error -match glob -result {ilibs: output *gone.dat is missing}
 
-test square-garbled "a row that is not a number fails" -body {
-    set path [hand::write_scratch garbled.dat " v-sweep i(Vn)\n 0.0 1e-15\n 2.0e-03 nan\n 4.0e-03 3.0e-12\n"]
-    hand::square_read $path 3
-} -returnCodes error -match glob -result {hand: line 3 of *garbled.dat holds 'nan', not a number}
+test square-garbled "a row that is not a number fails" -setup {
+    set saved $hand::square_stop
+    set hand::square_stop 0.004
+} -body {
+    hand::square_curve [hand::write_scratch garbled.dat " v-sweep i(Vn)\n 0.0 1e-15\n 2.0e-03 nan\n 4.0e-03 3.0e-12\n"] 1
+} -cleanup {
+    set hand::square_stop $saved
+} -returnCodes error -match glob -result {ilibs: line 3 of *garbled.dat holds 'nan', not a number}
 
 test square-short "a file with rows missing fails" -body {
-    set path [hand::write_scratch short.dat " v-sweep i(Vn)\n 0.0 1e-15\n 2.0e-03 2e-12\n"]
-    hand::square_read $path 3
-} -returnCodes error -match glob -result {hand: *short.dat has 2 rows, not 3}
-
-test square-header "a file without a current column fails" -body {
-    set path [hand::write_scratch header.dat " v-sweep\n 0.0\n 2.0e-03\n 4.0e-03\n"]
-    hand::square_read $path 3
-} -returnCodes error -match glob -result {hand: *header.dat has header 'v-sweep', not a sweep and one current}
-
-test square-empty "an empty file fails" -body {
-    hand::square_read [hand::write_scratch empty.dat ""] 3
-} -returnCodes error -match glob -result {hand: *empty.dat has header '', not a sweep and one current}
-
-test square-log "a log without the closing echo fails" -body {
-    hand::square_check_log [hand::write_scratch deck.log "Circuit: * deck\nNo. of Data Rows : 901\n"]
-} -returnCodes error -match glob -result {hand: ngspice did not reach the end of the deck*}
-
-test square-log-error "a log that reports an error fails" -body {
-    hand::square_check_log [hand::write_scratch error.log "Error: no such vector i(vn)\n$hand::square_done\n"]
-} -returnCodes error -match glob -result {hand: ngspice reported 'Error: no such vector i(vn)'*}
+    hand::square_curve [hand::write_scratch short.dat " v-sweep i(Vn)\n 0.0 1e-15\n 2.0e-03 2e-12\n"] 1
+} -returnCodes error -match glob -result {ilibs: output *short.dat has 2 rows, not 901}
 
 file delete -force $hand::scratch
 
@@ -732,7 +672,7 @@ set listed [dict create nfet_01v8 ilibs:sky130:ispec_square pfet_01v8 ilibs:sky1
 puts "Specific current per square from the square law, tt 25 C, W = L = 4 um"
 foreach device {nfet_01v8 pfet_01v8} {
     test square-$device "Ispec per square of $device against the slope of sqrt(ID)" -body {
-        set path [file join $hand::square_data $device.tsv]
+        set path [file join $hand::committed $device.tsv]
         if {![file exists $path]} {
             error "hand: table $path is missing, so the square-law Ispec_sq of $device has nothing to meet"
         }
