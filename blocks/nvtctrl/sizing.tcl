@@ -3,22 +3,33 @@
 # ------------------------------------------------------------------
 
 # Read by `ilibs size --request`. Currents in A, lengths and widths in um,
-# at tt and 25 C. The PTAT core's eight-unit device is listed as one of its
-# units, which carries an eighth of the branch current.
+# at tt and 25 C. A device drawn as several equal units is listed once,
+# as one unit with its share of the current. Schematic instances are
+# named after the row they take their size from (Xamp_cs_3 is a unit of
+# amp_cs), and tests/unit/sizing.test holds every instance to its row.
 
 kit sky130
 
-# ptat
-device ptat_n1      nfet_01v8      --id 0.5e-6   --l 2 --w 8
-device ptat_n2_unit nfet_01v8      --id 62.5e-9  --l 2 --w 8
-device ptat_p       pfet_01v8_lvt  --id 0.5e-6   --l 4 --ic 5
+# ptat core: one N1, eight N2 units, two PMOS units per branch
+device ptat_n1      nfet_01v8      --id 0.5e-6    --l 2 --w 8
+device ptat_n2      nfet_01v8      --id 62.5e-9   --l 2 --w 8    --vsb 0.07
+device ptat_p       pfet_01v8_lvt  --id 0.25e-6   --l 4 --w 1
 
-# sense
-device sense        nfet_01v8      --id 1.25e-6  --l 4 --ic 2.5
+# start-up, at the currents of the zero-current state
+device start_pull   pfet_01v8      --id 0.3e-6    --l 4 --w 0.42
+device start_sense  nfet_01v8      --id 0.3e-6    --l 1 --w 1
+device start_kick   nfet_01v8      --id 6.5e-6    --l 1 --w 1
 
-# amp
-device amp_in       nfet_01v8_lvt  --id 0.25e-6  --l 1 --ic 0.015
-device amp_mirror   pfet_01v8_lvt  --id 0.25e-6  --l 4 --w 6.5
-device amp_tail     nfet_01v8_lvt  --id 0.5e-6   --l 4 --ic 3
-device amp_cs       nfet_01v8_lvt  --id 2e-6     --l 1 --gmid 20
-device amp_load     pfet_01v8_lvt  --id 2e-6     --l 4 --ic 5
+# ptat outputs: five PMOS units to the sense cell, one NMOS unit to
+# the tail, six to the second stage
+device out_sense    pfet_01v8_lvt  --id 0.25e-6   --l 4 --w 1
+device out_tail     nfet_01v8      --id 0.5e-6    --l 2 --w 8
+device out_stage    nfet_01v8      --id 0.5e-6    --l 2 --w 8
+
+# sense, four units in the isolated well, forward biased
+device sense        nfet_01v8      --id 0.3125e-6 --l 4 --w 1    --vsb -0.3
+
+# amp: twelve second-stage units at the mirror's current density
+device amp_in       nfet_01v8_lvt  --id 0.25e-6   --l 4 --w 40   --vsb 0.2
+device amp_mirror   pfet_01v8_lvt  --id 0.25e-6   --l 4 --w 8
+device amp_cs       pfet_01v8_lvt  --id 0.25e-6   --l 4 --w 8

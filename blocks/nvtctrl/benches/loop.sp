@@ -1,0 +1,40 @@
+* loop.sp  Body loop of nvtctrl: Tian probe margin, supply and offset
+
+* The probe breaks the loop between the amplifier output BNDRV and the
+* well strap BN. Run 1 injects a voltage in series, run 2 a current into
+* BNDRV, and the return ratio T follows from both (Middlebrook's double
+* injection, with T > 0 for negative feedback).
+Vdd   VDD   0     {vdd}
+Vss   VSS   0     0
+Xdut  VDD   VSS   BNDRV BN VS VTREF nvtctrl
+Vi    BN    BNDRV dc 0 ac 1
+Ii    0     BNDRV dc 0 ac 0
+Cwell BN    VSS   10p
+
+.control
+set num_threads=1
+op
+let idd_ua  = -i(Vdd) * 1e6
+let vos_mv  = (v(VS) - v(VTREF)) * 1000
+let bn_v    = v(BN)
+let tail_mv = v(xdut.tail) * 1000
+let body_na = -i(Vi) * 1e9
+print idd_ua vos_mv bn_v tail_mv body_na
+
+ac dec 20 1m 100meg
+alter Vi acmag=0
+alter Ii acmag=1
+ac dec 20 1m 100meg
+let tv = -ac1.v(bndrv) / ac1.v(bn)
+let ip = -ac2.i(vi)
+let ti = (1 - ip) / ip
+let t  = (tv * ti - 1) / (tv + ti + 2)
+let tdb = db(t)
+let tph = 180 / pi * cph(t)
+let loop_gain_db = tdb[0]
+meas ac ugf_hz when tdb=0 fall=1
+meas ac phase_at_ugf find tph at=ugf_hz
+let pm_deg = 180 + phase_at_ugf
+print loop_gain_db ugf_hz pm_deg
+.endc
+.end
