@@ -31,6 +31,7 @@ step ilibs tclsh tests/unit/ilibs.test
 step ilibs_solve tclsh tests/unit/ilibs_solve.test
 step corners tclsh tests/unit/corners.test
 step window tclsh tests/unit/window.test
+step sizing tclsh tests/unit/sizing.test
 
 # sizing tool: a fixed subset characterised again and held against the tables
 step ilibs_subset ./ilibs/bin/ilibs characterise sky130 --devices nfet_01v8 \

@@ -1,0 +1,8 @@
+# ------------------------------------------------------------------
+# nokit.tcl  Sizing case request on an unknown kit
+# ------------------------------------------------------------------
+
+kit nokit
+
+device pair   nfet_01v8_lvt  --id 0.25e-6  --l 4  --w 4
+device load   pfet_01v8_lvt  --id 0.25e-6  --l 4  --w 2
