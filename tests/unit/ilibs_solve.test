@@ -663,9 +663,13 @@ foreach {name words status pattern} {
 }
 
 test cli-request {the NVTCTRL request prints one row per device} -body {
-    lassign [cli size --request [file join [file dirname $ilibs::root] blocks nvtctrl sizing.tcl]] code output
-    list $code [llength [split [string trim $output] \n]]
-} -result {0 10}
+    set request [file join [file dirname $ilibs::root] blocks nvtctrl sizing.tcl]
+    set channel [open $request r]
+    set devices [llength [regexp -all -inline -line {^device } [read $channel]]]
+    close $channel
+    lassign [cli size --request $request] code output
+    list $code [expr {[llength [split [string trim $output] \n]] - $devices}]
+} -result {0 1}
 
 set failed $::tcltest::numTests(Failed)
 foreach path [glob -nocomplain -directory $scratch *] {

@@ -11,24 +11,29 @@ Vi    BN    BNDRV dc 0 ac 1
 Ii    0     BNDRV dc 0 ac 0
 Cwell BN    VSS   10p
 
+* thermal voltage at the run's temperature, for the tail's headroom
+But   UT    0     V = 8.617333e-5 * (temper + 273.15)
+Rut   UT    0     1meg
+
 .control
 set num_threads=1
 op
-let idd_ua  = -i(Vdd) * 1e6
-let vos_mv  = (v(VS) - v(VTREF)) * 1000
-let bn_v    = v(BN)
-let tail_mv = v(xdut.tail) * 1000
-let body_na = -i(Vi) * 1e9
-print idd_ua vos_mv bn_v tail_mv body_na
+let idd_ua         = -i(Vdd) * 1e6
+let vos_mv         = (v(VS) - v(VTREF)) * 1000
+let bn_v           = v(BN)
+let tail_mv        = v(xdut.tail) * 1000
+let tail_margin_mv = tail_mv - 4000 * v(UT) - 20
+let body_na        = -i(Vi) * 1e9
+print idd_ua vos_mv bn_v tail_mv tail_margin_mv body_na
 
 ac dec 20 1m 100meg
 alter Vi acmag=0
 alter Ii acmag=1
 ac dec 20 1m 100meg
-let tv = -ac1.v(bndrv) / ac1.v(bn)
-let ip = -ac2.i(vi)
-let ti = (1 - ip) / ip
-let t  = (tv * ti - 1) / (tv + ti + 2)
+let tv  = -ac1.v(bndrv) / ac1.v(bn)
+let ip  = -ac2.i(vi)
+let ti  = (1 - ip) / ip
+let t   = (tv * ti - 1) / (tv + ti + 2)
 let tdb = db(t)
 let tph = 180 / pi * cph(t)
 let loop_gain_db = tdb[0]
