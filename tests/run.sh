@@ -65,6 +65,12 @@ rm -rf build/sim/cm
 step cm_bench signoff sim signoff/nvtctrl_sky130.toml cm --corner tt_room --out build/sim/cm
 step nvt_cm tclsh tests/unit/nvt_cm.test build/sim/cm/spec/cm/tt_room/run.log
 
+# PTAT core on schematic at tt_room against its law, from a fresh run
+rm -rf build/sim/ptat_room
+step ptat_bench signoff sim signoff/nvtctrl_sky130.toml ptat --corner tt_room --schematic --samples 0 \
+    --out build/sim/ptat_room
+step ptat_hand tclsh tests/unit/ptat_hand.test build/sim/ptat_room/spec/ptat/tt_room/run.log
+
 # sign-off: a verdict of OPEN or PASS, never FAIL or ERROR
 for config in $CONFIGS; do
     name=$(basename "$config" .toml)
