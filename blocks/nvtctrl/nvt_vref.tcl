@@ -3,8 +3,8 @@
 # ------------------------------------------------------------------
 
 # units from VTREF to VSS and from VDD to VTREF
-set B 16
-set T 17
+set B 18
+set T 20
 
 set unit_length 4.96
 

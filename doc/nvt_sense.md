@@ -50,7 +50,7 @@ The plan (ILIBS Architecture, section 5.1) measured W = L = 2 um on the unextrac
 
 ## 5 VTREF window
 
-The loop holds VGS of this cell at VTREF by moving BN, so VTREF must be placed where every corner's BN stays between the amplifier's lowest planned output (0.10 V) and the ceiling set for the forward-biased well (0.45 V), with a body current of at most 1 uA. The bench `blocks/nvtctrl/benches/window.sp` biases the extracted cell as the PTAT reference will, through the subcircuit `blocks/nvtctrl/benches/ptat_bias.cir` that the window, window_point and balance benches share: 1.25 uA at 25 °C, proportional to absolute temperature and inversely to a kit xhigh_po resistor (74.8 mV times T / 298.15 K across a 20.31 um sky130_fd_pr__res_xhigh_po_0p35, copied 2.5 times into VS). It sweeps BN from 0 to 0.6 V in 5 mV steps and prints VGS and the body current. The reduction `blocks/nvtctrl/window.tcl` reads the 11 corners' logs and gives, for a VTREF, each corner's BN and body current, and the window of VTREF over every corner. `make window` runs both at the VTREF of `nvt_vref` (581.91 mV, section 1 of its datasheet), and the figures below come from that run.
+The loop holds VGS of this cell at VTREF by moving BN, so VTREF must be placed where every corner's BN stays between the amplifier's lowest planned output (0.10 V) and the ceiling set for the forward-biased well (0.45 V), with a body current of at most 1 uA. The bench `blocks/nvtctrl/benches/window.sp` biases the extracted cell as the PTAT reference will, through the subcircuit `blocks/nvtctrl/benches/ptat_bias.cir` that the window, window_point and balance benches share: 1.25 uA at 25 °C, proportional to absolute temperature and inversely to a kit xhigh_po resistor (74.8 mV times T / 298.15 K across a 20.31 um sky130_fd_pr__res_xhigh_po_0p35, copied 2.5 times into VS). It sweeps BN from 0 to 0.6 V in 5 mV steps and prints VGS and the body current. The reduction `blocks/nvtctrl/window.tcl` reads the 11 corners' logs and gives, for a VTREF, each corner's BN and body current, and the window of VTREF over every corner. `make window` runs both at the VTREF of `nvt_vref` (568.52 mV, section 1 of its datasheet), and the figures below come from that run.
 
 ngspice does not apply the temperature coefficient that the kit's model declares for the xhigh_po body (tc1 = -2.47e-3 per K at 2 kOhm/sq), because the model gives the body's value as an expression. In simulation the resistor is therefore flat, and the bias rises only as T. The bench drives a second copy of the cell with the declared coefficient applied to the driving voltage. The two bias laws are given in the following table (the sf and fs corners equal tt, because the resistor corner moves only with ss and ff).
 
@@ -64,21 +64,21 @@ ngspice does not apply the temperature coefficient that the kit's model declares
 | ff_cold | 1.150 | 0.990 |
 | ff_hot | 1.742 | 1.978 |
 
-With every dummy on BN, the body current at BN = 0.45 V is 5.3 pA at -40 °C, 2.84 nA at 25 °C and 124 nA at 80 °C (tt), so the 1 uA limit binds at no corner and the 0.45 V ceiling is the upper edge everywhere. The BN that brings VGS to 581.91 mV is given in the following table, with the body current there. The two marked points lie outside 0.10 to 0.45 V.
+With every dummy on BN, the body current at BN = 0.45 V is 5.3 pA at -40 °C, 2.84 nA at 25 °C and 124 nA at 80 °C (tt), so the 1 uA limit binds at no corner and the 0.45 V ceiling is the upper edge everywhere. The BN that brings VGS to 568.52 mV is given in the following table, with the body current there. The two marked points lie outside 0.10 to 0.45 V.
 
 | Corner | BN, simulated (V) | Body current (nA) | BN, declared (V) | Body current (nA) |
 |---|---|---|---|---|
-| tt_room | 0.2778 | 0.016 | 0.2778 | 0.016 |
-| tt_cold | 0.3485 | 0.0005 | 0.3204 | 0.0003 |
-| tt_hot | 0.2235 | 0.39 | 0.2647 | 1.12 |
-| ss_cold | 0.3971 | 0.0014 | 0.3690 | 0.0008 |
-| ss_hot | 0.2754 | 1.47 | 0.3180 | 4.33 |
-| ff_cold | 0.3036 | 0.0001 | 0.2756 | -0.0001 |
-| ff_hot | 0.1796 | 0.13 | 0.2197 | 0.35 |
-| sf_cold | 0.2317 | -0.0005 | 0.2015 | -0.0007 |
-| sf_hot | 0.0861 (marked) | 0.0076 | 0.1292 | 0.032 |
-| fs_cold | 0.4565 (marked) | 0.0064 | 0.4303 | 0.0030 |
-| fs_hot | 0.3540 | 10.8 | 0.3940 | 29.9 |
+| tt_room | 0.3275 | 0.072 | 0.3275 | 0.072 |
+| tt_cold | 0.3933 | 0.0013 | 0.3660 | 0.0008 |
+| tt_hot | 0.2766 | 1.51 | 0.3172 | 4.24 |
+| ss_cold | 0.4406 | 0.0040 | 0.4131 | 0.0020 |
+| ss_hot | 0.3277 | 5.55 | 0.3698 | 16.2 |
+| ff_cold | 0.3497 | 0.0006 | 0.3225 | 0.0003 |
+| ff_hot | 0.2335 | 0.50 | 0.2729 | 1.38 |
+| sf_cold | 0.2802 | -0.00003 | 0.2509 | -0.0003 |
+| sf_hot | 0.1422 | 0.046 | 0.1845 | 0.14 |
+| fs_cold | 0.4982 (marked) | 0.027 | 0.4725 (marked) | 0.011 |
+| fs_hot | 0.4050 | 39.6 | 0.4451 | 110 |
 
 The windows are given in the following table. The lower edge is always set by fs_cold at BN = 0.45 V and the upper edge by sf_hot at BN = 0.10 V.
 
@@ -88,6 +88,6 @@ The windows are given in the following table. The lower edge is always set by fs
 | Declared | 575.70 | 588.87 | 13.17 |
 | Both | 583.98 | 578.63 | empty by 5.35 |
 
-The plan expected a window of about 585 to 595 mV. The declared law gives a window of the same width that lies about 8 mV lower, and the simulated law gives none: its hot corners draw less current, so their VGS falls further and sf_hot needs a VTREF under 578.63 mV. The point halfway between the edges, 581.30 mV, misses each of them by 2.68 mV, and `nvt_vref` gives 581.91 mV (16 of 33 units), which puts BN at 0.086 V at sf_hot and 0.457 V at fs_cold under the simulated law and inside the window under the declared one. The empty window is the listed miss nvtctrl_sky130:spec:vtref_window. The row of that name in the sign-off configuration holds each corner's BN to 0.10 to 0.45 V through the bench `blocks/nvtctrl/benches/balance.sp`, which drives BN with an ideal high-gain amplifier against the divider's own VTREF and agrees with the reduction within 0.4 mV of BN at every corner.
+The plan expected a window of about 585 to 595 mV. The declared law gives a window of the same width that lies about 8 mV lower, and the simulated law gives none: its hot corners draw less current, so their VGS falls further and sf_hot needs a VTREF under 578.63 mV. The point halfway between the edges, 581.30 mV, misses each of them by 2.68 mV. `nvt_vref` gives 568.52 mV (18 of 38 units), which is placed by the closed loop so that the two hot ends have the same loop gain (`doc/nvt_vref.md`, section 1), and which lies under the lower edge of both windows. It puts BN at 0.142 V at sf_hot and 0.498 V at fs_cold under the simulated law, and at 0.185 V and 0.473 V under the declared one. The empty window is the listed miss nvtctrl_sky130:spec:vtref_window. The row of that name in the sign-off configuration holds each corner's BN to 0.10 to 0.45 V through the bench `blocks/nvtctrl/benches/balance.sp`, which drives BN with an ideal high-gain amplifier against the divider's own VTREF and agrees with the reduction within 0.2 mV of BN at every corner under the simulated law, which is the law that the row reads (`signoff sim signoff/nvtctrl_sky130.toml balance` at the 11 corners). Its copy under the declared law settles at fs_hot on a second operating point beyond the sweep, at BN = 0.815 V with 0.78 mA into the well, and not at the 0.445 V that the reduction finds.
 
-One point is simulated again. `make window` fixes BN at the value that the reduction reports for fs_cold under the simulated law (0.4565 V) in `blocks/nvtctrl/benches/window_point.sp` and requires VGS within 1 mV of VTREF. The operating point gives 581.913 mV against 581.913 mV.
+One point is simulated again. `make window` fixes BN at the value that the reduction reports for fs_cold under the simulated law (0.4982 V) in `blocks/nvtctrl/benches/window_point.sp` and requires VGS within 1 mV of VTREF. The operating point gives 568.516 mV against 568.515 mV.
