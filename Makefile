@@ -11,7 +11,7 @@ CONFIGS    := signoff/nvtctrl_sky130.toml
 STUDY_CORNERS := tt ss ff sf fs
 SENSE_BODY    := $(foreach c,$(STUDY_CORNERS),build/study/sense_body_$(c)/sense_body.log)
 
-.PHONY: all sizing layout guard-ring characterise sense-body-sg13g2 window vref test clean
+.PHONY: all sizing layout guard-ring characterise sense-body-sg13g2 window vref loop test clean
 
 all: sizing layout
 
@@ -64,6 +64,19 @@ vref: layout
 	signoff sim signoff/nvtctrl_sky130.toml vref --at vdd=1.08 --out $(VREF)/1v08
 	tclsh blocks/nvtctrl/corners.tcl vref.ratio --out $(VREF)/1v20
 	tclsh blocks/nvtctrl/corners.tcl vref.ratio --out $(VREF)/1v08
+
+# body loop of the nvtctrl schematic at the 11 corners, with the probe and
+# with the inductor break, and the offset's 60 samples at tt_room
+LOOP := build/sim/loop
+LOOP_FIGURES := pm_deg ugf_hz loop_gain_db idd_ua vos_mv bn_v tail_mv body_na
+loop:
+	rm -rf $(LOOP) && mkdir -p $(LOOP)
+	signoff sim signoff/nvtctrl_sky130.toml loop --schematic --samples 0 --out $(LOOP)/probe > $(LOOP)/probe.txt
+	signoff sim signoff/nvtctrl_sky130.toml loop_break --schematic --samples 0 --out $(LOOP)/break > $(LOOP)/break.txt
+	signoff sim signoff/nvtctrl_sky130.toml loop --schematic --corner tt_room --samples 60 --out $(LOOP)/offset > $(LOOP)/offset.txt
+	for figure in $(LOOP_FIGURES); do tclsh blocks/nvtctrl/corners.tcl loop.$$figure --out $(LOOP)/probe || exit 1; done
+	for figure in pm_deg ugf_hz loop_gain_db; do tclsh blocks/nvtctrl/corners.tcl loop_break.$$figure --out $(LOOP)/break || exit 1; done
+	grep -h 'mismatch' $(LOOP)/offset.txt
 
 test: layout
 	PYTHON_EXE=$(PYTHON_EXE) CONFIGS="$(CONFIGS)" bash tests/run.sh

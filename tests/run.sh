@@ -72,6 +72,10 @@ step ptat_bench signoff sim signoff/nvtctrl_sky130.toml ptat --corner tt_room --
     --out build/sim/ptat_room
 step ptat_hand tclsh tests/unit/ptat_hand.test build/sim/ptat_room/spec/ptat/tt_room/run.log
 
+# body loop of the nvtctrl schematic, every figure at every corner
+step loop make -s loop
+cat build/tests/loop.txt
+
 # sign-off: a verdict of OPEN or PASS, never FAIL or ERROR
 for config in $CONFIGS; do
     name=$(basename "$config" .toml)
@@ -79,6 +83,11 @@ for config in $CONFIGS; do
     tail -n 1 "build/tests/signoff_$name.txt"
     grep -E '^(PASS|FAIL|N/A|OPEN)  ' "build/tests/signoff_$name.txt" || true
 done
+
+# margin of the quarter-Cm fault at every corner, from signoff's own run
+step quarter_cm_margin tclsh blocks/nvtctrl/corners.tcl loop.pm_deg \
+    --out build/signoff/nvtctrl_sky130/faults/quarter_cm/run
+cat build/tests/quarter_cm_margin.txt
 
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]

@@ -24,6 +24,6 @@ let loop_gain_db = tdb[0]
 meas ac ugf_hz when tdb=0 fall=1
 meas ac phase_at_ugf find tph at=ugf_hz
 let pm_deg = 180 + phase_at_ugf
-print loop_gain_db ugf_hz pm_deg
+print loop_gain_db pm_deg
 .endc
 .end
