@@ -11,7 +11,7 @@ CONFIGS    := signoff/nvtctrl_sky130.toml
 STUDY_CORNERS := tt ss ff sf fs
 SENSE_BODY    := $(foreach c,$(STUDY_CORNERS),build/study/sense_body_$(c)/sense_body.log)
 
-.PHONY: all sizing layout guard-ring characterise sense-body-sg13g2 window vref test clean
+.PHONY: all sizing layout guard-ring characterise sense-body-sg13g2 window vref devices test clean
 
 all: sizing layout
 
@@ -64,6 +64,17 @@ vref: layout
 	signoff sim signoff/nvtctrl_sky130.toml vref --at vdd=1.08 --out $(VREF)/1v08
 	tclsh blocks/nvtctrl/corners.tcl vref.ratio --out $(VREF)/1v20
 	tclsh blocks/nvtctrl/corners.tcl vref.ratio --out $(VREF)/1v08
+
+# every sizing row against the nvtctrl schematic's operating point at
+# tt_room. The table is printed even when a row misses. signoff refuses
+# an --out folder that holds files of others, so the old run is removed
+# first.
+DEVICES := build/sim/devices
+devices:
+	rm -rf $(DEVICES)
+	signoff sim signoff/nvtctrl_sky130.toml devices --corner tt_room --schematic --samples 0 --out $(DEVICES)
+	tclsh blocks/nvtctrl/devices.tcl $(DEVICES)/spec/devices/tt_room/run.log > $(DEVICES)/table.md; \
+	status=$$?; cat $(DEVICES)/table.md; exit $$status
 
 test: layout
 	PYTHON_EXE=$(PYTHON_EXE) CONFIGS="$(CONFIGS)" bash tests/run.sh

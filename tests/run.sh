@@ -31,6 +31,7 @@ step ilibs tclsh tests/unit/ilibs.test
 step ilibs_solve tclsh tests/unit/ilibs_solve.test
 step corners tclsh tests/unit/corners.test
 step window tclsh tests/unit/window.test
+step devices_cases tclsh tests/unit/devices.test
 
 # sizing tool: a fixed subset characterised again and held against the tables
 step ilibs_subset ./ilibs/bin/ilibs characterise sky130 --devices nfet_01v8 \
@@ -64,6 +65,9 @@ step vref_study make -s vref
 rm -rf build/sim/cm
 step cm_bench signoff sim signoff/nvtctrl_sky130.toml cm --corner tt_room --out build/sim/cm
 step nvt_cm tclsh tests/unit/nvt_cm.test build/sim/cm/spec/cm/tt_room/run.log
+
+# sizing rows against the top schematic's operating point
+step devices make -s devices
 
 # sign-off: a verdict of OPEN or PASS, never FAIL or ERROR
 for config in $CONFIGS; do
