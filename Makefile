@@ -11,7 +11,7 @@ CONFIGS    := signoff/nvtctrl_sky130.toml
 STUDY_CORNERS := tt ss ff sf fs
 SENSE_BODY    := $(foreach c,$(STUDY_CORNERS),build/study/sense_body_$(c)/sense_body.log)
 
-.PHONY: all sizing layout guard-ring characterise sense-body-sg13g2 window vref loop test clean
+.PHONY: all sizing layout guard-ring characterise sense-body-sg13g2 window vref loop devices test clean
 
 all: sizing layout
 
@@ -77,6 +77,17 @@ loop:
 	for figure in $(LOOP_FIGURES); do tclsh blocks/nvtctrl/corners.tcl loop.$$figure --out $(LOOP)/probe || exit 1; done
 	for figure in pm_deg ugf_hz loop_gain_db; do tclsh blocks/nvtctrl/corners.tcl loop_break.$$figure --out $(LOOP)/break || exit 1; done
 	grep -h 'mismatch' $(LOOP)/offset.txt
+
+# every sizing row against the nvtctrl schematic's operating point at
+# tt_room. The table is printed even when a row misses. signoff refuses
+# an --out folder that holds files of others, so the old run is removed
+# first.
+DEVICES := build/sim/devices
+devices:
+	rm -rf $(DEVICES)
+	signoff sim signoff/nvtctrl_sky130.toml devices --corner tt_room --schematic --samples 0 --out $(DEVICES)
+	tclsh blocks/nvtctrl/devices.tcl $(DEVICES)/spec/devices/tt_room/run.log > $(DEVICES)/table.md; \
+	status=$$?; cat $(DEVICES)/table.md; exit $$status
 
 test: layout
 	PYTHON_EXE=$(PYTHON_EXE) CONFIGS="$(CONFIGS)" bash tests/run.sh

@@ -32,6 +32,7 @@ step ilibs_solve tclsh tests/unit/ilibs_solve.test
 step corners tclsh tests/unit/corners.test
 step window tclsh tests/unit/window.test
 step sizing tclsh tests/unit/sizing.test
+step devices_cases tclsh tests/unit/devices.test
 
 # sizing tool: a fixed subset characterised again and held against the tables
 step ilibs_subset ./ilibs/bin/ilibs characterise sky130 --devices nfet_01v8 \
@@ -75,6 +76,9 @@ step ptat_hand tclsh tests/unit/ptat_hand.test build/sim/ptat_room/spec/ptat/tt_
 # body loop of the nvtctrl schematic, every figure at every corner
 step loop make -s loop
 cat build/tests/loop.txt
+
+# sizing rows against the top schematic's operating point
+step devices make -s devices
 
 # sign-off: a verdict of OPEN or PASS, never FAIL or ERROR
 for config in $CONFIGS; do
