@@ -26,7 +26,10 @@ signoff in CI, ``ilibs`` on SKY130 and SG13G2 (characterisation,
 solver and proof, with the ``drop_slope_factor`` and ``flip_body_sign``
 faults on each kit), the VTREF window study, the VTREF divider
 ``nvt_vref`` and the Miller capacitor ``nvt_cm`` with their xhigh_po and
-MiM leaves, and the tiler's refusal of routes over blocked leaves.
+MiM leaves, the tiler's refusal of routes over blocked leaves, and on
+schematic the PTAT reference ``nvt_ptat``, the amplifier ``nvt_amp`` and
+the top cell ``nvtctrl`` with their loop, PTAT and operating-point
+benches and the ``quarter_cm`` fault.
 
 2 Findings of the first review
 ==============================
@@ -55,7 +58,12 @@ R1 to R6 are serious and R7 to R12 are moderate.
      - Separate pins BNDRV (amplifier output) and BN (well strap), joined
        by a 0 V source in every bench and by the probe in the loop bench.
      - Loop bench margin at all 11 corners, and the quarter-Cm fault.
-     - Loop bench, NVTCTRL top cell and quarter-Cm fault (not built yet).
+     - Built on schematic: the loop bench ``loop.sp`` breaks the loop
+       between BNDRV and BN of the ``nvtctrl`` schematic and gives a
+       margin of 74.18° to 79.11° over the 11 corners, and the fault
+       ``quarter_cm`` fails the phase-margin row on the schematic
+       (``doc/nvtctrl_sky130.md``, section 4). The extracted runs wait for
+       the layouts.
    * - R2
      - Start-up row passed a circuit that never starts
      - At fs, -40 °C with a weak or missing start-up branch the PTAT core
@@ -118,7 +126,11 @@ R1 to R6 are serious and R7 to R12 are moderate.
        0.2 V.
      - Loop bench prints the tail VDS at fs_cold and ss_cold, which must
        be 4 UT plus 20 mV or more. Slow-cold crossing at 1.08 V.
-     - Loop bench and amp (not built yet).
+     - Built on schematic: the pair is W/L = 10 at L = 4 um, and the loop
+       bench prints the tail VDS and its margin above 4 UT plus 20 mV,
+       30.6 mV at fs_cold and 40.5 mV at ss_cold (stretch row
+       ``tail_headroom``). The slow-cold crossing at 1.08 V is not run
+       yet.
    * - R6
      - SG13G2 has no VTREF that keeps the loop linear, and an NMOS pair
        has no headroom
@@ -145,7 +157,10 @@ R1 to R6 are serious and R7 to R12 are moderate.
      - No series resistor on SKY130. The plain design gives 71°, and 46°
        faulted at tt. The faulted margin is printed at every corner.
      - Quarter-Cm fault.
-     - Amp, loop bench and quarter-Cm fault (not built yet).
+     - Built on schematic: Cm is four ``nvt_cm`` cells (4 pF) with no
+       series resistor, and the fault ``quarter_cm`` leaves one of them.
+       The margin falls to 37.95° at ff_cold and stays under 55° at 10 of
+       the 11 corners, and ``make test`` prints it at every corner.
    * - R8
      - Quarter-Cm fault may escape on SG13G2
      - The weaker body path (beta about 0.15) gives 78.7° nominal and
@@ -207,7 +222,9 @@ R1 to R6 are serious and R7 to R12 are moderate.
      - Input pair W L of 16 um^2 or more and mirror W L of 25 um^2 or
        more, for about 2.1 mV.
      - Offset row, 60 samples in CI.
-     - Loop bench and amp (not built yet).
+     - Built on schematic: pair W L of 160 um^2 and mirror W L of
+       32 um^2, and the offset row gives a sigma of 1.48 mV over 60
+       samples at tt_room.
 
 3 Second review
 ===============
@@ -228,8 +245,8 @@ The case added by the second review is given in the following table.
        VTREF divider alone
      - The guard withholds the figure when the reference operating point
        draws less than half the planned core current (0.5 uA). Read as the
-       current from VDD, a dead generator still draws about 1.0 uA through
-       the 1.2 MOhm divider. A ``.nodeset`` only sets the first guess, so
+       current from VDD, a dead generator still draws about 0.87 uA through
+       the 1.38 MOhm divider. A ``.nodeset`` only sets the first guess, so
        the reference point can also be the zero-current state. Both
        start-up rows then pass with a dead generator.
      - The bench measures the current in one PTAT core branch (not the
@@ -272,8 +289,10 @@ following table.
        CI, and the design row ``vtref_window`` (bench ``balance.sp``) in
        every ``signoff run``. The run gives no window under the bias that
        ngspice simulates (W1), which is the listed miss
-       nvtctrl_sky130:spec:vtref_window. VTREF is 581.91 mV from
-       ``nvt_vref`` (``doc/nvt_sense.md``, section 5).
+       nvtctrl_sky130:spec:vtref_window. VTREF is 568.52 mV from
+       ``nvt_vref`` (18 of 38 units), placed by the closed loop on
+       schematic (``doc/nvt_vref.md``, section 1), and the loop bench
+       prints BN at every corner: 0.124 V (sf_hot) to 0.496 V (fs_cold).
    * - R14
      - Body current of the sense cell
      - Instances without junction geometry fall back to a fixed
@@ -289,7 +308,11 @@ following table.
        and pd = ps = 2.57 um as extracted, and the window study prints
        the body current at every corner and law: 5.3 pA, 2.84 nA and
        124 nA at BN = 0.45 V and -40, 25 and 80 °C (tt). The design row
-       ``vtref_body_current`` holds it to 1 uA at every corner.
+       ``vtref_body_current`` holds it to 1 uA at every corner. Every
+       transistor of ``nvt_ptat``, ``nvt_amp`` and ``nvt_sense`` carries
+       ad, as, pd and ps (``tests/unit/sizing.test``), and the loop bench
+       prints the body current of the closed loop at every corner, at
+       most 32.9 nA (fs_hot).
    * - W1
      - The kit resistor is flat over temperature in ngspice
      - ngspice does not apply tc1 and tc2 to a resistor whose value is an
@@ -301,21 +324,82 @@ following table.
        575.70 to 588.87 mV.
      - Serious
      - Found by the window study, not by a review. The study runs both
-       bias laws, and VTREF is placed halfway between the edges of the
-       empty window, inside the declared law's window.
+       bias laws. VTREF is placed by the closed loop on schematic so that
+       the two hot ends have the same loop gain, and lies under the lower
+       edge of both windows.
      - ``make window``, and the ``vtref_window`` row at every corner.
      - Open: listed as nvtctrl_sky130:spec:vtref_window. The PTAT
-       reference and the amplifier (not built yet) must be designed for
-       both laws.
+       reference on schematic rises 1.50 times from -40 to 80 °C under the
+       simulated law. The loop has not been run under the declared law.
    * - W2
      - The VTREF divider's mismatch is larger than the amplifier's
        offset budget
      - Each 0.35 x 4.96 um xhigh_po unit has a mismatch sigma of 3.5 %,
-       and sixty samples of ``nvt_vref`` give a VTREF sigma of 3.86 mV,
-       which moves BN by about 15 mV per sigma.
+       and sixty samples of ``nvt_vref`` give a VTREF sigma of 3.19 mV,
+       which moves BN by about 12 mV per sigma.
      - Moderate
      - Found by a Monte Carlo run of the divider, not by a review. A
        sigma near 1 mV needs units about four times wider (about sixteen
        times the area).
      - Monte Carlo of ``nvt_vref`` (``doc/nvt_vref.md``, section 3).
      - Open, for the generator's offset and window budget.
+
+5 Findings from the loop study
+==============================
+
+The loop study of the first review (Design review of the architecture,
+section 5), run with kit transistors and ideal bias before the
+generator's schematic was written, found three more cases. The runs that now cover them on the
+``nvtctrl`` schematic are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 30 8 25 16 16
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R15
+     - Lowest margin at fs, -40 °C
+     - Slow NMOS and cold push BN up, where the sense device's body path
+       gain is largest, and a 2 uA second stage left 60.7°.
+     - Moderate
+     - Second stage sized for about 65° at the worst corner on the
+       schematic.
+     - Loop bench at all 11 corners, schematic and extracted.
+     - Built on schematic: with the PMOS second stage and Cm = 4 pF the
+       margin is 74.18° to 79.11°, lowest at ff_cold (74.18°) and
+       fs_cold (74.98°). The extracted runs wait for the layouts.
+   * - R16
+     - Systematic offset of an NMOS second stage moves with the corner
+     - The first stage absorbs the difference between the mirror diode
+       and the NMOS output device's VGS, which leaves -0.7 to +6.1 mV of
+       V(VS) - V(VTREF) across the corners.
+     - Serious
+     - Hold the systematic part within 1 mV at every corner.
+     - V(VS) - V(VTREF) per corner in the loop bench, and the spread
+       command.
+     - Built on schematic: a PMOS common-source second stage of twelve
+       mirror units at the mirror's current density gives -0.042 to
+       +0.035 mV over the 11 corners (stretch row
+       ``systematic_offset``). Its 1.03 pF of gate capacitance on the
+       first stage's output is paid for with Cm = 4 pF. The spread
+       command is not built yet.
+   * - R17
+     - Output device leaves saturation at the fastest hot corner
+     - At sf, 80 °C BN settles at 87 mV and the DC loop gain falls from
+       58.5 dB to 33 dB.
+     - Moderate
+     - The window's low end is set by the output device's saturation
+       (about 0.12 V), and the DC loop gain is printed at every corner.
+     - Window study and loop bench.
+     - Built on schematic: at VTREF = 581.91 mV BN fell to 0.068 V at
+       sf_hot and the loop gain to 39 dB, so VTREF moved to 568.52 mV.
+       BN is now 0.124 V there, and the loop gain 55.55 dB (sf_hot) and
+       55.83 dB (fs_hot, where the sense well's junction loads BN)
+       against a target of 60 dB. Listed with the window as
+       nvtctrl_sky130:spec:vtref_window.

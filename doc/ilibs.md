@@ -242,21 +242,25 @@ A request is refused, with the reason printed, when any of the following holds: 
 
 ## 6 Sizing requests
 
-A block's request is a Tcl file that names the kit and lists its devices with the options of `ilibs size` (`kit sky130`, then `device NAME DEVICE --id ... --l ... --ic ...`). It is read in a safe interpreter, so it can hold nothing but these two commands. `make` runs `ilibs size --request blocks/nvtctrl/sizing.tcl` on the committed tables, with no simulation. Its output, at tt and 25 °C, is given in the following table. The VGS span runs over the five corners and five stored temperatures at the same W and L.
+A block's request is a Tcl file that names the kit and lists its devices with the options of `ilibs size` (`kit sky130`, then `device NAME DEVICE --id ... --l ... --w ...`). It is read in a safe interpreter, so it can hold nothing but these two commands. `make` runs `ilibs size --request blocks/nvtctrl/sizing.tcl` on the committed tables, with no simulation. Its output, at tt and 25 °C, is given in the following table. The VGS span runs over the five corners and five stored temperatures at the same W and L.
 
 | Device | Model | ID (uA) | W (um) | L (um) | IC | VGS (mV) | gm/ID (1/V) | gmb/gm | sigma(Vos) (mV) | VGS span (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ptat_n1 | nfet_01v8 | 0.5 | 8.000 | 2 | 0.0874 | 530.5 | 22.87 | 0.248 | 1.383 | 457 to 614 |
-| ptat_n2_unit | nfet_01v8 | 0.0625 | 8.000 | 2 | 0.0109 | 443.1 | 24.65 | 0.260 | 1.382 | 415 to 543 (10 refused) |
-| ptat_p | pfet_01v8_lvt | 0.5 | 1.230 | 4 | 5.0 | 707.6 | 7.04 | 0.206 | 6.203 | 506 to 922 |
-| sense | nfet_01v8 | 1.25 | 1.502 | 4 | 2.5 | 719.1 | 11.25 | 0.236 | 1.865 | 668 to 777 |
-| amp_in | nfet_01v8_lvt | 0.25 | 20.431 | 1 | 0.015 | 349.4 | 27.06 | 0.196 | 1.851 | 267 to 442 |
-| amp_mirror | pfet_01v8_lvt | 0.25 | 6.500 | 4 | 0.430 | 508.0 | 14.78 | 0.256 | 2.317 | 271 to 763 |
-| amp_tail | nfet_01v8_lvt | 0.5 | 0.879 | 4 | 3.0 | 580.7 | 12.47 | 0.205 | 4.298 | 529 to 640 |
-| amp_cs | nfet_01v8_lvt | 2 | 4.264 | 1 | 0.587 | 502.8 | 20.00 | 0.184 | 3.619 | 440 to 577 |
-| amp_load | pfet_01v8_lvt | 2 | 4.679 | 4 | 5.0 | 735.0 | 7.08 | 0.199 | 2.553 | 540 to 942 |
+| ptat_n1 | nfet_01v8 | 0.500 | 8.000 | 2.000 | 0.0874 | 530.5 | 22.87 | 0.248 | 1.383 | 457 to 614 |
+| ptat_n2 | nfet_01v8 | 0.062 | 8.000 | 2.000 | 0.0109 | 460.8 | 24.92 | 0.249 | 1.382 | 433 to 560 (10 refused) |
+| ptat_p | pfet_01v8_lvt | 0.250 | 1.000 | 4.000 | 3.0783 | 640.3 | 8.40 | 0.223 | 7.152 | 425 to 869 |
+| start_pull | pfet_01v8 | 0.300 | 0.420 | 4.000 | 4.1356 | 1188.9 | 6.55 | 0.226 | 6.914 | 1080 to 1303 |
+| start_sense | nfet_01v8 | 0.300 | 1.000 | 1.000 | 0.4343 | 596.4 | 19.59 | 0.232 | 7.281 | 521 to 686 |
+| start_kick | nfet_01v8 | 6.500 | 1.000 | 1.000 | 9.4105 | 827.4 | 7.97 | 0.227 | 7.303 | 775 to 883 |
+| out_sense | pfet_01v8_lvt | 0.250 | 1.000 | 4.000 | 3.0783 | 640.3 | 8.40 | 0.223 | 7.152 | 425 to 869 |
+| out_tail | nfet_01v8 | 0.500 | 8.000 | 2.000 | 0.0874 | 530.5 | 22.87 | 0.248 | 1.383 | 457 to 614 |
+| out_stage | nfet_01v8 | 0.500 | 8.000 | 2.000 | 0.0874 | 530.5 | 22.87 | 0.248 | 1.383 | 457 to 614 |
+| sense | nfet_01v8 | 0.312 | 1.000 | 4.000 | 0.9606 | 576.6 | 15.52 | 0.270 | 2.711 | 518 to 643 |
+| amp_in | nfet_01v8_lvt | 0.250 | 40.000 | 4.000 | 0.0452 | 376.4 | 27.55 | 0.192 | 0.603 | 302 to 461 |
+| amp_mirror | pfet_01v8_lvt | 0.250 | 8.000 | 4.000 | 0.3454 | 495.6 | 15.38 | 0.258 | 2.056 | 256 to 753 |
+| amp_cs | pfet_01v8_lvt | 0.250 | 8.000 | 4.000 | 0.3454 | 495.6 | 15.38 | 0.258 | 2.056 | 256 to 753 |
 
-The PTAT core's eight-unit device is listed as one W = 8 um unit at an eighth of the branch current, so its row holds the ratio exactly. At 55 and 80 °C that unit falls below IC = 0.01 (0.0090 at tt, 80 °C), the bottom of the stored grid, so those ten points are refused. The differences from the plan (ILIBS Architecture, sections 5.1 to 5.3) are the following. The sense device at IC = 2.5 needs W = 1.50 um at L = 4 um, while the landed `nvt_sense` holds four W = 1 um units, which the tables put at IC = 0.96, VGS = 651.9 mV and gmb/gm = 0.233 per unit at 0.3125 uA (`ilibs size sky130 nfet_01v8 --id 0.3125e-6 --l 4 --w 1`, against 650.95 mV from the sense bench on the extracted cell). The plan's IC of 2 to 3 for that cell matches the kit card's Ispec_sq, which is 2.5 times lower than the stored one (section 4.1). The input pair reaches W/L = 20 at IC = 0.015 and L = 1 um, because W/L = 64 would put it below the stored IC of 0.01. The second stage reaches gm/ID = 20 /V (gm = 40 uS at 2 uA), not the planned 60 uS, because nfet_01v8_lvt reaches at most 27.6 /V at 25 °C and L = 1 um, at IC = 0.01. The PMOS rows moved most with the main-channel fit: pfet_01v8_lvt's Ispec_sq is about 3 times the earlier figure, so IC = 5 now asks for a third of the width and lies deeper in strong inversion (gm/ID 7.0 /V against 9.9 /V before). The amplifier's sizing revisits these IC targets when it is built.
+Every row gives the drawn W of one unit, and a device drawn as several equal units is listed once at its share of the current (`doc/nvtctrl_sky130.md`, section 3). The PTAT core's N2 unit falls below IC = 0.01 at 55 and 80 °C, the bottom of the stored grid, so those ten points of its span are refused. The start-up rows are sized at the currents of the zero-current state, and start_pull is the only block device of the regular-threshold pfet_01v8. The sense row is one of the four W = 1 um units of the landed `nvt_sense`, at IC = 0.96, where the plan asked for IC 2 to 3 against the kit card's lower Ispec_sq (section 4.1). The input pair runs at W/L = 10 and L = 4 um, IC = 0.045, where the plan asked for W/L near 64, which would put it below the stored IC of 0.01. The second stage is a pfet_01v8_lvt at the mirror's current density, not the planned nfet_01v8_lvt, for the systematic offset. The tool's predictions at the operating point of the top schematic are set beside its `.op` in section 6 of the generator's datasheet, and all ten compared rows lie within the proof's tolerances.
 
 ## 7 Proof
 

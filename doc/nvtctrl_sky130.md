@@ -1,0 +1,170 @@
+# nvtctrl: threshold-compensation body-bias generator (SKY130)
+
+## 1 Design
+
+A PTAT current biases the diode-connected sense NMOS `nvt_sense`, whose source is at VSS and whose body is the isolated p-well strap BN. A two-stage Miller amplifier compares the sense voltage VS with VTREF from the divider `nvt_vref` and drives BNDRV. When VS lies above VTREF (slow NMOS, cold), BNDRV rises, forward biases the well, lowers the threshold and pulls VS back to VTREF. The level above joins BNDRV and BN at the compensated wells, which every bench models as a 10 pF load on BN with a 0 V source or the probe between the two pins.
+
+The generator is written on schematic in this release. Its cells are listed in `signoff/nvtctrl_sky130.design.toml` with no layout, so that signoff holds the specification's rows to the schematic (items ROW/schematic). The layouts of `nvt_ptat`, `nvt_amp` and the top cell follow, and `signoff/pending` lists them.
+
+The ports of `nvtctrl` are given in the following table.
+
+| Port | Function |
+|---|---|
+| VDD, VSS | 1.2 V supply and ground |
+| BNDRV | Amplifier output |
+| BN | Sense-well strap and body of the sense NMOS |
+| VS | Sense voltage, the VGS of the sense cell |
+| VTREF | Reference of the loop, 18/38 of VDD |
+
+The sub-blocks are given in the following table.
+
+| Instance | Cell | Circuit |
+|---|---|---|
+| Xptat | `nvt_ptat` | Delta-VGS/R reference with start-up branch and output mirrors |
+| Xsense | `nvt_sense` | Four nfet_01v8 units, W = 1 um, L = 4 um, in the isolated well |
+| Xvref | `nvt_vref` | 38 xhigh_po units, tap after 20 from VDD (568.5 mV) |
+| Xamp | `nvt_amp` | NMOS-lvt pair, PMOS-lvt mirror, PMOS-lvt common-source second stage, four `nvt_cm` cells as Cm |
+
+## 2 Circuits
+
+### 2.1 PTAT reference
+
+N1 (one nfet_01v8 unit, W = 8 um, L = 2 um) is diode-connected and N2 (eight such units) has its source on R, four xhigh_po units of l = 4.96 um in series (145.5 kOhm at tt). A pfet_01v8_lvt mirror of two units per branch (W = 1 um, L = 4 um) closes the loop, with the diode on N2's side. N2's body is on VSS, about 70 mV below its source. The core runs in weak inversion (IC 0.08 in N1 and 0.01 in each N2 unit) at 0.48 uA per branch at tt, 25 °C.
+
+Five PMOS units copy 2.5 times the branch current into VS. One NMOS unit like N1 sinks the amplifier's tail current, and six sink the second stage's current. The tail and second-stage sinks run with 0.2 V and 0.12 to 0.5 V across them against N1's 0.53 V, so they carry 0.94 and 5.77 times the branch current at tt, 25 °C.
+
+The start-up branch is a pfet_01v8 (W = 0.42 um, L = 4 um) from VDD to node SU with its gate on N1's gate NG, an nfet_01v8 from SU to VSS with its gate on NG, and an nfet_01v8 kick device from the PMOS gate line to VSS with its gate on SU. In the zero-current state NG is at VSS, the pull-up lifts SU to VDD and the kick device pulls the PMOS gates down with 6.6 uA. Once the core runs, NG holds SU at 0.13 mV and the pull-up sees 0.67 V of gate drive, which the regular-threshold device turns into 0.24 nA. The pfet_01v8 is used here only for its high threshold.
+
+### 2.2 Amplifier
+
+The first stage is an nfet_01v8_lvt pair (W = 40 um, L = 4 um, IC 0.04) with a pfet_01v8_lvt mirror (W = 8 um, L = 4 um, IC 0.31). VS drives the device on the mirror's output side, the overall non-inverting input, because the second stage inverts.
+
+The second stage is a common-source pfet_01v8_lvt of twelve mirror units, whose gate is the first stage's output, loaded by the six NMOS sinks of `nvt_ptat`. Each unit carries the mirror's current density, so in balance the output side of the first stage sits at the mirror diode's voltage at every corner, both input devices see the same drain voltage, and the systematic part of V(VS) - V(VTREF) stays under 0.05 mV (section 4). An NMOS common-source stage would need the first stage to absorb the difference between the mirror diode and that device's VGS, 0.19 to 0.38 V, which with the first stage's gain of about 100 leaves several millivolts that move with the corner.
+
+That choice costs capacitance. The twelve second-stage units load the first stage's output with 1.03 pF of gate capacitance (86 fF each at tt, 25 °C), which puts the second pole near the crossing with Cm = 1 pF. Cm is therefore four `nvt_cm` cells in parallel (4 pF, each cell four 0.25 pF MiM units, about 1,950 um^2 of MiM in all), with no series resistor. The loop crosses at 49 to 85 kHz, where the plan's 1 pF crossed near 300 kHz, and the second stage's 2.8 uA at tt, 25 °C gives gm6 = 43 uS.
+
+### 2.3 VTREF
+
+VTREF is placed by the closed loop on schematic. The window study of the sense cell finds no VTREF that keeps every corner's BN between 0.10 V and 0.45 V under the bias that ngspice simulates (`doc/nvt_sense.md`, section 5), and the closed loop shows the same. At 581.91 mV (16 of 33 units) BN fell to 0.068 V at sf_hot, where the second stage's NMOS sink leaves saturation and the DC loop gain drops to 39 dB. At 568.52 mV (18 of 38 units) the loop gain is the same at both hot ends (55.5 and 55.8 dB), and BN reaches 0.496 V at fs_cold, where the junction draws 0.02 nA (`doc/nvt_vref.md`, section 1).
+
+## 3 Sizing
+
+Every transistor takes its W and L from one row of `blocks/nvtctrl/sizing.tcl`, and `make` prints the rows' table from the committed tables. An instance is named after its row, alone or followed by _N for one of several equal units, and carries the junction geometry that a single-finger unit with 0.285 um of diffusion beyond the gate draws (ad = as = 0.285 W, pd = ps = 2 (W + 0.285)), with no m=. `tests/unit/sizing.test` fails when an instance has no row, another device, another W or L, a missing or zero junction figure or an m=, when a row has no W, or when a row is used by no instance.
+
+The rows are given in the following table, as `make sizing` prints them (currents of one unit at tt, 25 °C).
+
+| Row | Device | Units | ID (uA) | W (um) | L (um) | IC | VGS (mV) | gm/ID (1/V) |
+|---|---|---|---|---|---|---|---|---|
+| ptat_n1 | nfet_01v8 | 1 | 0.500 | 8 | 2 | 0.087 | 530.5 | 22.87 |
+| ptat_n2 | nfet_01v8 | 8 | 0.0625 | 8 | 2 | 0.011 | 460.8 | 24.92 |
+| ptat_p | pfet_01v8_lvt | 4 | 0.250 | 1 | 4 | 3.08 | 640.3 | 8.40 |
+| start_pull | pfet_01v8 | 1 | 0.300 | 0.42 | 4 | 4.14 | 1188.9 | 6.55 |
+| start_sense | nfet_01v8 | 1 | 0.300 | 1 | 1 | 0.43 | 596.4 | 19.59 |
+| start_kick | nfet_01v8 | 1 | 6.500 | 1 | 1 | 9.41 | 827.4 | 7.97 |
+| out_sense | pfet_01v8_lvt | 5 | 0.250 | 1 | 4 | 3.08 | 640.3 | 8.40 |
+| out_tail | nfet_01v8 | 1 | 0.500 | 8 | 2 | 0.087 | 530.5 | 22.87 |
+| out_stage | nfet_01v8 | 6 | 0.500 | 8 | 2 | 0.087 | 530.5 | 22.87 |
+| sense | nfet_01v8 | 4 | 0.3125 | 1 | 4 | 0.96 | 576.6 | 15.52 |
+| amp_in | nfet_01v8_lvt | 2 | 0.250 | 40 | 4 | 0.045 | 376.4 | 27.55 |
+| amp_mirror | pfet_01v8_lvt | 2 | 0.250 | 8 | 4 | 0.35 | 495.6 | 15.38 |
+| amp_cs | pfet_01v8_lvt | 12 | 0.250 | 8 | 4 | 0.35 | 495.6 | 15.38 |
+
+The start-up rows are sized at the currents of the zero-current state. Rows ptat_n2, sense and amp_in are requested at the VSB that they see in the loop (0.07, -0.3 and 0.2 V).
+
+## 4 Loop
+
+The loop bench `blocks/nvtctrl/benches/loop.sp` breaks the loop between BNDRV and BN with a Tian probe: a series voltage source and a current source into BNDRV, driven in two AC runs, from which the return ratio follows by Middlebrook's double injection. It prints the margin at the crossing (pm_deg), the crossing (ugf_hz), the loop gain at 1 mHz (loop_gain_db), the supply current (idd_ua), V(VS) - V(VTREF) (vos_mv), BN (bn_v), the tail's VDS (tail_mv) and its margin above 4 UT + 20 mV (tail_margin_mv), and the sense well's body current (body_na).
+
+The figures on the schematic at the 11 corners are given in the following table. They were made by `make loop` at commit fc6beb2.
+
+| Corner | Margin (°) | Crossing (kHz) | Loop gain (dB) | Supply (uA) | V(VS) - V(VTREF) (mV) | BN (V) | Tail VDS (mV) | Body (nA) |
+|---|---|---|---|---|---|---|---|---|
+| tt_room | 76.71 | 64.5 | 65.79 | 6.23 | 0.000 | 0.317 | 195.3 | 0.051 |
+| tt_cold | 76.33 | 64.4 | 66.53 | 5.08 | 0.020 | 0.387 | 152.9 | 0.001 |
+| tt_hot | 77.33 | 63.5 | 63.96 | 7.25 | -0.015 | 0.264 | 228.7 | 1.08 |
+| ss_cold | 77.92 | 50.0 | 66.67 | 4.35 | 0.031 | 0.431 | 140.9 | 0.003 |
+| ss_hot | 79.11 | 49.1 | 64.30 | 6.25 | -0.003 | 0.311 | 217.8 | 3.62 |
+| ff_cold | 74.18 | 85.0 | 66.23 | 6.07 | 0.011 | 0.347 | 164.2 | 0.001 |
+| ff_hot | 74.98 | 84.3 | 61.89 | 8.62 | -0.029 | 0.225 | 238.8 | 0.40 |
+| sf_cold | 77.50 | 58.8 | 64.51 | 4.95 | 0.004 | 0.269 | 174.9 | 0.000 |
+| sf_hot | 78.35 | 58.2 | 55.55 | 7.05 | -0.042 | 0.124 | 250.9 | 0.027 |
+| fs_cold | 74.98 | 69.4 | 67.62 | 5.20 | 0.035 | 0.496 | 131.0 | 0.024 |
+| fs_hot | 77.05 | 64.8 | 55.83 | 7.46 | 0.007 | 0.398 | 206.4 | 32.9 |
+
+The margin is lowest at the fast-NMOS cold corners, where the crossing is highest. The tail keeps 30.6 mV (fs_cold) and 40.5 mV (ss_cold) above 4 UT + 20 mV.
+
+The DC loop gain falls at the two hot ends. At sf_hot BN is 0.124 V, and the second stage's NMOS sink works at 4.1 UT, where its output conductance is that of a weak-inversion device near the edge of saturation. At fs_hot BN is 0.398 V, and the forward-biased source junctions of the sense cell (33 nA) load BNDRV with about 1 uS. Two changes were simulated with an ideal 568 mV VTREF in throwaway decks outside the repository: a 4 uA second stage gave 55.9 dB at sf_hot and 56.9 dB at fs_hot, and a mirror and second stage twice as wide 56.1 and 54.4 dB. Neither was kept. The static error that the loop gain leaves is within the figure V(VS) - V(VTREF) of the table, at most 0.042 mV.
+
+A second simulation checks the probe. The bench `blocks/nvtctrl/benches/loop_break.sp` keeps the operating point through a 1 GH inductor between BNDRV and BN, drives BN through a 1 F capacitor and puts a second 10 pF on BNDRV. At every corner but fs_hot it agrees with the probe within 0.36 dB of loop gain and 0.1° of margin (`make loop`, the same run). At fs_hot it reads 62.57 dB against 55.83 dB, because its BNDRV does not see the sense well's junction conductance, which the probe keeps in the loop.
+
+The offset over 60 samples of the kit's mismatch at tt_room has a sigma of 1.48 mV (-2.66 to 4.89 mV), from `make loop`. The kit's cards give about 0.60 mV for the pair and 1.15 mV for the mirror referred to the input (`make sizing`, Vos column, the mirror's scaled by its gm/ID over the pair's).
+
+With Cm cut to one `nvt_cm` cell (the fault quarter_cm) the margin falls to 37.95° at ff_cold and stays under 55° at 10 of the 11 corners (signoff's fault run, before VTREF moved to 568.52 mV). `make test` prints the faulted margin at every corner from signoff's own fault run.
+
+## 5 PTAT current
+
+The bench `blocks/nvtctrl/benches/ptat.sp` runs `nvt_ptat` alone with ISENSE held at 0.57 V, ITAIL at 0.2 V and ISTAGE at 0.3 V, and prints the mean current of the two core branches (core_ua, which includes the start-up branch's nanoamperes), the three output currents and the supply current, and then the core current from a DC sweep from -40 to 80 °C. It uses only port currents, so that it can run on an extracted netlist.
+
+The currents at the 11 corners are given in the following table. They were made by `signoff sim signoff/nvtctrl_sky130.toml ptat --schematic --samples 0` at commit 032ed69.
+
+| Corner | Core (uA) | ISENSE (uA) | ITAIL (uA) | ISTAGE (uA) | Supply (uA) |
+|---|---|---|---|---|---|
+| tt_room | 0.4776 | 1.1925 | 0.4495 | 2.7560 | 2.1477 |
+| tt_cold | 0.3774 | 0.9418 | 0.3463 | 2.1315 | 1.6965 |
+| tt_hot | 0.5676 | 1.4153 | 0.5406 | 3.3090 | 2.5506 |
+| ss_cold | 0.3213 | 0.8005 | 0.2933 | 1.8056 | 1.4431 |
+| ss_hot | 0.4868 | 1.2129 | 0.4624 | 2.8309 | 2.1866 |
+| ff_cold | 0.4531 | 1.1323 | 0.4179 | 2.5711 | 2.0384 |
+| ff_hot | 0.6774 | 1.6907 | 0.6469 | 3.9591 | 3.0455 |
+| sf_cold | 0.3702 | 0.9199 | 0.3406 | 2.0964 | 1.6602 |
+| sf_hot | 0.5602 | 1.3935 | 0.5350 | 3.2745 | 2.5139 |
+| fs_cold | 0.3840 | 0.9622 | 0.3515 | 2.1632 | 1.7302 |
+| fs_hot | 0.5769 | 1.4436 | 0.5487 | 3.3586 | 2.5974 |
+
+The core current against temperature at tt is given in the following table, from the same run.
+
+| Temperature (°C) | -40 | -20 | 0 | 25 | 40 | 60 | 80 |
+|---|---|---|---|---|---|---|---|
+| Core (uA) | 0.3774 | 0.4074 | 0.4382 | 0.4776 | 0.5016 | 0.5342 | 0.5676 |
+
+The core rises 1.50 times from -40 °C to 80 °C at every process corner (1.495 to 1.515). It follows T alone, because ngspice leaves the xhigh_po resistor flat over temperature, and the plan's doubling assumed the resistor's declared coefficient. At 25 °C it is 14 % lower at ss (high resistor corner) and 20 % higher at ff (low resistor corner) than at tt.
+
+`tests/unit/ptat_hand.test` holds the tt_room figure to the hand value n UT ln 8 / R, with n = 1.513 from the tool's table (nfet_01v8, tt, 25 °C, W = 8 um, L = 2 um) and R = 145.5 kOhm from the kit's 2,000 ohm per square, the drawn squares with the model's width and length corrections, and its head resistance. The hand value is 0.556 uA against 0.478 uA simulated, a ratio of 0.859, inside the test's 20 %. The hand relation holds for a device whose body is tied to its source. N2's body is on VSS, so its body effect takes part of the 70 mV, and the simulation lies below it. The ratio of the currents at 80 °C and -40 °C is 1.504 against the hand ratio of 1.493 (T and n from the table, R flat), a ratio of 1.007, also inside 20 %.
+
+## 6 Sizing tool on the block
+
+The bench `blocks/nvtctrl/benches/devices.sp` closes the loop as the loop bench does and prints the current, VGS, VSB and gm of the first unit of every row at tt, 25 °C. `blocks/nvtctrl/devices.tcl` sets the tool's prediction at that current and VSB beside it, with the proof's tolerances of 15 mV of VGS and 10 % of gm/ID (`doc/ilibs.md`, section 7). A miss must stand on `signoff/pending`. The figures are given in the following table, made by `make devices` at commit fc6beb2.
+
+| Row | ID (uA) | VSB (mV) | IC | VGS predicted (mV) | VGS simulated (mV) | Error (mV) | gm/ID predicted (1/V) | gm/ID simulated (1/V) | Error | Verdict |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ptat_n1 | 0.4778 | 0.0 | 0.0835 | 528.53 | 528.48 | +0.04 | 22.91 | 22.94 | -0.1 % | pass |
+| ptat_n2 | 0.05964 | 69.4 | 0.0104 | 458.76 | 459.08 | -0.31 | 24.95 | 24.96 | -0.0 % | pass |
+| ptat_p | 0.2389 | 0.1 | 2.94 | 634.96 | 634.54 | +0.42 | 8.54 | 8.54 | -0.1 % | pass |
+| start_pull | 0.000244 | 0.0 | 0.0034 | | | | | | | off |
+| start_sense | 0.000245 | 0.0 | 0.0004 | | | | | | | off |
+| start_kick | 2.2e-8 | 0.0 | 3e-8 | | | | | | | off |
+| out_sense | 0.2384 | 0.1 | 2.94 | 634.70 | 634.54 | +0.16 | 8.54 | 8.55 | -0.0 % | pass |
+| out_tail | 0.4502 | 0.0 | 0.0787 | 525.93 | 528.48 | -2.55 | 22.98 | 23.11 | -0.5 % | pass |
+| out_stage | 0.4563 | 0.0 | 0.0798 | 526.51 | 528.48 | -1.97 | 22.97 | 23.08 | -0.5 % | pass |
+| sense | 0.298 | -266.4 | 0.916 | 582.43 | 581.88 | +0.55 | 15.75 | 15.78 | -0.2 % | pass |
+| amp_in | 0.2251 | 206.4 | 0.0407 | 373.78 | 375.51 | -1.73 | 27.75 | 27.73 | +0.1 % | pass |
+| amp_mirror | 0.2251 | 0.0 | 0.311 | 488.89 | 489.26 | -0.37 | 15.66 | 15.67 | -0.1 % | pass |
+| amp_cs | 0.2281 | 0.0 | 0.315 | 489.74 | 488.28 | +1.46 | 15.62 | 15.57 | +0.3 % | pass |
+
+Ten rows are compared and all pass. The start-up devices are off while the core runs, below the tables' IC of 0.01, and are not compared. The largest errors are those of the two NMOS sinks, whose drains sit at 0.2 and 0.3 V against the 0.6 V of the tables, and whose simulated VGS is higher, as drain-induced barrier lowering predicts.
+
+## 7 Design targets
+
+The issue's targets are tighter than the specification's rows and are given as stretch rows of the sign-off configuration, printed by every `signoff run` and gating nothing. They are given in the following table, from the run of section 4.
+
+| Target | Stretch row | Worst figure | Where | Status |
+|---|---|---|---|---|
+| Margin at least 65° | margin_target | 74.18° | ff_cold | Met |
+| Supply at most 10 uA | supply_target | 8.62 uA | ff_hot | Met |
+| Offset sigma at most 2.5 mV | offset_target | 1.48 mV | tt_room | Met |
+| Systematic V(VS) - V(VTREF) within 1 mV | systematic_offset | -0.042 mV | sf_hot | Met |
+| DC loop gain at least 60 dB | loop_gain | 55.55 dB | sf_hot | Missed at sf_hot and fs_hot |
+| BN from 0.12 V to 0.45 V | bn_range | 0.496 V | fs_cold | Missed at fs_cold |
+| Tail VDS at least 4 UT + 20 mV | tail_headroom | 30.6 mV above | fs_cold | Met |
+
+The two misses share one cause, the empty VTREF window, and stand in the pending row nvtctrl_sky130:spec:vtref_window.
