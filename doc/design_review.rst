@@ -159,8 +159,9 @@ R1 to R6 are serious and R7 to R12 are moderate.
      - Quarter-Cm fault.
      - Built on schematic: Cm is four ``nvt_cm`` cells (4 pF) with no
        series resistor, and the fault ``quarter_cm`` leaves one of them.
-       The margin falls to 37.95° at ff_cold and stays under 55° at 10 of
-       the 11 corners, and ``make test`` prints it at every corner.
+       The margin falls to 36.57° at ff_cold and to at most 49.53°
+       (ss_hot) elsewhere, under 55° at all 11 corners, and ``make test``
+       prints it at every corner.
    * - R8
      - Quarter-Cm fault may escape on SG13G2
      - The weaker body path (beta about 0.15) gives 78.7° nominal and

@@ -75,7 +75,7 @@ The start-up rows are sized at the currents of the zero-current state. Rows ptat
 
 The loop bench `blocks/nvtctrl/benches/loop.sp` breaks the loop between BNDRV and BN with a Tian probe: a series voltage source and a current source into BNDRV, driven in two AC runs, from which the return ratio follows by Middlebrook's double injection. It prints the margin at the crossing (pm_deg), the crossing (ugf_hz), the loop gain at 1 mHz (loop_gain_db), the supply current (idd_ua), V(VS) - V(VTREF) (vos_mv), BN (bn_v), the tail's VDS (tail_mv) and its margin above 4 UT + 20 mV (tail_margin_mv), and the sense well's body current (body_na).
 
-The figures on the schematic at the 11 corners are given in the following table. They were made by `make loop` at commit fc6beb2.
+The figures on the schematic at the 11 corners are given in the following table. They were made by `make loop` inside `make test` at commit 2cf4f9e.
 
 | Corner | Margin (°) | Crossing (kHz) | Loop gain (dB) | Supply (uA) | V(VS) - V(VTREF) (mV) | BN (V) | Tail VDS (mV) | Body (nA) |
 |---|---|---|---|---|---|---|---|---|
@@ -99,7 +99,11 @@ A second simulation checks the probe. The bench `blocks/nvtctrl/benches/loop_bre
 
 The offset over 60 samples of the kit's mismatch at tt_room has a sigma of 1.48 mV (-2.66 to 4.89 mV), from `make loop`. The kit's cards give about 0.60 mV for the pair and 1.15 mV for the mirror referred to the input (`make sizing`, Vos column, the mirror's scaled by its gm/ID over the pair's).
 
-With Cm cut to one `nvt_cm` cell (the fault quarter_cm) the margin falls to 37.95° at ff_cold and stays under 55° at 10 of the 11 corners (signoff's fault run, before VTREF moved to 568.52 mV). `make test` prints the faulted margin at every corner from signoff's own fault run.
+With Cm cut to one `nvt_cm` cell (the fault quarter_cm) the margin falls under 55° at every corner. The figures are given in the following table, from the fault run of `signoff run` inside `make test` at commit 2cf4f9e, which prints them at every corner.
+
+| Corner | tt_room | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | sf_hot | fs_cold | fs_hot |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| Margin, quarter Cm (°) | 42.75 | 42.33 | 43.79 | 47.29 | 49.53 | 36.57 | 37.53 | 45.41 | 46.79 | 39.08 | 43.63 |
 
 ## 5 PTAT current
 
@@ -133,29 +137,29 @@ The core rises 1.50 times from -40 °C to 80 °C at every process corner (1.495 
 
 ## 6 Sizing tool on the block
 
-The bench `blocks/nvtctrl/benches/devices.sp` closes the loop as the loop bench does and prints the current, VGS, VSB and gm of the first unit of every row at tt, 25 °C. `blocks/nvtctrl/devices.tcl` sets the tool's prediction at that current and VSB beside it, with the proof's tolerances of 15 mV of VGS and 10 % of gm/ID (`doc/ilibs.md`, section 7). A miss must stand on `signoff/pending`. The figures are given in the following table, made by `make devices` at commit fc6beb2.
+The bench `blocks/nvtctrl/benches/devices.sp` closes the loop as the loop bench does and prints the current, VGS, VSB and gm of the first unit of every row at tt, 25 °C. `blocks/nvtctrl/devices.tcl` sets the tool's prediction at that current and VSB beside it, with the proof's tolerances of 15 mV of VGS and 10 % of gm/ID (`doc/ilibs.md`, section 7). A miss must stand on `signoff/pending`. The figures are given in the following table, made by `make devices` inside `make test` at commit 2cf4f9e.
 
-| Row | ID (uA) | VSB (mV) | IC | VGS predicted (mV) | VGS simulated (mV) | Error (mV) | gm/ID predicted (1/V) | gm/ID simulated (1/V) | Error | Verdict |
-|---|---|---|---|---|---|---|---|---|---|---|
-| ptat_n1 | 0.4778 | 0.0 | 0.0835 | 528.53 | 528.48 | +0.04 | 22.91 | 22.94 | -0.1 % | pass |
-| ptat_n2 | 0.05964 | 69.4 | 0.0104 | 458.76 | 459.08 | -0.31 | 24.95 | 24.96 | -0.0 % | pass |
-| ptat_p | 0.2389 | 0.1 | 2.94 | 634.96 | 634.54 | +0.42 | 8.54 | 8.54 | -0.1 % | pass |
-| start_pull | 0.000244 | 0.0 | 0.0034 | | | | | | | off |
-| start_sense | 0.000245 | 0.0 | 0.0004 | | | | | | | off |
-| start_kick | 2.2e-8 | 0.0 | 3e-8 | | | | | | | off |
-| out_sense | 0.2384 | 0.1 | 2.94 | 634.70 | 634.54 | +0.16 | 8.54 | 8.55 | -0.0 % | pass |
-| out_tail | 0.4502 | 0.0 | 0.0787 | 525.93 | 528.48 | -2.55 | 22.98 | 23.11 | -0.5 % | pass |
-| out_stage | 0.4563 | 0.0 | 0.0798 | 526.51 | 528.48 | -1.97 | 22.97 | 23.08 | -0.5 % | pass |
-| sense | 0.298 | -266.4 | 0.916 | 582.43 | 581.88 | +0.55 | 15.75 | 15.78 | -0.2 % | pass |
-| amp_in | 0.2251 | 206.4 | 0.0407 | 373.78 | 375.51 | -1.73 | 27.75 | 27.73 | +0.1 % | pass |
-| amp_mirror | 0.2251 | 0.0 | 0.311 | 488.89 | 489.26 | -0.37 | 15.66 | 15.67 | -0.1 % | pass |
-| amp_cs | 0.2281 | 0.0 | 0.315 | 489.74 | 488.28 | +1.46 | 15.62 | 15.57 | +0.3 % | pass |
+| Row | Device | ID (uA) | VSB (mV) | IC | VGS predicted (mV) | VGS simulated (mV) | VGS error (mV) | gm/ID predicted (1/V) | gm/ID simulated (1/V) | gm/ID error | Verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ptat_n1 | nfet_01v8 | 0.4778 | 0.0 | 0.0835 | 528.53 | 528.48 | +0.04 | 22.91 | 22.94 | -0.1 % | pass |
+| ptat_n2 | nfet_01v8 | 0.05964 | 69.4 | 0.0104 | 458.76 | 459.08 | -0.31 | 24.95 | 24.96 | -0.0 % | pass |
+| ptat_p | pfet_01v8_lvt | 0.2389 | 0.1 | 2.94 | 634.96 | 634.54 | +0.42 | 8.54 | 8.54 | -0.1 % | pass |
+| start_pull | pfet_01v8 | 0.0002439 | 0.0 | 0.00336 |  |  |  |  |  |  | off |
+| start_sense | nfet_01v8 | 0.0002451 | 0.0 | 0.000355 |  |  |  |  |  |  | off |
+| start_kick | nfet_01v8 | 2.246e-08 | 0.0 | 3.25e-8 |  |  |  |  |  |  | off |
+| out_sense | pfet_01v8_lvt | 0.2385 | 0.1 | 2.94 | 634.76 | 634.54 | +0.22 | 8.54 | 8.55 | -0.0 % | pass |
+| out_tail | nfet_01v8 | 0.4489 | 0.0 | 0.0785 | 525.81 | 528.48 | -2.67 | 22.99 | 23.11 | -0.5 % | pass |
+| out_stage | nfet_01v8 | 0.4608 | 0.0 | 0.0806 | 526.94 | 528.48 | -1.54 | 22.95 | 23.05 | -0.4 % | pass |
+| sense | nfet_01v8 | 0.2981 | -316.5 | 0.916 | 569.06 | 568.49 | +0.57 | 15.68 | 15.71 | -0.2 % | pass |
+| amp_in | nfet_01v8_lvt | 0.2245 | 195.3 | 0.0406 | 371.56 | 373.20 | -1.64 | 27.74 | 27.73 | +0.0 % | pass |
+| amp_mirror | pfet_01v8_lvt | 0.2245 | 0.0 | 0.31 | 488.71 | 489.07 | -0.37 | 15.66 | 15.68 | -0.1 % | pass |
+| amp_cs | pfet_01v8_lvt | 0.2304 | 0.0 | 0.318 | 490.38 | 489.11 | +1.27 | 15.60 | 15.56 | +0.2 % | pass |
 
-Ten rows are compared and all pass. The start-up devices are off while the core runs, below the tables' IC of 0.01, and are not compared. The largest errors are those of the two NMOS sinks, whose drains sit at 0.2 and 0.3 V against the 0.6 V of the tables, and whose simulated VGS is higher, as drain-induced barrier lowering predicts.
+Ten rows are compared and all pass. The start-up devices are off while the core runs, below the tables' IC of 0.01, and are not compared. The largest errors are those of the two NMOS sinks (-2.67 mV), whose drains sit at 0.20 and 0.32 V against the 0.6 V of the tables, and whose simulated VGS is higher, as drain-induced barrier lowering predicts.
 
 ## 7 Design targets
 
-The issue's targets are tighter than the specification's rows and are given as stretch rows of the sign-off configuration, printed by every `signoff run` and gating nothing. They are given in the following table, from the run of section 4.
+The design targets of this release are tighter than the specification's rows and are given as stretch rows of the sign-off configuration, printed by every `signoff run` and gating nothing. They are given in the following table, from the run of section 4.
 
 | Target | Stretch row | Worst figure | Where | Status |
 |---|---|---|---|---|
