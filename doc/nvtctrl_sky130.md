@@ -93,7 +93,7 @@ The figures on the schematic at the 11 corners are given in the following table.
 
 The margin is lowest at the fast-NMOS cold corners, where the crossing is highest. The tail keeps 30.6 mV (fs_cold) and 40.5 mV (ss_cold) above 4 UT + 20 mV.
 
-The DC loop gain falls at the two hot ends. At sf_hot BN is 0.124 V, and the second stage's NMOS sink works at 4.1 UT, where its output conductance is that of a weak-inversion device near the edge of saturation. At fs_hot BN is 0.398 V, and the forward-biased source junctions of the sense cell (33 nA) load BNDRV with about 1 uS. Two changes were simulated with an ideal 568 mV VTREF in throwaway decks outside the repository: a 4 uA second stage gave 55.9 dB at sf_hot and 56.9 dB at fs_hot, and a mirror and second stage twice as wide 56.1 and 54.4 dB. Neither was kept. The static error that the loop gain leaves is within the figure V(VS) - V(VTREF) of the table, at most 0.042 mV.
+The DC loop gain falls at the two hot ends. At sf_hot BN is 0.124 V, and the second stage's NMOS sink works at 4.1 UT, where its output conductance is that of a weak-inversion device near the edge of saturation. At fs_hot BN is 0.398 V, and the forward-biased source junctions of the sense cell (33 nA) load BNDRV with about 1 uS. Two changes were simulated with an ideal 568 mV VTREF in throwaway decks outside the repository: a 4 uA second stage gave 55.9 dB at sf_hot and 56.9 dB at fs_hot, and a mirror and second stage twice as wide 56.1 and 54.4 dB. Neither was kept. A third change, simulated the same way, put an nfet_01v8_lvt cascode (W = 40 um, L = 4 um) on each input device with its gate on an ideal 726 mV source, the voltage of a divider tap at 23/38 of VDD. It raised the loop gain to 65.6 dB at sf_hot and 60.8 dB at fs_hot with the margin unchanged within 2°. Its operating point at fs_cold, however, came out at BN = 0.84 V with 18.9 uA from VDD, where the sense cell's drain junction feeds VS, and a .nodeset on BN did not move it. A transient started from that point returns to BN = 0.496 V within 200 us, so the point is not a stable state, but the loop bench would report it. The cascode was not kept. The static error that the loop gain leaves is within the figure V(VS) - V(VTREF) of the table, at most 0.042 mV.
 
 A second simulation checks the probe. The bench `blocks/nvtctrl/benches/loop_break.sp` keeps the operating point through a 1 GH inductor between BNDRV and BN, drives BN through a 1 F capacitor and puts a second 10 pF on BNDRV. At every corner but fs_hot it agrees with the probe within 0.36 dB of loop gain and 0.1° of margin (`make loop`, the same run). At fs_hot it reads 62.57 dB against 55.83 dB, because its BNDRV does not see the sense well's junction conductance, which the probe keeps in the loop.
 
