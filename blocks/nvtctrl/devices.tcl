@@ -88,20 +88,16 @@ proc devices::measured {values names path} {
     return $values
 }
 
-# Rows of the form ilibs:nvtctrl:op_ROW in the pending list
+# Rows of the form ilibs:nvtctrl:op_ROW in the pending list, read as the
+# proof reads its own rows
 proc devices::listed {path} {
-    variable prefix
-    if {![file isfile $path] || ![file readable $path]} {
-        error "devices: pending list $path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
     set names {}
-    set pattern "^[string map {: \\:} $prefix](\[a-z0-9_\]+)\\s"
-    foreach line [split $text \n] {
-        if {[regexp $pattern $line -> name]} {
-            lappend names $name
+    if {[catch {ilibs::prove::listed [dict create name nvtctrl] $path} rows]} {
+        error "devices: [regsub {^ilibs: } $rows {}]"
+    }
+    foreach name $rows {
+        if {[regexp {^op_(.+)$} $name -> row]} {
+            lappend names $row
         }
     }
     return $names
