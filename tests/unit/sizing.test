@@ -93,6 +93,17 @@ proc row_of {name rows} {
 # Check
 # ------------------------------------------------------------------
 
+# Junction area (um^2) or perimeter (um) of a single-finger unit whose
+# source and drain each end 0.285 um past the gate, as the nfet leaf
+# with tied end dummies draws them
+proc drawn_junction {key width} {
+    set extension 0.285
+    if {$key in {ad as}} {
+        return [expr {$extension * $width}]
+    }
+    return [expr {2 * ($width + $extension)}]
+}
+
 # One line per disagreement between a request and a schematic folder
 proc check {request_path folder} {
     set request [ilibs::request::read $request_path]
@@ -161,6 +172,12 @@ proc check {request_path folder} {
                 lappend problems "no $key"
             } elseif {![string is double -strict [set value [dict get $parameters $key]]] || !($value > 0)} {
                 lappend problems "$key=$value is not a positive number"
+            } elseif {[dict exists $options w]} {
+                set drawn [drawn_junction $key [dict get $options w]]
+                if {abs($value - $drawn) > 1e-3} {
+                    lappend problems [format "%s=%s where a unit of W = %s draws %.4g" \
+                                          $key $value [dict get $options w] $drawn]
+                }
             }
         }
         if {[dict exists $parameters m]} {
@@ -218,6 +235,10 @@ test no-ad {ad missing from a continuation line} -body {
 test zero-pd {a zero perimeter} -body {
     case request.tcl zero_pd
 } -result {cell amp instance Xload row load: pd=0 is not a positive number}
+
+test stale-ad {a drain area 0.002 um^2 off the unit's drawn area} -body {
+    case request.tcl stale_ad
+} -result {cell amp instance Xpair_2 row pair: ad=1.142 where a unit of W = 4 draws 1.14}
 
 test m2 {a multiplier} -body {
     case request.tcl m2

@@ -49,7 +49,7 @@ VTREF is placed by the closed loop on schematic. The window study of the sense c
 
 ## 3 Sizing
 
-Every transistor takes its W and L from one row of `blocks/nvtctrl/sizing.tcl`, and `make` prints the rows' table from the committed tables. An instance is named after its row, alone or followed by _N for one of several equal units, and carries the junction geometry that a single-finger unit with 0.285 um of diffusion beyond the gate draws (ad = as = 0.285 W, pd = ps = 2 (W + 0.285)), with no m=. `tests/unit/sizing.test` fails when an instance has no row, another device, another W or L, a missing or zero junction figure or an m=, when a row has no W, or when a row is used by no instance.
+Every transistor takes its W and L from one row of `blocks/nvtctrl/sizing.tcl`, and `make` prints the rows' table from the committed tables. An instance is named after its row, alone or followed by _N for one of several equal units, and carries the junction geometry that a single-finger unit with 0.285 um of diffusion beyond the gate draws (ad = as = 0.285 W, pd = ps = 2 (W + 0.285)), with no m=. `tests/unit/sizing.test` fails when an instance has no row, another device, another W or L, a missing junction figure or one that differs from the drawn unit's, or an m=, when a row has no W, or when a row is used by no instance.
 
 The rows are given in the following table, as `make sizing` prints them (currents of one unit at tt, 25 °C).
 
