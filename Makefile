@@ -11,7 +11,7 @@ CONFIGS    := signoff/nvtctrl_sky130.toml
 STUDY_CORNERS := tt ss ff sf fs
 SENSE_BODY    := $(foreach c,$(STUDY_CORNERS),build/study/sense_body_$(c)/sense_body.log)
 
-.PHONY: all sizing layout guard-ring characterise sense-body-sg13g2 window vref loop devices test clean
+.PHONY: all sizing layout guard-ring characterise sense-body-sg13g2 window vref loop startup spread devices test clean
 
 all: sizing layout
 
@@ -77,6 +77,37 @@ loop:
 	for figure in $(LOOP_FIGURES); do tclsh blocks/nvtctrl/corners.tcl loop.$$figure --out $(LOOP)/probe || exit 1; done
 	for figure in pm_deg ugf_hz loop_gain_db; do tclsh blocks/nvtctrl/corners.tcl loop_break.$$figure --out $(LOOP)/break || exit 1; done
 	grep -h 'mismatch' $(LOOP)/offset.txt
+
+# start-up of the nvtctrl schematic at the 11 corners, after the supply
+# ramp and from the zero-current state. A corner whose running point is
+# dead prints the bench's reason and no figure, and the reduction fails.
+# The reasons are printed before the figures, whatever signoff returns.
+STARTUP := build/sim/startup
+STARTUP_FIGURES := body_error_pct ramp_settle_us ramp_core_us ramp_bn_peak_v \
+                   zero_state_error_pct zero_state_settle_us zero_core_us zero_bn_peak_v \
+                   bn_final_v core_ua idd_ua
+startup:
+	rm -rf $(STARTUP) && mkdir -p $(STARTUP)
+	signoff sim signoff/nvtctrl_sky130.toml startup --schematic --samples 0 --out $(STARTUP)/sim > $(STARTUP)/sim.txt; \
+	status=$$?; \
+	grep -h '^startup:' $(STARTUP)/sim/spec/startup/*/run.log; \
+	for figure in $(STARTUP_FIGURES); do \
+	    tclsh blocks/nvtctrl/corners.tcl startup.$$figure --out $(STARTUP)/sim || exit 1; \
+	done; \
+	exit $$status
+
+# VS spread of the nvtctrl schematic over the five process corners from
+# -40 to 80 C in both loop states, and the command's tables at ss_cold
+# against the plain deck run there
+SPREAD := build/sim/spread
+spread:
+	rm -rf $(SPREAD) && mkdir -p $(SPREAD)
+	signoff sim signoff/nvtctrl_sky130.toml spread --schematic --samples 0 --out $(SPREAD)/command > $(SPREAD)/command.txt
+	signoff sim signoff/nvtctrl_sky130.toml spread_point --schematic --corner ss_cold --samples 0 \
+	    --out $(SPREAD)/point > $(SPREAD)/point.txt
+	cat $(SPREAD)/command/spec/spread/tt_room/command.log
+	tclsh blocks/nvtctrl/spread.tcl --check ss_cold $(SPREAD)/command/spec/spread/tt_room \
+	    $(SPREAD)/point/spec/spread_point/ss_cold/run.log
 
 # every sizing row against the nvtctrl schematic's operating point at
 # tt_room. The table is printed even when a row misses. signoff refuses

@@ -33,6 +33,7 @@ step corners tclsh tests/unit/corners.test
 step window tclsh tests/unit/window.test
 step sizing tclsh tests/unit/sizing.test
 step devices_cases tclsh tests/unit/devices.test
+step spread_cases tclsh tests/unit/spread.test
 
 # sizing tool: a fixed subset characterised again and held against the tables
 step ilibs_subset ./ilibs/bin/ilibs characterise sky130 --devices nfet_01v8 \
@@ -76,6 +77,12 @@ step ptat_hand tclsh tests/unit/ptat_hand.test build/sim/ptat_room/spec/ptat/tt_
 # body loop of the nvtctrl schematic, every figure at every corner
 step loop make -s loop
 cat build/tests/loop.txt
+
+# start-up and the VS spread of the nvtctrl schematic
+step startup make -s startup
+cat build/tests/startup.txt
+step spread make -s spread
+cat build/tests/spread.txt
 
 # sizing rows against the top schematic's operating point
 step devices make -s devices

@@ -46,29 +46,43 @@ proc corners::read_figure {path name} {
     return $value
 }
 
-# Corner names of the [[corner]] tables of a limits file, in order
-proc corners::locked {path} {
+# The [[corner]] tables of a limits file, in order, each a dict of its
+# plain keys (name, process, vdd, temp, res, cap)
+proc corners::tables {path} {
     if {![file readable $path]} {
         error "corners: limits file $path is missing"
     }
     set channel [open $path r]
     set lines [split [read $channel] \n]
     close $channel
-    set names {}
+    set tables {}
     set inside 0
     foreach line $lines {
         if {[regexp {^\s*\[} $line]} {
             set inside [regexp {^\s*\[\[corner\]\]\s*$} $line]
+            if {$inside} {
+                lappend tables [dict create]
+            }
             continue
         }
-        if {$inside && [regexp {^\s*name\s*=\s*"([^"]+)"} $line -> name]} {
-            lappend names $name
+        if {$inside && [regexp {^\s*([a-z_]+)\s*=\s*(?:"([^"]*)"|([-+0-9.eE]+))\s*(?:#.*)?$} $line -> key text number]} {
+            lset tables end [dict replace [lindex $tables end] $key [expr {$number eq "" ? $text : $number}]]
         }
     }
-    if {[llength $names] == 0} {
+    if {[llength $tables] == 0} {
         error "corners: $path has no corners"
     }
-    return $names
+    foreach table $tables {
+        if {![dict exists $table name]} {
+            error "corners: $path has a corner without a name"
+        }
+    }
+    return $tables
+}
+
+# Corner names of the [[corner]] tables of a limits file, in order
+proc corners::locked {path} {
+    return [lmap table [tables $path] {dict get $table name}]
 }
 
 # Corner and log pairs of a signoff sim folder. A run with --at has
