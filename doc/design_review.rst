@@ -28,8 +28,9 @@ faults on each kit), the VTREF window study, the VTREF divider
 ``nvt_vref`` and the Miller capacitor ``nvt_cm`` with their xhigh_po and
 MiM leaves, the tiler's refusal of routes over blocked leaves, and on
 schematic the PTAT reference ``nvt_ptat``, the amplifier ``nvt_amp`` and
-the top cell ``nvtctrl`` with their loop, PTAT and operating-point
-benches and the ``quarter_cm`` fault.
+the top cell ``nvtctrl`` with their loop, PTAT, operating-point,
+start-up and spread benches and the ``quarter_cm``, ``startup_removed``
+and ``dead_running_point`` faults.
 
 2 Findings of the first review
 ==============================
@@ -76,7 +77,15 @@ R1 to R6 are serious and R7 to R12 are moderate.
        Both start-up runs share one deck.
      - Start-up fault, whose patch removes the start-up branch and must
        fail the zero-state start-up row.
-     - Startup bench and start-up fault (not built yet).
+     - Built on schematic: the startup bench ``startup.sp`` takes its
+       final value from the operating point of the running circuit,
+       found with a ``.nodeset``, and both runs share the deck. In the
+       fault run of ``signoff run`` inside ``make test`` at commit
+       3689998 the fault ``startup_removed`` fails the zero-state row at
+       10 of 11 corners: the core stays off through 100 us at nine,
+       leakage starts it at 92 us at ff_hot, and at fs_hot BN is within
+       2 % by 70 us (``doc/nvtctrl_sky130.md``, section 5). The extracted
+       runs wait for the top cell's layout.
    * - R3
      - Body-effect sign reversed between characterisation and solver
      - The stored dVT/dVBS is negative for an NMOS and the solver added it
@@ -112,8 +121,13 @@ R1 to R6 are serious and R7 to R12 are moderate.
        corner once for both loop states, and the start-up cases share one
        deck. The budget is counted in runs (about 37 CPU minutes).
      - Measured CI time in every closing note.
-     - Signoff in CI (built, sense cell only). The NVTCTRL runs in the
-       budget are not built yet.
+     - Built on schematic: the spread command ``spread.tcl`` loads each
+       process corner once for both loop states (five ngspice runs), and
+       the two start-up runs share one deck. A SKY130 model load takes
+       about 0.3 s on this machine (one ``ngspice -b`` of the PTAT
+       bench), not 6 s, and ``.ci/run`` on a clean clone at commit
+       3689998 took 11 minutes on 8 cores, 8 of them in the fault
+       runs. The Monte Carlo configuration is not written yet.
    * - R5
      - SKY130 input-pair tail headroom 30 mV, not 0.1 V
      - At fs, -40 °C the lvt pair at W/L = 8 needs 0.47 V against a VTREF
@@ -253,8 +267,13 @@ The case added by the second review is given in the following table.
      - The bench measures the current in one PTAT core branch (not the
        divider or the start-up branch) and prints no figure when it is
        below half the planned value of that branch at the corner.
-     - Startup bench (not built yet). The rule is carried in the pending
-       list's row for the startup bench.
+     - Built on schematic: the startup bench reads the core's branch
+       current as V(NR) over a replica of the core's resistor and prints
+       no figure below half of n UT ln 8 / R at the corner. The fault
+       ``dead_running_point`` holds the core's gate at VSS in the bench's
+       operating point while the divider draws 0.76 to 1.04 uA, and the
+       bench prints its reason and no figure at all 11 corners in the
+       same fault run (``doc/nvtctrl_sky130.md``, section 5).
 
 4 Findings after the sense cell
 ===============================
@@ -389,7 +408,10 @@ generator's schematic was written, found three more cases. The runs that now cov
        +0.035 mV over the 11 corners (stretch row
        ``systematic_offset``). Its 1.03 pF of gate capacitance on the
        first stage's output is paid for with Cm = 4 pF. The spread
-       command is not built yet.
+       command gives a compensated spread of 0.077 mV over the five
+       process corners from -40 °C to 80 °C, all of it V(VS) - V(VTREF)
+       following BN through the amplifier's finite gain, and a spread
+       ratio of 0.00071 (``doc/nvtctrl_sky130.md``, section 6).
    * - R17
      - Output device leaves saturation at the fastest hot corner
      - At sf, 80 °C BN settles at 87 mV and the DC loop gain falls from

@@ -4,7 +4,7 @@ ILIBS is a Tcl sizing tool for analog design in weak and moderate inversion, pro
 
 ## 1 State
 
-The sense cell `nvt_sense` of NVTCTRL on SKY130, its VTREF divider `nvt_vref` and its Miller capacitor `nvt_cm` are built from their leaf cells by the tiler and pass DRC, LVS and extraction in `signoff`, and the sense cell's faults are caught. The rest of the generator is written on schematic: the PTAT reference `nvt_ptat`, the amplifier `nvt_amp` and the top cell `nvtctrl`, sized from `blocks/nvtctrl/sizing.tcl`. signoff holds the loop's rows (phase margin, supply current, offset) to that schematic at every corner, and its quarter-Cm fault is caught there (`doc/nvtctrl_sky130.md`). VTREF is placed by the closed loop; the VTREF window study finds no VTREF that keeps every corner's well bias in range under the bias that ngspice simulates (`doc/nvt_sense.md`, section 5), which is a listed miss. The sizing tool characterises the four SKY130 devices and both SG13G2 low-voltage devices, fitting the EKV relations to each device's main channel, stores their tables with gm/ID at every swept body voltage in `ilibs/data/KIT/`, sizes the NVTCTRL devices from them, and proves its predictions, the body path gain gmb/gm among them, against ngspice on both kits (the tool's datasheet is `doc/ilibs.md`). A bench of the SG13G2 sense device gives the figures on which the SG13G2 port of NVTCTRL will start. Everything else of the specification is listed in `signoff/pending`, which CI prints.
+The sense cell `nvt_sense` of NVTCTRL on SKY130, its VTREF divider `nvt_vref` and its Miller capacitor `nvt_cm` are built from their leaf cells by the tiler and pass DRC, LVS and extraction in `signoff`, and the sense cell's faults are caught. The rest of the generator is written on schematic: the PTAT reference `nvt_ptat`, the amplifier `nvt_amp` and the top cell `nvtctrl`, sized from `blocks/nvtctrl/sizing.tcl`. signoff holds the loop's rows (phase margin, supply current, offset), the start-up rows and the spread ratio to that schematic at every corner that they name, and its quarter-Cm and start-up faults are caught there (`doc/nvtctrl_sky130.md`). VTREF is placed by the closed loop; the VTREF window study finds no VTREF that keeps every corner's well bias in range under the bias that ngspice simulates (`doc/nvt_sense.md`, section 5), which is a listed miss. The sizing tool characterises the four SKY130 devices and both SG13G2 low-voltage devices, fitting the EKV relations to each device's main channel, stores their tables with gm/ID at every swept body voltage in `ilibs/data/KIT/`, sizes the NVTCTRL devices from them, and proves its predictions, the body path gain gmb/gm among them, against ngspice on both kits (the tool's datasheet is `doc/ilibs.md`). A bench of the SG13G2 sense device gives the figures on which the SG13G2 port of NVTCTRL will start. Everything else of the specification is listed in `signoff/pending`, which CI prints.
 
 ## 2 Tools
 
@@ -17,11 +17,13 @@ The commands are given in the following table.
 | Command | Does |
 |---|---|
 | `make` | Prints the NVTCTRL sizing table from the committed tables (`ilibs size --request blocks/nvtctrl/sizing.tcl`, no simulation) and builds every layout from source (`nvt_sense`, `nvt_vref` and `nvt_cm`, GDS to `build/gds/`) |
-| `make test` | The test command: builds the layouts, runs the unit tests and the own layout checks, characterises a fixed subset again and compares it with the stored tables, runs the sizing tool's proof on both kits (`ilibs prove sky130`, `ilibs prove sg13g2`), runs the SG13G2 sense bench, the VTREF window and divider studies, the Miller capacitor's bench against its drawn area, the PTAT bench against its hand value, `make loop` and `make devices`, runs `signoff run` on every configuration (whose faults include the tool's two fault patches on each kit), and ends with one line `N passed, N failed` |
+| `make test` | The test command: builds the layouts, runs the unit tests and the own layout checks, characterises a fixed subset again and compares it with the stored tables, runs the sizing tool's proof on both kits (`ilibs prove sky130`, `ilibs prove sg13g2`), runs the SG13G2 sense bench, the VTREF window and divider studies, the Miller capacitor's bench against its drawn area, the PTAT bench against its hand value, `make loop`, `make startup`, `make spread` and `make devices`, runs `signoff run` on every configuration (whose faults include the tool's two fault patches on each kit), and ends with one line `N passed, N failed` |
 | `make characterise` | Characterises every SG13G2 and SKY130 device and rewrites `ilibs/data/sg13g2/` and `ilibs/data/sky130/` (outside CI, about 90 s on 8 cores) |
 | `make window` | Runs the VTREF window study on the extracted sense cell at the 11 corners, at the VTREF of `nvt_vref`, and simulates one of its points again |
 | `make vref` | Runs the divider's bench at the 11 corners at 1.2 V and 1.08 V and prints the spread of its ratio |
 | `make loop` | Runs the loop bench and its inductor-break check on the `nvtctrl` schematic at the 11 corners and the offset's 60 samples at tt_room, and prints every loop figure per corner |
+| `make startup` | Runs the start-up bench on the `nvtctrl` schematic at the 11 corners, after a 10 us supply ramp and from the zero-current state, and prints every start-up figure per corner |
+| `make spread` | Runs the spread command on the `nvtctrl` schematic (five process corners from -40 to 80 C, both loop states), prints its tables, and holds them at ss_cold to the plain deck `spread_point.sp` |
 | `make devices` | Sets the tool's predicted VGS and gm/ID of every sizing row beside the operating point of the `nvtctrl` schematic at tt_room, with the proof's tolerances (`build/sim/devices/table.md`) |
 | `make sense-body-sg13g2` | Runs the SG13G2 sense bench at the five corners (`blocks/nvtctrl_sg13g2/benches/`) and prints its reduction: the uncompensated VGS span and the forward-body correction |
 
@@ -36,7 +38,7 @@ CI runs `.ci/run`, which installs what is missing, runs `make test` with an empt
 | `ilibs/` | The sizing tool: `bin/ilibs`, Tcl packages in `lib/`, kit descriptions in `kits/`, generated tables in `data/KIT/` |
 | `layout/tiler/` | Kit-neutral placement, straps, rings and isolated wells |
 | `layout/sky130/` | `rules.tcl` (the kit's numbers) and `leaf/` (hand-drawn leaf cells) |
-| `blocks/nvtctrl/` | Schematics, floorplans, the sizing request `sizing.tcl`, `benches/`, and the reductions `window.tcl` (VTREF window), `corners.tcl` (one figure over the corners) and `devices.tcl` (the tool against the operating point) |
+| `blocks/nvtctrl/` | Schematics, floorplans, the sizing request `sizing.tcl`, `benches/`, the spread command `spread.tcl`, and the reductions `window.tcl` (VTREF window), `corners.tcl` (one figure over the corners) and `devices.tcl` (the tool against the operating point) |
 | `blocks/nvtctrl_sg13g2/` | The SG13G2 port's sense bench and its reduction `sense_body.tcl` |
 | `checks/` | The project's own layout checks |
 | `signoff/` | Configurations, the locked limits and `pending` |

@@ -105,7 +105,92 @@ With Cm cut to one `nvt_cm` cell (the fault quarter_cm) the margin falls under 5
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | Margin, quarter Cm (°) | 42.75 | 42.33 | 43.79 | 47.29 | 49.53 | 36.57 | 37.53 | 45.41 | 46.79 | 39.08 | 43.63 |
 
-## 5 PTAT current
+## 5 Start-up
+
+The bench `blocks/nvtctrl/benches/startup.sp` runs two transients in one deck and judges both against the DC operating point of the running circuit, found with a `.nodeset` near the loop's typical node voltages. Run 1 ramps VDD from 0 V to its corner value in 10 us with every node at 0 V. Run 2 holds VDD up from the start, with the PMOS gates of the core and of the amplifier (PG, D1, O1) at VDD and every NMOS gate at VSS, the zero-current state of the generator. Each run gives the error of BN at 100 us against the running point (body_error_pct, zero_state_error_pct), the last time at which BN crosses 2 % of that point (ramp_settle_us, zero_state_settle_us, printed only where BN ends inside 2 %), the time at which the core's current reaches half its running value, and the highest BN of the run.
+
+The bench prints no figure when the running point is dead. The core's branch current is read across its resistor, V(NR) / R, with R from a replica of the four xhigh_po units in the bench, biased at 70 mV, so that neither the VTREF divider nor the start-up branch counts. The planned current is the reference's law n UT ln 8 / R at the corner, with n = 1.513 from the tool's table (nfet_01v8, W = 8 um, L = 2 um, tt, 25 °C), and the bench prints its reason and no figure when the branch carries less than half of it. The running circuit carries 0.85 to 0.87 of the law.
+
+With uic, ngspice starts a transient from the `.nodeset` values as well as from the `.ic` values, so every node that has a `.nodeset` is also given an `.ic`. VDD gets its start value as an `.ic` too, because a node that starts at 0 V builds its device charges against 0 V and kicks the gate lines above VDD on the first step.
+
+The figures at the 11 corners are given in the following table. They were made by `make startup` inside `make test` at commit 3689998.
+
+| Corner | BN (V) | Core (uA) | Ramp: core at half (us) | Ramp: BN peak (V) | Ramp: within 2 % (us) | Ramp: error at 100 us (%) | Zero state: core at half (us) | Zero state: within 2 % (us) | Zero state: error at 100 us (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_room | 0.316 | 0.477 | 7.67 | 0.637 | 18.2 | 1.4e-07 | 0.039 | 13.7 | 1.6e-07 |
+| tt_cold | 0.387 | 0.378 | 8.56 | 0.542 | 16.3 | 1.3e-07 | 0.049 | 16.9 | 1.3e-07 |
+| tt_hot | 0.264 | 0.565 | 7.02 | 0.616 | 20.2 | 0.0032 | 0.035 | 12.5 | 0.0032 |
+| ss_cold | 0.431 | 0.323 | 8.71 | 0.483 | 16.0 | 1.6e-07 | 0.066 | 24.2 | 1.6e-07 |
+| ss_hot | 0.311 | 0.485 | 7.07 | 0.608 | 22.8 | 0.0024 | 0.042 | 17.3 | 0.0024 |
+| ff_cold | 0.347 | 0.453 | 8.46 | 0.575 | 15.0 | 1.8e-07 | 0.039 | 11.4 | 1.8e-07 |
+| ff_hot | 0.225 | 0.673 | 7.02 | 0.618 | 17.4 | 0.0038 | 0.029 | 8.6 | 0.0038 |
+| sf_cold | 0.269 | 0.372 | 8.99 | 0.362 | 16.9 | 9.1e-08 | 0.076 | 20.8 | 8.4e-08 |
+| sf_hot | 0.124 | 0.559 | 7.30 | 0.538 | 21.6 | 0.00013 | 0.039 | 20.6 | 0.00013 |
+| fs_cold | 0.496 | 0.384 | 8.33 | 0.696 | 15.9 | 8.3e-08 | 0.038 | 14.5 | 9.2e-08 |
+| fs_hot | 0.398 | 0.571 | 6.94 | 0.663 | 21.9 | 0.00011 | 0.032 | 10.1 | 0.00011 |
+
+After the ramp the core reaches half its current at 6.9 to 9.0 us, while VDD passes 0.83 to 1.08 V, and BN is within 2 % by 22.8 us at every corner (ss_hot the latest). From the zero-current state the start-up branch's kick device brings the core up within 0.08 us, and BN is within 2 % by 24.2 us (ss_cold). BN settles without overshoot from the zero state. After the ramp it rises above its running point while the supply is still coming up, to between 0.36 V (sf_cold) and 0.70 V (fs_cold), above the 0.45 V forward-bias ceiling at every corner but ss_cold and sf_cold, for a few microseconds. At the hot corners the sense well's junction then conducts for that time. The error at 100 us is below 0.004 % everywhere and the same in both runs, so it is a difference between the transient's settled state and the operating point, not a slow tail.
+
+Two faults test the bench, and both are caught in the fault run of `signoff run` inside `make test` at commit 3689998. The patch `tests/faults/startup_removed.patch` removes the start-up branch from `nvt_ptat`, and the zero-state row must fail. Without it the core stays off through 100 us at nine corners, where BN ends 94.6 % to 99.97 % away from its running point. Leakage starts it at 92 us at ff_hot (11.1 % at 100 us) and at 59 us at fs_hot, where BN is within 2 % by 70 us, so the row fails at 10 of the 11 corners. The patch `tests/faults/dead_running_point.patch` removes the start-up branch as well and holds the core's gate NG at VSS in the bench, so that the operating point that the bench takes for the running circuit is the zero-current state. The supply then draws 0.76 to 1.04 uA over the 11 corners, nearly all of it in the VTREF divider and more than half the planned core current, and the bench must print its reason and no figure at every corner, so that `make startup` fails. It does so at all 11 corners.
+
+## 6 Compensated spread
+
+The spread command `blocks/nvtctrl/spread.tcl` runs under signoff once, at tt_room (`no_corners`), and writes one deck per process corner (tt, ss, ff, sf and fs) from signoff's header, with the transistor models moved to that corner and the resistor and capacitor models to the passive corner that the locked corners give it (high at ss, low at ff, typical elsewhere). The five decks run at once, one ngspice thread each. Each deck holds one `nvtctrl` instance with the body of `blocks/nvtctrl/benches/spread.cir` and sweeps the temperature from -40 °C to 80 °C in 5 °C steps twice, first with BNDRV joined to BN and then with BNDRV open and BN at VSS, so that a mismatch sample is the same die in both states. The command prints spread.ratio, the compensated spread over the uncompensated one of V(VS) over all five corners and every temperature, both spreads in mV, the spread of each state at each process corner, and where each extreme lies. It refuses a table that is short, off the temperature grid, garbled or with VS outside 0 V to VDD, and it gives no ratio for an uncompensated spread under 1 mV. The sweep converges with reltol = 1e-6, because the default tolerance is 0.57 mV at VS, larger than the compensated spread, and the first point of a sweep lands that far off.
+
+The figures are given in the following table. They were made by `make spread` inside `make test` at commit 3689998.
+
+| Figure | Value | Where |
+|---|---|---|
+| Spread ratio (spread.ratio) | 0.000710 | |
+| Uncompensated spread | 108.510 mV | 597.399 mV at sf, 80 °C to 705.909 mV at fs, -40 °C |
+| Compensated spread | 0.077 mV | 568.474 mV at sf, 80 °C to 568.551 mV at fs, -40 °C |
+| VTREF spread | 0.0001 mV | 568.5154 mV to 568.5155 mV |
+| V(VS) - V(VTREF) | -0.042 mV to +0.035 mV | sf, 80 °C and fs, -40 °C |
+
+V(VS) and BN against temperature at each process corner are given in the following table, from the same run.
+
+| Process | State | -40 °C | -20 °C | 0 °C | 25 °C | 40 °C | 60 °C | 80 °C |
+|---|---|---|---|---|---|---|---|---|
+| tt | VS uncompensated (mV) | 671.669 | 663.536 | 656.151 | 647.770 | 643.120 | 637.295 | 631.851 |
+| tt | VS compensated (mV) | 568.536 | 568.529 | 568.523 | 568.516 | 568.512 | 568.506 | 568.501 |
+| tt | BN (V) | 0.3867 | 0.3640 | 0.3423 | 0.3165 | 0.3016 | 0.2823 | 0.2636 |
+| ss | VS uncompensated (mV) | 684.911 | 676.617 | 669.048 | 660.409 | 655.588 | 649.516 | 643.801 |
+| ss | VS compensated (mV) | 568.547 | 568.539 | 568.533 | 568.526 | 568.522 | 568.517 | 568.512 |
+| ss | BN (V) | 0.4306 | 0.4089 | 0.3882 | 0.3632 | 0.3486 | 0.3296 | 0.3109 |
+| ff | VS uncompensated (mV) | 659.857 | 652.001 | 644.915 | 636.946 | 632.563 | 627.122 | 622.099 |
+| ff | VS compensated (mV) | 568.527 | 568.520 | 568.514 | 568.507 | 568.502 | 568.495 | 568.486 |
+| ff | BN (V) | 0.3468 | 0.3235 | 0.3016 | 0.2759 | 0.2612 | 0.2424 | 0.2246 |
+| sf | VS uncompensated (mV) | 637.381 | 629.260 | 621.871 | 613.464 | 608.787 | 602.912 | 597.399 |
+| sf | VS compensated (mV) | 568.520 | 568.512 | 568.505 | 568.497 | 568.491 | 568.484 | 568.474 |
+| sf | BN (V) | 0.2688 | 0.2418 | 0.2162 | 0.1859 | 0.1684 | 0.1458 | 0.1240 |
+| fs | VS uncompensated (mV) | 705.909 | 697.793 | 690.445 | 682.146 | 677.570 | 671.884 | 666.646 |
+| fs | VS compensated (mV) | 568.551 | 568.544 | 568.539 | 568.532 | 568.529 | 568.525 | 568.523 |
+| fs | BN (V) | 0.4955 | 0.4774 | 0.4601 | 0.4395 | 0.4276 | 0.4123 | 0.3977 |
+
+The uncompensated VS falls 37.8 to 41.1 mV from -40 °C to 80 °C at each corner, and the corners lie 68.5 mV apart at -40 °C, so the whole span is 108.5 mV. The compensated VS follows VTREF within 0.08 mV. The divider contributes nothing that shows, because its ratio does not depend on the resistor corner and ngspice leaves the xhigh_po body flat over temperature (design review, W1). The whole residual is V(VS) - V(VTREF), the amplifier's systematic offset, which is given per process corner in the following table, from the same run.
+
+| Process | Compensated spread over temperature (mV) | V(VS) - V(VTREF) at -40 °C (mV) | at 80 °C (mV) | BN at -40 °C (V) | at 80 °C (V) |
+|---|---|---|---|---|---|
+| tt | 0.0352 | +0.0203 | -0.0149 | 0.3867 | 0.2636 |
+| ss | 0.0349 | +0.0314 | -0.0035 | 0.4306 | 0.3109 |
+| ff | 0.0401 | +0.0110 | -0.0291 | 0.3468 | 0.2246 |
+| sf | 0.0461 | +0.0041 | -0.0420 | 0.2688 | 0.1240 |
+| fs | 0.0280 | +0.0351 | +0.0071 | 0.4955 | 0.3977 |
+
+At each temperature the offset rises with BN from corner to corner, by 0.14 mV per volt at -40 °C and 0.18 mV per volt at 80 °C. That is the input that the amplifier needs to move its output over the BN range with a DC gain of about 7,300 and 5,600 (77 and 75 dB) from VS - VTREF to BNDRV, which with the body path's beta of about 0.25 lies within the loop gains of section 4 (55.5 to 67.6 dB). The residual is therefore the amplifier's finite gain acting on the BN range, and the extremes lie where BN does, at fs, -40 °C (BN 0.496 V) and sf, 80 °C (BN 0.124 V). The mirror-matched second stage keeps the rest of the systematic offset out (section 2.2). BN stays between 0.124 V and 0.496 V in the sweep, inside the amplifier's output range, so the loop holds at every point. The ratio lies 70 times under the design target of 0.05.
+
+The command's figures are checked against a second simulation. The plain deck `blocks/nvtctrl/benches/spread_point.sp` holds two instances, one per loop state, and prints V(VS) of both at the corner's temperature and their spreads over a temperature sweep of its own. `make spread` runs it at ss_cold through `signoff sim`, with signoff's own models for that corner (ss, high resistor and capacitor corner), and `spread.tcl --check` holds the command's ss table to it within 0.001 mV plus 0.1 %. The figures are given in the following table, from the same run.
+
+| Figure at ss_cold | Command | Plain deck |
+|---|---|---|
+| VS compensated at -40 °C (mV) | 568.546904 | 568.546904 |
+| VS uncompensated at -40 °C (mV) | 684.910710 | 684.910710 |
+| Compensated spread over temperature (mV) | 0.034855 | 0.034855 |
+| Uncompensated spread over temperature (mV) | 41.109334 | 41.109334 |
+
+They agree within 1 nV. The same check, run once outside CI at fs_cold, sf_hot, tt_room and ff_hot while the command was written, agreed within 1 nV there as well. `tests/unit/spread.test` holds the command's reduction to hand values from tables of its own (a ratio of 0.02, extremes in both orders, the 1 mV floor just past on both sides), and its refusals of short, garbled, empty and off-grid tables, missing corners and logs with errors.
+
+## 7 PTAT current
 
 The bench `blocks/nvtctrl/benches/ptat.sp` runs `nvt_ptat` alone with ISENSE held at 0.57 V, ITAIL at 0.2 V and ISTAGE at 0.3 V, and prints the mean current of the two core branches (core_ua, which includes the start-up branch's nanoamperes), the three output currents and the supply current, and then the core current from a DC sweep from -40 to 80 °C. It uses only port currents, so that it can run on an extracted netlist.
 
@@ -135,7 +220,7 @@ The core rises 1.50 times from -40 °C to 80 °C at every process corner (1.495 
 
 `tests/unit/ptat_hand.test` holds the tt_room figure to the hand value n UT ln 8 / R, with n = 1.513 from the tool's table (nfet_01v8, tt, 25 °C, W = 8 um, L = 2 um) and R = 145.5 kOhm from the kit's 2,000 ohm per square, the drawn squares with the model's width and length corrections, and its head resistance. The hand value is 0.556 uA against 0.478 uA simulated, a ratio of 0.859, inside the test's 20 %. The hand relation holds for a device whose body is tied to its source. N2's body is on VSS, so its body effect takes part of the 70 mV, and the simulation lies below it. The ratio of the currents at 80 °C and -40 °C is 1.504 against the hand ratio of 1.493 (T and n from the table, R flat), a ratio of 1.007, also inside 20 %.
 
-## 6 Sizing tool on the block
+## 8 Sizing tool on the block
 
 The bench `blocks/nvtctrl/benches/devices.sp` closes the loop as the loop bench does and prints the current, VGS, VSB and gm of the first unit of every row at tt, 25 °C. `blocks/nvtctrl/devices.tcl` sets the tool's prediction at that current and VSB beside it, with the proof's tolerances of 15 mV of VGS and 10 % of gm/ID (`doc/ilibs.md`, section 7). A miss must stand on `signoff/pending`. The figures are given in the following table, made by `make devices` inside `make test` at commit 2cf4f9e.
 
@@ -157,9 +242,9 @@ The bench `blocks/nvtctrl/benches/devices.sp` closes the loop as the loop bench 
 
 Ten rows are compared and all pass. The start-up devices are off while the core runs, below the tables' IC of 0.01, and are not compared. The largest errors are those of the two NMOS sinks (-2.67 mV), whose drains sit at 0.20 and 0.32 V against the 0.6 V of the tables, and whose simulated VGS is higher, as drain-induced barrier lowering predicts.
 
-## 7 Design targets
+## 9 Design targets
 
-The design targets of this release are tighter than the specification's rows and are given as stretch rows of the sign-off configuration, printed by every `signoff run` and gating nothing. They are given in the following table, from the run of section 4.
+The design targets of this release are tighter than the specification's rows and are given as stretch rows of the sign-off configuration, printed by every `signoff run` and gating nothing. They are given in the following table, from the runs of sections 4 to 6.
 
 | Target | Stretch row | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -170,5 +255,8 @@ The design targets of this release are tighter than the specification's rows and
 | DC loop gain at least 60 dB | loop_gain | 55.55 dB | sf_hot | Missed at sf_hot and fs_hot |
 | BN from 0.12 V to 0.45 V | bn_range | 0.496 V | fs_cold | Missed at fs_cold |
 | Tail VDS at least 4 UT + 20 mV | tail_headroom | 30.6 mV above | fs_cold | Met |
+| BN within 2 % by 30 us after the ramp | startup_ramp_target | 22.8 us | ss_hot | Met |
+| BN within 2 % by 30 us from the zero state | startup_zero_state_target | 24.2 us | ss_cold | Met |
+| Spread ratio at most 0.05 | spread_target | 0.00071 | | Met |
 
 The two misses share one cause, the empty VTREF window, and stand in the pending row nvtctrl_sky130:spec:vtref_window.
