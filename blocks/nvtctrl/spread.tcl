@@ -265,31 +265,20 @@ proc spread::read_table {path vdd} {
 # Least and greatest of one column over every table, each with every
 # {process temp} that holds it, and the spread between them
 proc spread::extremes {tables column} {
-    set least {}
-    set greatest {}
+    set values [dict create]
     dict for {process rows} $tables {
         foreach row $rows {
-            set value [lindex $row $column]
-            set where [list $process [lindex $row 0]]
-            if {$least eq "" || $value < [lindex $least 0]} {
-                set least [list $value [list $where]]
-            } elseif {$value == [lindex $least 0]} {
-                lset least 1 end+1 $where
-            }
-            if {$greatest eq "" || $value > [lindex $greatest 0]} {
-                set greatest [list $value [list $where]]
-            } elseif {$value == [lindex $greatest 0]} {
-                lset greatest 1 end+1 $where
-            }
+            dict set values [list $process [lindex $row 0]] [lindex $row $column]
         }
     }
-    if {$least eq ""} {
+    if {[dict size $values] == 0} {
         error "spread: there are no tables"
     }
-    return [list $least $greatest [expr {[lindex $greatest 0] - [lindex $least 0]}]]
+    return [corners::extremes $values]
 }
 
-# Every processes' spreads, in mV, and their ratio
+# Both states' spreads in mV over every process, their ratio, and
+# each process's own spreads
 proc spread::reduce {tables} {
     variable floor_mv
     set result [dict create]
