@@ -163,6 +163,25 @@ test folder-no-bench {a folder without the bench} -body {
     corners::folder_pairs [sim_folder plain_out {}] loop {tt_room}
 } -returnCodes error -match glob -result {corners: *loop is missing}
 
+test tables {each corner's keys, words and numbers, and no other table's} -body {
+    corners::tables [write_file [file join $::scratch tables.toml] {kind = "analog"
+
+[[corner]]
+name    = "ss_cold"   # slow
+process = "ss"
+vdd     = 1.08
+temp    = -40
+res     = "high"
+
+[[spec]]
+name = "area"
+}]
+} -result {{name ss_cold process ss vdd 1.08 temp -40 res high}}
+
+test tables-no-name {a corner without a name} -body {
+    corners::tables [write_file [file join $::scratch nameless.toml] "\[\[corner\]\]\nprocess = \"tt\"\n"]
+} -returnCodes error -match glob -result {corners: * has a corner without a name}
+
 test limits-missing {a limits file that does not exist} -body {
     corners::locked [file join $::scratch none.toml]
 } -returnCodes error -match glob -result {corners: limits file * is missing}
