@@ -353,11 +353,12 @@ proc spread::check {corner dir point_log {limits_file ""}} {
     if {$limits_file eq ""} {
         set limits_file $limits
     }
-    set table [lsearch -inline -index 1 -exact [lmap one [corners::tables $limits_file] {list $one [dict get $one name]}] $corner]
-    if {$table eq ""} {
+    set tables [corners::tables $limits_file]
+    set index [lsearch -exact [lmap one $tables {dict get $one name}] $corner]
+    if {$index < 0} {
         error "spread: '$corner' is not a corner of $limits_file"
     }
-    set table [lindex $table 0]
+    set table [lindex $tables $index]
     foreach key {process temp vdd} {
         if {![dict exists $table $key]} {
             error "spread: corner $corner of $limits_file has no $key"
