@@ -29,7 +29,8 @@ device out_stage    nfet_01v8      --id 0.5e-6    --l 2 --w 8
 # sense, four units in the isolated well, forward biased
 device sense        nfet_01v8      --id 0.3125e-6 --l 4 --w 1    --vsb -0.3
 
-# amp: twelve second-stage units at the mirror's current density
-device amp_in       nfet_01v8_lvt  --id 0.25e-6   --l 4 --w 40   --vsb 0.2
-device amp_mirror   pfet_01v8_lvt  --id 0.25e-6   --l 4 --w 8
-device amp_cs       pfet_01v8_lvt  --id 0.25e-6   --l 4 --w 8
+# amp: four input units per side, two mirror units per side, twenty-four
+# second-stage units at the mirror's current density
+device amp_in       nfet_01v8_lvt  --id 62.5e-9   --l 4 --w 10   --vsb 0.2
+device amp_mirror   pfet_01v8_lvt  --id 0.125e-6  --l 4 --w 4
+device amp_cs       pfet_01v8_lvt  --id 0.125e-6  --l 4 --w 4
