@@ -26,6 +26,7 @@ step() {
 # unit tests
 step tiler tclsh tests/unit/tiler.test
 step tiler_string tclsh tests/unit/tiler_string.test
+step tiler_join tclsh tests/unit/tiler_join.test
 step guard_ring_cases "$PYTHON_EXE" tests/unit/test_guard_ring.py
 step ilibs tclsh tests/unit/ilibs.test
 step ilibs_solve tclsh tests/unit/ilibs_solve.test

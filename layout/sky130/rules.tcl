@@ -28,6 +28,8 @@ set ::rules [dict create \
     tap_licon_end       0.12 \
     nwell_ring_width    2.00 \
     nwell_dnwell_at     1.40 \
+    nwell_space         1.27 \
+    nwell_ndiff_space   0.34 \
     min_gate_pin_l      0.52 \
 ]
 

@@ -72,7 +72,7 @@ proc tiler::string_tracks {segments tracks space} {
 # other units, and the buses to the metal3 risers right of the row, are
 # metal2 on the heads' tracks. Returns the extent with each net's riser,
 # the straps and the ends.
-proc tiler::string_row {pattern leaves ends tie} {
+proc tiler::string_row {pattern leaves ends tie {origin {0 0}}} {
     set rows [tiler::parse $pattern]
     if {[llength $rows] != 1} {
         error "tiler: a string is one row of tokens (got [llength $rows] rows)"
@@ -96,6 +96,7 @@ proc tiler::string_row {pattern leaves ends tie} {
         }
     }
     tiler::check_centroid $rows $groups
+    lassign [tiler::origin $origin] origin_x origin_y
 
     # one leaf pitch, two heads
     set first [dict get $leaves [lindex $row 0]]
@@ -121,7 +122,7 @@ proc tiler::string_row {pattern leaves ends tie} {
     set heads [dict create]
     foreach side {low high} pin $pins {
         lassign $pin terminal xc y1 y2
-        dict set heads $side [list xc $xc tracks [dict get $first tracks $terminal]]
+        dict set heads $side [list xc $xc tracks [lmap track [dict get $first tracks $terminal] {expr {$origin_y + $track}}]]
     }
 
     lassign [tiler::string_plan $row $groups] straps chain_ends
@@ -150,12 +151,12 @@ proc tiler::string_row {pattern leaves ends tie} {
             lappend nets [lindex $place 2]
         }
     }
-    set risers [tiler::riser_spans $nets $total_width]
+    set risers [tiler::riser_spans $nets [expr {$origin_x + $total_width}]]
 
     # metal2 segments per side: jumps, chain ends and dummy heads
     set pin_x [dict create]
     foreach side {low high} {
-        dict set pin_x $side [dict get $heads $side xc]
+        dict set pin_x $side [expr {$origin_x + [dict get $heads $side xc]}]
     }
     set segments [dict create low {} high {}]
     foreach strap $straps {
@@ -188,7 +189,7 @@ proc tiler::string_row {pattern leaves ends tie} {
     # instances
     set column 0
     foreach token $row {
-        tiler::place [dict get $leaves $token] [expr {$column * $width}] 0 [format "%s_c%d" $token $column]
+        tiler::place [dict get $leaves $token] [expr {$origin_x + $column * $width}] $origin_y [format "%s_c%d" $token $column]
         incr column
     }
 
@@ -205,6 +206,7 @@ proc tiler::string_row {pattern leaves ends tie} {
     }
 
     # metal2 segments on tracks, via1 to their pins, via2 to their risers
+    set buses [dict create]
     foreach side {low high} {
         set tracks [dict get $heads $side tracks]
         if {[catch {tiler::string_tracks [dict get $segments $side] $tracks $space} placed]} {
@@ -219,6 +221,7 @@ proc tiler::string_row {pattern leaves ends tie} {
                     [expr {$xc + $via1 / 2}] [expr {$yc + $via1 / 2}]
             }
             if {$riser_net ne ""} {
+                dict lappend buses $riser_net $yc
                 lassign [dict get $risers $riser_net] riser_x1 riser_x2
                 set riser_xc [expr {($riser_x1 + $riser_x2) / 2}]
                 tiler::route $net riser via2 [expr {$riser_xc - $via2 / 2}] [expr {$yc - $via2 / 2}] \
@@ -228,6 +231,9 @@ proc tiler::string_row {pattern leaves ends tie} {
     }
 
     # risers over the whole row height
-    set right [tiler::draw_risers $risers $total_width 0 $height]
-    return [dict create x1 0 y1 0 x2 $right y2 $height risers $risers straps $straps ends $chain_ends]
+    set top   [expr {$origin_y + $height}]
+    set right [tiler::draw_risers $risers [expr {$origin_x + $total_width}] $origin_y $top]
+    return [dict create x1 $origin_x y1 $origin_y x2 $right y2 $top risers $risers buses $buses \
+                well psub well_box [list $origin_x $origin_y [expr {$origin_x + $total_width}] $top] \
+                straps $straps ends $chain_ends]
 }

@@ -109,11 +109,15 @@ proc tiler::gap {first second} {
     return [expr {max($dx, $dy)}]
 }
 
-# Refuses a route closer to a blocked leaf than the MiM metal spacing.
+# Refuses a route closer to a blocked leaf than the MiM metal spacing,
+# unless the route is the net of the leaf's plate on that layer.
 proc tiler::check_blocked {route leaf} {
     lassign $route net kind layer route_box
-    lassign $leaf name instance layers leaf_box
+    lassign $leaf name instance layers leaf_box plates
     set space [dict get $::rules mim_metal_space]
+    if {[dict exists $plates $layer] && [dict get $plates $layer] eq $net} {
+        return
+    }
     if {$layer in $layers && [tiler::gap $route_box $leaf_box] < $space - 1e-6} {
         error [format "tiler: %s of net %s on %s comes within %s um of leaf %s (%s), which blocks %s" \
                    $kind $net $layer $space $name $instance [join $layers " and "]]
@@ -121,12 +125,18 @@ proc tiler::check_blocked {route leaf} {
 }
 
 # Places a leaf at (x, y) and records its box if it blocks layers.
-proc tiler::place {leaf x y instance} {
+# Plates name the net of each blocked layer, which may reach the leaf.
+proc tiler::place {leaf x y instance {plates {}}} {
     if {[dict exists $leaf blocked] && [llength [dict get $leaf blocked]] > 0} {
+        dict for {layer net} $plates {
+            if {$layer ni [dict get $leaf blocked]} {
+                error "tiler: leaf [dict get $leaf name] ($instance) has no plate on $layer"
+            }
+        }
         set leaf_box [list [draw::snap $x] [draw::snap $y] \
                           [draw::snap [expr {$x + [dict get $leaf width]}]] \
                           [draw::snap [expr {$y + [dict get $leaf height]}]]]
-        set entry [list [dict get $leaf name] $instance [dict get $leaf blocked] $leaf_box]
+        set entry [list [dict get $leaf name] $instance [dict get $leaf blocked] $leaf_box $plates]
         foreach route $::tiler::routes {
             tiler::check_blocked $route $entry
         }
@@ -180,6 +190,14 @@ proc tiler::draw_risers {risers left y1 y2} {
 # Array of leaves with metal2 buses and metal3 risers
 # ------------------------------------------------------------------
 
+proc tiler::origin {origin} {
+    if {[llength $origin] != 2 || ![string is double -strict [lindex $origin 0]]
+        || ![string is double -strict [lindex $origin 1]]} {
+        error "tiler: origin must be two numbers in um (got '$origin')"
+    }
+    return $origin
+}
+
 # tokens: token -> {leaf-description {terminal net ...}}
 # origin: lower-left corner of the array in um
 # Returns the array's extent and, for each net, its riser. Leaves
@@ -196,11 +214,7 @@ proc tiler::array {pattern tokens {groups {}} {origin {0 0}}} {
             }
         }
     }
-    if {[llength $origin] != 2 || ![string is double -strict [lindex $origin 0]]
-        || ![string is double -strict [lindex $origin 1]]} {
-        error "tiler: origin must be two numbers in um (got '$origin')"
-    }
-    lassign $origin origin_x origin_y
+    lassign [tiler::origin $origin] origin_x origin_y
 
     # one leaf size for the whole array
     dict for {token entry} $tokens {
@@ -250,6 +264,7 @@ proc tiler::array {pattern tokens {groups {}} {origin {0 0}}} {
 
     # instances, rows from the top down
     set crossings [dict create]
+    set buses [dict create]
     set row_index 0
     foreach row $rows {
         set y0 [expr {$origin_y + ($row_count - 1 - $row_index) * $height}]
@@ -280,6 +295,7 @@ proc tiler::array {pattern tokens {groups {}} {origin {0 0}}} {
                 break
             }
             set yc [expr {$y0 + $track}]
+            dict lappend buses $net $yc
             lassign [dict get $risers $net] riser_x1 riser_x2
             tiler::route $net bus m2 $origin_x [expr {$yc - $bus_width / 2}] $riser_x2 [expr {$yc + $bus_width / 2}]
             foreach xc [dict get $crossings $row_index,$net] {
@@ -295,7 +311,46 @@ proc tiler::array {pattern tokens {groups {}} {origin {0 0}}} {
 
     # risers over the whole array height
     set right [tiler::draw_risers $risers [expr {$origin_x + $total_width}] $origin_y $top]
-    return [dict create x1 $origin_x y1 $origin_y x2 $right y2 $top risers $risers]
+    lassign [tiler::array_well $tokens $origin_x $origin_y [llength [lindex $rows 0]] $row_count] well well_box
+    return [dict create x1 $origin_x y1 $origin_y x2 $right y2 $top risers $risers buses $buses \
+                well $well well_box $well_box]
+}
+
+# Well of an array: nwell with the leaves' n-well outline, psub with the
+# leaves' box, or none for leaves without a body
+proc tiler::array_well {tokens origin_x origin_y columns rows} {
+    set kinds {}
+    dict for {token entry} $tokens {
+        set leaf [lindex $entry 0]
+        set body [expr {[dict exists $leaf body] ? [dict get $leaf body] : "none"}]
+        if {$body ni $kinds} {
+            lappend kinds $body
+        }
+    }
+    if {[llength $kinds] > 1} {
+        error "tiler: an array mixes leaves of bodies [join [lsort $kinds] { and }]"
+    }
+    set leaf   [lindex [dict get $tokens [lindex [dict keys $tokens] 0]] 0]
+    set width  [dict get $leaf width]
+    set height [dict get $leaf height]
+    set x2 [expr {$origin_x + $columns * $width}]
+    set y2 [expr {$origin_y + $rows * $height}]
+    switch -- [lindex $kinds 0] {
+        nwell {
+            if {![dict exists $leaf nwell]} {
+                error "tiler: leaf [dict get $leaf name] has an n-well body and no n-well box"
+            }
+            lassign [dict get $leaf nwell] nx1 ny1 nx2 ny2
+            return [list nwell [list [expr {$origin_x + $nx1}] [expr {$origin_y + $ny1}] \
+                                    [expr {$x2 - $width + $nx2}] [expr {$y2 - $height + $ny2}]]]
+        }
+        pwell {
+            return [list psub [list $origin_x $origin_y $x2 $y2]]
+        }
+        default {
+            return {none {}}
+        }
+    }
 }
 
 # ------------------------------------------------------------------

@@ -1,0 +1,313 @@
+# ------------------------------------------------------------------
+# tiler_join.test  Cells of several arrays, wells and trunks
+# ------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root layout sky130 rules.tcl]
+foreach part {draw tiler string join} {
+    source [file join $root layout tiler $part.tcl]
+}
+
+# Magic commands, recorded instead of drawn
+set ::box {}
+set ::shapes {}
+proc box {args} {
+    set ::box [lmap value $args {string map {um ""} $value}]
+}
+proc paint {layer} {
+    lappend ::shapes [list $layer {*}$::box]
+}
+proc getcell {name} {}
+proc identify {name} {}
+namespace eval ::magic {}
+proc ::magic::label {args} {}
+proc ::magic::port {args} {}
+
+proc shapes {layer} {
+    lmap shape $::shapes {
+        if {[lindex $shape 0] ne $layer} continue
+        lrange $shape 1 end
+    }
+}
+
+proc fresh {} {
+    set ::shapes {}
+    set ::tiler::blocked {}
+    set ::tiler::routes  {}
+}
+
+# ------------------------------------------------------------------
+# Leaves
+# ------------------------------------------------------------------
+
+# 4 um by 2.4 um, pins S at 1 and D at 3, five tracks
+proc leaf {name body} {
+    set leaf [dict create name $name width 4.0 height 2.4 pins {{S 1.0} {D 3.0}} \
+                  tracks {0.24 0.72 1.2 1.68 2.16} body $body]
+    if {$body eq "nwell"} {
+        dict set leaf nwell {-0.2 -0.2 4.2 2.6}
+    }
+    return $leaf
+}
+
+proc nmos {nets {origin {0 0}}} {
+    tiler::array "A A" [dict create A [list [leaf n pwell] $nets]] {} $origin
+}
+
+proc pmos {nets {origin {0 0}}} {
+    tiler::array "A A" [dict create A [list [leaf p nwell] $nets]] {} $origin
+}
+
+# the substrate array fixes the height at which the next part may start
+fresh
+set probe [nmos {S VSS D NG}]
+set nmos_top [dict get $probe y2]
+set nmos_right [dict get $probe x2]
+
+# ------------------------------------------------------------------
+# Arrays and their wells
+# ------------------------------------------------------------------
+
+test array-well-nwell {an n-well array gives the outline of its leaves' wells} -body {
+    fresh
+    set part [pmos {S VDD D PG} {10 5}]
+    list [dict get $part well] [dict get $part well_box]
+} -result {nwell {9.8 4.8 18.2 7.6}}
+
+test array-well-psub {a substrate array gives its leaves' box} -body {
+    fresh
+    set part [nmos {S VSS D NG} {1 2}]
+    list [dict get $part well] [dict get $part well_box]
+} -result {psub {1 2 9.0 4.4}}
+
+test array-well-mixed {an array that mixes n-well and substrate leaves} -body {
+    fresh
+    tiler::array "A B" [dict create A [list [leaf n pwell] {S VSS D NG}] B [list [leaf p nwell] {S VDD D NG}]]
+} -returnCodes error -result {tiler: an array mixes leaves of bodies nwell and pwell}
+
+test array-well-no-box {an n-well leaf without its well box} -body {
+    fresh
+    set bare [dict remove [leaf p nwell] nwell]
+    tiler::array "A" [dict create A [list $bare {S VDD D PG}]]
+} -returnCodes error -match glob -result {*has an n-well body and no n-well box}
+
+test array-buses {each net's buses are returned at their track heights} -body {
+    fresh
+    dict get [nmos {S VSS D NG}] buses
+} -result {VSS 0.24 NG 0.72}
+
+# ------------------------------------------------------------------
+# Well spacing
+# ------------------------------------------------------------------
+
+# The n-well reaches 0.2 um below its array, so an n-well array placed
+# at height h has its well h - 0.2 above the substrate array's top.
+test wells-psub-at-limit {n-well 0.34 um from a substrate array} -body {
+    fresh
+    set low  [nmos {S VSS D NG}]
+    set high [pmos {S VDD D NG} [list 0 [expr {$nmos_top + 0.2 + 0.34}]]]
+    tiler::check_wells [list $low $high]
+} -result {}
+
+test wells-psub-close {n-well 0.335 um from a substrate array} -body {
+    fresh
+    set low  [nmos {S VSS D NG}]
+    set high [pmos {S VDD D NG} [list 0 [expr {$nmos_top + 0.2 + 0.335}]]]
+    tiler::check_wells [list $low $high]
+} -returnCodes error -result {tiler: parts 1 and 2 are 0.335 um apart, under the kit's n-well to substrate spacing of 0.34 um}
+
+test wells-psub-close-reversed {the same parts in the other order} -body {
+    fresh
+    set low  [nmos {S VSS D NG}]
+    set high [pmos {S VDD D NG} [list 0 [expr {$nmos_top + 0.2 + 0.335}]]]
+    tiler::check_wells [list $high $low]
+} -returnCodes error -result {tiler: parts 1 and 2 are 0.335 um apart, under the kit's n-well to substrate spacing of 0.34 um}
+
+test wells-nwell-at-limit {two n-wells 1.27 um apart} -body {
+    fresh
+    set low  [pmos {S VDD D NG}]
+    set high [pmos {S VDD D PG} [list 0 [expr {2.4 + 0.4 + 1.27}]]]
+    tiler::check_wells [list $low $high]
+} -result {}
+
+test wells-nwell-close {two n-wells 1.265 um apart} -body {
+    fresh
+    set low  [pmos {S VDD D NG}]
+    set high [pmos {S VDD D PG} [list 0 [expr {2.4 + 0.4 + 1.265}]]]
+    tiler::check_wells [list $low $high]
+} -returnCodes error -result {tiler: parts 1 and 2 are 1.265 um apart, under the kit's n-well to n-well spacing of 1.27 um}
+
+test wells-overlap {an n-well over a substrate array} -body {
+    fresh
+    set low  [nmos {S VSS D NG}]
+    set high [pmos {S VDD D NG} {1 1}]
+    tiler::check_wells [list $low $high]
+} -returnCodes error -match glob -result {*0.000 um apart, under the kit's n-well to substrate spacing*}
+
+test wells-ring {a p-tap ring counts as substrate} -body {
+    tiler::check_wells [list [dict create x1 0 y1 0 x2 10 y2 10 width 0.41 kind ptap] \
+                            [dict create well nwell well_box {0 10.3 10 12}]]
+} -returnCodes error -match glob -result {*0.300 um apart*substrate spacing of 0.34 um}
+
+test wells-substrate-pair {two substrate parts may abut} -body {
+    fresh
+    tiler::check_wells [list [nmos {S VSS D NG}] [nmos {S VSS D NG} [list 0 $nmos_top]]]
+} -result {}
+
+# ------------------------------------------------------------------
+# Trunks
+# ------------------------------------------------------------------
+
+test join-one-net {two arrays joined on their one common net} -body {
+    fresh
+    set low  [nmos {S VSS D NG}]
+    set high [pmos {S VDD D NG} [list 0 [expr {$nmos_top + 1.0}]]]
+    set before [llength [shapes m3]]
+    set join [tiler::trunks [list $low $high]]
+    list [dict keys [dict get $join trunks]] [expr {[llength [shapes m3]] - $before}] \
+        [llength [lsearch -all -index 1 $::tiler::routes trunk]]
+} -result {NG 1 7}
+
+test join-reaches-both {the NG trunk spans both arrays' NG buses, with a via on each} -body {
+    fresh
+    set low  [nmos {S VSS D NG}]
+    set high [pmos {S VDD D NG} [list 0 [expr {$nmos_top + 1.0}]]]
+    set join [tiler::trunks [list $low $high]]
+    lassign [dict get $join trunks NG] x1 x2 y1 y2
+    set low_bus  [lindex [dict get $low buses NG] 0]
+    set high_bus [lindex [dict get $high buses NG] 0]
+    set vias 0
+    foreach via [shapes via2] {
+        lassign $via vx1 vy1 vx2 vy2
+        if {$vx1 >= $x1 && $vx2 <= $x2} {
+            incr vias
+        }
+    }
+    list [expr {$y1 <= $low_bus && $y2 >= $high_bus}] [expr {$x1 > [dict get $high x2]}] $vias
+} -result {1 1 2}
+
+test join-other-name {a net named differently in each array is not joined} -body {
+    fresh
+    set low  [nmos {S VSS D NG}]
+    set high [pmos {S VDD D NG_PMOS} [list 0 [expr {$nmos_top + 1.0}]]]
+    dict get [tiler::trunks [list $low $high]] trunks
+} -result {}
+
+test join-case {names differ in case} -body {
+    fresh
+    set low  [nmos {S VSS D ng}]
+    set high [pmos {S VDD D NG} [list 0 [expr {$nmos_top + 1.0}]]]
+    dict get [tiler::trunks [list $low $high]] trunks
+} -result {}
+
+test join-order {nets of the order come last, the last of them rightmost} -body {
+    fresh
+    set low  [nmos {S VSS D NG}]
+    set high [nmos {S VSS D NG} [list 0 [expr {$nmos_top + 1.0}]]]
+    set trunks [dict get [tiler::trunks [list $low $high] {VSS}] trunks]
+    list [dict keys $trunks] [expr {[lindex [dict get $trunks VSS] 0] > [lindex [dict get $trunks NG] 0]}]
+} -result {{NG VSS} 1}
+
+test join-order-reversed {the other order puts NG rightmost} -body {
+    fresh
+    set low  [nmos {S VSS D NG}]
+    set high [nmos {S VSS D NG} [list 0 [expr {$nmos_top + 1.0}]]]
+    set trunks [dict get [tiler::trunks [list $low $high] {VSS NG}] trunks]
+    list [dict keys $trunks] [expr {[lindex [dict get $trunks NG] 0] > [lindex [dict get $trunks VSS] 0]}]
+} -result {{VSS NG} 1}
+
+test join-order-single {an ordered net on one part only} -body {
+    fresh
+    set low  [nmos {S VSS D NG}]
+    set high [pmos {S VDD D NG} [list 0 [expr {$nmos_top + 1.0}]]]
+    tiler::trunks [list $low $high] {VDD}
+} -returnCodes error -result {tiler: net VDD of the trunk order is on one part only}
+
+test join-order-unknown {an ordered net on no part} -body {
+    fresh
+    tiler::trunks [list [nmos {S VSS D NG}]] {PG}
+} -returnCodes error -result {tiler: net PG of the trunk order is on no part}
+
+test join-same-height {two arrays side by side} -body {
+    fresh
+    set left  [nmos {S VSS D NG}]
+    set right [nmos {S VSS D NG} [list [expr {$nmos_right + 2.0}] 0.5]]
+    tiler::trunks [list $left $right]
+} -returnCodes error -match glob -result {tiler: parts 1 and 2 share a height*}
+
+test join-same-height-reversed {the same two arrays in the other order} -body {
+    fresh
+    set left  [nmos {S VSS D NG}]
+    set right [nmos {S VSS D NG} [list [expr {$nmos_right + 2.0}] 0.5]]
+    tiler::trunks [list $right $left]
+} -returnCodes error -match glob -result {tiler: parts 2 and 1 share a height*}
+
+test join-touching {a part that starts where the one below ends} -body {
+    fresh
+    set low  [nmos {S VSS D NG}]
+    set high [nmos {S VSS D NG} [list 0 $nmos_top]]
+    dict keys [dict get [tiler::trunks [list $low $high]] trunks]
+} -result {VSS NG}
+
+test join-string {a resistor string joins an array on a shared net} -body {
+    fresh
+    set unit [dict create name r width 1.0 height 8.0 \
+                  pins {{R0 0.5 0.1 2.5} {R1 0.5 5.5 7.9}} tracks {R0 {0.5 1.0} R1 {6.0 6.5}}]
+    set string [tiler::string_row {D R R D} [dict create R $unit D $unit] {R {NR VSS}} VSS {0 10}]
+    set low [nmos {S VSS D NR}]
+    dict keys [dict get [tiler::trunks [list $low $string]] trunks]
+} -result {VSS NR}
+
+test join-string-origin {an origin moves a string and its buses} -body {
+    fresh
+    set unit [dict create name r width 1.0 height 8.0 \
+                  pins {{R0 0.5 0.1 2.5} {R1 0.5 5.5 7.9}} tracks {R0 {0.5 1.0} R1 {6.0 6.5}}]
+    set string [tiler::string_row {D R R D} [dict create R $unit D $unit] {R {NR VSS}} VSS {3 10}]
+    list [dict get $string x1] [dict get $string y1] [dict get $string y2] [dict get $string buses]
+} -result {3 10 18.0 {VSS {10.5 16.0} NR 16.5}}
+
+# ------------------------------------------------------------------
+# Trunks by a blocked leaf
+# ------------------------------------------------------------------
+
+set plate [dict create name cap width 10.0 height 10.0 pins {} tracks {} blocked {m3 m4}]
+
+test plate-own-net {a trunk of the plate's net may reach the leaf} -body {
+    fresh
+    set low  [nmos {S VSS D OUT}]
+    set high [nmos {S VSUB D OUT} [list 0 $nmos_top]]
+    set join [tiler::trunks [list $low $high] {OUT}]
+    tiler::place $plate [lindex [dict get $join trunks OUT] 1] 0 cap_1 {m3 OUT m4 O1}
+    llength $::tiler::blocked
+} -result {1}
+
+test plate-other-net {a trunk of another net within 1.34 um of the leaf} -body {
+    fresh
+    set low  [nmos {S VSS D OUT}]
+    set high [nmos {S VSUB D OUT} [list 0 $nmos_top]]
+    set join [tiler::trunks [list $low $high] {OUT}]
+    tiler::place $plate [expr {[lindex [dict get $join trunks OUT] 1] + 1.335}] 0 cap_1 {m3 O1 m4 O1}
+} -returnCodes error -match glob -result {tiler: trunk of net OUT on m3 comes within 1.34 um of leaf cap (cap_1)*}
+
+test plate-other-net-clear {the same trunk 1.34 um from the leaf} -body {
+    fresh
+    set low  [nmos {S VSS D OUT}]
+    set high [nmos {S VSUB D OUT} [list 0 $nmos_top]]
+    set join [tiler::trunks [list $low $high] {OUT}]
+    tiler::place $plate [expr {[lindex [dict get $join trunks OUT] 1] + 1.34}] 0 cap_1 {m3 O1 m4 O1}
+    llength $::tiler::blocked
+} -result {1}
+
+test plate-no-layer {a plate net on a layer that the leaf does not block} -body {
+    fresh
+    tiler::place $plate 0 0 cap_1 {m2 OUT}
+} -returnCodes error -result {tiler: leaf cap (cap_1) has no plate on m2}
+
+test port-trunk-missing {a port on a net without a trunk} -body {
+    tiler::port_trunk [dict create trunks {} x2 0] VDD
+} -returnCodes error -result {tiler: net VDD has no trunk}
+
+cleanupTests
