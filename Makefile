@@ -8,6 +8,12 @@ PYTHON_EXE ?= python3
 FLOORPLANS := blocks/nvtctrl/nvt_sense.tcl blocks/nvtctrl/nvt_cm.tcl blocks/nvtctrl/nvt_vref.tcl
 CONFIGS    := signoff/nvtctrl_sky130.toml
 
+# layout build root, with Magic's log and one line per built cell
+LAYOUT_ROOT  := build
+LAYOUT_LOG   := $(LAYOUT_ROOT)/layout/magic.log
+LAYOUT_CELLS := $(LAYOUT_ROOT)/layout/cells.txt
+CELL_LINE    := ^layout: [A-Za-z0-9_]+ +[0-9]+\.[0-9]{2} x +[0-9]+\.[0-9]{2} um +[0-9]+ um\^2  [^ ]+\.gds$$
+
 STUDY_CORNERS := tt ss ff sf fs
 SENSE_BODY    := $(foreach c,$(STUDY_CORNERS),build/study/sense_body_$(c)/sense_body.log)
 
@@ -19,8 +25,22 @@ all: sizing layout
 sizing:
 	ilibs/bin/ilibs size --request blocks/nvtctrl/sizing.tcl
 
+# Magic's console goes to the log. Every floorplan must report its cell,
+# because Magic can stop early and still exit 0. The counts are compared
+# as strings, so that an empty count fails too.
 layout:
-	$(MAGIC) layout/build.tcl sky130 $(FLOORPLANS) </dev/null
+	@mkdir -p $(dir $(LAYOUT_LOG))
+	@rm -f $(LAYOUT_CELLS)
+	@$(MAGIC) layout/build.tcl --out $(LAYOUT_ROOT) sky130 $(FLOORPLANS) </dev/null >$(LAYOUT_LOG) 2>&1; \
+	status=$$?; \
+	lines=$$(grep -c '' $(LAYOUT_CELLS) 2>/dev/null); \
+	cells=$$(grep -cE '$(CELL_LINE)' $(LAYOUT_CELLS) 2>/dev/null); \
+	if [ "$$status" != 0 ] || [ "$$lines" != $(words $(FLOORPLANS)) ] || [ "$$cells" != $(words $(FLOORPLANS)) ]; then \
+	    echo "layout: FAIL (magic exit $$status, $${cells:-0} of $(words $(FLOORPLANS)) cells), last 30 lines of $(LAYOUT_LOG):"; \
+	    tail -n 30 $(LAYOUT_LOG); \
+	    exit 1; \
+	fi; \
+	cat $(LAYOUT_CELLS)
 
 guard-ring: layout
 	$(PYTHON_EXE) checks/guard_ring.py build/gds/nvt_sense.gds

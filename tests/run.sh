@@ -34,6 +34,7 @@ step window tclsh tests/unit/window.test
 step sizing tclsh tests/unit/sizing.test
 step devices_cases tclsh tests/unit/devices.test
 step spread_cases tclsh tests/unit/spread.test
+step layout_quiet bash tests/unit/layout_quiet.sh
 
 # sizing tool: a fixed subset characterised again and held against the tables
 step ilibs_subset ./ilibs/bin/ilibs characterise sky130 --devices nfet_01v8 \

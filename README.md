@@ -16,7 +16,7 @@ The commands are given in the following table.
 
 | Command | Does |
 |---|---|
-| `make` | Prints the NVTCTRL sizing table from the committed tables (`ilibs size --request blocks/nvtctrl/sizing.tcl`, no simulation) and builds every layout from source (`nvt_sense`, `nvt_vref` and `nvt_cm`, GDS to `build/gds/`) |
+| `make` | Prints the NVTCTRL sizing table from the committed tables (`ilibs size --request blocks/nvtctrl/sizing.tcl`, no simulation) and builds every layout from source (`nvt_sense`, `nvt_vref` and `nvt_cm`, GDS to `build/gds/`). It prints one line per built cell with the size and area of its bounding box and its GDS file, and Magic's own output goes to `build/layout/magic.log`. A failed build prints the last 30 lines of that log and exits non-zero |
 | `make test` | The test command: builds the layouts, runs the unit tests and the own layout checks, characterises a fixed subset again and compares it with the stored tables, runs the sizing tool's proof on both kits (`ilibs prove sky130`, `ilibs prove sg13g2`), runs the SG13G2 sense bench, the VTREF window and divider studies, the Miller capacitor's bench against its drawn area, the PTAT bench against its hand value, `make loop`, `make startup`, `make spread` and `make devices`, runs `signoff run` on every configuration (whose faults include the tool's two fault patches on each kit), and ends with one line `N passed, N failed` |
 | `make characterise` | Characterises every SG13G2 and SKY130 device and rewrites `ilibs/data/sg13g2/` and `ilibs/data/sky130/` (outside CI, about 90 s on 8 cores) |
 | `make window` | Runs the VTREF window study on the extracted sense cell at the 11 corners, at the VTREF of `nvt_vref`, and simulates one of its points again |
