@@ -5,7 +5,8 @@
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON_EXE ?= python3
-FLOORPLANS := blocks/nvtctrl/nvt_sense.tcl blocks/nvtctrl/nvt_cm.tcl blocks/nvtctrl/nvt_vref.tcl
+FLOORPLANS := blocks/nvtctrl/nvt_sense.tcl blocks/nvtctrl/nvt_cm.tcl blocks/nvtctrl/nvt_vref.tcl \
+              blocks/nvtctrl/nvt_ptat.tcl blocks/nvtctrl/nvt_amp.tcl
 CONFIGS    := signoff/nvtctrl_sky130.toml
 
 # layout build root, with Magic's log and one line per built cell

@@ -21,16 +21,6 @@ if {![file isdirectory $kit_dir]} {
     exit 2
 }
 
-# bounding box of the loaded top cell in um
-proc cell_size {} {
-    select top cell
-    set saved [units]
-    units microns
-    lassign [box values] x1 y1 x2 y2
-    units {*}$saved
-    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
-}
-
 drc off
 snap internal
 source [file join $root layout $kit rules.tcl]
@@ -65,7 +55,9 @@ foreach floorplan [lrange $arguments 1 end] {
         if {![file isfile $gds] || [file size $gds] == 0} {
             error "no GDS written to $gds"
         }
-        lassign [cell_size] width height
+        lassign [tiler::cell_box $cell] x1 y1 x2 y2
+        set width  [expr {$x2 - $x1}]
+        set height [expr {$y2 - $y1}]
     } message]} {
         file delete $gds
         flush stdout

@@ -19,6 +19,7 @@ set ::rules [dict create \
     m1_space            0.14 \
     via1                0.26 \
     via2                0.28 \
+    via3                0.32 \
     m3_space            0.30 \
     bus_width           0.30 \
     pin_width           0.26 \

@@ -59,10 +59,10 @@ proc tiler::check_wells {parts} {
 
 # Joins the nets that two or more parts name alike. The parts are
 # stacked, so no two that carry risers share a height, and the trunks,
-# one vertical metal3 per joined net in order, stand right of every
-# part. Each part reaches a trunk on its first bus of that net, drawn on
-# in metal2 past its risers. Nets named in order come first, the rest
-# follow in order of first use, so the last of order lies rightmost.
+# one vertical metal3 per joined net, stand right of every part. Each
+# part reaches a trunk on its first bus of that net, drawn on in metal2
+# past its risers. Nets named in order get a trunk even on one part, for
+# a plate to reach, and stand after the others, the last rightmost.
 # Returns the trunks (net -> {x1 x2 y1 y2}) and the right edge.
 proc tiler::trunks {parts {order {}}} {
     tiler::check_wells $parts
@@ -100,9 +100,6 @@ proc tiler::trunks {parts {order {}}} {
     foreach net $order {
         if {![dict exists $holders $net]} {
             error "tiler: net $net of the trunk order is on no part"
-        }
-        if {[llength [dict get $holders $net]] < 2} {
-            error "tiler: net $net of the trunk order is on one part only"
         }
     }
     dict for {net places} $holders {
@@ -158,4 +155,43 @@ proc tiler::port_trunk {join net} {
     }
     lassign [dict get $join trunks $net] x1 x2 y1 y2
     draw::label $net m3 $x1 [expr {$y2 - 0.4}] $x2 $y2 $net
+}
+
+# Joins a trunk to the plate of a blocked leaf whose box starts right of
+# it, at height y. A metal3 plate is reached in metal3, a metal4 plate
+# through a via3 on the trunk and a metal4 strap. The trunk is drawn on
+# to y where it ends short.
+proc tiler::plate_tie {join net layer box y} {
+    if {![dict exists $join trunks $net]} {
+        error "tiler: net $net has no trunk"
+    }
+    lassign [dict get $join trunks $net] x1 x2 y1 y2
+    lassign $box plate_x1 plate_y1 plate_x2 plate_y2
+    set half [expr {[dict get $::rules bus_width] / 2 + 0.05}]
+    if {$y - $half < $plate_y1 || $y + $half > $plate_y2} {
+        error "tiler: height $y of net $net is off the plate's side ($plate_y1 to $plate_y2)"
+    }
+    if {$plate_x1 <= $x2} {
+        error "tiler: the plate of net $net starts at $plate_x1, not right of its trunk ($x2)"
+    }
+    if {$y - $half < $y1} {
+        tiler::route $net trunk m3 $x1 [expr {$y - $half}] $x2 $y2
+    } elseif {$y + $half > $y2} {
+        tiler::route $net trunk m3 $x1 $y1 $x2 [expr {$y + $half}]
+    }
+    switch -- $layer {
+        m3 {
+            tiler::route $net plate m3 $x1 [expr {$y - $half}] $plate_x1 [expr {$y + $half}]
+        }
+        m4 {
+            set via3 [dict get $::rules via3]
+            set xc [expr {($x1 + $x2) / 2}]
+            tiler::route $net plate via3 [expr {$xc - $via3 / 2}] [expr {$y - $via3 / 2}] \
+                [expr {$xc + $via3 / 2}] [expr {$y + $via3 / 2}]
+            tiler::route $net plate m4 [expr {$xc - $half}] [expr {$y - $half}] $plate_x1 [expr {$y + $half}]
+        }
+        default {
+            error "tiler: a plate lies on m3 or m4 (got '$layer')"
+        }
+    }
 }

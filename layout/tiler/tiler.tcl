@@ -439,6 +439,21 @@ proc tiler::top {} {
     return $::tiler::top_name
 }
 
+# Bounding box of a cell in um. The current top cell is loaded again
+# afterwards, so that drawing goes on where it was.
+proc tiler::cell_box {name} {
+    load $name
+    select top cell
+    set saved [units]
+    units microns
+    set values [box values]
+    units {*}$saved
+    if {[info exists ::tiler::top_name] && $::tiler::top_name ne "" && $::tiler::top_name ne $name} {
+        load $::tiler::top_name
+    }
+    return $values
+}
+
 proc tiler::finish {gds_dir} {
     load [tiler::top]
     select top cell

@@ -219,12 +219,12 @@ test join-order-reversed {the other order puts NG rightmost} -body {
     list [dict keys $trunks] [expr {[lindex [dict get $trunks NG] 0] > [lindex [dict get $trunks VSS] 0]}]
 } -result {{VSS NG} 1}
 
-test join-order-single {an ordered net on one part only} -body {
+test join-order-single {an ordered net on one part gets a trunk} -body {
     fresh
     set low  [nmos {S VSS D NG}]
     set high [pmos {S VDD D NG} [list 0 [expr {$nmos_top + 1.0}]]]
-    tiler::trunks [list $low $high] {VDD}
-} -returnCodes error -result {tiler: net VDD of the trunk order is on one part only}
+    dict keys [dict get [tiler::trunks [list $low $high] {VDD}] trunks]
+} -result {NG VDD}
 
 test join-order-unknown {an ordered net on no part} -body {
     fresh
@@ -305,6 +305,60 @@ test plate-no-layer {a plate net on a layer that the leaf does not block} -body 
     fresh
     tiler::place $plate 0 0 cap_1 {m2 OUT}
 } -returnCodes error -result {tiler: leaf cap (cap_1) has no plate on m2}
+
+# Two arrays stacked, OUT and O1 on trunks, then a plate block 1.34 um
+# right of the O1 trunk, as the amplifier's Miller capacitor
+proc plated {} {
+    fresh
+    set low  [nmos {S O1 D OUT}]
+    set high [nmos {S O1 D VSUB} [list 0 $::nmos_top]]
+    set join [tiler::trunks [list $low $high] {O1 OUT}]
+    set x [expr {[lindex [dict get $join trunks O1] 1] + 1.34}]
+    tiler::place $::plate $x 0 cap_1 {m3 OUT m4 O1}
+    return [list $join [list $x 0 [expr {$x + 10.0}] 10.0]]
+}
+
+test plate-tie-m3 {a metal3 plate is reached in metal3 from its trunk} -body {
+    lassign [plated] join plate_box
+    tiler::plate_tie $join OUT m3 $plate_box 1.0
+    set stub [lindex [shapes m3] end]
+    list [expr {abs([lindex $stub 2] - [lindex $plate_box 0]) < 1e-6}] [llength [shapes via3]]
+} -result {1 0}
+
+test plate-tie-m4 {a metal4 plate is reached through a via3 on its trunk} -body {
+    lassign [plated] join plate_box
+    tiler::plate_tie $join O1 m4 $plate_box 1.0
+    set strap [lindex [shapes m4] end]
+    list [expr {abs([lindex $strap 2] - [lindex $plate_box 0]) < 1e-6}] [llength [shapes via3]]
+} -result {1 1}
+
+test plate-tie-extends {a trunk that ends short is drawn on to the plate's height} -body {
+    lassign [plated] join plate_box
+    lassign [dict get $join trunks OUT] x1 x2 y1 y2
+    set before [llength [shapes m3]]
+    tiler::plate_tie $join OUT m3 $plate_box [expr {$y2 + 3.0}]
+    expr {[llength [shapes m3]] - $before}
+} -result {2}
+
+test plate-tie-off-side {a height off the plate's side} -body {
+    lassign [plated] join plate_box
+    tiler::plate_tie $join OUT m3 $plate_box 9.9
+} -returnCodes error -match glob -result {tiler: height 9.9 of net OUT is off the plate's side*}
+
+test plate-tie-left {a plate that does not start right of its trunk} -body {
+    lassign [plated] join plate_box
+    tiler::plate_tie $join OUT m3 [list 0 0 10 10] 1.0
+} -returnCodes error -match glob -result {tiler: the plate of net OUT starts at 0, not right of its trunk*}
+
+test plate-tie-layer {a plate on metal2} -body {
+    lassign [plated] join plate_box
+    tiler::plate_tie $join OUT m2 $plate_box 1.0
+} -returnCodes error -result {tiler: a plate lies on m3 or m4 (got 'm2')}
+
+test plate-tie-foreign {a metal3 strap of O1 into the OUT plate} -body {
+    lassign [plated] join plate_box
+    tiler::plate_tie $join O1 m3 $plate_box 1.0
+} -returnCodes error -match glob -result {tiler: plate of net O1 on m3 comes within 1.34 um of leaf cap (cap_1)*}
 
 test port-trunk-missing {a port on a net without a trunk} -body {
     tiler::port_trunk [dict create trunks {} x2 0] VDD
