@@ -25,6 +25,7 @@ step() {
 
 # unit tests
 step tiler tclsh tests/unit/tiler.test
+step leaf tclsh tests/unit/leaf.test
 step tiler_string tclsh tests/unit/tiler_string.test
 step guard_ring_cases "$PYTHON_EXE" tests/unit/test_guard_ring.py
 step ilibs tclsh tests/unit/ilibs.test

@@ -15,6 +15,7 @@ set ::rules [dict create \
     licon_gate_space    0.055 \
     diff_licon_end      0.06 \
     pcon_diff_space     0.19 \
+    pcon_pdiff_space    0.235 \
     poly_licon_end      0.08 \
     m1_space            0.14 \
     via1                0.26 \
@@ -29,7 +30,17 @@ set ::rules [dict create \
     nwell_ring_width    2.00 \
     nwell_dnwell_at     1.40 \
     min_gate_pin_l      0.52 \
+    min_fet_w           0.42 \
+    nwell_enclosure     0.18 \
 ]
+
+# MOS devices: model, polarity, and the W (per finger) and L that the
+# model bins of sky130_fd_pr cover
+set ::rules [dict merge $::rules [dict create fets [dict create \
+    nfet      {model nfet_01v8      polarity n  w {0.36 100}  l {0.15 100}} \
+    nfet_lvt  {model nfet_01v8_lvt  polarity n  w {0.42 100}  l {0.15 100}} \
+    pfet      {model pfet_01v8      polarity p  w {0.42 100}  l {0.15 100}} \
+    pfet_lvt  {model pfet_01v8_lvt  polarity p  w {0.42 100}  l {0.35 100}}]]]
 
 # MiM capacitor
 set ::rules [dict merge $::rules [dict create \

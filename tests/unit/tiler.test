@@ -9,41 +9,11 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 source [file join $root layout sky130 rules.tcl]
 source [file join $root layout tiler draw.tcl]
 source [file join $root layout tiler tiler.tcl]
-source [file join $root layout sky130 leaf nfet_unit.tcl]
+source [file join $root layout sky130 leaf fet_unit.tcl]
 source [file join $root layout sky130 leaf tap_ring.tcl]
 source [file join $root layout sky130 leaf mim_unit.tcl]
-
-# ------------------------------------------------------------------
-# Magic stubs
-# ------------------------------------------------------------------
-
-# Each stub records its call, so that the leaves and the tiler draw
-# in plain tclsh. Tcl's own load is replaced after tcltest is loaded.
-set ::calls {}
-proc stub {command} {
-    proc $command {args} [format {lappend ::calls [list %s {*}$args]} [list $command]]
-}
-namespace eval ::magic {}
-foreach command {box paint getcell identify load select erase property label port
-                 ::magic::label ::magic::port} {
-    stub $command
-}
-
-proc fresh {} {
-    set ::calls {}
-    tiler::begin test_top
-}
-
-proc painted {layer} {
-    set count 0
-    foreach call $::calls {
-        if {[lindex $call 0] eq "paint" && [lindex $call 1] eq $layer} {
-            incr count
-        }
-    }
-    return $count
-}
 source [file join $root layout sky130 leaf xhigh_po_unit.tcl]
+source [file join $root tests unit magic_stubs.tcl]
 
 # common centroid
 test centroid-shared {ABBA shares one centroid} -body {
@@ -103,51 +73,7 @@ test array-terminal {a terminal with no net} -body {
     tiler::array {A} [dict create A [list {name x width 1 height 1 pins {{S 0.5}} tracks {0.24}} {D VS}]]
 } -returnCodes error -match glob -result {*gives no net to terminal S*}
 
-# leaf arguments, refused before anything is drawn
-test leaf-narrow {W just under the model's 0.42 um} -body {
-    leaf::nfet_unit x 0.415 4 1
-} -returnCodes error -match glob -result {*W = 0.415 um is under*}
-
-test leaf-short {L just under the gate pin's 0.52 um} -body {
-    leaf::nfet_unit x 1 0.515 1
-} -returnCodes error -match glob -result {*L = 0.515 um leaves no room*}
-
-test leaf-fingers {no fingers} -body {
-    leaf::nfet_unit x 1 4 0
-} -returnCodes error -match glob -result {*fingers must be 1 or more*}
-
-test leaf-garbled {a width that is not a number} -body {
-    leaf::nfet_unit x 1u 4 1
-} -returnCodes error -match glob -result {*must be numbers*}
-
-test leaf-ends {an unknown end-dummy mode} -body {
-    leaf::nfet_unit x 1 4 1 nfet floating
-} -returnCodes error -match glob -result {*ends must be shorted or tied (got 'floating')*}
-
-test leaf-tied-pins {tied ends add one B pin on each outer column} -body {
-    fresh
-    set unit [leaf::nfet_unit x 1 4 1 nfet tied]
-    lmap pin [dict get $unit pins] {lindex $pin 0}
-} -result {B S D B G}
-
-test leaf-tied-islands {tied ends draw three diffusion islands, shorted ends one} -body {
-    fresh
-    leaf::nfet_unit x 1 4 2 nfet tied
-    set tied [painted ndiff]
-    fresh
-    leaf::nfet_unit x 1 4 2
-    list $tied [painted ndiff]
-} -result {3 1}
-
-test leaf-tied-order {the B pins lie outside every S, D and G pin} -body {
-    fresh
-    set pins [dict get [leaf::nfet_unit x 1 4 3 nfet tied] pins]
-    set inner [lmap pin $pins {expr {[lindex $pin 0] eq "B" ? [continue] : [lindex $pin 1]}}]
-    set outer [lmap pin $pins {expr {[lindex $pin 0] ne "B" ? [continue] : [lindex $pin 1]}}]
-    set inner [lsort -real $inner]
-    list [expr {[lindex $outer 0] < [lindex $inner 0]}] [expr {[lindex $outer 1] > [lindex $inner end]}]
-} -result {1 1}
-
+# resistor, ring and MiM leaf arguments
 test resistor-short {LENGTH just under the kit's 0.50 um} -body {
     leaf::xhigh_po_unit x 0.495
 } -returnCodes error -match glob -result {*LENGTH = 0.495 um is under the kit's 0.50 um}
