@@ -7,7 +7,7 @@ set pair   [leaf::nfet_unit nvt_amp_pair 10.0 4.0 1 nfet_lvt tied]
 set stage  [leaf::pfet_unit nvt_amp_stage 4.0 4.0 1 pfet_lvt]
 
 # gaps in um: ring to its part, one part's outer edge to the next
-# part's well, and the MiM column to the nearest foreign trunk
+# part's well
 set ring_gap  0.50
 set clearance 1.00
 set ring_below  [expr {$ring_gap + [dict get $::rules tap_ring_width]}]
@@ -55,7 +55,7 @@ set trunks [tiler::trunks $parts {O1 OUT}]
 lassign [tiler::cell_box nvt_cm] cm_x1 cm_y1 cm_x2 cm_y2
 set cm [dict create name nvt_cm width [expr {$cm_x2 - $cm_x1}] height [expr {$cm_y2 - $cm_y1}] \
             pins {} tracks {} blocked {m3 m4}]
-set cm_x [expr {[lindex [dict get $trunks trunks O1] 1] + [dict get $::rules mim_metal_space]}]
+set cm_x [expr {[lindex [dict get $trunks trunks OUT] 1] + [dict get $::rules mim_metal_space]}]
 set cm_y 0.0
 set places {
     0 0

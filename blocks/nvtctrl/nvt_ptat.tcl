@@ -4,7 +4,7 @@
 
 # units
 set resistor [leaf::xhigh_po_unit nvt_ptat_res 4.96]
-set core     [leaf::nfet_unit nvt_ptat_core 8.0 2.0 1 nfet tied]
+set core     [leaf::nfet_unit nvt_ptat_core 8.0 2.0 1 nfet tapped]
 set mirror   [leaf::pfet_unit nvt_ptat_mirror 1.0 4.0 1 pfet_lvt]
 set pull     [leaf::pfet_unit nvt_ptat_pull 0.42 4.0 1 pfet]
 set kick     [leaf::nfet_unit nvt_ptat_kick 1.0 1.0 1 nfet tied]

@@ -21,6 +21,7 @@ set ::rules [dict create \
     via1                0.26 \
     via2                0.28 \
     via3                0.32 \
+    via2_m3_end         0.065 \
     m3_space            0.30 \
     bus_width           0.30 \
     pin_width           0.26 \

@@ -119,6 +119,7 @@ proc tiler::trunks {parts {order {}}} {
     set r $::rules
     set bus_width [dict get $r bus_width]
     set via2 [dict get $r via2]
+    set end  [expr {$via2 / 2 + [dict get $r via2_m3_end]}]
     set trunks [dict create]
     foreach net $nets {
         lassign [dict get $spans $net] trunk_x1 trunk_x2
@@ -139,8 +140,8 @@ proc tiler::trunks {parts {order {}}} {
                 [expr {$trunk_xc + $via2 / 2}] [expr {$yc + $via2 / 2}]
             lappend ys $yc
         }
-        set y1 [expr {[tcl::mathfunc::min {*}$ys] - $bus_width / 2}]
-        set y2 [expr {[tcl::mathfunc::max {*}$ys] + $bus_width / 2}]
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - $end}]
+        set y2 [expr {[tcl::mathfunc::max {*}$ys] + $end}]
         tiler::route $net trunk m3 $trunk_x1 $y1 $trunk_x2 $y2
         dict set trunks $net [list $trunk_x1 $trunk_x2 $y1 $y2]
     }
@@ -167,7 +168,7 @@ proc tiler::plate_tie {join net layer box y} {
     }
     lassign [dict get $join trunks $net] x1 x2 y1 y2
     lassign $box plate_x1 plate_y1 plate_x2 plate_y2
-    set half [expr {[dict get $::rules bus_width] / 2 + 0.05}]
+    set half [expr {[dict get $::rules via2] / 2 + [dict get $::rules via2_m3_end]}]
     if {$y - $half < $plate_y1 || $y + $half > $plate_y2} {
         error "tiler: height $y of net $net is off the plate's side ($plate_y1 to $plate_y2)"
     }

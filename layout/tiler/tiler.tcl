@@ -110,15 +110,18 @@ proc tiler::gap {first second} {
 }
 
 # Refuses a route closer to a blocked leaf than the MiM metal spacing,
-# unless the route is the net of the leaf's plate on that layer.
+# unless the route is the net of the leaf's plate on that layer and
+# touches the leaf, so that it joins the plate. The kit counts a wire of
+# the plate's own net that runs beside the cap as unrelated metal (capm.11).
 proc tiler::check_blocked {route leaf} {
     lassign $route net kind layer route_box
     lassign $leaf name instance layers leaf_box plates
     set space [dict get $::rules mim_metal_space]
-    if {[dict exists $plates $layer] && [dict get $plates $layer] eq $net} {
+    set gap [tiler::gap $route_box $leaf_box]
+    if {[dict exists $plates $layer] && [dict get $plates $layer] eq $net && $gap < 1e-6} {
         return
     }
-    if {$layer in $layers && [tiler::gap $route_box $leaf_box] < $space - 1e-6} {
+    if {$layer in $layers && $gap < $space - 1e-6} {
         error [format "tiler: %s of net %s on %s comes within %s um of leaf %s (%s), which blocks %s" \
                    $kind $net $layer $space $name $instance [join $layers " and "]]
     }

@@ -165,7 +165,7 @@ test argument-fingers {no fingers} -body {
 
 test argument-ends {an unknown end-dummy mode} -body {
     leaf::nfet_unit x 1 4 1 nfet floating
-} -returnCodes error -match glob -result {*ends must be shorted or tied (got 'floating')*}
+} -returnCodes error -match glob -result {*ends must be shorted, tied or tapped (got 'floating')*}
 
 test device-unknown-pfet {a device that the pfet leaf does not draw} -body {
     leaf::pfet_unit x 1 4 1 pfet_hvt

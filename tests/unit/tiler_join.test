@@ -275,14 +275,13 @@ test join-string-origin {an origin moves a string and its buses} -body {
 
 set plate [dict create name cap width 10.0 height 10.0 pins {} tracks {} blocked {m3 m4}]
 
-test plate-own-net {a trunk of the plate's net may reach the leaf} -body {
+test plate-own-net-apart {a trunk of the plate's net 0.54 um from the leaf} -body {
     fresh
     set low  [nmos {S VSS D OUT}]
     set high [nmos {S VSUB D OUT} [list 0 $nmos_top]]
     set join [tiler::trunks [list $low $high] {OUT}]
-    tiler::place $plate [lindex [dict get $join trunks OUT] 1] 0 cap_1 {m3 OUT m4 O1}
-    llength $::tiler::blocked
-} -result {1}
+    tiler::place $plate [expr {[lindex [dict get $join trunks OUT] 1] + 0.54}] 0 cap_1 {m3 OUT m4 O1}
+} -returnCodes error -match glob -result {tiler: trunk of net OUT on m3 comes within 1.34 um of leaf cap (cap_1)*}
 
 test plate-other-net {a trunk of another net within 1.34 um of the leaf} -body {
     fresh
@@ -307,13 +306,13 @@ test plate-no-layer {a plate net on a layer that the leaf does not block} -body 
 } -returnCodes error -result {tiler: leaf cap (cap_1) has no plate on m2}
 
 # Two arrays stacked, OUT and O1 on trunks, then a plate block 1.34 um
-# right of the O1 trunk, as the amplifier's Miller capacitor
+# right of the OUT trunk, as the amplifier's Miller capacitor
 proc plated {} {
     fresh
     set low  [nmos {S O1 D OUT}]
     set high [nmos {S O1 D VSUB} [list 0 $::nmos_top]]
     set join [tiler::trunks [list $low $high] {O1 OUT}]
-    set x [expr {[lindex [dict get $join trunks O1] 1] + 1.34}]
+    set x [expr {[lindex [dict get $join trunks OUT] 1] + 1.34}]
     tiler::place $::plate $x 0 cap_1 {m3 OUT m4 O1}
     return [list $join [list $x 0 [expr {$x + 10.0}] 10.0]]
 }

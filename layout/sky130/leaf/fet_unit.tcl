@@ -10,7 +10,7 @@ namespace eval leaf {}
 # Poly over diffusion paints the ordinary device, and a low-Vt device
 # gets its own type painted over every gate, the dummies' too (lvtn.3a).
 set ::leaf::polarities [dict create \
-    n {diff ndiff  contact ndc  body pwell  pc_space pcon_diff_space} \
+    n {diff ndiff  contact ndc  body pwell  pc_space pcon_diff_space   tap psd  tap_contact psc} \
     p {diff pdiff  contact pdc  body nwell  pc_space pcon_pdiff_space  tap nsd  tap_contact nsc}]
 set ::leaf::gate_paint [dict create \
     nfet      {} \
@@ -24,6 +24,9 @@ set ::leaf::gate_paint [dict create \
 # whatever net that column gets. With ends "tied" each end dummy sits on
 # a diffusion island of its own whose gate and both contacts go to pin
 # B, so that every one of its terminals can be put on the body net.
+# Ends "tapped" are tied ends with a p-tap of its own on pin B left of
+# the first dummy, for arrays too wide or tall for a ring alone to keep
+# every diffusion within the kit's 15 um of a substrate tap (LU.2).
 proc leaf::nfet_unit {name w l nf {device nfet} {ends shorted}} {
     if {$device ni {nfet nfet_lvt}} {
         error "nfet_unit: device must be nfet or nfet_lvt (got '$device')"
@@ -84,8 +87,8 @@ proc leaf::fet_check {caller w l nf device ends} {
     if {$nf < 1} {
         error "$caller: fingers must be 1 or more (got $nf)"
     }
-    if {$ends ni {shorted tied}} {
-        error "$caller: ends must be shorted or tied (got '$ends')"
+    if {$ends ni {shorted tied tapped}} {
+        error "$caller: ends must be shorted, tied or tapped (got '$ends')"
     }
 }
 
@@ -114,7 +117,7 @@ proc leaf::fet_unit {caller name w l nf device ends} {
     # contact columns with a gate between neighbours
     set step [expr {$licon + 2 * $licon_gate_space + $l}]
     set islands {}
-    if {[dict exists $layers tap]} {
+    if {$body eq "nwell" || $ends eq "tapped"} {
         lappend islands {tap 1 {}}
     }
     if {$ends eq "shorted"} {
@@ -167,7 +170,7 @@ proc leaf::fet_unit {caller name w l nf device ends} {
         set column0 [expr {$column0 + $shift}]
         set tied [expr {$role eq "dummy"}]
 
-        # n-tap, pin B
+        # tap, pin B
         if {$role eq "tap"} {
             set x1 $column0
             set x2 [expr {$x1 + $licon}]
