@@ -51,12 +51,12 @@ set trunks [tiler::trunks $parts {O1 OUT}]
 
 # Miller capacitor: four nvt_cm cells, two by two, right of the trunks.
 # Their plates abut, so the bottom plates form one OUT plate in metal3
-# and the top plates one O1 plate in metal4.
+# and the top plates one O1 plate in metal4. Each trunk reaches its
+# plate near the column's foot.
 lassign [tiler::cell_box nvt_cm] cm_x1 cm_y1 cm_x2 cm_y2
 set cm [dict create name nvt_cm width [expr {$cm_x2 - $cm_x1}] height [expr {$cm_y2 - $cm_y1}] \
             pins {} tracks {} blocked {m3 m4}]
 set cm_x [expr {[lindex [dict get $trunks trunks OUT] 1] + [dict get $::rules mim_metal_space]}]
-set cm_y 0.0
 set places {
     0 0
     1 0
@@ -64,15 +64,18 @@ set places {
     1 1
 }
 set index 0
+set cm_x2 $cm_x
+set cm_y2 0.0
 foreach {column row} $places {
-    tiler::place $cm [expr {$cm_x + $column * [dict get $cm width]}] \
-        [expr {$cm_y + $row * [dict get $cm height]}] cm_[incr index] {m3 OUT m4 O1}
+    set x [expr {$cm_x + $column * [dict get $cm width]}]
+    set y [expr {$row * [dict get $cm height]}]
+    tiler::place $cm $x $y cm_[incr index] {m3 OUT m4 O1}
+    set cm_x2 [expr {max($cm_x2, $x + [dict get $cm width])}]
+    set cm_y2 [expr {max($cm_y2, $y + [dict get $cm height])}]
 }
-set cm_box [list $cm_x $cm_y [expr {$cm_x + 2 * [dict get $cm width]}] [expr {$cm_y + 2 * [dict get $cm height]}]]
-foreach {net layer} {OUT m3 O1 m4} {
-    set lowest [lindex [lsort -real [dict get $stage_array buses $net]] 0]
-    tiler::plate_tie $trunks $net $layer $cm_box $lowest
-}
+set cm_box [list $cm_x 0.0 $cm_x2 $cm_y2]
+tiler::plate_tie $trunks OUT m3 $cm_box 1.0
+tiler::plate_tie $trunks O1  m4 $cm_box 2.0
 
 # ports
 tiler::port_riser $stage_array VDD

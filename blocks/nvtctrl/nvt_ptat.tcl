@@ -63,7 +63,7 @@ set mirror_array [tiler::array $pattern $tokens {P Q O} \
 lappend parts $mirror_array
 
 # start-up: pull-up in an n-well of its own, then the sense and kick
-# devices, so that the fault patch can take the branch off the top
+# devices, the whole branch above the core
 set pull_array [tiler::array {P} [dict create P [list $pull {S VDD D SU G NG B VDD}]] {} \
                     [list 0 [expr {[lindex [dict get $mirror_array well_box] 3] + $well_space + $pull_below}]]]
 set tokens [dict create \

@@ -23,6 +23,7 @@ set ::rules [dict create \
     via3                0.32 \
     via2_m3_end         0.065 \
     m3_space            0.30 \
+    m3_min_area         0.24 \
     bus_width           0.30 \
     pin_width           0.26 \
     riser_width         0.40 \

@@ -142,6 +142,12 @@ proc tiler::trunks {parts {order {}}} {
         }
         set y1 [expr {[tcl::mathfunc::min {*}$ys] - $end}]
         set y2 [expr {[tcl::mathfunc::max {*}$ys] + $end}]
+
+        # a trunk on one bus would stay under the metal3 minimum area
+        set short [expr {[dict get $r m3_min_area] / ($trunk_x2 - $trunk_x1) - ($y2 - $y1)}]
+        if {$short > 0} {
+            set y2 [expr {$y2 + $short + [dict get $r grid]}]
+        }
         tiler::route $net trunk m3 $trunk_x1 $y1 $trunk_x2 $y2
         dict set trunks $net [list $trunk_x1 $trunk_x2 $y1 $y2]
     }

@@ -226,6 +226,14 @@ test join-order-single {an ordered net on one part gets a trunk} -body {
     dict keys [dict get [tiler::trunks [list $low $high] {VDD}] trunks]
 } -result {NG VDD}
 
+test join-single-area {a trunk on one bus keeps the metal3 minimum area} -body {
+    fresh
+    set low  [nmos {S VSS D NG}]
+    set high [pmos {S VDD D NG} [list 0 [expr {$nmos_top + 1.0}]]]
+    lassign [dict get [tiler::trunks [list $low $high] {VDD}] trunks VDD] x1 x2 y1 y2
+    expr {($x2 - $x1) * ($y2 - $y1) >= 0.24}
+} -result {1}
+
 test join-order-unknown {an ordered net on no part} -body {
     fresh
     tiler::trunks [list [nmos {S VSS D NG}]] {PG}
