@@ -37,6 +37,7 @@ set ::rules [dict create \
     min_gate_pin_l      0.52 \
     min_fet_w           0.42 \
     nwell_enclosure     0.18 \
+    latchup_distance    15.0 \
 ]
 
 # MOS devices: model, polarity, and the W (per finger) and L that the

@@ -105,8 +105,10 @@ foreach {device caller model w l} $devices {
         unit $device 1 $l_low
     } -returnCodes error -result "$caller: L = $l_low um leaves no room for the gate pin (at least 0.52 um)"
 
+    # a pfet's longest L is refused by LU.3 instead (tests latchup-*)
     test range-$device-drawn "the largest W and L and the shortest L with a gate pin are drawn" -body {
-        list [dict get [unit $device $w_high 4] device] [dict get [unit $device 1 $l_high] device] \
+        set longest [expr {$caller eq "pfet_unit" ? 4 : $l_high}]
+        list [dict get [unit $device $w_high 4] device] [dict get [unit $device 1 $longest] device] \
             [dict get [unit $device 1 0.52] device]
     } -result [list $device $device $device]
 
@@ -191,7 +193,7 @@ set gate_cases {
 }
 foreach {device ends diff type count} $gate_cases {
     test lvt-$device-$ends "$type over every gate of a two-finger $device unit, $ends ends" -body {
-        unit $device 1 4 2 $ends
+        unit $device 1 2 2 $ends
         set gates [gates $diff]
         list [llength $gates] [expr {[round3 [boxes $type]] eq $gates}]
     } -result [list $count 1]
@@ -200,7 +202,7 @@ foreach {device ends diff type count} $gate_cases {
 test lvt-absent {no low-Vt paint on nfet_01v8 or pfet_01v8} -body {
     set result {}
     foreach {device ends diff} {nfet tied ndiff nfet shorted ndiff pfet tied pdiff} {
-        unit $device 1 4 2 $ends
+        unit $device 1 2 2 $ends
         lappend result [llength [gates $diff]] [painted nfetlvt] [painted pfetlvt]
     }
     set result
@@ -285,7 +287,7 @@ test diffusion-end {every S/D diffusion ends 0.285 um past its gate} -body {
 test pitch {width on 0.46 um, tracks on 0.48 um and a metal1 stripe through every pin} -body {
     set result {}
     foreach {device w l nf} {nfet_lvt 10 4 1 pfet_lvt 4 4 1 pfet_lvt 1 4 1 pfet 0.42 4 1
-                             nfet 8 2 1 nfet 1 1 1 pfet 100 100 2} {
+                             nfet 8 2 1 nfet 1 1 1 nfet 100 100 2 pfet 100 2 2} {
         set unit [unit $device $w $l $nf]
         set width  [dict get $unit width]
         set height [dict get $unit height]
@@ -296,7 +298,7 @@ test pitch {width on 0.46 um, tracks on 0.48 um and a metal1 stripe through ever
                               && [painted m1] == [llength [dict get $unit pins]]}]
     }
     set result
-} -result {1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1}
 
 # size of each unit that the amplifier and the sense cell draw
 test sizes {leaf width and height of the units in use} -body {
@@ -330,7 +332,7 @@ test tied-islands {tied ends draw three diffusion islands, shorted ends one} -bo
 
 test tied-order {the B pins lie outside every S, D and G pin} -body {
     set result {}
-    foreach call {{nfet_unit x 1 4 3 nfet tied} {pfet_unit x 1 4 3}} {
+    foreach call {{nfet_unit x 1 4 3 nfet tied} {pfet_unit x 1 1 3}} {
         set pins [dict get [leaf::[lindex $call 0] {*}[lrange $call 1 end]] pins]
         set inner [lsort -real [lmap pin $pins {expr {[lindex $pin 0] eq "B" ? [continue] : [lindex $pin 1]}}]]
         set outer [lsort -real [lmap pin $pins {expr {[lindex $pin 0] ne "B" ? [continue] : [lindex $pin 1]}}]]
@@ -338,6 +340,44 @@ test tied-order {the B pins lie outside every S, D and G pin} -body {
     }
     set result
 } -result {1 1 1 1}
+
+test tapped-pins {tapped ends add a p-tap on a B pin left of the tied dummies} -body {
+    fresh
+    set unit [leaf::nfet_unit x 8 2 1 nfet tapped]
+    list [lmap pin [dict get $unit pins] {lindex $pin 0}] [painted psd] [painted psc] [painted nsd] \
+        [dict get $unit body] [dict exists $unit nwell]
+} -result {{B B S D B G} 1 1 0 pwell 0}
+
+test tapped-width {the tap widens the tied unit by one pitch} -body {
+    set tied   [dict get [unit nfet 8 2 1 tied] width]
+    set tapped [dict get [unit nfet 8 2 1 tapped] width]
+    format "%.2f %.2f" $tied $tapped
+} -result {8.74 9.20}
+
+test tapped-pfet {the pfet leaf draws no p-tap} -body {
+    unit pfet_lvt 1 4 1
+    painted psd
+} -result {0}
+
+# ------------------------------------------------------------------
+# Latch-up reach of the pfet's own n-tap
+# ------------------------------------------------------------------
+
+test latchup-at-limit {far diffusion 14.990 um from the n-tap, drawn} -body {
+    dict get [unit pfet_lvt 1 4.06] device
+} -result {pfet_lvt}
+
+test latchup-past-limit {far diffusion 15.005 um from the n-tap} -body {
+    unit pfet_lvt 1 4.065
+} -returnCodes error -result {pfet_unit: the far diffusion lies 15.005 um from the n-tap, past the kit's 15.0 um (LU.3)}
+
+test latchup-fingers {two fingers of 2.98 um reach 15.010 um} -body {
+    unit pfet 1 2.98 2
+} -returnCodes error -result {pfet_unit: the far diffusion lies 15.010 um from the n-tap, past the kit's 15.0 um (LU.3)}
+
+test latchup-nfet {an nfet unit as wide is not refused, its taps are the array's} -body {
+    dict get [unit nfet 1 4.065 1 tapped] device
+} -result {nfet}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

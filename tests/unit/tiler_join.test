@@ -278,6 +278,31 @@ test join-string-origin {an origin moves a string and its buses} -body {
 } -result {3 10 18.0 {VSS {10.5 16.0} NR 16.5}}
 
 # ------------------------------------------------------------------
+# Pattern limits
+# ------------------------------------------------------------------
+
+proc three {last} {
+    set leaf [leaf n pwell]
+    tiler::array "A B C" [dict create A [list $leaf {S N1 D N2}] B [list $leaf {S N3 D N4}] \
+                              C [list $leaf [list S N5 D $last]]]
+}
+
+test tracks-at-limit {a row of five nets on a leaf of five tracks} -body {
+    fresh
+    dict size [dict get [three N5] risers]
+} -result {5}
+
+test tracks-past-limit {a row of six nets on a leaf of five tracks} -body {
+    fresh
+    three N6
+} -returnCodes error -result {tiler: row 0 needs 6 buses and the leaf has 5 tracks}
+
+test centroid-kept {a cell of several arrays keeps each pattern's centroid check} -body {
+    fresh
+    tiler::array "A B A B" [dict create A [list [leaf n pwell] {S VSS D NG}] B [list [leaf n pwell] {S VSS D PG}]] {A B}
+} -returnCodes error -match glob -result {*do not share a centroid}
+
+# ------------------------------------------------------------------
 # Trunks by a blocked leaf
 # ------------------------------------------------------------------
 

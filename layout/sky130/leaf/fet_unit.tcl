@@ -141,6 +141,17 @@ proc leaf::fet_unit {caller name w l nf device ends} {
     # leave some spacings 0.005 um short.
     set used  [expr {$x - $diff_space + $margin_x}]
     set width [expr {ceil($used / $pitch_x - 1e-6) * $pitch_x}]
+
+    # The n-tap is the only tap that a pfet unit at an array's right end
+    # has, so its far diffusion must lie within the latch-up distance.
+    if {$body eq "nwell"} {
+        set reach [expr {[lindex $plan end 2] - [lindex $plan 0 1]}]
+        set latchup [dict get $r latchup_distance]
+        if {$reach > $latchup + 1e-9} {
+            error [format "%s: the far diffusion lies %.3f um from the n-tap, past the kit's %s um (LU.3)" \
+                       $caller $reach $latchup]
+        }
+    }
     set shift [draw::snap [expr {($width - $used) / 2.0}]]
 
     # vertical plan
