@@ -11,7 +11,7 @@ CONFIGS    := signoff/nvtctrl_sky130.toml
 STUDY_CORNERS := tt ss ff sf fs
 SENSE_BODY    := $(foreach c,$(STUDY_CORNERS),build/study/sense_body_$(c)/sense_body.log)
 
-.PHONY: all sizing layout guard-ring characterise sense-body-sg13g2 window vref loop startup spread devices test clean
+.PHONY: all sizing layout guard-ring characterise sense-body-sg13g2 window vref loop startup spread devices ptat amp test clean
 
 all: sizing layout
 
@@ -119,6 +119,25 @@ devices:
 	signoff sim signoff/nvtctrl_sky130.toml devices --corner tt_room --schematic --samples 0 --out $(DEVICES)
 	tclsh blocks/nvtctrl/devices.tcl $(DEVICES)/spec/devices/tt_room/run.log > $(DEVICES)/table.md; \
 	status=$$?; cat $(DEVICES)/table.md; exit $$status
+
+# PTAT and amplifier benches at the 11 corners on the schematic and on
+# the extracted netlist, side by side. A cell with no layout is simulated
+# on its schematic in both runs.
+PTAT := build/sim/ptat
+PTAT_FIGURES := core_ua isense_ua itail_ua istage_ua
+ptat:
+	rm -rf $(PTAT) && mkdir -p $(PTAT)
+	signoff sim signoff/nvtctrl_sky130.toml ptat --schematic --samples 0 --out $(PTAT)/schematic > $(PTAT)/schematic.txt
+	signoff sim signoff/nvtctrl_sky130.toml ptat --samples 0 --out $(PTAT)/extracted > $(PTAT)/extracted.txt
+	tclsh blocks/nvtctrl/compare.tcl ptat $(PTAT)/schematic $(PTAT)/extracted $(PTAT_FIGURES)
+
+AMP := build/sim/amp
+AMP_FIGURES := gain_db ugf_hz pm_deg out_v idd_ua
+amp:
+	rm -rf $(AMP) && mkdir -p $(AMP)
+	signoff sim signoff/nvtctrl_sky130.toml amp --schematic --samples 0 --out $(AMP)/schematic > $(AMP)/schematic.txt
+	signoff sim signoff/nvtctrl_sky130.toml amp --samples 0 --out $(AMP)/extracted > $(AMP)/extracted.txt
+	tclsh blocks/nvtctrl/compare.tcl amp $(AMP)/schematic $(AMP)/extracted $(AMP_FIGURES)
 
 test: layout
 	PYTHON_EXE=$(PYTHON_EXE) CONFIGS="$(CONFIGS)" bash tests/run.sh

@@ -34,6 +34,7 @@ step window tclsh tests/unit/window.test
 step sizing tclsh tests/unit/sizing.test
 step devices_cases tclsh tests/unit/devices.test
 step spread_cases tclsh tests/unit/spread.test
+step compare_cases tclsh tests/unit/compare.test
 
 # sizing tool: a fixed subset characterised again and held against the tables
 step ilibs_subset ./ilibs/bin/ilibs characterise sky130 --devices nfet_01v8 \
@@ -73,6 +74,19 @@ rm -rf build/sim/ptat_room
 step ptat_bench signoff sim signoff/nvtctrl_sky130.toml ptat --corner tt_room --schematic --samples 0 \
     --out build/sim/ptat_room
 step ptat_hand tclsh tests/unit/ptat_hand.test build/sim/ptat_room/spec/ptat/tt_room/run.log
+
+# amplifier on schematic at tt_room against its hand figures, from a
+# fresh run that prints the gain devices' operating point
+rm -rf build/sim/amp_room
+step amp_bench signoff sim signoff/nvtctrl_sky130.toml amp --corner tt_room --schematic --samples 0 \
+    --at devices=1 --out build/sim/amp_room
+step amp_hand tclsh tests/unit/amp_hand.test build/sim/amp_room/spec/amp/tt_room_devices_1.0/run.log
+
+# PTAT and amplifier benches, schematic against extracted at every corner
+step ptat make -s ptat
+cat build/tests/ptat.txt
+step amp make -s amp
+cat build/tests/amp.txt
 
 # body loop of the nvtctrl schematic, every figure at every corner
 step loop make -s loop
