@@ -30,7 +30,7 @@ set reference [file join $root blocks nvtctrl nvt_ptat.spice]
 # One nvt_cm cell, held to its drawn MiM area by nvt_cm.test
 set cell_pf 1.0
 
-# The second pole near 0.5 MHz puts the crossing about 10 % under
+# The second pole near 0.4 MHz puts the crossing about 10 % under
 # gm1 / (2 pi Cm). A factor of 2 is 6 dB of gain, twice its tolerance.
 namespace eval hand {
     variable ugf_tolerance     0.25

@@ -17,10 +17,12 @@ The commands are given in the following table.
 | Command | Does |
 |---|---|
 | `make` | Prints the NVTCTRL sizing table from the committed tables (`ilibs size --request blocks/nvtctrl/sizing.tcl`, no simulation) and builds every layout from source (`nvt_sense`, `nvt_vref` and `nvt_cm`, GDS to `build/gds/`) |
-| `make test` | The test command: builds the layouts, runs the unit tests and the own layout checks, characterises a fixed subset again and compares it with the stored tables, runs the sizing tool's proof on both kits (`ilibs prove sky130`, `ilibs prove sg13g2`), runs the SG13G2 sense bench, the VTREF window and divider studies, the Miller capacitor's bench against its drawn area, the PTAT bench against its hand value, `make loop`, `make startup`, `make spread` and `make devices`, runs `signoff run` on every configuration (whose faults include the tool's two fault patches on each kit), and ends with one line `N passed, N failed` |
+| `make test` | The test command: builds the layouts, runs the unit tests and the own layout checks, characterises a fixed subset again and compares it with the stored tables, runs the sizing tool's proof on both kits (`ilibs prove sky130`, `ilibs prove sg13g2`), runs the SG13G2 sense bench, the VTREF window and divider studies, the Miller capacitor's bench against its drawn area, the PTAT and amplifier benches against their hand values, `make ptat`, `make amp`, `make loop`, `make startup`, `make spread` and `make devices`, runs `signoff run` on every configuration (whose faults include the tool's two fault patches on each kit), and ends with one line `N passed, N failed` |
 | `make characterise` | Characterises every SG13G2 and SKY130 device and rewrites `ilibs/data/sg13g2/` and `ilibs/data/sky130/` (outside CI, about 90 s on 8 cores) |
 | `make window` | Runs the VTREF window study on the extracted sense cell at the 11 corners, at the VTREF of `nvt_vref`, and simulates one of its points again |
 | `make vref` | Runs the divider's bench at the 11 corners at 1.2 V and 1.08 V and prints the spread of its ratio |
+| `make ptat` | Runs the PTAT bench at the 11 corners on the schematic and on the extracted netlist, and prints every current of both runs per corner with their difference in percent |
+| `make amp` | Runs the amplifier bench at the 11 corners on the schematic and on the extracted netlist, and prints the gain, crossing, margin, output level and supply current of both runs per corner with their difference in percent |
 | `make loop` | Runs the loop bench and its inductor-break check on the `nvtctrl` schematic at the 11 corners and the offset's 60 samples at tt_room, and prints every loop figure per corner |
 | `make startup` | Runs the start-up bench on the `nvtctrl` schematic at the 11 corners, after a 10 us supply ramp and from the zero-current state, and prints every start-up figure per corner |
 | `make spread` | Runs the spread command on the `nvtctrl` schematic (five process corners from -40 to 80 C, both loop states), prints its tables, and holds them at ss_cold to the plain deck `spread_point.sp` |
@@ -38,7 +40,7 @@ CI runs `.ci/run`, which installs what is missing, runs `make test` with an empt
 | `ilibs/` | The sizing tool: `bin/ilibs`, Tcl packages in `lib/`, kit descriptions in `kits/`, generated tables in `data/KIT/` |
 | `layout/tiler/` | Kit-neutral placement, straps, rings and isolated wells |
 | `layout/sky130/` | `rules.tcl` (the kit's numbers) and `leaf/` (hand-drawn leaf cells) |
-| `blocks/nvtctrl/` | Schematics, floorplans, the sizing request `sizing.tcl`, `benches/`, the spread command `spread.tcl`, and the reductions `window.tcl` (VTREF window), `corners.tcl` (one figure over the corners) and `devices.tcl` (the tool against the operating point) |
+| `blocks/nvtctrl/` | Schematics, floorplans, the sizing request `sizing.tcl`, `benches/`, the spread command `spread.tcl`, and the reductions `window.tcl` (VTREF window), `corners.tcl` (one figure over the corners), `compare.tcl` (schematic against extracted runs) and `devices.tcl` (the tool against the operating point) |
 | `blocks/nvtctrl_sg13g2/` | The SG13G2 port's sense bench and its reduction `sense_body.tcl` |
 | `checks/` | The project's own layout checks |
 | `signoff/` | Configurations, the locked limits and `pending` |

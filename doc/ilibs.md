@@ -260,7 +260,7 @@ A block's request is a Tcl file that names the kit and lists its devices with th
 | amp_mirror | pfet_01v8_lvt | 0.250 | 8.000 | 4.000 | 0.3454 | 495.6 | 15.38 | 0.258 | 2.056 | 256 to 753 |
 | amp_cs | pfet_01v8_lvt | 0.250 | 8.000 | 4.000 | 0.3454 | 495.6 | 15.38 | 0.258 | 2.056 | 256 to 753 |
 
-Every row gives the drawn W of one unit, and a device drawn as several equal units is listed once at its share of the current (`doc/nvtctrl_sky130.md`, section 3). The PTAT core's N2 unit falls below IC = 0.01 at 55 and 80 °C, the bottom of the stored grid, so those ten points of its span are refused. The start-up rows are sized at the currents of the zero-current state, and start_pull is the only block device of the regular-threshold pfet_01v8. The sense row is one of the four W = 1 um units of the landed `nvt_sense`, at IC = 0.96, where the plan asked for IC 2 to 3 against the kit card's lower Ispec_sq (section 4.1). The input pair runs at W/L = 10 and L = 4 um, IC = 0.045, where the plan asked for W/L near 64, which would put it below the stored IC of 0.01. The second stage is a pfet_01v8_lvt at the mirror's current density, not the planned nfet_01v8_lvt, for the systematic offset. The tool's predictions at the operating point of the top schematic are set beside its `.op` in section 6 of the generator's datasheet, and all ten compared rows lie within the proof's tolerances.
+Every row gives the drawn W of one unit, and a device drawn as several equal units is listed once at its share of the current (`doc/nvtctrl_sky130.md`, section 3). The PTAT core's N2 unit falls below IC = 0.01 at 55 and 80 °C, the bottom of the stored grid, so those ten points of its span are refused. The start-up rows are sized at the currents of the zero-current state, and start_pull is the only block device of the regular-threshold pfet_01v8. The sense row is one of the four W = 1 um units of the landed `nvt_sense`, at IC = 0.96, where the plan asked for IC 2 to 3 against the kit card's lower Ispec_sq (section 4.1). The input pair runs at W/L = 10 and L = 4 um, IC = 0.045, where the plan asked for W/L near 64, which would put it below the stored IC of 0.01. The second stage is a pfet_01v8_lvt at the mirror's current density, not the planned nfet_01v8_lvt, for the systematic offset. The tool's predictions at the operating point of the top schematic are set beside its `.op` in section 9 of the generator's datasheet, and all ten compared rows lie within the proof's tolerances.
 
 ## 7 Proof
 

@@ -220,7 +220,62 @@ The core rises 1.50 times from -40 °C to 80 °C at every process corner (1.495 
 
 `tests/unit/ptat_hand.test` holds the tt_room figure to the hand value n UT ln 8 / R, with n = 1.513 from the tool's table (nfet_01v8, tt, 25 °C, W = 8 um, L = 2 um) and R = 145.5 kOhm from the kit's 2,000 ohm per square, the drawn squares with the model's width and length corrections, and its head resistance. The hand value is 0.556 uA against 0.478 uA simulated, a ratio of 0.859, inside the test's 20 %. The hand relation holds for a device whose body is tied to its source. N2's body is on VSS, so its body effect takes part of the 70 mV, and the simulation lies below it. The ratio of the currents at 80 °C and -40 °C is 1.504 against the hand ratio of 1.493 (T and n from the table, R flat), a ratio of 1.007, also inside 20 %.
 
-## 8 Sizing tool on the block
+`make ptat` runs the bench at the 11 corners twice, with `--schematic` and without, and `blocks/nvtctrl/compare.tcl` prints core_ua, isense_ua, itail_ua and istage_ua of both runs per corner with the difference of the extracted figure from the schematic one in percent. signoff simulates the schematic of a cell that has no layout in both runs, so until `nvt_ptat` is drawn the two agree exactly, as they do at commit 6e41321. The reduction refuses a missing run folder, a corner that has a run on one side only or that is not locked, and a figure that is missing, printed twice or not a number (`tests/unit/compare.test`).
+
+## 8 Amplifier open loop
+
+The bench `blocks/nvtctrl/benches/amp.sp` runs `nvt_amp` alone into the 10 pF well load. An `nvt_ptat` instance biases it as in the top cell, with ITAIL on TAIL and the ISTAGE sink on OUT, and its ISENSE output is held at 0.57 V. INN is held at VTREF (parameter vtref, 568.5 mV, the divider's value at tt_room). A DC servo sets INP so that OUT sits at 0.30 V (parameter vout), through a low-pass of 1e9 s that leaves the servo open above about 0.1 mHz. The gain is taken as V(OUT) / (V(INP) - V(INN)), which the servo does not enter. The bench's figures are given in the following table.
+
+| Figure | Definition |
+|---|---|
+| gain_db | Gain from INP - INN to OUT at 0.1 Hz, far below the first pole near 30 Hz |
+| ugf_hz | Frequency at which the gain falls through 0 dB |
+| pm_deg | 180° plus the phase at that crossing, the margin of the amplifier alone in unity-gain feedback into 10 pF |
+| out_v | OUT at the operating point |
+| inp_offset_mv | V(INP) - V(INN) at the operating point |
+| idd_ua | Supply current of the amplifier, without its bias cell |
+
+Where the gain does not cross 0 dB between 1 mHz and 100 MHz, the bench prints its reason and neither ugf_hz nor pm_deg. With the parameter devices = 1 it also prints gm and gds of one unit of each gain device, which needs `--schematic`, because extraction renames the devices.
+
+The figures on the schematic at the 11 corners are given in the following table. The 1.2 V columns were made by `make amp` at commit 6e41321, and the 1.08 V columns by `signoff sim signoff/nvtctrl_sky130.toml amp --schematic --samples 0 --at vdd=1.08` at the same commit, with VTREF left at 568.5 mV.
+
+| Corner | Gain, 1.2 V (dB) | Gain, 1.08 V (dB) | Crossing, 1.2 V (kHz) | Crossing, 1.08 V (kHz) | Margin, 1.2 V (°) | Margin, 1.08 V (°) | Supply, 1.2 V (uA) | Supply, 1.08 V (uA) | V(INP) - V(INN), 1.2 V (mV) | V(INP) - V(INN), 1.08 V (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_room | 77.37 | 77.09 | 221.0 | 217.1 | 53.56 | 53.64 | 3.20 | 3.14 | -0.0007 | 0.0028 |
+| tt_cold | 76.98 | 76.63 | 200.0 | 195.5 | 55.65 | 55.72 | 2.47 | 2.41 | 0.0086 | 0.0128 |
+| tt_hot | 76.83 | 76.59 | 232.7 | 229.1 | 53.18 | 53.26 | 3.85 | 3.79 | -0.0087 | -0.0053 |
+| ss_cold | 76.81 | 76.33 | 154.2 | 150.3 | 59.40 | 59.45 | 2.09 | 2.04 | 0.0126 | 0.0176 |
+| ss_hot | 77.44 | 77.15 | 181.4 | 178.4 | 57.58 | 57.66 | 3.30 | 3.24 | -0.0044 | -0.0010 |
+| ff_cold | 76.98 | 76.70 | 264.2 | 258.5 | 50.89 | 51.01 | 2.98 | 2.92 | 0.0054 | 0.0092 |
+| ff_hot | 75.24 | 75.06 | 302.9 | 298.6 | 47.90 | 48.00 | 4.61 | 4.54 | -0.0161 | -0.0124 |
+| sf_cold | 76.53 | 75.29 | 199.0 | 193.7 | 56.56 | 56.52 | 2.43 | 2.37 | 0.0094 | 0.0157 |
+| sf_hot | 77.56 | 77.04 | 233.5 | 229.5 | 54.32 | 54.38 | 3.82 | 3.75 | -0.0061 | -0.0028 |
+| fs_cold | 76.93 | 76.69 | 199.9 | 195.7 | 54.33 | 54.43 | 2.51 | 2.45 | 0.0092 | 0.0130 |
+| fs_hot | 72.23 | 72.09 | 230.9 | 227.4 | 51.99 | 52.10 | 3.91 | 3.85 | -0.0267 | -0.0198 |
+
+OUT is within 0.3 uV of 0.30 V at every point. The gain lies between 75.2 and 77.6 dB at every corner but fs_hot, where the mirror's output conductance is four times its tt_room value and the first stage gives 4.8 dB less. At 1.08 V the gain is 0.14 to 0.52 dB lower, and 1.24 dB at sf_cold, the crossing is 1 to 3 % lower and the margin moves by less than 0.13°. Alone in unity-gain feedback the amplifier keeps 47.9° (ff_hot) to 59.4° (ss_cold). In the loop the body path's beta of about 0.25 puts the crossing at 0.25 to 0.35 of the amplifier's (section 4), where the margin is 74° to 79°.
+
+`make amp` runs the bench at the 11 corners twice, with `--schematic` and without, and prints gain_db, ugf_hz, pm_deg, out_v and idd_ua of both runs per corner with their difference in percent, through the reduction of section 7. Until `nvt_amp` is drawn the two runs agree exactly.
+
+`tests/unit/amp_hand.test` holds the tt_room figures to the hand values. It reads gm and gds from a run of the bench with devices = 1 (step amp_bench of `tests/run.sh`, at commit 6e41321), counts the units on the output side of each stage in the schematics, and takes Cm as four `nvt_cm` cells of 1 pF. The gain is gm1 / (gds2 + gds4) times gm6 / (gds6 + gds_sink), and the crossing is gm1 / (2 pi Cm). The operating point of one unit of each device is given in the following table.
+
+| Device | Units | gm (uS) | gds (uS) |
+|---|---|---|---|
+| amp_in, O1 side | 4 | 1.555 | 0.00934 |
+| amp_mirror, O1 side | 2 | | 0.00755 |
+| amp_cs | 24 | 1.766 | 0.00609 |
+| out_stage (sink in `nvt_ptat`) | 6 | | 0.0888 |
+
+The comparison is given in the following table.
+
+| Figure | Hand | Bench | Difference | Tolerance |
+|---|---|---|---|---|
+| Gain (dB) | 77.39 | 77.37 | -0.02 dB | 3 dB |
+| Crossing (kHz) | 247.6 | 221.0 | ratio 0.893 | 25 % |
+
+The first stage gives 118.6 (41.5 dB) and the second 62.4 (35.9 dB). The six sink units carry 0.53 uS of the output node's 0.68 uS, so the sink limits the second stage's gain. The crossing lies 11 % under gm1 / (2 pi Cm), because the second pole lies near 0.4 MHz, less than twice above it, as the margin of 53.6° shows. The tolerances catch a factor of 2, and the test's cases with the input gm doubled and with Cm halved fail.
+
+## 9 Sizing tool on the block
 
 The bench `blocks/nvtctrl/benches/devices.sp` closes the loop as the loop bench does and prints the current, VGS, VSB and gm of the first unit of every row at tt, 25 °C. `blocks/nvtctrl/devices.tcl` sets the tool's prediction at that current and VSB beside it, with the proof's tolerances of 15 mV of VGS and 10 % of gm/ID (`doc/ilibs.md`, section 7). A miss must stand on `signoff/pending`. The figures are given in the following table, made by `make devices` inside `make test` at commit 2cf4f9e.
 
@@ -242,7 +297,7 @@ The bench `blocks/nvtctrl/benches/devices.sp` closes the loop as the loop bench 
 
 Ten rows are compared and all pass. The start-up devices are off while the core runs, below the tables' IC of 0.01, and are not compared. The largest errors are those of the two NMOS sinks (-2.67 mV), whose drains sit at 0.20 and 0.32 V against the 0.6 V of the tables, and whose simulated VGS is higher, as drain-induced barrier lowering predicts.
 
-## 9 Design targets
+## 10 Design targets
 
 The design targets of this release are tighter than the specification's rows and are given as stretch rows of the sign-off configuration, printed by every `signoff run` and gating nothing. They are given in the following table, from the runs of sections 4 to 6.
 
