@@ -26,8 +26,7 @@ set tokens [dict create \
     B [list $pair {S TAIL D O1  G INP B VSS}] \
     D [list $pair {S VSS  D VSS G VSS B VSS}]]
 set pair_array [tiler::array $pattern $tokens {A B} [list 0 $ring_below]]
-set pair_ring  [tiler::ring nvt_amp_pair_sub ptap $pair_array $ring_gap]
-tiler::tie $pair_array $pair_ring VSS
+set pair_ring  [tiler::tap_ring nvt_amp_pair_sub $pair_array $ring_gap VSS]
 lappend parts $pair_array $pair_ring
 
 # mirror, diode M and output N cross-coupled in the middle of the

@@ -26,8 +26,7 @@ set parts {}
 # R: four xhigh_po units in series from NR to VSS, dummies on VSS
 set string [tiler::string_row {D R R R R D} [dict create R $resistor D $resistor] \
                 {R {NR VSS}} VSS [list 0 $ring_below]]
-set string_ring [tiler::ring nvt_ptat_res_sub ptap $string $ring_gap]
-tiler::tie $string $string_ring VSS
+set string_ring [tiler::tap_ring nvt_ptat_res_sub $string $ring_gap VSS]
 lappend parts $string $string_ring
 
 # N1 (A) inside the eight N2 units (B), with the six second-stage sinks
@@ -44,8 +43,7 @@ set tokens [dict create \
     T [list $core {S VSS D ITAIL  G NG  B VSS}] \
     D [list $core {S VSS D VSS    G VSS B VSS}]]
 set core_array [tiler::array $pattern $tokens {A B S} [list 0 [expr {[dict get $string_ring y2] + $clearance + $ring_below}]]]
-set core_ring [tiler::ring nvt_ptat_core_sub ptap $core_array $ring_gap]
-tiler::tie $core_array $core_ring VSS
+set core_ring [tiler::tap_ring nvt_ptat_core_sub $core_array $ring_gap VSS]
 lappend parts $core_array $core_ring
 
 # PMOS mirror: NG side (P) and diode (Q) about the five sense outputs (O)
@@ -71,8 +69,7 @@ set tokens [dict create \
     K [list $kick {S VSS D PG G SU B VSS}]]
 set kick_array [tiler::array {N K} $tokens {} \
                     [list 0 [expr {[lindex [dict get $pull_array well_box] 3] + $clearance + $ring_below}]]]
-set kick_ring [tiler::ring nvt_ptat_kick_sub ptap $kick_array $ring_gap]
-tiler::tie $kick_array $kick_ring VSS
+set kick_ring [tiler::tap_ring nvt_ptat_kick_sub $kick_array $ring_gap VSS]
 lappend parts $pull_array $kick_array $kick_ring
 
 # trunks and ports

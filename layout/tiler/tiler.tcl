@@ -411,6 +411,13 @@ proc tiler::tie {extent ring net} {
     tiler::route $net tie via1 [expr {$xc - $via1 / 2}] [expr {$yc - $via1 / 2}] [expr {$xc + $via1 / 2}] [expr {$yc + $via1 / 2}]
 }
 
+# P-tap ring around a part, tied to the part's riser of net.
+proc tiler::tap_ring {prefix extent gap net} {
+    set ring [tiler::ring $prefix ptap $extent $gap]
+    tiler::tie $extent $ring $net
+    return $ring
+}
+
 # Port label on a riser, at the array's top.
 proc tiler::port_riser {extent net} {
     lassign [dict get [dict get $extent risers] $net] x1 x2

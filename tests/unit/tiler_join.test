@@ -25,6 +25,13 @@ proc identify {name} {}
 namespace eval ::magic {}
 proc ::magic::label {args} {}
 proc ::magic::port {args} {}
+proc load {args} {}
+
+# ring segments without their drawing
+namespace eval leaf {}
+proc leaf::ring_segment {name kind orientation length} {
+    return [dict create name $name kind $kind width 0.41 height 0.41]
+}
 
 proc shapes {layer} {
     lmap shape $::shapes {
@@ -35,6 +42,7 @@ proc shapes {layer} {
 
 proc fresh {} {
     set ::shapes {}
+    set ::tiler::top_name test_top
     set ::tiler::blocked {}
     set ::tiler::routes  {}
 }
@@ -276,6 +284,14 @@ test join-string-origin {an origin moves a string and its buses} -body {
     set string [tiler::string_row {D R R D} [dict create R $unit D $unit] {R {NR VSS}} VSS {3 10}]
     list [dict get $string x1] [dict get $string y1] [dict get $string y2] [dict get $string buses]
 } -result {3 10 18.0 {VSS {10.5 16.0} NR 16.5}}
+
+test tap-ring {a p-tap ring around a part is tied to its net and counts as substrate} -body {
+    fresh
+    set part [nmos {S VSS D NG} {0 2}]
+    set ring [tiler::tap_ring sub $part 0.5 VSS]
+    list [dict get $ring kind] [lindex [tiler::part_well $ring] 0] \
+        [llength [lsearch -all -index 1 $::tiler::routes tie]]
+} -result {ptap psub 6}
 
 # ------------------------------------------------------------------
 # Pattern limits

@@ -4,7 +4,7 @@ ILIBS is a Tcl sizing tool for analog design in weak and moderate inversion, pro
 
 ## 1 State
 
-The sense cell `nvt_sense` of NVTCTRL on SKY130, its VTREF divider `nvt_vref` and its Miller capacitor `nvt_cm` are built from their leaf cells by the tiler and pass DRC, LVS and extraction in `signoff`, and the sense cell's faults are caught. The rest of the generator is written on schematic: the PTAT reference `nvt_ptat`, the amplifier `nvt_amp` and the top cell `nvtctrl`, sized from `blocks/nvtctrl/sizing.tcl`. signoff holds the loop's rows (phase margin, supply current, offset), the start-up rows and the spread ratio to that schematic at every corner that they name, and its quarter-Cm and start-up faults are caught there (`doc/nvtctrl_sky130.md`). VTREF is placed by the closed loop; the VTREF window study finds no VTREF that keeps every corner's well bias in range under the bias that ngspice simulates (`doc/nvt_sense.md`, section 5), which is a listed miss. The sizing tool characterises the four SKY130 devices and both SG13G2 low-voltage devices, fitting the EKV relations to each device's main channel, stores their tables with gm/ID at every swept body voltage in `ilibs/data/KIT/`, sizes the NVTCTRL devices from them, and proves its predictions, the body path gain gmb/gm among them, against ngspice on both kits (the tool's datasheet is `doc/ilibs.md`). A bench of the SG13G2 sense device gives the figures on which the SG13G2 port of NVTCTRL will start. Everything else of the specification is listed in `signoff/pending`, which CI prints.
+The sense cell `nvt_sense` of NVTCTRL on SKY130, its VTREF divider `nvt_vref`, its Miller capacitor `nvt_cm`, its PTAT reference `nvt_ptat` and its amplifier `nvt_amp` are built from their leaf cells by the tiler and pass DRC, LVS and extraction in `signoff`, and the sense cell's faults are caught. The PTAT and amplifier benches run on the extracted netlists beside the schematic. The top cell `nvtctrl` is written on schematic, and every device is sized from `blocks/nvtctrl/sizing.tcl`. signoff holds the loop's rows (phase margin, supply current, offset), the start-up rows and the spread ratio to the top schematic at every corner that they name, and its quarter-Cm and start-up faults, which change the floorplans as well as the schematics, are caught there (`doc/nvtctrl_sky130.md`). VTREF is placed by the closed loop; the VTREF window study finds no VTREF that keeps every corner's well bias in range under the bias that ngspice simulates (`doc/nvt_sense.md`, section 5), which is a listed miss. The sizing tool characterises the four SKY130 devices and both SG13G2 low-voltage devices, fitting the EKV relations to each device's main channel, stores their tables with gm/ID at every swept body voltage in `ilibs/data/KIT/`, sizes the NVTCTRL devices from them, and proves its predictions, the body path gain gmb/gm among them, against ngspice on both kits (the tool's datasheet is `doc/ilibs.md`). A bench of the SG13G2 sense device gives the figures on which the SG13G2 port of NVTCTRL will start. Everything else of the specification is listed in `signoff/pending`, which CI prints.
 
 ## 2 Tools
 
@@ -38,7 +38,7 @@ CI runs `.ci/run`, which installs what is missing, runs `make test` with an empt
 | Folder | Contents |
 |---|---|
 | `ilibs/` | The sizing tool: `bin/ilibs`, Tcl packages in `lib/`, kit descriptions in `kits/`, generated tables in `data/KIT/` |
-| `layout/tiler/` | Kit-neutral placement, straps, rings and isolated wells |
+| `layout/tiler/` | Kit-neutral placement, straps, rings, isolated wells, and trunks that join the arrays of one cell (`join.tcl`) |
 | `layout/sky130/` | `rules.tcl` (the kit's numbers) and `leaf/` (hand-drawn leaf cells) |
 | `blocks/nvtctrl/` | Schematics, floorplans, the sizing request `sizing.tcl`, `benches/`, the spread command `spread.tcl`, and the reductions `window.tcl` (VTREF window), `corners.tcl` (one figure over the corners), `compare.tcl` (schematic against extracted runs) and `devices.tcl` (the tool against the operating point) |
 | `blocks/nvtctrl_sg13g2/` | The SG13G2 port's sense bench and its reduction `sense_body.tcl` |
