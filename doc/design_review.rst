@@ -30,7 +30,11 @@ MiM leaves, the tiler's refusal of routes over blocked leaves, and on
 schematic the PTAT reference ``nvt_ptat``, the amplifier ``nvt_amp`` and
 the top cell ``nvtctrl`` with their loop, PTAT, operating-point,
 start-up and spread benches and the ``quarter_cm``, ``startup_removed``
-and ``dead_running_point`` faults.
+and ``dead_running_point`` faults. The PTAT reference and the amplifier
+are also drawn from the nfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt unit
+leaves by the tiler, which joins their arrays on trunks, and pass DRC,
+LVS and extraction, and the faults ``quarter_cm`` and ``startup_removed``
+plant their change in both the schematic and the floorplan.
 
 2 Findings of the first review
 ==============================
@@ -61,10 +65,11 @@ R1 to R6 are serious and R7 to R12 are moderate.
      - Loop bench margin at all 11 corners, and the quarter-Cm fault.
      - Built on schematic: the loop bench ``loop.sp`` breaks the loop
        between BNDRV and BN of the ``nvtctrl`` schematic and gives a
-       margin of 74.18° to 79.11° over the 11 corners, and the fault
+       margin of 73.98° to 78.98° over the 11 corners in ``make loop``
+       inside ``make test`` at commit c60df95, and the fault
        ``quarter_cm`` fails the phase-margin row on the schematic
        (``doc/nvtctrl_sky130.md``, section 4). The extracted runs wait for
-       the layouts.
+       the top cell's layout.
    * - R2
      - Start-up row passed a circuit that never starts
      - At fs, -40 °C with a weak or missing start-up branch the PTAT core
@@ -81,10 +86,10 @@ R1 to R6 are serious and R7 to R12 are moderate.
        final value from the operating point of the running circuit,
        found with a ``.nodeset``, and both runs share the deck. In the
        fault run of ``signoff run`` inside ``make test`` at commit
-       3689998 the fault ``startup_removed`` fails the zero-state row at
+       c60df95 the fault ``startup_removed`` fails the zero-state row at
        10 of 11 corners: the core stays off through 100 us at nine,
        leakage starts it at 92 us at ff_hot, and at fs_hot BN is within
-       2 % by 70 us (``doc/nvtctrl_sky130.md``, section 5). The extracted
+       2 % by 69 us (``doc/nvtctrl_sky130.md``, section 5). The extracted
        runs wait for the top cell's layout.
    * - R3
      - Body-effect sign reversed between characterisation and solver
@@ -140,11 +145,12 @@ R1 to R6 are serious and R7 to R12 are moderate.
        0.2 V.
      - Loop bench prints the tail VDS at fs_cold and ss_cold, which must
        be 4 UT plus 20 mV or more. Slow-cold crossing at 1.08 V.
-     - Built on schematic: the pair is W/L = 10 at L = 4 um, and the loop
-       bench prints the tail VDS and its margin above 4 UT plus 20 mV,
-       30.6 mV at fs_cold and 40.5 mV at ss_cold (stretch row
-       ``tail_headroom``). The slow-cold crossing at 1.08 V is not run
-       yet.
+     - Built on schematic: the pair is W/L = 10 per side at L = 4 um,
+       drawn as four units of W = 10 um, and the loop bench prints the
+       tail VDS and its margin above 4 UT plus 20 mV, 30.1 mV at fs_cold
+       and 40.0 mV at ss_cold (stretch row ``tail_headroom``, ``make
+       loop`` inside ``make test`` at commit c60df95). The slow-cold
+       crossing at 1.08 V is not run yet.
    * - R6
      - SG13G2 has no VTREF that keeps the loop linear, and an NMOS pair
        has no headroom
@@ -171,11 +177,13 @@ R1 to R6 are serious and R7 to R12 are moderate.
      - No series resistor on SKY130. The plain design gives 71°, and 46°
        faulted at tt. The faulted margin is printed at every corner.
      - Quarter-Cm fault.
-     - Built on schematic: Cm is four ``nvt_cm`` cells (4 pF) with no
-       series resistor, and the fault ``quarter_cm`` leaves one of them.
-       The margin falls to 36.57° at ff_cold and to at most 49.53°
-       (ss_hot) elsewhere, under 55° at all 11 corners, and ``make test``
-       prints it at every corner.
+     - Built: Cm is four ``nvt_cm`` cells (4 pF) with no series
+       resistor, and the fault ``quarter_cm`` leaves one of them in the
+       schematic and in the floorplan of ``nvt_amp``. The row is judged on
+       the top schematic until ``nvtctrl`` is drawn. In the fault run of ``signoff run`` inside ``make test`` at commit
+       c60df95 the margin falls to 36.11° at ff_cold and to at most
+       49.10° (ss_hot) elsewhere, under 55° at all 11 corners, and
+       ``make test`` prints it at every corner.
    * - R8
      - Quarter-Cm fault may escape on SG13G2
      - The weaker body path (beta about 0.15) gives 78.7° nominal and
@@ -202,8 +210,19 @@ R1 to R6 are serious and R7 to R12 are moderate.
        holds a riser over a MiM column (refused), a MiM column on the side
        away from the risers (accepted) and both sides of the 1.34 um
        limit, and ``tests/unit/tiler_string.test`` the same for the
-       resistor string's risers. ``nvt_cm`` passes LVS. The amplifier and
-       its LVS are not built yet.
+       resistor string's risers. ``nvt_cm`` passes LVS. The amplifier
+       ``nvt_amp`` places its four ``nvt_cm`` cells in an edge column right
+       of the trunks that join its arrays, and no riser or trunk crosses
+       it. Its OUT trunk reaches the metal3 bottom plates in metal3 and its
+       O1 trunk the metal4 top plates through a via3. Magic counts a wire
+       of the plate's own net that runs beside the cap as unrelated metal3
+       (capm.11, 20 errors on the first drawing), so the tiler lets a
+       route of the plate's net touch the plate and refuses it anywhere
+       else within 1.34 um. ``tests/unit/tiler_join.test`` holds both
+       sides of that limit, a foreign strap into the plate (refused) and
+       the ties in metal3 and metal4. ``nvt_amp`` passes DRC and LVS (52
+       devices and 6 ports) in ``signoff run`` inside ``make test`` at
+       commit c60df95.
    * - R10
      - One Pelgrom coefficient cannot fit ``nfet_01v8``
      - The kit scales the mismatch of this device by 1.04 at W = L = 4 um
@@ -237,9 +256,12 @@ R1 to R6 are serious and R7 to R12 are moderate.
      - Input pair W L of 16 um^2 or more and mirror W L of 25 um^2 or
        more, for about 2.1 mV.
      - Offset row, 60 samples in CI.
-     - Built on schematic: pair W L of 160 um^2 and mirror W L of
-       32 um^2, and the offset row gives a sigma of 1.48 mV over 60
-       samples at tt_room.
+     - Built on schematic: pair W L of 160 um^2 per side (four 10 um
+       units) and mirror W L of 32 um^2 per side (two 4 um units), and
+       the offset row gives a sigma of 1.54 mV over 60 samples at
+       tt_room (``make loop`` inside ``make test`` at commit c60df95).
+       The kit's cards give about 1.40 mV for the pair and mirror
+       together (``doc/nvtctrl_sky130.md``, section 4).
 
 3 Second review
 ===============
@@ -271,9 +293,10 @@ The case added by the second review is given in the following table.
        current as V(NR) over a replica of the core's resistor and prints
        no figure below half of n UT ln 8 / R at the corner. The fault
        ``dead_running_point`` holds the core's gate at VSS in the bench's
-       operating point while the divider draws 0.76 to 1.04 uA, and the
-       bench prints its reason and no figure at all 11 corners in the
-       same fault run (``doc/nvtctrl_sky130.md``, section 5).
+       operating point, where the divider drew 0.76 to 1.04 uA in the
+       fault run at commit 3689998. The bench prints its reason and no
+       figure at all 11 corners in the fault run at commit c60df95
+       (``doc/nvtctrl_sky130.md``, section 5).
 
 4 Findings after the sense cell
 ===============================
@@ -312,7 +335,8 @@ following table.
        nvtctrl_sky130:spec:vtref_window. VTREF is 568.52 mV from
        ``nvt_vref`` (18 of 38 units), placed by the closed loop on
        schematic (``doc/nvt_vref.md``, section 1), and the loop bench
-       prints BN at every corner: 0.124 V (sf_hot) to 0.496 V (fs_cold).
+       prints BN at every corner: 0.124 V (sf_hot) to 0.496 V (fs_cold)
+       in ``make loop`` inside ``make test`` at commit c60df95.
    * - R14
      - Body current of the sense cell
      - Instances without junction geometry fall back to a fixed
@@ -332,7 +356,8 @@ following table.
        transistor of ``nvt_ptat``, ``nvt_amp`` and ``nvt_sense`` carries
        ad, as, pd and ps (``tests/unit/sizing.test``), and the loop bench
        prints the body current of the closed loop at every corner, at
-       most 32.9 nA (fs_hot).
+       most 32.9 nA (fs_hot) in ``make loop`` inside ``make test`` at
+       commit c60df95.
    * - W1
      - The kit resistor is flat over temperature in ngspice
      - ngspice does not apply tc1 and tc2 to a resistor whose value is an
@@ -344,9 +369,9 @@ following table.
        575.70 to 588.87 mV.
      - Serious
      - Found by the window study, not by a review. The study runs both
-       bias laws. VTREF is placed by the closed loop on schematic so that
-       the two hot ends have the same loop gain, and lies under the lower
-       edge of both windows.
+       bias laws. VTREF was placed by the closed loop on schematic where
+       the two hot ends had the same loop gain (55.55 and 55.83 dB at
+       commit 2cf4f9e), and lies under the lower edge of both windows.
      - ``make window``, and the ``vtref_window`` row at every corner.
      - Open: listed as nvtctrl_sky130:spec:vtref_window. The PTAT
        reference on schematic rises 1.50 times from -40 to 80 °C under the
@@ -392,8 +417,10 @@ generator's schematic was written, found three more cases. The runs that now cov
        schematic.
      - Loop bench at all 11 corners, schematic and extracted.
      - Built on schematic: with the PMOS second stage and Cm = 4 pF the
-       margin is 74.18° to 79.11°, lowest at ff_cold (74.18°) and
-       fs_cold (74.98°). The extracted runs wait for the layouts.
+       margin is 73.98° to 78.98° in ``make loop`` inside ``make test``
+       at commit c60df95, lowest at ff_cold (73.98°) and next at fs_cold
+       (74.79°) and ff_hot (74.80°). The extracted runs wait for the top
+       cell's layout.
    * - R16
      - Systematic offset of an NMOS second stage moves with the corner
      - The first stage absorbs the difference between the mirror diode
@@ -403,15 +430,18 @@ generator's schematic was written, found three more cases. The runs that now cov
      - Hold the systematic part within 1 mV at every corner.
      - V(VS) - V(VTREF) per corner in the loop bench, and the spread
        command.
-     - Built on schematic: a PMOS common-source second stage of twelve
-       mirror units at the mirror's current density gives -0.042 to
+     - Built on schematic: a PMOS common-source second stage of 24
+       mirror units at the mirror's current density gives -0.040 to
        +0.035 mV over the 11 corners (stretch row
-       ``systematic_offset``). Its 1.03 pF of gate capacitance on the
-       first stage's output is paid for with Cm = 4 pF. The spread
-       command gives a compensated spread of 0.077 mV over the five
-       process corners from -40 °C to 80 °C, all of it V(VS) - V(VTREF)
-       following BN through the amplifier's finite gain, and a spread
-       ratio of 0.00071 (``doc/nvtctrl_sky130.md``, section 6).
+       ``systematic_offset``). Its gate capacitance on the first stage's
+       output is paid for with Cm = 4 pF. Before commit e44d2b9 the
+       stage was twelve 8 um units with the same gate area, and these
+       gave 1.03 pF. The spread command gives a compensated spread of
+       0.075 mV over the five process corners from -40 °C to 80 °C, all
+       of it V(VS) - V(VTREF) following BN through the amplifier's
+       finite gain, and a spread ratio of 0.00069. These figures are
+       from ``make loop`` and ``make spread`` inside ``make test`` at
+       commit c60df95 (``doc/nvtctrl_sky130.md``, sections 4 and 6).
    * - R17
      - Output device leaves saturation at the fastest hot corner
      - At sf, 80 °C BN settles at 87 mV and the DC loop gain falls from
@@ -422,7 +452,8 @@ generator's schematic was written, found three more cases. The runs that now cov
      - Window study and loop bench.
      - Built on schematic: at VTREF = 581.91 mV BN fell to 0.068 V at
        sf_hot and the loop gain to 39 dB, so VTREF moved to 568.52 mV.
-       BN is now 0.124 V there, and the loop gain 55.55 dB (sf_hot) and
-       55.83 dB (fs_hot, where the sense well's junction loads BN)
-       against a target of 60 dB. Listed with the window as
+       BN is now 0.124 V there, and the loop gain 55.76 dB (sf_hot) and
+       54.57 dB (fs_hot, where the sense well's junction loads BN)
+       against a target of 60 dB, in ``make loop`` inside ``make test``
+       at commit c60df95. Listed with the window as
        nvtctrl_sky130:spec:vtref_window.

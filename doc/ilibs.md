@@ -256,11 +256,11 @@ A block's request is a Tcl file that names the kit and lists its devices with th
 | out_tail | nfet_01v8 | 0.500 | 8.000 | 2.000 | 0.0874 | 530.5 | 22.87 | 0.248 | 1.383 | 457 to 614 |
 | out_stage | nfet_01v8 | 0.500 | 8.000 | 2.000 | 0.0874 | 530.5 | 22.87 | 0.248 | 1.383 | 457 to 614 |
 | sense | nfet_01v8 | 0.312 | 1.000 | 4.000 | 0.9606 | 576.6 | 15.52 | 0.270 | 2.711 | 518 to 643 |
-| amp_in | nfet_01v8_lvt | 0.250 | 40.000 | 4.000 | 0.0452 | 376.4 | 27.55 | 0.192 | 0.603 | 302 to 461 |
-| amp_mirror | pfet_01v8_lvt | 0.250 | 8.000 | 4.000 | 0.3454 | 495.6 | 15.38 | 0.258 | 2.056 | 256 to 753 |
-| amp_cs | pfet_01v8_lvt | 0.250 | 8.000 | 4.000 | 0.3454 | 495.6 | 15.38 | 0.258 | 2.056 | 256 to 753 |
+| amp_in | nfet_01v8_lvt | 0.062 | 10.000 | 4.000 | 0.0436 | 376.9 | 27.54 | 0.193 | 1.168 | 303 to 462 |
+| amp_mirror | pfet_01v8_lvt | 0.125 | 4.000 | 4.000 | 0.3738 | 484.3 | 15.18 | 0.258 | 3.263 | 244 to 743 |
+| amp_cs | pfet_01v8_lvt | 0.125 | 4.000 | 4.000 | 0.3738 | 484.3 | 15.18 | 0.258 | 3.263 | 244 to 743 |
 
-Every row gives the drawn W of one unit, and a device drawn as several equal units is listed once at its share of the current (`doc/nvtctrl_sky130.md`, section 3). The PTAT core's N2 unit falls below IC = 0.01 at 55 and 80 °C, the bottom of the stored grid, so those ten points of its span are refused. The start-up rows are sized at the currents of the zero-current state, and start_pull is the only block device of the regular-threshold pfet_01v8. The sense row is one of the four W = 1 um units of the landed `nvt_sense`, at IC = 0.96, where the plan asked for IC 2 to 3 against the kit card's lower Ispec_sq (section 4.1). The input pair runs at W/L = 10 and L = 4 um, IC = 0.045, where the plan asked for W/L near 64, which would put it below the stored IC of 0.01. The second stage is a pfet_01v8_lvt at the mirror's current density, not the planned nfet_01v8_lvt, for the systematic offset. The tool's predictions at the operating point of the top schematic are set beside its `.op` in section 9 of the generator's datasheet, and all ten compared rows lie within the proof's tolerances.
+Every row gives the drawn W of one unit, and a device drawn as several equal units is listed once at its share of the current (`doc/nvtctrl_sky130.md`, section 3). Its sigma(Vos) is that of a pair of single units. The PTAT core's N2 unit falls below IC = 0.01 at 55 and 80 °C, the bottom of the stored grid, so those ten points of its span are refused. The start-up rows are sized at the currents of the zero-current state, and start_pull is the only block device of the regular-threshold pfet_01v8. The sense row is one of the four W = 1 um units of the landed `nvt_sense`, at IC = 0.96, where the plan asked for IC 2 to 3 against the kit card's lower Ispec_sq (section 4.1). The input pair runs at W/L = 10 per side, four units of W = 10 um at L = 4 um, and IC = 0.044, where the plan asked for W/L near 64, which would put it below the stored IC of 0.01. The second stage is a pfet_01v8_lvt at the mirror's current density, not the planned nfet_01v8_lvt, for the systematic offset. The tool's predictions at the operating point of the top schematic are set beside its `.op` in section 10 of the generator's datasheet, and all ten compared rows lie within the proof's tolerances.
 
 ## 7 Proof
 

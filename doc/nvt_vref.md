@@ -4,7 +4,7 @@
 
 VTREF is taken from a divider of VDD made of 38 equal sky130_fd_pr__res_xhigh_po_0p35 units (w = 0.35 um, l = 4.96 um, about 36.4 kOhm each at tt). T = 20 units run from VDD to VTREF and B = 18 units from VTREF to VSS, so the tap ratio B / (B + T) is 18/38 (0.47368) and VTREF is 568.5 mV at 1.2 V. The counts stand as the two numbers at the top of the floorplan `blocks/nvtctrl/nvt_vref.tcl`. The divider draws 0.87 uA at tt, 25 °C and 1.2 V.
 
-The counts are placed by the closed loop on schematic (the loop bench `blocks/nvtctrl/benches/loop.sp` on the `nvtctrl` top cell), so that BN at the two hot ends gives the same loop gain. At the earlier 16/33 (581.91 mV) BN fell to 0.068 V at sf_hot, where the NMOS sink of the second stage leaves saturation and the DC loop gain drops to 39 dB, and rose to 0.454 V at fs_cold. A scan of an ideal VTREF gave, at 568 mV, BN of 0.126 V at sf_hot, 0.400 V at fs_hot and 0.497 V at fs_cold, with a loop gain of 55.9 dB at sf_hot and 55.6 dB at fs_hot. With this divider in the top cell, `signoff sim signoff/nvtctrl_sky130.toml loop --schematic --samples 0` gives BN of 0.124 V (sf_hot), 0.398 V (fs_hot) and 0.496 V (fs_cold), and a loop gain of 55.5 dB and 55.8 dB at the two hot ends. VTREF now lies under the lower edge of both windows of the VTREF window study (`doc/nvt_sense.md`, section 5), and BN at fs_cold stays above the study's ceiling of 0.45 V. This is part of the listed miss nvtctrl_sky130:spec:vtref_window.
+The counts were placed by the closed loop on schematic (the loop bench `blocks/nvtctrl/benches/loop.sp` on the `nvtctrl` top cell) where BN at the two hot ends gave the same loop gain, with the amplifier as drawn before commit e44d2b9. At the earlier 16/33 (581.91 mV) BN fell to 0.068 V at sf_hot, where the NMOS sink of the second stage leaves saturation and the DC loop gain drops to 39 dB, and rose to 0.454 V at fs_cold. A scan of an ideal VTREF gave, at 568 mV, BN of 0.126 V at sf_hot, 0.400 V at fs_hot and 0.497 V at fs_cold, with a loop gain of 55.9 dB at sf_hot and 55.6 dB at fs_hot. With this divider in the top cell, that schematic gave a loop gain of 55.55 dB (sf_hot) and 55.83 dB (fs_hot) in `make loop` inside `make test` at commit 2cf4f9e. With the amplifier in its drawn units, `make loop` inside `make test` at commit c60df95 gives BN of 0.124 V (sf_hot), 0.398 V (fs_hot) and 0.496 V (fs_cold), and a loop gain of 55.76 dB (sf_hot) and 54.57 dB (fs_hot), 1.2 dB apart. VTREF now lies under the lower edge of both windows of the VTREF window study (`doc/nvt_sense.md`, section 5), and BN at fs_cold stays above the study's ceiling of 0.45 V. This is part of the listed miss nvtctrl_sky130:spec:vtref_window.
 
 The units stand in one row in the order D, 9 B, 20 T, 9 B, D, so that both groups have their centroid at the middle of the row. B must be even for this split. Each group is joined in series from left to right by straps that alternate between the bottom and top heads, and a metal2 strap over the T units joins the two halves of B. The dummy unit at each end has both heads on VSS. A p-tap ring to VSS surrounds the row, and the substrate inside it is the body terminal of every unit.
 

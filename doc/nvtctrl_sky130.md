@@ -4,7 +4,7 @@
 
 A PTAT current biases the diode-connected sense NMOS `nvt_sense`, whose source is at VSS and whose body is the isolated p-well strap BN. A two-stage Miller amplifier compares the sense voltage VS with VTREF from the divider `nvt_vref` and drives BNDRV. When VS lies above VTREF (slow NMOS, cold), BNDRV rises, forward biases the well, lowers the threshold and pulls VS back to VTREF. The level above joins BNDRV and BN at the compensated wells, which every bench models as a 10 pF load on BN with a 0 V source or the probe between the two pins.
 
-The generator is written on schematic in this release. Its cells are listed in `signoff/nvtctrl_sky130.design.toml` with no layout, so that signoff holds the specification's rows to the schematic (items ROW/schematic). The layouts of `nvt_ptat`, `nvt_amp` and the top cell follow, and `signoff/pending` lists them.
+The top cell `nvtctrl` is written on schematic in this release. It is listed in `signoff/nvtctrl_sky130.design.toml` with no layout, so that signoff holds the specification's rows to its schematic (items ROW/schematic). Its layout follows, and `signoff/pending` lists it.
 
 The ports of `nvtctrl` are given in the following table.
 
@@ -37,15 +37,15 @@ The start-up branch is a pfet_01v8 (W = 0.42 um, L = 4 um) from VDD to node SU w
 
 ### 2.2 Amplifier
 
-The first stage is an nfet_01v8_lvt pair (W = 40 um, L = 4 um, IC 0.04) with a pfet_01v8_lvt mirror (W = 8 um, L = 4 um, IC 0.31). VS drives the device on the mirror's output side, the overall non-inverting input, because the second stage inverts.
+The first stage is an nfet_01v8_lvt pair of four units per side (W = 10 um, L = 4 um, IC 0.04) with a pfet_01v8_lvt mirror of two units per side (W = 4 um, L = 4 um, IC 0.34). VS drives the units on the mirror's output side, the overall non-inverting input, because the second stage inverts.
 
-The second stage is a common-source pfet_01v8_lvt of twelve mirror units, whose gate is the first stage's output, loaded by the six NMOS sinks of `nvt_ptat`. Each unit carries the mirror's current density, so in balance the output side of the first stage sits at the mirror diode's voltage at every corner, both input devices see the same drain voltage, and the systematic part of V(VS) - V(VTREF) stays under 0.05 mV (section 4). An NMOS common-source stage would need the first stage to absorb the difference between the mirror diode and that device's VGS, 0.19 to 0.38 V, which with the first stage's gain of about 100 leaves several millivolts that move with the corner.
+The second stage is a common-source pfet_01v8_lvt of 24 mirror units (W = 4 um, L = 4 um), whose gate is the first stage's output, loaded by the six NMOS sinks of `nvt_ptat`. Each unit carries the mirror's current density, so in balance the output side of the first stage sits at the mirror diode's voltage at every corner, both sides of the pair see the same drain voltage, and the systematic part of V(VS) - V(VTREF) stays under 0.05 mV (section 4). An NMOS common-source stage would need the first stage to absorb the difference between the mirror diode and that device's VGS, 0.19 to 0.38 V, which with the first stage's gain of about 100 leaves several millivolts that move with the corner.
 
-That choice costs capacitance. The twelve second-stage units load the first stage's output with 1.03 pF of gate capacitance (86 fF each at tt, 25 °C), which puts the second pole near the crossing with Cm = 1 pF. Cm is therefore four `nvt_cm` cells in parallel (4 pF, each cell four 0.25 pF MiM units, about 1,950 um^2 of MiM in all), with no series resistor. The loop crosses at 49 to 85 kHz, where the plan's 1 pF crossed near 300 kHz, and the second stage's 2.8 uA at tt, 25 °C gives gm6 = 43 uS.
+That choice costs capacitance. The second stage loads the first stage's output with its gate capacitance, which puts the second pole near the crossing with Cm = 1 pF. Before commit e44d2b9 the stage was drawn as twelve 8 um units with the same gate area and total width, and these gave 1.03 pF (86 fF each at tt, 25 °C). Cm is therefore four `nvt_cm` cells in parallel (4 pF, each cell four 0.25 pF MiM units, about 1,950 um^2 of MiM in all), with no series resistor. The loop crosses at 49 to 85 kHz, where the plan's 1 pF crossed near 300 kHz, and the second stage's 2.8 uA at tt, 25 °C gives gm6 = 42.5 uS (24 units of 1.77 uS, section 10).
 
 ### 2.3 VTREF
 
-VTREF is placed by the closed loop on schematic. The window study of the sense cell finds no VTREF that keeps every corner's BN between 0.10 V and 0.45 V under the bias that ngspice simulates (`doc/nvt_sense.md`, section 5), and the closed loop shows the same. At 581.91 mV (16 of 33 units) BN fell to 0.068 V at sf_hot, where the second stage's NMOS sink leaves saturation and the DC loop gain drops to 39 dB. At 568.52 mV (18 of 38 units) the loop gain is the same at both hot ends (55.5 and 55.8 dB), and BN reaches 0.496 V at fs_cold, where the junction draws 0.02 nA (`doc/nvt_vref.md`, section 1).
+VTREF is placed by the closed loop on schematic. The window study of the sense cell finds no VTREF that keeps every corner's BN between 0.10 V and 0.45 V under the bias that ngspice simulates (`doc/nvt_sense.md`, section 5), and the closed loop shows the same. At 581.91 mV (16 of 33 units) BN fell to 0.068 V at sf_hot, where the second stage's NMOS sink leaves saturation and the DC loop gain drops to 39 dB. At 568.52 mV (18 of 38 units) the two hot ends had the same loop gain within 0.3 dB at commit 2cf4f9e (55.55 and 55.83 dB). With the amplifier in its drawn units they lie 1.2 dB apart, 55.76 dB at sf_hot and 54.57 dB at fs_hot (section 4). BN reaches 0.496 V at fs_cold, where the junction draws 0.02 nA (`doc/nvt_vref.md`, section 1).
 
 ## 3 Sizing
 
@@ -65,9 +65,9 @@ The rows are given in the following table, as `make sizing` prints them (current
 | out_tail | nfet_01v8 | 1 | 0.500 | 8 | 2 | 0.087 | 530.5 | 22.87 |
 | out_stage | nfet_01v8 | 6 | 0.500 | 8 | 2 | 0.087 | 530.5 | 22.87 |
 | sense | nfet_01v8 | 4 | 0.3125 | 1 | 4 | 0.96 | 576.6 | 15.52 |
-| amp_in | nfet_01v8_lvt | 2 | 0.250 | 40 | 4 | 0.045 | 376.4 | 27.55 |
-| amp_mirror | pfet_01v8_lvt | 2 | 0.250 | 8 | 4 | 0.35 | 495.6 | 15.38 |
-| amp_cs | pfet_01v8_lvt | 12 | 0.250 | 8 | 4 | 0.35 | 495.6 | 15.38 |
+| amp_in | nfet_01v8_lvt | 8 | 0.0625 | 10 | 4 | 0.044 | 376.9 | 27.54 |
+| amp_mirror | pfet_01v8_lvt | 4 | 0.125 | 4 | 4 | 0.37 | 484.3 | 15.18 |
+| amp_cs | pfet_01v8_lvt | 24 | 0.125 | 4 | 4 | 0.37 | 484.3 | 15.18 |
 
 The start-up rows are sized at the currents of the zero-current state. Rows ptat_n2, sense and amp_in are requested at the VSB that they see in the loop (0.07, -0.3 and 0.2 V).
 
@@ -75,120 +75,120 @@ The start-up rows are sized at the currents of the zero-current state. Rows ptat
 
 The loop bench `blocks/nvtctrl/benches/loop.sp` breaks the loop between BNDRV and BN with a Tian probe: a series voltage source and a current source into BNDRV, driven in two AC runs, from which the return ratio follows by Middlebrook's double injection. It prints the margin at the crossing (pm_deg), the crossing (ugf_hz), the loop gain at 1 mHz (loop_gain_db), the supply current (idd_ua), V(VS) - V(VTREF) (vos_mv), BN (bn_v), the tail's VDS (tail_mv) and its margin above 4 UT + 20 mV (tail_margin_mv), and the sense well's body current (body_na).
 
-The figures on the schematic at the 11 corners are given in the following table. They were made by `make loop` inside `make test` at commit 2cf4f9e.
+The figures on the schematic at the 11 corners are given in the following table. They were made by `make loop` inside `make test` at commit c60df95.
 
 | Corner | Margin (°) | Crossing (kHz) | Loop gain (dB) | Supply (uA) | V(VS) - V(VTREF) (mV) | BN (V) | Tail VDS (mV) | Body (nA) |
 |---|---|---|---|---|---|---|---|---|
-| tt_room | 76.71 | 64.5 | 65.79 | 6.23 | 0.000 | 0.317 | 195.3 | 0.051 |
-| tt_cold | 76.33 | 64.4 | 66.53 | 5.08 | 0.020 | 0.387 | 152.9 | 0.001 |
-| tt_hot | 77.33 | 63.5 | 63.96 | 7.25 | -0.015 | 0.264 | 228.7 | 1.08 |
-| ss_cold | 77.92 | 50.0 | 66.67 | 4.35 | 0.031 | 0.431 | 140.9 | 0.003 |
-| ss_hot | 79.11 | 49.1 | 64.30 | 6.25 | -0.003 | 0.311 | 217.8 | 3.62 |
-| ff_cold | 74.18 | 85.0 | 66.23 | 6.07 | 0.011 | 0.347 | 164.2 | 0.001 |
-| ff_hot | 74.98 | 84.3 | 61.89 | 8.62 | -0.029 | 0.225 | 238.8 | 0.40 |
-| sf_cold | 77.50 | 58.8 | 64.51 | 4.95 | 0.004 | 0.269 | 174.9 | 0.000 |
-| sf_hot | 78.35 | 58.2 | 55.55 | 7.05 | -0.042 | 0.124 | 250.9 | 0.027 |
-| fs_cold | 74.98 | 69.4 | 67.62 | 5.20 | 0.035 | 0.496 | 131.0 | 0.024 |
-| fs_hot | 77.05 | 64.8 | 55.83 | 7.46 | 0.007 | 0.398 | 206.4 | 32.9 |
+| tt_room | 76.55 | 64.4 | 66.16 | 6.23 | 0.002 | 0.316 | 195.0 | 0.051 |
+| tt_cold | 76.19 | 64.4 | 67.08 | 5.08 | 0.020 | 0.387 | 152.6 | 0.001 |
+| tt_hot | 77.17 | 63.5 | 64.01 | 7.25 | -0.014 | 0.264 | 228.4 | 1.08 |
+| ss_cold | 77.83 | 50.0 | 67.29 | 4.35 | 0.031 | 0.431 | 140.4 | 0.003 |
+| ss_hot | 78.98 | 49.1 | 64.58 | 6.25 | -0.002 | 0.311 | 217.2 | 3.62 |
+| ff_cold | 73.98 | 85.0 | 66.67 | 6.07 | 0.012 | 0.347 | 164.2 | 0.001 |
+| ff_hot | 74.80 | 84.2 | 61.46 | 8.62 | -0.030 | 0.225 | 238.7 | 0.40 |
+| sf_cold | 77.41 | 58.8 | 65.13 | 4.95 | 0.005 | 0.269 | 174.8 | 0.000 |
+| sf_hot | 78.22 | 58.2 | 55.76 | 7.05 | -0.040 | 0.124 | 250.8 | 0.027 |
+| fs_cold | 74.79 | 69.4 | 68.00 | 5.20 | 0.035 | 0.496 | 130.5 | 0.024 |
+| fs_hot | 76.93 | 64.6 | 54.57 | 7.46 | 0.007 | 0.398 | 205.8 | 32.9 |
 
-The margin is lowest at the fast-NMOS cold corners, where the crossing is highest. The tail keeps 30.6 mV (fs_cold) and 40.5 mV (ss_cold) above 4 UT + 20 mV.
+The margin is lowest at ff_cold (73.98°), where the crossing is highest, and next lowest at fs_cold and ff_hot (74.79° and 74.80°). The tail keeps 30.1 mV (fs_cold) and 40.0 mV (ss_cold) above 4 UT + 20 mV.
 
-The DC loop gain falls at the two hot ends. At sf_hot BN is 0.124 V, and the second stage's NMOS sink works at 4.1 UT, where its output conductance is that of a weak-inversion device near the edge of saturation. At fs_hot BN is 0.398 V, and the forward-biased source junctions of the sense cell (33 nA) load BNDRV with about 1 uS. Two changes were simulated with an ideal 568 mV VTREF in throwaway decks outside the repository: a 4 uA second stage gave 55.9 dB at sf_hot and 56.9 dB at fs_hot, and a mirror and second stage twice as wide 56.1 and 54.4 dB. Neither was kept. A third change, simulated the same way, put an nfet_01v8_lvt cascode (W = 40 um, L = 4 um) on each input device with its gate on an ideal 726 mV source, the voltage of a divider tap at 23/38 of VDD. It raised the loop gain to 65.6 dB at sf_hot and 60.8 dB at fs_hot with the margin unchanged within 2°. Its operating point at fs_cold, however, came out at BN = 0.84 V with 18.9 uA from VDD, where the sense cell's drain junction feeds VS, and a .nodeset on BN did not move it. A transient started from that point returns to BN = 0.496 V within 200 us, so the point is not a stable state, but the loop bench would report it. The cascode was not kept. The static error that the loop gain leaves is within the figure V(VS) - V(VTREF) of the table, at most 0.042 mV.
+The DC loop gain falls at the two hot ends. At sf_hot BN is 0.124 V, and the second stage's NMOS sink works at 4.1 UT, where its output conductance is that of a weak-inversion device near the edge of saturation. At fs_hot BN is 0.398 V, and the forward-biased source junctions of the sense cell (33 nA) load BNDRV with about 1 uS. The two ends lie 1.2 dB apart, and fs_hot is the lower (54.57 dB against 55.76 dB). Two changes were simulated with an ideal 568 mV VTREF in throwaway decks outside the repository, with the amplifier as drawn before commit e44d2b9 (one device per side). A 4 uA second stage gave 55.9 dB at sf_hot and 56.9 dB at fs_hot, and a mirror and second stage twice as wide 56.1 and 54.4 dB. Neither was kept. A third change, simulated the same way, put an nfet_01v8_lvt cascode (W = 40 um, L = 4 um) on each input device with its gate on an ideal 726 mV source, the voltage of a divider tap at 23/38 of VDD. It raised the loop gain to 65.6 dB at sf_hot and 60.8 dB at fs_hot with the margin unchanged within 2°. Its operating point at fs_cold, however, came out at BN = 0.84 V with 18.9 uA from VDD, where the sense cell's drain junction feeds VS, and a .nodeset on BN did not move it. A transient started from that point returns to BN = 0.496 V within 200 us, so the point is not a stable state, but the loop bench would report it. The cascode was not kept. The static error that the loop gain leaves is within the figure V(VS) - V(VTREF) of the table, at most 0.040 mV.
 
-A second simulation checks the probe. The bench `blocks/nvtctrl/benches/loop_break.sp` keeps the operating point through a 1 GH inductor between BNDRV and BN, drives BN through a 1 F capacitor and puts a second 10 pF on BNDRV. At every corner but fs_hot it agrees with the probe within 0.36 dB of loop gain and 0.1° of margin (`make loop`, the same run). At fs_hot it reads 62.57 dB against 55.83 dB, because its BNDRV does not see the sense well's junction conductance, which the probe keeps in the loop.
+A second simulation checks the probe. The bench `blocks/nvtctrl/benches/loop_break.sp` keeps the operating point through a 1 GH inductor between BNDRV and BN, drives BN through a 1 F capacitor and puts a second 10 pF on BNDRV. At nine corners it agrees with the probe within 0.37 dB of loop gain and 0.05° of margin (`make loop`, the same run). It reads higher at the two corners where the sense well draws the most body current, 65.50 dB against 64.58 dB at ss_hot (3.6 nA) and 61.44 dB against 54.57 dB at fs_hot (32.9 nA), because its BNDRV does not see the sense well's junction conductance, which the probe keeps in the loop.
 
-The offset over 60 samples of the kit's mismatch at tt_room has a sigma of 1.48 mV (-2.66 to 4.89 mV), from `make loop`. The kit's cards give about 0.60 mV for the pair and 1.15 mV for the mirror referred to the input (`make sizing`, Vos column, the mirror's scaled by its gm/ID over the pair's).
+The offset over 60 samples of the kit's mismatch at tt_room has a sigma of 1.54 mV (-3.65 to 3.63 mV), from `make loop`. The kit's cards give about 0.58 mV for the pair and 1.27 mV for the mirror referred to the input, or 1.40 mV added in quadrature. The Vos column of `make sizing` gives the offset of one pair of units. With four units per side the input pair gives 1.168 mV / 2 = 0.58 mV. With two units per side the mirror gives 3.263 mV / sqrt(2) = 2.31 mV, which is scaled to the input by its gm/ID over the pair's (15.18 / 27.54).
 
-With Cm cut to one `nvt_cm` cell (the fault quarter_cm) the margin falls under 55° at every corner. The figures are given in the following table, from the fault run of `signoff run` inside `make test` at commit 2cf4f9e, which prints them at every corner.
+With Cm cut to one `nvt_cm` cell (the fault quarter_cm) the margin falls under 55° at every corner. The figures are given in the following table, from the fault run of `signoff run` inside `make test` at commit c60df95, which prints them at every corner.
 
 | Corner | tt_room | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| Margin, quarter Cm (°) | 42.75 | 42.33 | 43.79 | 47.29 | 49.53 | 36.57 | 37.53 | 45.41 | 46.79 | 39.08 | 43.63 |
+| Margin, quarter Cm (°) | 42.30 | 41.93 | 43.34 | 46.97 | 49.10 | 36.11 | 37.14 | 45.10 | 46.42 | 38.60 | 43.37 |
 
 ## 5 Start-up
 
 The bench `blocks/nvtctrl/benches/startup.sp` runs two transients in one deck and judges both against the DC operating point of the running circuit, found with a `.nodeset` near the loop's typical node voltages. Run 1 ramps VDD from 0 V to its corner value in 10 us with every node at 0 V. Run 2 holds VDD up from the start, with the PMOS gates of the core and of the amplifier (PG, D1, O1) at VDD and every NMOS gate at VSS, the zero-current state of the generator. Each run gives the error of BN at 100 us against the running point (body_error_pct, zero_state_error_pct), the last time at which BN crosses 2 % of that point (ramp_settle_us, zero_state_settle_us, printed only where BN ends inside 2 %), the time at which the core's current reaches half its running value, and the highest BN of the run.
 
-The bench prints no figure when the running point is dead. The core's branch current is read across its resistor, V(NR) / R, with R from a replica of the four xhigh_po units in the bench, biased at 70 mV, so that neither the VTREF divider nor the start-up branch counts. The planned current is the reference's law n UT ln 8 / R at the corner, with n = 1.513 from the tool's table (nfet_01v8, W = 8 um, L = 2 um, tt, 25 °C), and the bench prints its reason and no figure when the branch carries less than half of it. The running circuit carries 0.85 to 0.87 of the law.
+The bench prints no figure when the running point is dead. The core's branch current is read across its resistor, V(NR) / R, with R from a replica of the four xhigh_po units in the bench, biased at 70 mV, so that neither the VTREF divider nor the start-up branch counts. The planned current is the reference's law n UT ln 8 / R at the corner, with n = 1.513 from the tool's table (nfet_01v8, W = 8 um, L = 2 um, tt, 25 °C), and the bench prints its reason and no figure when the branch carries less than half of it. The running circuit carries 0.85 to 0.89 of the law.
 
 With uic, ngspice starts a transient from the `.nodeset` values as well as from the `.ic` values, so every node that has a `.nodeset` is also given an `.ic`. VDD gets its start value as an `.ic` too, because a node that starts at 0 V builds its device charges against 0 V and kicks the gate lines above VDD on the first step.
 
-The figures at the 11 corners are given in the following table. They were made by `make startup` inside `make test` at commit 3689998.
+The figures at the 11 corners are given in the following table. They were made by `make startup` inside `make test` at commit c60df95.
 
 | Corner | BN (V) | Core (uA) | Ramp: core at half (us) | Ramp: BN peak (V) | Ramp: within 2 % (us) | Ramp: error at 100 us (%) | Zero state: core at half (us) | Zero state: within 2 % (us) | Zero state: error at 100 us (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_room | 0.316 | 0.477 | 7.67 | 0.637 | 18.2 | 1.4e-07 | 0.039 | 13.7 | 1.6e-07 |
-| tt_cold | 0.387 | 0.378 | 8.56 | 0.542 | 16.3 | 1.3e-07 | 0.049 | 16.9 | 1.3e-07 |
-| tt_hot | 0.264 | 0.565 | 7.02 | 0.616 | 20.2 | 0.0032 | 0.035 | 12.5 | 0.0032 |
-| ss_cold | 0.431 | 0.323 | 8.71 | 0.483 | 16.0 | 1.6e-07 | 0.066 | 24.2 | 1.6e-07 |
-| ss_hot | 0.311 | 0.485 | 7.07 | 0.608 | 22.8 | 0.0024 | 0.042 | 17.3 | 0.0024 |
-| ff_cold | 0.347 | 0.453 | 8.46 | 0.575 | 15.0 | 1.8e-07 | 0.039 | 11.4 | 1.8e-07 |
-| ff_hot | 0.225 | 0.673 | 7.02 | 0.618 | 17.4 | 0.0038 | 0.029 | 8.6 | 0.0038 |
-| sf_cold | 0.269 | 0.372 | 8.99 | 0.362 | 16.9 | 9.1e-08 | 0.076 | 20.8 | 8.4e-08 |
-| sf_hot | 0.124 | 0.559 | 7.30 | 0.538 | 21.6 | 0.00013 | 0.039 | 20.6 | 0.00013 |
-| fs_cold | 0.496 | 0.384 | 8.33 | 0.696 | 15.9 | 8.3e-08 | 0.038 | 14.5 | 9.2e-08 |
-| fs_hot | 0.398 | 0.571 | 6.94 | 0.663 | 21.9 | 0.00011 | 0.032 | 10.1 | 0.00011 |
+| tt_room | 0.316 | 0.477 | 7.68 | 0.639 | 18.2 | 1.7e-07 | 0.039 | 13.5 | 1.6e-07 |
+| tt_cold | 0.387 | 0.378 | 8.57 | 0.546 | 16.3 | 1.2e-07 | 0.049 | 16.6 | 1.1e-07 |
+| tt_hot | 0.264 | 0.565 | 7.02 | 0.618 | 20.2 | 0.0030 | 0.035 | 12.4 | 0.0030 |
+| ss_cold | 0.431 | 0.323 | 8.71 | 0.488 | 16.1 | 1.6e-08 | 0.066 | 24.0 | 2.0e-08 |
+| ss_hot | 0.311 | 0.485 | 7.08 | 0.609 | 22.8 | 0.0023 | 0.042 | 17.1 | 0.0023 |
+| ff_cold | 0.347 | 0.453 | 8.47 | 0.583 | 15.0 | 0.011 | 0.039 | 11.1 | 0.011 |
+| ff_hot | 0.225 | 0.673 | 7.02 | 0.619 | 17.4 | 0.0036 | 0.029 | 8.4 | 0.0036 |
+| sf_cold | 0.269 | 0.372 | 9.00 | 0.375 | 17.1 | 2.7e-07 | 0.076 | 20.6 | 2.4e-07 |
+| sf_hot | 0.124 | 0.559 | 7.31 | 0.539 | 21.6 | 0.00012 | 0.039 | 20.1 | 0.00012 |
+| fs_cold | 0.496 | 0.384 | 8.33 | 0.709 | 16.1 | 4.8e-08 | 0.038 | 14.3 | 5.0e-08 |
+| fs_hot | 0.398 | 0.571 | 6.94 | 0.664 | 22.0 | 6.5e-05 | 0.032 | 10.0 | 6.5e-05 |
 
-After the ramp the core reaches half its current at 6.9 to 9.0 us, while VDD passes 0.83 to 1.08 V, and BN is within 2 % by 22.8 us at every corner (ss_hot the latest). From the zero-current state the start-up branch's kick device brings the core up within 0.08 us, and BN is within 2 % by 24.2 us (ss_cold). BN settles without overshoot from the zero state. After the ramp it rises above its running point while the supply is still coming up, to between 0.36 V (sf_cold) and 0.70 V (fs_cold), above the 0.45 V forward-bias ceiling at every corner but ss_cold and sf_cold, for a few microseconds. At the hot corners the sense well's junction then conducts for that time. The error at 100 us is below 0.004 % everywhere and the same in both runs, so it is a difference between the transient's settled state and the operating point, not a slow tail.
+After the ramp the core reaches half its current at 6.9 to 9.0 us, while VDD passes 0.83 to 1.08 V, and BN is within 2 % by 22.8 us at every corner (ss_hot the latest). From the zero-current state the start-up branch's kick device brings the core up within 0.08 us, and BN is within 2 % by 24.0 us (ss_cold). BN settles without overshoot from the zero state. After the ramp it rises above its running point while the supply is still coming up, to between 0.37 V (sf_cold) and 0.71 V (fs_cold), above the 0.45 V forward-bias ceiling at every corner but sf_cold, for a few microseconds. At the hot corners the sense well's junction then conducts for that time. The error at 100 us is below 0.011 % everywhere (ff_cold the largest) and the same in both runs, so it is a difference between the transient's settled state and the operating point, not a slow tail.
 
-Two faults test the bench, and both are caught in the fault run of `signoff run` inside `make test` at commit 3689998. The patch `tests/faults/startup_removed.patch` removes the start-up branch from `nvt_ptat`, and the zero-state row must fail. Without it the core stays off through 100 us at nine corners, where BN ends 94.6 % to 99.97 % away from its running point. Leakage starts it at 92 us at ff_hot (11.1 % at 100 us) and at 59 us at fs_hot, where BN is within 2 % by 70 us, so the row fails at 10 of the 11 corners. The patch `tests/faults/dead_running_point.patch` removes the start-up branch as well and holds the core's gate NG at VSS in the bench, so that the operating point that the bench takes for the running circuit is the zero-current state. The supply then draws 0.76 to 1.04 uA over the 11 corners, nearly all of it in the VTREF divider and more than half the planned core current, and the bench must print its reason and no figure at every corner, so that `make startup` fails. It does so at all 11 corners.
+Two faults test the bench, and both are caught in the fault run of `signoff run` inside `make test` at commit c60df95. The patch `tests/faults/startup_removed.patch` removes the start-up branch from the schematic and the floorplan of `nvt_ptat`, and the zero-state row must fail. Without it the core stays off through 100 us at nine corners, where BN ends 93.1 % to 99.94 % away from its running point. Leakage starts it at 92 us at ff_hot (6.9 % at 100 us) and at 58 us at fs_hot, where BN is within 2 % by 69 us, so the row fails at 10 of the 11 corners. The patch `tests/faults/dead_running_point.patch` removes the start-up branch as well and holds the core's gate NG at VSS in the bench, so that the operating point that the bench takes for the running circuit is the zero-current state. In the fault run at commit 3689998 the supply then drew 0.76 to 1.04 uA over the 11 corners, nearly all of it in the VTREF divider and more than half the planned core current. The bench must print its reason and no figure at every corner, so that `make startup` fails. It does so at all 11 corners.
 
 ## 6 Compensated spread
 
 The spread command `blocks/nvtctrl/spread.tcl` runs under signoff once, at tt_room (`no_corners`), and writes one deck per process corner (tt, ss, ff, sf and fs) from signoff's header, with the transistor models moved to that corner and the resistor and capacitor models to the passive corner that the locked corners give it (high at ss, low at ff, typical elsewhere). The five decks run at once, one ngspice thread each. Each deck holds one `nvtctrl` instance with the body of `blocks/nvtctrl/benches/spread.cir` and sweeps the temperature from -40 °C to 80 °C in 5 °C steps twice, first with BNDRV joined to BN and then with BNDRV open and BN at VSS, so that a mismatch sample is the same die in both states. The command prints spread.ratio, the compensated spread over the uncompensated one of V(VS) over all five corners and every temperature, both spreads in mV, the spread of each state at each process corner, and where each extreme lies. It refuses a table that is short, off the temperature grid, garbled or with VS outside 0 V to VDD, and it gives no ratio for an uncompensated spread under 1 mV. The sweep converges with reltol = 1e-6, because the default tolerance is 0.57 mV at VS, larger than the compensated spread, and the first point of a sweep lands that far off.
 
-The figures are given in the following table. They were made by `make spread` inside `make test` at commit 3689998.
+The figures are given in the following table. They were made by `make spread` inside `make test` at commit c60df95.
 
 | Figure | Value | Where |
 |---|---|---|
-| Spread ratio (spread.ratio) | 0.000710 | |
+| Spread ratio (spread.ratio) | 0.000691 | |
 | Uncompensated spread | 108.510 mV | 597.399 mV at sf, 80 °C to 705.909 mV at fs, -40 °C |
-| Compensated spread | 0.077 mV | 568.474 mV at sf, 80 °C to 568.551 mV at fs, -40 °C |
+| Compensated spread | 0.075 mV | 568.476 mV at sf, 80 °C to 568.551 mV at fs, -40 °C |
 | VTREF spread | 0.0001 mV | 568.5154 mV to 568.5155 mV |
-| V(VS) - V(VTREF) | -0.042 mV to +0.035 mV | sf, 80 °C and fs, -40 °C |
+| V(VS) - V(VTREF) | -0.040 mV to +0.035 mV | sf, 80 °C and fs, -40 °C |
 
 V(VS) and BN against temperature at each process corner are given in the following table, from the same run.
 
 | Process | State | -40 °C | -20 °C | 0 °C | 25 °C | 40 °C | 60 °C | 80 °C |
 |---|---|---|---|---|---|---|---|---|
 | tt | VS uncompensated (mV) | 671.669 | 663.536 | 656.151 | 647.770 | 643.120 | 637.295 | 631.851 |
-| tt | VS compensated (mV) | 568.536 | 568.529 | 568.523 | 568.516 | 568.512 | 568.506 | 568.501 |
-| tt | BN (V) | 0.3867 | 0.3640 | 0.3423 | 0.3165 | 0.3016 | 0.2823 | 0.2636 |
+| tt | VS compensated (mV) | 568.536 | 568.530 | 568.524 | 568.517 | 568.513 | 568.508 | 568.502 |
+| tt | BN (V) | 0.3867 | 0.3640 | 0.3423 | 0.3165 | 0.3016 | 0.2822 | 0.2636 |
 | ss | VS uncompensated (mV) | 684.911 | 676.617 | 669.048 | 660.409 | 655.588 | 649.516 | 643.801 |
-| ss | VS compensated (mV) | 568.547 | 568.539 | 568.533 | 568.526 | 568.522 | 568.517 | 568.512 |
-| ss | BN (V) | 0.4306 | 0.4089 | 0.3882 | 0.3632 | 0.3486 | 0.3296 | 0.3109 |
+| ss | VS compensated (mV) | 568.546 | 568.539 | 568.533 | 568.526 | 568.523 | 568.518 | 568.513 |
+| ss | BN (V) | 0.4306 | 0.4089 | 0.3882 | 0.3632 | 0.3486 | 0.3295 | 0.3109 |
 | ff | VS uncompensated (mV) | 659.857 | 652.001 | 644.915 | 636.946 | 632.563 | 627.122 | 622.099 |
-| ff | VS compensated (mV) | 568.527 | 568.520 | 568.514 | 568.507 | 568.502 | 568.495 | 568.486 |
+| ff | VS compensated (mV) | 568.527 | 568.521 | 568.515 | 568.508 | 568.503 | 568.496 | 568.485 |
 | ff | BN (V) | 0.3468 | 0.3235 | 0.3016 | 0.2759 | 0.2612 | 0.2424 | 0.2246 |
 | sf | VS uncompensated (mV) | 637.381 | 629.260 | 621.871 | 613.464 | 608.787 | 602.912 | 597.399 |
-| sf | VS compensated (mV) | 568.520 | 568.512 | 568.505 | 568.497 | 568.491 | 568.484 | 568.474 |
+| sf | VS compensated (mV) | 568.520 | 568.513 | 568.506 | 568.498 | 568.493 | 568.486 | 568.476 |
 | sf | BN (V) | 0.2688 | 0.2418 | 0.2162 | 0.1859 | 0.1684 | 0.1458 | 0.1240 |
 | fs | VS uncompensated (mV) | 705.909 | 697.793 | 690.445 | 682.146 | 677.570 | 671.884 | 666.646 |
-| fs | VS compensated (mV) | 568.551 | 568.544 | 568.539 | 568.532 | 568.529 | 568.525 | 568.523 |
+| fs | VS compensated (mV) | 568.551 | 568.545 | 568.540 | 568.534 | 568.530 | 568.526 | 568.522 |
 | fs | BN (V) | 0.4955 | 0.4774 | 0.4601 | 0.4395 | 0.4276 | 0.4123 | 0.3977 |
 
-The uncompensated VS falls 37.8 to 41.1 mV from -40 °C to 80 °C at each corner, and the corners lie 68.5 mV apart at -40 °C, so the whole span is 108.5 mV. The compensated VS follows VTREF within 0.08 mV. The divider contributes nothing that shows, because its ratio does not depend on the resistor corner and ngspice leaves the xhigh_po body flat over temperature (design review, W1). The whole residual is V(VS) - V(VTREF), the amplifier's systematic offset, which is given per process corner in the following table, from the same run.
+The uncompensated VS falls 37.8 to 41.1 mV from -40 °C to 80 °C at each corner, and the corners lie 68.5 mV apart at -40 °C, so the whole span is 108.5 mV. The compensated VS follows VTREF within 0.04 mV. The divider contributes nothing that shows, because its ratio does not depend on the resistor corner and ngspice leaves the xhigh_po body flat over temperature (design review, W1). The whole residual is V(VS) - V(VTREF), the amplifier's systematic offset, which is given per process corner in the following table, from the same run.
 
 | Process | Compensated spread over temperature (mV) | V(VS) - V(VTREF) at -40 °C (mV) | at 80 °C (mV) | BN at -40 °C (V) | at 80 °C (V) |
 |---|---|---|---|---|---|
-| tt | 0.0352 | +0.0203 | -0.0149 | 0.3867 | 0.2636 |
-| ss | 0.0349 | +0.0314 | -0.0035 | 0.4306 | 0.3109 |
-| ff | 0.0401 | +0.0110 | -0.0291 | 0.3468 | 0.2246 |
-| sf | 0.0461 | +0.0041 | -0.0420 | 0.2688 | 0.1240 |
-| fs | 0.0280 | +0.0351 | +0.0071 | 0.4955 | 0.3977 |
+| tt | 0.0343 | +0.0205 | -0.0139 | 0.3867 | 0.2636 |
+| ss | 0.0328 | +0.0306 | -0.0022 | 0.4306 | 0.3109 |
+| ff | 0.0421 | +0.0119 | -0.0302 | 0.3468 | 0.2246 |
+| sf | 0.0442 | +0.0047 | -0.0396 | 0.2688 | 0.1240 |
+| fs | 0.0287 | +0.0354 | +0.0067 | 0.4955 | 0.3977 |
 
-At each temperature the offset rises with BN from corner to corner, by 0.14 mV per volt at -40 °C and 0.18 mV per volt at 80 °C. That is the input that the amplifier needs to move its output over the BN range with a DC gain of about 7,300 and 5,600 (77 and 75 dB) from VS - VTREF to BNDRV, which with the body path's beta of about 0.25 lies within the loop gains of section 4 (55.5 to 67.6 dB). The residual is therefore the amplifier's finite gain acting on the BN range, and the extremes lie where BN does, at fs, -40 °C (BN 0.496 V) and sf, 80 °C (BN 0.124 V). The mirror-matched second stage keeps the rest of the systematic offset out (section 2.2). BN stays between 0.124 V and 0.496 V in the sweep, inside the amplifier's output range, so the loop holds at every point. The ratio lies 70 times under the design target of 0.05.
+At each temperature the offset rises with BN from corner to corner, by 0.15 mV per volt at -40 °C and 0.18 mV per volt at 80 °C (straight-line fits over the five process corners). That is the input that the amplifier needs to move its output over the BN range with a DC gain of about 6,800 and 5,500 (77 and 75 dB) from VS - VTREF to BNDRV, which with the body path's beta of about 0.25 lies within the loop gains of section 4 (54.6 to 68.0 dB). The residual is therefore the amplifier's finite gain acting on the BN range, and the extremes lie where BN does, at fs, -40 °C (BN 0.496 V) and sf, 80 °C (BN 0.124 V). The mirror-matched second stage keeps the rest of the systematic offset out (section 2.2). BN stays between 0.124 V and 0.496 V in the sweep, inside the amplifier's output range, so the loop holds at every point. The ratio lies 72 times under the design target of 0.05.
 
 The command's figures are checked against a second simulation. The plain deck `blocks/nvtctrl/benches/spread_point.sp` holds two instances, one per loop state, and prints V(VS) of both at the corner's temperature and their spreads over a temperature sweep of its own. `make spread` runs it at ss_cold through `signoff sim`, with signoff's own models for that corner (ss, high resistor and capacitor corner), and `spread.tcl --check` holds the command's ss table to it within 0.001 mV plus 0.1 %. The figures are given in the following table, from the same run.
 
 | Figure at ss_cold | Command | Plain deck |
 |---|---|---|
-| VS compensated at -40 °C (mV) | 568.546904 | 568.546904 |
+| VS compensated at -40 °C (mV) | 568.546108 | 568.546108 |
 | VS uncompensated at -40 °C (mV) | 684.910710 | 684.910710 |
-| Compensated spread over temperature (mV) | 0.034855 | 0.034855 |
+| Compensated spread over temperature (mV) | 0.032782 | 0.032782 |
 | Uncompensated spread over temperature (mV) | 41.109334 | 41.109334 |
 
-They agree within 1 nV. The same check, run once outside CI at fs_cold, sf_hot, tt_room and ff_hot while the command was written, agreed within 1 nV there as well. `tests/unit/spread.test` holds the command's reduction to hand values from tables of its own (a ratio of 0.02, extremes in both orders, the 1 mV floor just past on both sides), and its refusals of short, garbled, empty and off-grid tables, missing corners and logs with errors.
+They agree within 1 nV. The same check, run once outside CI at fs_cold, sf_hot, tt_room and ff_hot while the command was written, with the amplifier as drawn before commit e44d2b9, agreed within 1 nV there as well. `tests/unit/spread.test` holds the command's reduction to hand values from tables of its own (a ratio of 0.02, extremes in both orders, the 1 mV floor just past on both sides), and its refusals of short, garbled, empty and off-grid tables, missing corners and logs with errors.
 
 ## 7 PTAT current
 
@@ -220,7 +220,7 @@ The core rises 1.50 times from -40 °C to 80 °C at every process corner (1.495 
 
 `tests/unit/ptat_hand.test` holds the tt_room figure to the hand value n UT ln 8 / R, with n = 1.513 from the tool's table (nfet_01v8, tt, 25 °C, W = 8 um, L = 2 um) and R = 145.5 kOhm from the kit's 2,000 ohm per square, the drawn squares with the model's width and length corrections, and its head resistance. The hand value is 0.556 uA against 0.478 uA simulated, a ratio of 0.859, inside the test's 20 %. The hand relation holds for a device whose body is tied to its source. N2's body is on VSS, so its body effect takes part of the 70 mV, and the simulation lies below it. The ratio of the currents at 80 °C and -40 °C is 1.504 against the hand ratio of 1.493 (T and n from the table, R flat), a ratio of 1.007, also inside 20 %.
 
-`make ptat` runs the bench at the 11 corners twice, with `--schematic` and without, and `blocks/nvtctrl/compare.tcl` prints core_ua, isense_ua, itail_ua and istage_ua of both runs per corner with the difference of the extracted figure from the schematic one in percent. signoff simulates the schematic of a cell that has no layout in both runs, so until `nvt_ptat` is drawn the two agree exactly, as they do at commit 6e41321. The reduction refuses a missing run folder, a corner that has a run on one side only or that is not locked, and a figure that is missing, printed twice or not a number (`tests/unit/compare.test`).
+`make ptat` runs the bench at the 11 corners twice, with `--schematic` and without, and `blocks/nvtctrl/compare.tcl` prints core_ua, isense_ua, itail_ua and istage_ua of both runs per corner with the difference of the extracted figure from the schematic one in percent. The extracted run simulates the netlist that signoff extracts from the drawn `nvt_ptat`, and section 9.3 gives its figures. The reduction refuses a missing run folder, a corner that has a run on one side only or that is not locked, and a figure that is missing, printed twice or not a number (`tests/unit/compare.test`).
 
 ## 8 Amplifier open loop
 
@@ -255,7 +255,7 @@ The figures on the schematic at the 11 corners are given in the following table.
 
 OUT is within 0.3 uV of 0.30 V at every point. The gain lies between 75.2 and 77.6 dB at every corner but fs_hot, where the mirror's output conductance is four times its tt_room value and the first stage gives 4.8 dB less. At 1.08 V the gain is 0.14 to 0.52 dB lower, and 1.24 dB at sf_cold, the crossing is 1 to 3 % lower and the margin moves by less than 0.13°. Alone in unity-gain feedback the amplifier keeps 47.9° (ff_hot) to 59.4° (ss_cold). In the loop the body path's beta of about 0.25 puts the crossing at 0.25 to 0.35 of the amplifier's (section 4), where the margin is 74° to 79°.
 
-`make amp` runs the bench at the 11 corners twice, with `--schematic` and without, and prints gain_db, ugf_hz, pm_deg, out_v and idd_ua of both runs per corner with their difference in percent, through the reduction of section 7. Until `nvt_amp` is drawn the two runs agree exactly.
+`make amp` runs the bench at the 11 corners twice, with `--schematic` and without, and prints gain_db, ugf_hz, pm_deg, out_v and idd_ua of both runs per corner with their difference in percent, through the reduction of section 7. Section 9.3 gives the figures of the drawn `nvt_amp`.
 
 `tests/unit/amp_hand.test` holds the tt_room figures to the hand values. It reads gm and gds from a run of the bench with devices = 1 (step amp_bench of `tests/run.sh`, at commit 6e41321), counts the units on the output side of each stage in the schematics, and takes Cm as four `nvt_cm` cells of 1 pF. The gain is gm1 / (gds2 + gds4) times gm6 / (gds6 + gds_sink), and the crossing is gm1 / (2 pi Cm). The operating point of one unit of each device is given in the following table.
 
@@ -275,9 +275,84 @@ The comparison is given in the following table.
 
 The first stage gives 118.6 (41.5 dB) and the second 62.4 (35.9 dB). The six sink units carry 0.53 uS of the output node's 0.68 uS, so the sink limits the second stage's gain. The crossing lies 11 % under gm1 / (2 pi Cm), because the second pole lies near 0.4 MHz, less than twice above it, as the margin of 53.6° shows. The tolerances catch a factor of 2, and the test's cases with the input gm doubled and with Cm halved fail.
 
-## 9 Sizing tool on the block
+## 9 Layout
 
-The bench `blocks/nvtctrl/benches/devices.sp` closes the loop as the loop bench does and prints the current, VGS, VSB and gm of the first unit of every row at tt, 25 °C. `blocks/nvtctrl/devices.tcl` sets the tool's prediction at that current and VSB beside it, with the proof's tolerances of 15 mV of VGS and 10 % of gm/ID (`doc/ilibs.md`, section 7). A miss must stand on `signoff/pending`. The figures are given in the following table, made by `make devices` inside `make test` at commit 2cf4f9e.
+The PTAT reference and the amplifier are drawn from unit leaves by the tiler, each as a stack of arrays joined on trunks. Every array keeps its own buses and risers, and each net that two arrays share is brought to a vertical metal3 trunk right of the stack along one of its metal2 buses. Matched devices sit in common-centroid patterns that the tiler checks, every unit carries a dummy gate at each end on a diffusion island of its own, and every terminal of a dummy lies on the body net (VSS for the NMOS units, VDD for the PMOS units), so that LVS drops it. The n-wells are tapped to VDD inside every PMOS unit, and each NMOS array sits in a p-tap ring on VSS.
+
+### 9.1 nvt_ptat
+
+The parts of `blocks/nvtctrl/nvt_ptat.tcl` are given in the following table, from the bottom up.
+
+| Part | Leaf | Pattern | Well and taps |
+|---|---|---|---|
+| R | xhigh_po, l = 4.96 um | D R R R R D, one string from NR to VSS | P-tap ring |
+| Core | nfet_01v8, W = 8 um, L = 2 um | D S B B B S D / T S B A B S D / D S B B B S D | P-tap ring and a p-tap in every unit |
+| Mirror | pfet_01v8_lvt, W = 1 um, L = 4 um | O P O / Q O Q / O P O | N-well, n-tap in every unit |
+| Start-up pull-up | pfet_01v8, W = 0.42 um, L = 4 um | P | N-well of its own, 1.5 um above the mirror's |
+| Start-up sense and kick | nfet_01v8, W = 1 um, L = 1 um | N K | P-tap ring |
+
+In the core, N1 (A) lies at the centre of the eight N2 units (B), and the six second-stage sinks (S) share that centroid. The tail sink (T) replaces one end dummy. The core is three rows of 9.6 um, and with a ring alone its middle row lay more than 15 um from a substrate tap (LU.2, 27 errors in Magic), so each core unit carries a p-tap of its own on its dummy net. In the mirror, the two NG-side units (P), the two diode units (Q) and the five sense outputs (O) share one centroid. The start-up branch lies above the core and the mirror, and the fault startup_removed takes it out of the floorplan as well as the schematic. NR, NG, PG, SU, VDD and VSS run on trunks, and ISENSE, ITAIL and ISTAGE leave on the risers of their arrays.
+
+### 9.2 nvt_amp
+
+The parts of `blocks/nvtctrl/nvt_amp.tcl` are given in the following table.
+
+| Part | Leaf | Pattern | Well and taps |
+|---|---|---|---|
+| Input pair | nfet_01v8_lvt, W = 10 um, L = 4 um | D A B B A D / D B A A B D | P-tap ring |
+| Mirror and second stage | pfet_01v8_lvt, W = 4 um, L = 4 um | four rows of seven, M and N cross-coupled at the centre of 24 C | N-well, n-tap in every unit |
+| Miller capacitor | four `nvt_cm` cells | two by two, right of the trunks | |
+
+The pair's devices on INN and D1 (A) and on INP and O1 (B) are cross-coupled, with a dummy column at each end. The mirror's diode (M) and output (N) units lie cross-coupled at the centre of the 24 second-stage units (C), which share their centroid. D1, O1 and OUT run on trunks, with OUT rightmost, and VSS, INP, INN, TAIL and VDD leave on the risers of their arrays. The four `nvt_cm` cells abut, so their bottom plates form one metal3 plate on OUT and their top plates one metal4 plate on O1. They stand in an edge column 1.34 um right of the OUT trunk, which no riser or trunk crosses (design review, R9). The OUT trunk reaches the bottom plate in metal3 and the O1 trunk the top plate through a via3 and a metal4 strap. The fault quarter_cm leaves one of the four cells in the floorplan as well as the schematic.
+
+### 9.3 Sign-off and extracted figures
+
+Both cells pass the kit's DRC in Magic and in KLayout, LVS and extraction in `signoff run` inside `make test` at commit c60df95. The results are given in the following table. The box is Magic's, as `make` prints it, and the area is signoff's figure, taken from the GDS, whose implant layers reach slightly past that box. The wiring is the capacitance that extraction adds.
+
+| Cell | Box (um) | Area (um^2) | LVS | Wiring (fF) |
+|---|---|---|---|---|
+| `nvt_ptat` | 76.17 x 62.22 | 4,761 | 32 devices and 5 ports match | 424.1 |
+| `nvt_amp` | 162.29 x 48.90 | 7,953 | 52 devices and 6 ports match | 928.7 |
+
+With the sense cell (1,041 um^2) and the divider (554 um^2) the drawn cells take 14,309 um^2, against the plan's 10,000 um^2 and the specification's 40,000 um^2 for the whole generator. The Miller column (47.84 um by 48.00 um) sets the amplifier's height, so its box holds empty area beside the pair.
+
+`make ptat` and `make amp` run the benches of sections 7 and 8 at the 11 corners on the schematic and on the extracted netlist. The PTAT figures inside `make test` at commit c60df95 are given in the following table. Every current of the extracted run lies within 0.001 % of the schematic's, because the wiring adds only capacitance and the extracted units carry the junctions of their schematic instances. Magic sums the junctions on VDD and VSS, which see no bias, on one device of each net.
+
+| Corner | Core, schematic (uA) | Core, extracted (uA) | ISENSE, extracted (uA) | ITAIL, extracted (uA) | ISTAGE, extracted (uA) |
+|---|---|---|---|---|---|
+| tt_room | 0.4776 | 0.4776 | 1.1925 | 0.4495 | 2.7560 |
+| tt_cold | 0.3774 | 0.3774 | 0.9418 | 0.3463 | 2.1315 |
+| tt_hot | 0.5676 | 0.5676 | 1.4153 | 0.5406 | 3.3091 |
+| ss_cold | 0.3213 | 0.3213 | 0.8005 | 0.2933 | 1.8056 |
+| ss_hot | 0.4868 | 0.4868 | 1.2129 | 0.4624 | 2.8309 |
+| ff_cold | 0.4531 | 0.4531 | 1.1323 | 0.4179 | 2.5711 |
+| ff_hot | 0.6774 | 0.6774 | 1.6907 | 0.6469 | 3.9592 |
+| sf_cold | 0.3702 | 0.3702 | 0.9199 | 0.3406 | 2.0964 |
+| sf_hot | 0.5602 | 0.5602 | 1.3935 | 0.5350 | 3.2745 |
+| fs_cold | 0.3840 | 0.3840 | 0.9622 | 0.3515 | 2.1632 |
+| fs_hot | 0.5769 | 0.5769 | 1.4436 | 0.5487 | 3.3586 |
+
+The amplifier figures of the same run are given in the following table. The extracted gain equals the schematic's within 0.001 dB. The crossing lies 5.7 % to 7.2 % lower and the margin 1.0° to 1.3° lower, because extraction adds 260 fF between O1 and OUT, most of it the overlap of the Miller column's plates outside the MiM devices (48.2 fF in the extraction of one `nvt_cm` cell), which raises Cm by about 6.5 %. The supply current and OUT agree within 0.001 %.
+
+| Corner | Gain, schematic (dB) | Gain, extracted (dB) | Crossing, schematic (kHz) | Crossing, extracted (kHz) | Margin, schematic (°) | Margin, extracted (°) |
+|---|---|---|---|---|---|---|
+| tt_room | 77.37 | 77.37 | 221.0 | 206.9 | 53.56 | 52.29 |
+| tt_cold | 76.98 | 76.98 | 200.0 | 187.4 | 55.65 | 54.32 |
+| tt_hot | 76.83 | 76.83 | 232.7 | 217.8 | 53.18 | 51.99 |
+| ss_cold | 76.81 | 76.81 | 154.2 | 145.3 | 59.40 | 58.07 |
+| ss_hot | 77.44 | 77.44 | 181.4 | 171.1 | 57.58 | 56.32 |
+| ff_cold | 76.98 | 76.98 | 264.2 | 245.2 | 50.89 | 49.70 |
+| ff_hot | 75.24 | 75.24 | 302.9 | 281.1 | 47.90 | 46.86 |
+| sf_cold | 76.53 | 76.53 | 199.0 | 186.5 | 56.56 | 55.24 |
+| sf_hot | 77.56 | 77.56 | 233.5 | 218.5 | 54.32 | 53.13 |
+| fs_cold | 76.93 | 76.93 | 199.9 | 187.3 | 54.33 | 53.01 |
+| fs_hot | 72.23 | 72.23 | 230.9 | 216.1 | 51.99 | 50.81 |
+
+The loop, start-up and spread rows stay on the schematic of the top cell, which signoff simulates whole until `nvtctrl` is drawn, so the extracted cells enter those rows with the top cell's layout.
+
+## 10 Sizing tool on the block
+
+The bench `blocks/nvtctrl/benches/devices.sp` closes the loop as the loop bench does and prints the current, VGS, VSB and gm of the first unit of every row at tt, 25 °C. `blocks/nvtctrl/devices.tcl` sets the tool's prediction at that current and VSB beside it, with the proof's tolerances of 15 mV of VGS and 10 % of gm/ID (`doc/ilibs.md`, section 7). A miss must stand on `signoff/pending`. The figures are given in the following table, made by `make devices` inside `make test` at commit c60df95.
 
 | Row | Device | ID (uA) | VSB (mV) | IC | VGS predicted (mV) | VGS simulated (mV) | VGS error (mV) | gm/ID predicted (1/V) | gm/ID simulated (1/V) | gm/ID error | Verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -288,30 +363,30 @@ The bench `blocks/nvtctrl/benches/devices.sp` closes the loop as the loop bench 
 | start_sense | nfet_01v8 | 0.0002451 | 0.0 | 0.000355 |  |  |  |  |  |  | off |
 | start_kick | nfet_01v8 | 2.246e-08 | 0.0 | 3.25e-8 |  |  |  |  |  |  | off |
 | out_sense | pfet_01v8_lvt | 0.2385 | 0.1 | 2.94 | 634.76 | 634.54 | +0.22 | 8.54 | 8.55 | -0.0 % | pass |
-| out_tail | nfet_01v8 | 0.4489 | 0.0 | 0.0785 | 525.81 | 528.48 | -2.67 | 22.99 | 23.11 | -0.5 % | pass |
+| out_tail | nfet_01v8 | 0.4489 | 0.0 | 0.0785 | 525.80 | 528.48 | -2.68 | 22.99 | 23.11 | -0.5 % | pass |
 | out_stage | nfet_01v8 | 0.4608 | 0.0 | 0.0806 | 526.94 | 528.48 | -1.54 | 22.95 | 23.05 | -0.4 % | pass |
 | sense | nfet_01v8 | 0.2981 | -316.5 | 0.916 | 569.06 | 568.49 | +0.57 | 15.68 | 15.71 | -0.2 % | pass |
-| amp_in | nfet_01v8_lvt | 0.2245 | 195.3 | 0.0406 | 371.56 | 373.20 | -1.64 | 27.74 | 27.73 | +0.0 % | pass |
-| amp_mirror | pfet_01v8_lvt | 0.2245 | 0.0 | 0.31 | 488.71 | 489.07 | -0.37 | 15.66 | 15.68 | -0.1 % | pass |
-| amp_cs | pfet_01v8_lvt | 0.2304 | 0.0 | 0.318 | 490.38 | 489.11 | +1.27 | 15.60 | 15.56 | +0.2 % | pass |
+| amp_in | nfet_01v8_lvt | 0.05611 | 195.0 | 0.0392 | 371.97 | 373.52 | -1.55 | 27.73 | 27.72 | +0.0 % | pass |
+| amp_mirror | pfet_01v8_lvt | 0.1122 | 0.0 | 0.336 | 477.30 | 477.79 | -0.49 | 15.47 | 15.49 | -0.1 % | pass |
+| amp_cs | pfet_01v8_lvt | 0.1152 | 0.0 | 0.344 | 478.99 | 477.97 | +1.02 | 15.40 | 15.37 | +0.2 % | pass |
 
-Ten rows are compared and all pass. The start-up devices are off while the core runs, below the tables' IC of 0.01, and are not compared. The largest errors are those of the two NMOS sinks (-2.67 mV), whose drains sit at 0.20 and 0.32 V against the 0.6 V of the tables, and whose simulated VGS is higher, as drain-induced barrier lowering predicts.
+Ten rows are compared and all pass. The start-up devices are off while the core runs, below the tables' IC of 0.01, and are not compared. The largest error is that of the tail sink out_tail (-2.68 mV). Its drain and that of the second-stage sink out_stage (-1.54 mV) sit at 0.20 and 0.32 V against the 0.6 V of the tables, and their simulated VGS is higher, as drain-induced barrier lowering predicts.
 
-## 10 Design targets
+## 11 Design targets
 
 The design targets of this release are tighter than the specification's rows and are given as stretch rows of the sign-off configuration, printed by every `signoff run` and gating nothing. They are given in the following table, from the runs of sections 4 to 6.
 
 | Target | Stretch row | Worst figure | Where | Status |
 |---|---|---|---|---|
-| Margin at least 65° | margin_target | 74.18° | ff_cold | Met |
+| Margin at least 65° | margin_target | 73.98° | ff_cold | Met |
 | Supply at most 10 uA | supply_target | 8.62 uA | ff_hot | Met |
-| Offset sigma at most 2.5 mV | offset_target | 1.48 mV | tt_room | Met |
-| Systematic V(VS) - V(VTREF) within 1 mV | systematic_offset | -0.042 mV | sf_hot | Met |
-| DC loop gain at least 60 dB | loop_gain | 55.55 dB | sf_hot | Missed at sf_hot and fs_hot |
+| Offset sigma at most 2.5 mV | offset_target | 1.54 mV | tt_room | Met |
+| Systematic V(VS) - V(VTREF) within 1 mV | systematic_offset | -0.040 mV | sf_hot | Met |
+| DC loop gain at least 60 dB | loop_gain | 54.57 dB | fs_hot | Missed at sf_hot and fs_hot |
 | BN from 0.12 V to 0.45 V | bn_range | 0.496 V | fs_cold | Missed at fs_cold |
-| Tail VDS at least 4 UT + 20 mV | tail_headroom | 30.6 mV above | fs_cold | Met |
+| Tail VDS at least 4 UT + 20 mV | tail_headroom | 30.1 mV above | fs_cold | Met |
 | BN within 2 % by 30 us after the ramp | startup_ramp_target | 22.8 us | ss_hot | Met |
-| BN within 2 % by 30 us from the zero state | startup_zero_state_target | 24.2 us | ss_cold | Met |
-| Spread ratio at most 0.05 | spread_target | 0.00071 | | Met |
+| BN within 2 % by 30 us from the zero state | startup_zero_state_target | 24.0 us | ss_cold | Met |
+| Spread ratio at most 0.05 | spread_target | 0.00069 | | Met |
 
 The two misses share one cause, the empty VTREF window, and stand in the pending row nvtctrl_sky130:spec:vtref_window.
