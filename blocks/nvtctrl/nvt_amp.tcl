@@ -52,8 +52,8 @@ set trunks [tiler::trunks $parts {O1 OUT}]
 # Their plates abut, so the bottom plates form one OUT plate in metal3
 # and the top plates one O1 plate in metal4. Each trunk reaches its
 # plate near the column's foot.
-lassign [tiler::cell_box nvt_cm] cm_x1 cm_y1 cm_x2 cm_y2
-set cm [dict create name nvt_cm width [expr {$cm_x2 - $cm_x1}] height [expr {$cm_y2 - $cm_y1}] \
+lassign [tiler::cell_box nvt_cm] x1 y1 x2 y2
+set cm [dict create name nvt_cm width [expr {$x2 - $x1}] height [expr {$y2 - $y1}] \
             pins {} tracks {} blocked {m3 m4}]
 set cm_x [expr {[lindex [dict get $trunks trunks OUT] 1] + [dict get $::rules mim_metal_space]}]
 set places {
@@ -63,16 +63,15 @@ set places {
     1 1
 }
 set index 0
-set cm_x2 $cm_x
-set cm_y2 0.0
+set columns 0
+set rows 0
 foreach {column row} $places {
-    set x [expr {$cm_x + $column * [dict get $cm width]}]
-    set y [expr {$row * [dict get $cm height]}]
-    tiler::place $cm $x $y cm_[incr index] {m3 OUT m4 O1}
-    set cm_x2 [expr {max($cm_x2, $x + [dict get $cm width])}]
-    set cm_y2 [expr {max($cm_y2, $y + [dict get $cm height])}]
+    tiler::place $cm [expr {$cm_x + $column * [dict get $cm width]}] [expr {$row * [dict get $cm height]}] \
+        cm_[incr index] {m3 OUT m4 O1}
+    set columns [expr {max($columns, $column + 1)}]
+    set rows    [expr {max($rows, $row + 1)}]
 }
-set cm_box [list $cm_x 0.0 $cm_x2 $cm_y2]
+set cm_box [list $cm_x 0.0 [expr {$cm_x + $columns * [dict get $cm width]}] [expr {$rows * [dict get $cm height]}]]
 tiler::plate_tie $trunks OUT m3 $cm_box 1.0
 tiler::plate_tie $trunks O1  m4 $cm_box 2.0
 

@@ -136,12 +136,6 @@ proc leaf::fet_unit {caller name w l nf device ends} {
         set x [expr {$x2 + $diff_space}]
     }
 
-    # The centring shift and the diffusion's lower edge are snapped,
-    # because a half-grid offset would round each shape on its own and
-    # leave some spacings 0.005 um short.
-    set used  [expr {$x - $diff_space + $margin_x}]
-    set width [expr {ceil($used / $pitch_x - 1e-6) * $pitch_x}]
-
     # The n-tap is the only tap that a pfet unit at an array's right end
     # has, so its far diffusion must lie within the latch-up distance.
     if {$body eq "nwell"} {
@@ -152,6 +146,12 @@ proc leaf::fet_unit {caller name w l nf device ends} {
                        $caller $reach $latchup]
         }
     }
+
+    # The centring shift and the diffusion's lower edge are snapped,
+    # because a half-grid offset would round each shape on its own and
+    # leave some spacings 0.005 um short.
+    set used  [expr {$x - $diff_space + $margin_x}]
+    set width [expr {ceil($used / $pitch_x - 1e-6) * $pitch_x}]
     set shift [draw::snap [expr {($width - $used) / 2.0}]]
 
     # vertical plan
