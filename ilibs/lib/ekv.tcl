@@ -56,9 +56,12 @@ proc ilibs::ekv::ic_of_overdrive {x} {
 
 # The 20 stored inversion coefficients, log-spaced from 0.01 to 30
 proc ilibs::ekv::ic_grid {} {
-    set grid {}
-    for {set k 0} {$k < 20} {incr k} {
-        lappend grid [expr {0.01 * pow(3000.0, $k / 19.0)}]
+    variable grid
+    if {![info exists grid]} {
+        set grid {}
+        for {set k 0} {$k < 20} {incr k} {
+            lappend grid [expr {0.01 * pow(3000.0, $k / 19.0)}]
+        }
     }
     return $grid
 }

@@ -12,6 +12,12 @@ namespace eval ilibs::solve {
     # fixed-point passes for the width, whose own row sets Ispec
     variable passes    60
     variable tables    [dict create]
+    variable serial    0
+    # blendable figures of every stored row used so far, and every answer
+    variable figures
+    variable answers
+    array set figures {}
+    array set answers {}
 }
 
 # ------------------------------------------------------------------
@@ -52,7 +58,7 @@ proc ilibs::solve::table {kit device {folder ""}} {
     if {$folder eq ""} {
         set folder [file join $::ilibs::root data [dict get $kit name]]
     }
-    set path [file join $folder $device.tsv]
+    set path [file normalize [file join $folder $device.tsv]]
     if {[dict exists $tables $path]} {
         return [dict get $tables $path]
     }
@@ -63,24 +69,51 @@ proc ilibs::solve::table {kit device {folder ""}} {
     if {![file exists $path]} {
         error "ilibs: $device of kit [dict get $kit name] has no table ($path is missing)"
     }
-    lassign [ilibs::table::read $path] names rows
+    lassign [ilibs::table::lines $path] names rows
     foreach name [ilibs::table::columns $kit $device] {
         if {$name ni $names} {
             error "ilibs: table $path has no column '$name'"
         }
     }
+    # Rows stay lines of the file until one is used, and only the fields up
+    # to the last key are taken apart here. The last of a repeated name wins.
+    set positions [dict create]
+    set column 0
+    foreach name $names {
+        dict set positions $name $column
+        incr column
+    }
+    set keys [lmap name {corner temp_c l_um w_um} {dict get $positions $name}]
+    set head "^[join [lrepeat [expr {[tcl::mathfunc::max {*}$keys] + 1}] {([^\t]*)}] {\t}]"
     set index [dict create]
     foreach row $rows {
-        set corner [dict get $row corner]
-        set temp [expr {double([dict get $row temp_c])}]
-        set length [expr {double([dict get $row l_um])}]
-        set width [expr {double([dict get $row w_um])}]
+        set fields [lrange [regexp -inline $head $row] 1 end]
+        lassign [lmap column $keys {lindex $fields $column}] corner temp length width
+        set temp [expr {double($temp)}]
+        set length [expr {double($length)}]
+        set width [expr {double($width)}]
         if {[dict exists $index $corner $temp $length $width]} {
             error "ilibs: table $path holds $corner, $temp C, L = $length um, W = $width um twice"
         }
         dict set index $corner $temp $length $width $row
     }
-    set entry [dict create path $path index $index mismatch_widths [dict get $kit devices $device mismatch_widths]]
+    variable serial
+    set mismatch_widths [dict get $kit devices $device mismatch_widths]
+    set layout [dict create]
+    foreach name {temp_c n ispec_sq_na vt0_mv} {
+        dict set layout $name [dict get $positions $name]
+    }
+    dict set layout mismatch [lmap width $mismatch_widths {
+        lmap name [list avt_w${width}_mv_um abeta_w${width}_pct_um rho_w${width}] {dict get $positions $name}
+    }]
+    dict set layout vts [lmap vsb $ilibs::spice::vsbs {
+        dict get $positions [expr {$vsb == 0 ? "vt0_mv" : "vt_[ilibs::table::vsb_tag $vsb]_mv"}]
+    }]
+    dict set layout grids [lmap vsb $ilibs::spice::vsbs {
+        lmap name [ilibs::table::grid_names $vsb] {dict get $positions $name}
+    }]
+    set entry [dict create path $path serial [incr serial] layout $layout index $index \
+                   mismatch_widths $mismatch_widths]
     dict for {corner by_temp} $index {
         set temps [lsort -real [dict keys $by_temp]]
         dict for {temp by_length} $by_temp {
@@ -136,55 +169,64 @@ proc ilibs::solve::blend {a b weight} {
     return [expr {$a + ($b - $a) * $weight}]
 }
 
-# Per-IC slope factor of one stored row at one body voltage:
-# n(IC) = efficiency(IC) / (UT gm/ID)
-proc ilibs::solve::slope_profile {row vsb} {
-    set ut [ilibs::ekv::ut [dict get $row temp_c]]
+# Per-IC slope factor of one stored row at one body voltage, from the
+# columns of that voltage's grid: n(IC) = efficiency(IC) / (UT gm/ID)
+proc ilibs::solve::slope_profile {row columns ut vsb} {
     set profile {}
-    foreach ic [ilibs::ekv::ic_grid] name [ilibs::table::grid_names $vsb] {
-        set gmid [dict get $row $name]
+    foreach ic [ilibs::ekv::ic_grid] efficiency [grid_efficiencies] column $columns {
+        set gmid [lindex $row $column]
         if {!($gmid > 0)} {
             error "ilibs: stored gm/ID $gmid at IC = [format %.3g $ic], VSB = $vsb V is not positive"
         }
-        lappend profile [expr {[ilibs::ekv::efficiency $ic] / ($ut * $gmid)}]
+        lappend profile [expr {$efficiency / ($ut * $gmid)}]
     }
     return $profile
 }
 
 # The figures of one stored row that the solver blends; the thresholds and
-# slope profiles run over the swept body voltages
-proc ilibs::solve::row_figures {row widths} {
-    set mismatch {}
-    foreach width $widths {
-        lappend mismatch [list [dict get $row avt_w${width}_mv_um] \
-                              [dict get $row abeta_w${width}_pct_um] [dict get $row rho_w${width}]]
-    }
-    set vts {}
-    set profiles {}
-    foreach vsb $ilibs::spice::vsbs {
-        set name [expr {$vsb == 0 ? "vt0_mv" : "vt_[ilibs::table::vsb_tag $vsb]_mv"}]
-        lappend vts [expr {[dict get $row $name] / 1000.0}]
-        lappend profiles [slope_profile $row $vsb]
-    }
-    return [dict create n [dict get $row n] \
-                log_ispec [expr {log([dict get $row ispec_sq_na] * 1e-9)}] \
-                vt0 [expr {[dict get $row vt0_mv] / 1000.0}] \
+# slope profiles run over the swept body voltages. Layout holds the
+# table's columns of each.
+proc ilibs::solve::row_figures {row layout} {
+    set mismatch [lmap columns [dict get $layout mismatch] {
+        lmap column $columns {lindex $row $column}
+    }]
+    set vts [lmap column [dict get $layout vts] {expr {[lindex $row $column] / 1000.0}}]
+    set ut [ilibs::ekv::ut [lindex $row [dict get $layout temp_c]]]
+    set profiles [lmap columns [dict get $layout grids] vsb $ilibs::spice::vsbs {
+        slope_profile $row $columns $ut $vsb
+    }]
+    return [dict create n [lindex $row [dict get $layout n]] \
+                log_ispec [expr {log([lindex $row [dict get $layout ispec_sq_na]] * 1e-9)}] \
+                vt0 [expr {[lindex $row [dict get $layout vt0_mv]] / 1000.0}] \
                 vts $vts profiles $profiles mismatch $mismatch]
 }
 
+# The same arithmetic as blend, written out because it runs over every
+# point of every profile
 proc ilibs::solve::blend_figures {a b weight} {
     set result [dict create]
     foreach key {n log_ispec vt0} {
-        dict set result $key [blend [dict get $a $key] [dict get $b $key] $weight]
+        set x [dict get $a $key]
+        dict set result $key [expr {$x + ([dict get $b $key] - $x) * $weight}]
     }
-    dict set result vts [lmap x [dict get $a vts] y [dict get $b vts] {blend $x $y $weight}]
+    dict set result vts [lmap x [dict get $a vts] y [dict get $b vts] {expr {$x + ($y - $x) * $weight}}]
     dict set result profiles [lmap x [dict get $a profiles] y [dict get $b profiles] {
-        lmap u $x v $y {blend $u $v $weight}
+        lmap u $x v $y {expr {$u + ($v - $u) * $weight}}
     }]
     dict set result mismatch [lmap x [dict get $a mismatch] y [dict get $b mismatch] {
-        lmap u $x v $y {blend $u $v $weight}
+        lmap u $x v $y {expr {$u + ($v - $u) * $weight}}
     }]
     return $result
+}
+
+proc ilibs::solve::stored_figures {entry corner temp length width} {
+    variable figures
+    set key [list [dict get $entry serial] $corner $temp $length $width]
+    if {![info exists figures($key)]} {
+        set figures($key) [row_figures [split [dict get $entry index $corner $temp $length $width] \t] \
+                               [dict get $entry layout]]
+    }
+    return $figures($key)
 }
 
 # Figures at one corner, temperature, length and width, interpolated
@@ -199,14 +241,23 @@ proc ilibs::solve::point {entry corner temp length width} {
     lassign [bracket [dict get $entry temps] $temp temperature C] t0 t1 wt
     lassign [bracket [dict get $entry lengths] $length length um log] l0 l1 wl
     lassign [bracket [dict get $entry widths] $width width um log] w0 w1 ww
-    set index [dict get $entry index]
     set mismatch_widths [dict get $entry mismatch_widths]
+
+    # a value on a stored one brackets itself, and its blend is made once
     set by_temp {}
     foreach t [list $t0 $t1] {
+        if {$t == $t0 && [llength $by_temp]} {
+            lappend by_temp [lindex $by_temp 0]
+            continue
+        }
         set by_length {}
         foreach l [list $l0 $l1] {
-            set narrow [row_figures [dict get $index $corner $t $l $w0] $mismatch_widths]
-            set wide [row_figures [dict get $index $corner $t $l $w1] $mismatch_widths]
+            if {$l == $l0 && [llength $by_length]} {
+                lappend by_length [lindex $by_length 0]
+                continue
+            }
+            set narrow [stored_figures $entry $corner $t $l $w0]
+            set wide [stored_figures $entry $corner $t $l $w1]
             lappend by_length [blend_figures $narrow $wide $ww]
         }
         lappend by_temp [blend_figures {*}$by_length $wl]
@@ -237,12 +288,36 @@ proc ilibs::solve::profile_at {figures vsb} {
     return [lmap x [lindex $profiles $low] y [lindex $profiles $high] {blend $x $y $weight}]
 }
 
+# gm n UT / ID at every point of the IC grid
+proc ilibs::solve::grid_efficiencies {} {
+    variable efficiencies
+    if {![info exists efficiencies]} {
+        set efficiencies [lmap ic [ilibs::ekv::ic_grid] {ilibs::ekv::efficiency $ic}]
+    }
+    return $efficiencies
+}
+
+# First point, log step and last interval of the IC grid
+proc ilibs::solve::grid_spacing {} {
+    variable spacing
+    if {![info exists spacing]} {
+        set grid [ilibs::ekv::ic_grid]
+        set spacing [list [lindex $grid 0] [expr {log([lindex $grid 1] / [lindex $grid 0])}] [expr {[llength $grid] - 2}]]
+    }
+    return $spacing
+}
+
 # n at any IC of the stored range, linear in ln IC between grid points
 proc ilibs::solve::slope_on {profile ic} {
     check_ic $ic
-    set grid [ilibs::ekv::ic_grid]
-    set position [expr {log($ic / [lindex $grid 0]) / log([lindex $grid 1] / [lindex $grid 0])}]
-    set k [expr {max(0, min(int(floor($position)), [llength $grid] - 2))}]
+    lassign [grid_spacing] first step last
+    set position [expr {log($ic / $first) / $step}]
+    set k [expr {int(floor($position))}]
+    if {$k < 0} {
+        set k 0
+    } elseif {$k > $last} {
+        set k $last
+    }
     set weight [expr {$position - $k}]
     return [blend [lindex $profile $k] [lindex $profile $k+1] $weight]
 }
@@ -263,6 +338,39 @@ proc ilibs::solve::threshold {figures vsb} {
     return [blend [lindex $vts $low] [lindex $vts $high] $weight]
 }
 
+# Simpson weights of the gate integral's points from the anchor to IC, each
+# with its interval of the IC grid, its place in it and gm n UT / ID. The
+# last IC's are kept, because the body path gain asks for the same IC at
+# two more body voltages.
+proc ilibs::solve::gate_points {ic} {
+    variable ic_anchor
+    variable steps
+    variable points
+    if {[info exists points] && [lindex $points 0] == $ic} {
+        return [lrange $points 1 2]
+    }
+    lassign [grid_spacing] first step last
+    set start [expr {log($ic_anchor)}]
+    set span [expr {log($ic) - $start}]
+    # the clamp is written out, because max() and min() cost more than
+    # the rest of the step
+    set list {}
+    for {set k 0} {$k <= $steps} {incr k} {
+        set x [expr {exp($start + $span * $k / double($steps))}]
+        set position [expr {log($x / $first) / $step}]
+        set j [expr {int(floor($position))}]
+        if {$j < 0} {
+            set j 0
+        } elseif {$j > $last} {
+            set j $last
+        }
+        lappend list [expr {$k == 0 || $k == $steps ? 1 : ($k % 2 ? 4 : 2)}] $j [expr {$j + 1}] \
+            [expr {$position - $j}] [expr {2.0 / (1.0 + sqrt(1.0 + 4.0 * $x))}]
+    }
+    set points [list $ic $span $list]
+    return [list $span $list]
+}
+
 # VGS = VT + n UT (2q + ln q) at the anchor, then dVGS = dln(ID) / (gm/ID)
 # up or down to the wanted IC, by Simpson's rule in ln IC
 proc ilibs::solve::gate {figures ic vsb} {
@@ -272,13 +380,13 @@ proc ilibs::solve::gate {figures ic vsb} {
     set temp [dict get $figures temp]
     set profile [profile_at $figures $vsb]
     set ut [ilibs::ekv::ut $temp]
-    set start [expr {log($ic_anchor)}]
-    set span [expr {log($ic) - $start}]
+    lassign [gate_points $ic] span points
+    # efficiency_on written out, in the same order of operations, because
+    # it runs at every point
     set sum 0.0
-    for {set k 0} {$k <= $steps} {incr k} {
-        set weight [expr {$k == 0 || $k == $steps ? 1 : ($k % 2 ? 4 : 2)}]
-        set x [expr {exp($start + $span * $k / double($steps))}]
-        set sum [expr {$sum + $weight / [efficiency_on $profile $temp $x]}]
+    foreach {weight below above fraction efficiency} $points {
+        set low [lindex $profile $below]
+        set sum [expr {$sum + $weight / ($efficiency / (($low + ([lindex $profile $above] - $low) * $fraction) * $ut))}]
     }
     set integral [expr {$sum * $span / (3.0 * $steps)}]
     set anchor [expr {[dict get $figures n] * $ut * [ilibs::ekv::overdrive $ic_anchor]}]
@@ -349,8 +457,24 @@ proc ilibs::solve::offset_sigma {figures gmid} {
 # ------------------------------------------------------------------
 
 # One device at one corner and temperature. Request: id, l, and one of ic,
-# gmid and w; vsb defaults to 0. Returns w l ic vgs gmid gmb sigma.
+# gmid and w; vsb defaults to 0. Returns w l ic vgs gmid gmb sigma. A
+# block lists equal units as rows of their own, so every answer and
+# refusal is kept for the table and request it was made for.
 proc ilibs::solve::bias {entry request corner temp} {
+    variable answers
+    set key [list [dict get $entry serial] $request $corner $temp]
+    if {![info exists answers($key)]} {
+        set failed [catch {settle $entry $request $corner $temp} result]
+        set answers($key) [list $failed $result]
+    }
+    lassign $answers($key) failed result
+    if {$failed} {
+        error $result
+    }
+    return $result
+}
+
+proc ilibs::solve::settle {entry request corner temp} {
     variable passes
     set id [positive [dict get $request id] "drain current"]
     set length [positive [dict get $request l] length]

@@ -98,12 +98,31 @@ proc ilibs::table::write {path kit device rows command} {
 
 # Returns the column names and a list of rows, each a dict
 proc ilibs::table::read {path} {
+    lassign [lines $path] names lines
+    set rows {}
+    foreach line $lines {
+        set row [dict create]
+        foreach name $names field [split $line \t] {
+            dict set row $name $field
+        }
+        lappend rows $row
+    }
+    return [list $names $rows]
+}
+
+# Returns the column names and a list of the checked rows as they stand
+# in the file, their fields apart by tabs
+proc ilibs::table::lines {path} {
     if {![file exists $path]} {
         error "ilibs: table $path is missing"
     }
     set channel [open $path r]
     set text [::read $channel]
     close $channel
+    # A row of plain decimals after the corner passes in one match, which
+    # is several times faster than a check per field. Any other row takes
+    # the check per field, which finds and names the bad one.
+    set numbers {^[^\t]*(?:\t-?[0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?)+$}
     set names {}
     set rows {}
     set number 0
@@ -112,9 +131,9 @@ proc ilibs::table::read {path} {
         if {[string match #* $line] || [string trim $line] eq ""} {
             continue
         }
-        set fields [split $line \t]
         if {$names eq ""} {
-            set names $fields
+            set names [split $line \t]
+            set plain [expr {[lindex $names 0] eq "corner"}]
             foreach key $ilibs::table::keys {
                 if {$key ni $names} {
                     error "ilibs: table $path has no column '$key'"
@@ -122,17 +141,18 @@ proc ilibs::table::read {path} {
             }
             continue
         }
-        if {[llength $fields] != [llength $names]} {
-            error "ilibs: line $number of $path has [llength $fields] fields, not [llength $names]"
+        set count [expr {[string length $line] - [string length [string map {\t {}} $line]] + 1}]
+        if {$count != [llength $names]} {
+            error "ilibs: line $number of $path has $count fields, not [llength $names]"
         }
-        set row [dict create]
-        foreach name $names field $fields {
-            if {$name ne "corner" && ![string is double -strict $field]} {
-                error "ilibs: line $number of $path has '$field' for $name, not a number"
+        if {!$plain || ![regexp $numbers $line]} {
+            foreach name $names field [split $line \t] {
+                if {$name ne "corner" && ![string is double -strict $field]} {
+                    error "ilibs: line $number of $path has '$field' for $name, not a number"
+                }
             }
-            dict set row $name $field
         }
-        lappend rows $row
+        lappend rows $line
     }
     if {[llength $rows] == 0} {
         error "ilibs: table $path holds no rows"

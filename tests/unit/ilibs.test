@@ -817,6 +817,24 @@ test table-word {row with a word in a number column} -body {
     ilibs::table::read [write_text word.tsv "corner\ttemp_c\tl_um\tw_um\tn\ntt\t25\t1\t4\tabc\n"]
 } -returnCodes error -match glob -result {ilibs: line 2 of *word.tsv has 'abc' for n, not a number}
 
+# Rows of plain decimals pass one match; any other row is checked field by field
+test table-number-forms {numbers outside the plain decimal form are read} -body {
+    lassign [ilibs::table::read [write_text forms.tsv "corner\ttemp_c\tl_um\tw_um\tn\ntt\t25\t1\t4\t.5\nss\t-40\t1e0\t4.\t1.4E-1\n"]] names rows
+    lmap row $rows {dict get $row n}
+} -result {.5 1.4E-1}
+
+test table-two-points {row with a number of two decimal points} -body {
+    ilibs::table::read [write_text points.tsv "corner\ttemp_c\tl_um\tw_um\tn\ntt\t25\t1\t4\t1.4\ntt\t80\t1\t4\t1.4.1\n"]
+} -returnCodes error -match glob -result {ilibs: line 3 of *points.tsv has '1.4.1' for n, not a number}
+
+test table-corner-later {corner in a later column, every field checked on its own} -body {
+    ilibs::table::read [write_text later.tsv "temp_c\tcorner\tl_um\tw_um\tn\n25\ttt\t1\t4\t1.4\n80\ttt\t1\t4\tx\n"]
+} -returnCodes error -match glob -result {ilibs: line 3 of *later.tsv has 'x' for n, not a number}
+
+test table-extra-field {row with one field too many} -body {
+    ilibs::table::read [write_text extra.tsv "corner\ttemp_c\tl_um\tw_um\tn\ntt\t25\t1\t4\t1.4\t1\n"]
+} -returnCodes error -match glob -result {ilibs: line 2 of *extra.tsv has 6 fields, not 5}
+
 test table-no-rows {table of comments and a header} -body {
     ilibs::table::read [write_text header.tsv "# table\ncorner\ttemp_c\tl_um\tw_um\tn\n\n"]
 } -returnCodes error -match glob -result {ilibs: table *header.tsv holds no rows}

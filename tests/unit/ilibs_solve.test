@@ -289,6 +289,32 @@ test table-garbled {table with a word for a number} -body {
     ilibs::solve::table $fake_kit dev [file dirname $path]
 } -returnCodes error -match glob -result {*has 'abc' for n, not a number}
 
+test table-once {a table named by two spellings of its folder is read once} -body {
+    set first [ilibs::solve::table $fake_kit dev $folder]
+    set again [ilibs::solve::table $fake_kit dev [file join $folder .. [file tail $folder]]]
+    expr {[dict get $again serial] == [dict get $first serial]}
+} -result 1
+
+test table-refused-again {a table that does not read is refused at every call} -body {
+    set path [file join [temporaryDirectory] garbled dev.tsv]
+    list [catch {ilibs::solve::table $fake_kit dev [file dirname $path]}] \
+        [catch {ilibs::solve::table $fake_kit dev [file dirname $path]} message] $message
+} -match glob -result {1 1 {*has 'abc' for n, not a number}}
+
+test bias-kept {a kept answer and a kept refusal are given again as they were} -body {
+    set first [bias {id 1e-6 l 1 ic 1} ss 80]
+    set second [bias {id 1e-6 l 1 ic 1} ss 80]
+    list [expr {$first eq $second}] [catch {bias {id 1e-6 l 1 ic 31}} one] [catch {bias {id 1e-6 l 1 ic 31}} two] \
+        [expr {$one eq $two}] $two
+} -result {1 1 1 1 {ilibs: inversion coefficient 31 lies outside the stored 0.01 to 30}}
+
+test gate-points-kept {VGS at one IC, then another, then the first again} -body {
+    set figures [ilibs::solve::point $entry tt 25 1 2]
+    set one [ilibs::solve::gate $figures 0.5 0]
+    ilibs::solve::gate $figures 5 0
+    expr {[ilibs::solve::gate $figures 0.5 0] == $one}
+} -result 1
+
 # ------------------------------------------------------------------
 # Width that sets its own row
 # ------------------------------------------------------------------
