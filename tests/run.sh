@@ -31,6 +31,7 @@ step tiler_join tclsh tests/unit/tiler_join.test
 step guard_ring_cases "$PYTHON_EXE" tests/unit/test_guard_ring.py
 step ilibs tclsh tests/unit/ilibs.test
 step ilibs_solve tclsh tests/unit/ilibs_solve.test
+step ilibs_vdd tclsh tests/unit/ilibs_vdd.test
 step corners tclsh tests/unit/corners.test
 step window tclsh tests/unit/window.test
 step sizing tclsh tests/unit/sizing.test

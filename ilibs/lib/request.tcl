@@ -51,10 +51,11 @@ proc ilibs::request::evaluate {path what commands} {
     }
 }
 
-# A block's request file: kit NAME, then device NAME DEVICE --option value ...
+# A block's request file: kit NAME, an optional vdd V, then device NAME
+# DEVICE --option value ...
 proc ilibs::request::read {path} {
     set ::ilibs::request::loaded [dict create kit "" devices {}]
-    evaluate $path request {kit ilibs::request::set_kit device ilibs::request::add_device}
+    evaluate $path request {kit ilibs::request::set_kit vdd ilibs::request::set_vdd device ilibs::request::add_device}
     set loaded $::ilibs::request::loaded
     if {[dict get $loaded kit] eq ""} {
         error "ilibs: request $path names no kit"
@@ -73,6 +74,17 @@ proc ilibs::request::set_kit {name} {
     return
 }
 
+proc ilibs::request::set_vdd {args} {
+    if {[llength $args] != 1} {
+        error "usage: vdd VOLTS"
+    }
+    if {[dict exists $::ilibs::request::loaded vdd]} {
+        error "the supply is given twice"
+    }
+    dict set ::ilibs::request::loaded vdd [supply [lindex $args 0]]
+    return
+}
+
 proc ilibs::request::add_device {args} {
     if {[llength $args] < 2} {
         error "usage: device NAME DEVICE --option value ..."
@@ -88,6 +100,24 @@ proc ilibs::request::add_device {args} {
     }
     dict lappend ::ilibs::request::loaded devices [list $name $device $request]
     return
+}
+
+# ------------------------------------------------------------------
+# Supply
+# ------------------------------------------------------------------
+
+proc ilibs::request::supply {value} {
+    return [ilibs::solve::positive $value "supply voltage"]
+}
+
+# Empty when the answer's gate drive fits under the supply, else the reason
+proc ilibs::request::headroom {kit device result vdd} {
+    set vgs [dict get $result vgs]
+    if {abs($vgs) <= $vdd} {
+        return ""
+    }
+    set name [expr {[dict get $kit devices $device polarity] eq "p" ? "VSG" : "VGS"}]
+    return [format "%s %.1f mV lies above the %s V supply" $name [expr {$vgs * 1e3}] $vdd]
 }
 
 # ------------------------------------------------------------------
@@ -124,10 +154,12 @@ proc ilibs::request::single {kit sizing request} {
 }
 
 # A block: one row per device at the request's point, with the span of
-# VGS over every stored corner and temperature
-proc ilibs::request::block {kit entries {folder ""}} {
+# VGS over every stored corner and temperature. Returns the lines and one
+# message for each row whose gate drive lies above the supply.
+proc ilibs::request::block {kit entries vdd {folder ""}} {
     variable heading
     set lines [list [format "%-12s %-14s %8s %s %15s" name device "ID uA" $heading "VGS span mV"]]
+    set failures {}
     foreach entry $entries {
         lassign $entry name device request
         if {[catch {ilibs::solve::size $kit $device $request $folder} sizing]} {
@@ -153,6 +185,10 @@ proc ilibs::request::block {kit entries {folder ""}} {
         }
         lappend lines [format "%-12s %-14s %8.3f %s %15s" $name $device [expr {[dict get $request id] * 1e6}] \
                            [figures [dict get $sizing main]] $span]
+        set reason [headroom $kit $device [dict get $sizing main] $vdd]
+        if {$reason ne ""} {
+            lappend failures "ilibs: device $name: $reason"
+        }
     }
-    return $lines
+    return [list $lines $failures]
 }

@@ -382,7 +382,7 @@ test request-missing {request file that does not exist} -body {
 # The span of VGS over the stored corners is the same whichever corner comes first
 proc span_line {folder} {
     set ::ilibs::solve::tables [dict create]
-    set lines [ilibs::request::block $::fake_kit [list [list one dev {id 1e-6 l 1 ic 1}]] $folder]
+    lassign [ilibs::request::block $::fake_kit [list [list one dev {id 1e-6 l 1 ic 1}]] 1.2 $folder] lines
     return [lrange [lindex $lines 1] end-2 end]
 }
 
@@ -677,7 +677,7 @@ foreach {name words status pattern} {
     size-word       {size sky130 nfet_01v8 --id 1uA --l 1 --ic 1}             1 {*drain current '1uA' is not a number*}
     size-no-table   {size sky130 pfet_01v8 --id 1e-6 --l 1 --ic 1 --data none} 1 {*pfet_01v8 of kit sky130 has no table*}
     request-missing {size --request none.tcl}                                 1 {*request none.tcl is missing*}
-    request-option  {size --request none.tcl --corner ss}                     1 {*takes only --data, not '--corner'*}
+    request-option  {size --request none.tcl --corner ss}                     1 {*takes only --vdd and --data, not '--corner'*}
     prove-no-kit    {prove}                                                   2 {*prove needs a kit*}
     prove-nokit     {prove nokit}                                             1 {*unknown kit 'nokit'*}
     prove-option    {prove sky130 --speed 1}                                  1 {*prove has no option '--speed'*}
