@@ -201,6 +201,7 @@ foreach {name words pattern} {
     word    {--vdd abc}    {ilibs: supply voltage 'abc' is not a number}
     zero    {--vdd 0}      {ilibs: supply voltage 0.0 is not positive}
     bare    {--vdd}        {ilibs: option --vdd needs a value}
+    twice   {--vdd 1.3 --vdd 1.4} {ilibs: option --vdd is given twice}
 } {
     test request-vdd-$name "size --request with $words, before any row" -body {
         cli size --request $over {*}$words
