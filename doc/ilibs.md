@@ -10,8 +10,8 @@ The commands are given in the following table. Each takes `--help`.
 |---|---|
 | `ilibs characterise KIT [--devices ...] [--corners ...] [--temps ...] [--lengths ...] [--jobs N] [--out DIR] [--work DIR]` | Writes and runs the decks, reduces the curves and writes one table per device |
 | `ilibs compare NEW REFERENCE` | Finds every row of NEW in REFERENCE and fails on a missing row or a column past its limit |
-| `ilibs size KIT DEVICE --id I --l L (--ic IC \| --gmid G \| --w W) [--vsb V] [--corner C] [--temp T] [--data DIR]` | W, L, IC, VGS, gm/ID, the body path gain gmb/gm and pair sigma(Vos) at the asked point, then the same W and L at every stored corner and temperature |
-| `ilibs size --request FILE [--data DIR]` | One row per device of a block's request (section 6) |
+| `ilibs size KIT DEVICE --id I --l L (--ic IC \| --gmid G \| --w W) [--vsb V] [--corner C] [--temp T] [--vdd V] [--data DIR]` | W, L, IC, VGS, gm/ID, the body path gain gmb/gm and pair sigma(Vos) at the asked point, then the same W and L at every stored corner and temperature, with a warning when VGS lies above the supply (section 5) |
+| `ilibs size --request FILE [--vdd V] [--data DIR]` | One row per device of a block's request, failing on a row whose VGS lies above the supply (section 6) |
 | `ilibs prove KIT [--cases FILE] [--pending FILE] [--data DIR] [--jobs N] [--work DIR]` | The proof of section 7 |
 
 An unknown kit, an unset PDK_ROOT, a missing model file, or a device, corner, temperature or length that the kit does not hold stops the command with an error before any deck runs.
@@ -217,7 +217,7 @@ The bench also steps BN, the body, from 0 to 0.6 V of forward bias. The drop of 
 
 The stored gamma_fwd at W = L = 2 um, tt, 25 °C is 0.1482, fitted over 0.4 V, which predicts 44.5 mV at 0.3 V against the 44.3 mV of the bench and the architecture's 44 mV. The secant slope rises from 0.137 at 0.1 V to 0.174 at 0.6 V, so the table's linear body term under-predicts the drop above 0.4 V (the solver refuses VSB beyond ±0.4 V). The slow cold corner, which needs the most correction, gets the least: 93.1 mV at BN = 0.6 V against an uncompensated span of 159.8 mV, so forward bias alone leaves about 67 mV of the spread at 0.5 uA, which is the finding R6 of the design review that release 3 starts from.
 
-The body current of the bench is largest hot: 136 nA at BN = 0.6 V (ff, 80 °C, 0.1 uA), 4.9 nA at 0.5 V and 0.18 nA at 0.4 V, and 1.3 nA at 0.6 V at tt, 25 °C. Unlike SKY130's junction model (ILIBS Architecture, section 5.1), this model's junction current falls with temperature, so the cold corners that need the most bias draw the least current. Neither kit models the vertical NPN that forward bias turns on.
+The body current of the bench is largest hot: 136 nA at BN = 0.6 V (ff, 80 °C, 0.1 uA), 4.9 nA at 0.5 V and 0.18 nA at 0.4 V, and 1.3 nA at 0.6 V at tt, 25 °C. This model's junction current therefore rises with temperature, as SKY130's does on instances with drawn junction geometry (ILIBS Architecture, section 5.1), so the cold corners that need the most bias draw the least current. Neither kit models the vertical NPN that forward bias turns on.
 
 The reduction (`blocks/nvtctrl_sg13g2/sense_body.tcl`) refuses a log with a missing or repeated corner or row, a value that is not a number, a failed operating point or no end marker (`tests/unit/sense_body.test`).
 
@@ -240,9 +240,11 @@ The figures are blended linearly in temperature and in ln L and ln W between the
 
 A request is refused, with the reason printed, when any of the following holds: a current, length, width, IC or gm/ID that is not a positive number (a word, an engineering suffix such as `1u`, nan or inf included); a temperature, length or width outside the stored range; a source-body voltage outside the swept -0.4 to 0.4 V; IC outside 0.01 to 30; a gm/ID above the greatest or below the least of the curve; a size outside the fitted Pelgrom range; a corner that is not stored; none or more than one of `--ic`, `--gmid` and `--w`; or a device without a table. A stored point at another corner or temperature that falls outside a range is printed as refused in the spread list. `tests/unit/ilibs_solve.test` checks each limit on both sides with an ideal EKV table, on which the solver returns VT0 + n UT (2q + ln q) within 50 uV from IC = 0.01 to 30, gmb/gm equal to the threshold's slope within 1e-6, and gm/ID between two body grids within 0.1 %.
 
+The answer's VGS (VSG for a PMOS) is held against the supply, which is the kit's own (1.2 V on both kits) unless `--vdd` gives another. When its magnitude lies above the supply, `ilibs size` prints the table and then a warning on standard error, and it still exits with status 0. For pfet_01v8 at 91.3 uA, L = 1.02 um, IC = 4.509, ff and 0 °C the warning reads `ilibs: warning: VSG 1322.8 mV lies above the 1.2 V supply`. A VGS equal to the supply passes. Only the asked point is held, and the rows of the other corners and temperatures are printed as they are. A `--vdd` that is not a positive number, or that is given twice or without a value, is refused before any table is read. `tests/unit/ilibs_vdd.test` holds an NMOS and a PMOS answer against supplies 10 uV below and above their VGS.
+
 ## 6 Sizing requests
 
-A block's request is a Tcl file that names the kit and lists its devices with the options of `ilibs size` (`kit sky130`, then `device NAME DEVICE --id ... --l ... --w ...`). It is read in a safe interpreter, so it can hold nothing but these two commands. `make` runs `ilibs size --request blocks/nvtctrl/sizing.tcl` on the committed tables, with no simulation. Its output, at tt and 25 °C, is given in the following table. The VGS span runs over the five corners and five stored temperatures at the same W and L.
+A block's request is a Tcl file that names the kit and lists its devices with the options of `ilibs size` (`kit sky130`, an optional `vdd 1.2`, then `device NAME DEVICE --id ... --l ... --w ...`). It is read in a safe interpreter, so it can hold nothing but these three commands. `make` runs `ilibs size --request blocks/nvtctrl/sizing.tcl` on the committed tables, with no simulation. Its output, at tt and 25 °C, is given in the following table. The VGS span runs over the five corners and five stored temperatures at the same W and L.
 
 | Device | Model | ID (uA) | W (um) | L (um) | IC | VGS (mV) | gm/ID (1/V) | gmb/gm | sigma(Vos) (mV) | VGS span (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -261,6 +263,8 @@ A block's request is a Tcl file that names the kit and lists its devices with th
 | amp_cs | pfet_01v8_lvt | 0.125 | 4.000 | 4.000 | 0.3738 | 484.3 | 15.18 | 0.258 | 3.263 | 244 to 743 |
 
 Every row gives the drawn W of one unit, and a device drawn as several equal units is listed once at its share of the current (`doc/nvtctrl_sky130.md`, section 3). Its sigma(Vos) is that of a pair of single units. The PTAT core's N2 unit falls below IC = 0.01 at 55 and 80 °C, the bottom of the stored grid, so those ten points of its span are refused. The start-up rows are sized at the currents of the zero-current state, and start_pull is the only block device of the regular-threshold pfet_01v8. The sense row is one of the four W = 1 um units of the landed `nvt_sense`, at IC = 0.96, where the plan asked for IC 2 to 3 against the kit card's lower Ispec_sq (section 4.1). The input pair runs at W/L = 10 per side, four units of W = 10 um at L = 4 um, and IC = 0.044, where the plan asked for W/L near 64, which would put it below the stored IC of 0.01. The second stage is a pfet_01v8_lvt at the mirror's current density, not the planned nfet_01v8_lvt, for the systematic offset. The tool's predictions at the operating point of the top schematic are set beside its `.op` in section 10 of the generator's datasheet, and all ten compared rows lie within the proof's tolerances.
+
+The supply belongs to the block, so it is stated in the request file by a `vdd` line, and `--vdd` on the command line overrides it for one run, for example to try a lower supply. Without either, the kit's 1.2 V applies. A row whose VGS (VSG for a PMOS) at its own point lies above the supply fails the request. Every row is still printed, then one line per failing row names it on standard error (`ilibs: device hot: VSG 1322.8 mV lies above the 1.2 V supply`), and the command exits with status 1. A `vdd` line that is not one positive number, or a second `vdd` line, stops the file from being read. The NVTCTRL request has no `vdd` line, and its greatest VGS is the 1188.9 mV of start_pull, 11.1 mV under the 1.2 V supply.
 
 ## 7 Proof
 
@@ -388,7 +392,15 @@ The path hands over to the main channel near 1 nA per square at -40 °C and only
 
 The full SKY130 characterisation writes 36 decks (20 sweeps and 16 mismatch decks). On this 8-core machine it took 66.7 s of wall time with 8 workers and 311 s of CPU time. It took 38.3 s and 254 s before this change: the longer sweep to 2.2 V, the fourth device's table and the fits and grids at nine body voltages, which run in the main process as each deck ends, account for the rest. The full SG13G2 characterisation writes 18 decks and took 22.4 s of wall time and 80 s of CPU time. The SKY130 proof writes 48 decks and took 31.3 s of wall time and 207 s of CPU time, and the SG13G2 proof writes 31 decks and took 5.0 s and 19 s. These four times were measured one after the other on this machine with nothing else running, at commit 3688de1.
 
-`ilibs size` at ID = 1 uA, L = 1 um, IC = 1, tt, 25 °C takes 0.37 to 0.46 s as a whole process (median of five runs after a warm-up: 0.461 s for nfet_01v8, 0.365 s for nfet_01v8_lvt, 0.398 s for pfet_01v8 and 0.392 s for pfet_01v8_lvt), most of it reading the table, whose rows now hold 215 columns. That is about a tenth of the 3.4 s that one ngspice `.op` of the same point took in the earlier servo deck, which was measured at commit b2acf30 and not again. The comparison was not repeated on SG13G2.
+`ilibs size` reads each table once per process and checks a row of plain decimals in one match, and it keeps the blended figures of every stored row that it uses, the points of the gate integral at the last IC and every answer it has given. The equal units of a block, listed as rows of their own, are therefore solved once. The time of one `ilibs size` (nfet_01v8 at ID = 1 uA, L = 1 um, IC = 1, tt, 25 °C) and of the 13-row NVTCTRL request, each as a ratio to one ngspice `.op` of that nfet_01v8 at the tool's W and VGS, is given in the following table. `tclsh ilibs/bench/speed.tcl` made both columns. Each of its rounds times the `.op` and then the two commands as whole processes, and the ratios are taken to the `.op` of the same round. The figures are the medians of five rounds after a warm-up, at commit 43ecfb9 and, for the earlier column, on a copy of commit e3fb4fd with the same script, one after the other on this machine while other work was running.
+
+| Command | e3fb4fd (s) | Ratio to one `.op` | 43ecfb9 (s) | Ratio to one `.op` |
+|---|---|---|---|---|
+| One `.op` of nfet_01v8 (ngspice-45, one thread) | 3.239 | 1 | 3.469 | 1 |
+| `ilibs size sky130 nfet_01v8 --id 1e-6 --l 1 --ic 1 --corner tt --temp 25` | 0.426 | 0.129 | 0.066 | 0.019 |
+| `ilibs size --request blocks/nvtctrl/sizing.tcl` | 3.780 | 1.167 | 0.263 | 0.076 |
+
+The request prints the same table, byte for byte, at both commits, and `ilibs prove sky130` and `ilibs prove sg13g2` print the same figures, because every operation of the arithmetic is kept in its order. The timing was not run on SG13G2.
 
 ## 10 Known limits
 
