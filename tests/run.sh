@@ -36,6 +36,7 @@ step window tclsh tests/unit/window.test
 step sizing tclsh tests/unit/sizing.test
 step devices_cases tclsh tests/unit/devices.test
 step spread_cases tclsh tests/unit/spread.test
+step loop_margin_cases tclsh tests/unit/loop_margin.test
 step layout_quiet bash tests/unit/layout_quiet.sh
 step compare_cases tclsh tests/unit/compare.test
 
