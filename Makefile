@@ -86,18 +86,36 @@ vref: layout
 	tclsh blocks/nvtctrl/corners.tcl vref.ratio --out $(VREF)/1v20
 	tclsh blocks/nvtctrl/corners.tcl vref.ratio --out $(VREF)/1v08
 
-# body loop of the nvtctrl schematic at the 11 corners, with the probe and
-# with the inductor break, and the offset's 60 samples at tt_room
+# body loop of the nvtctrl schematic at the 11 corners at 1.2 V and
+# 1.08 V, with the probe and with the inductor break, and the offset's 60
+# samples at tt_room. Each supply is named by --at, because a run without
+# it also holds the 1.08 V rows' runs, and the reduction takes one run a
+# corner. The reasons for a margin of 0 are printed before the figures,
+# whatever signoff returns. LOOP_JOBS=N limits signoff to N cores.
 LOOP := build/sim/loop
-LOOP_FIGURES := pm_deg ugf_hz loop_gain_db idd_ua vos_mv bn_v tail_mv body_na
+LOOP_FIGURES := pm_deg ugf_hz loop_gain_db idd_ua vos_mv bn_v vs_v tail_mv tail_margin_mv body_na op_shift_mv
+LOOP_BREAK_FIGURES := pm_deg ugf_hz loop_gain_db bn_v op_shift_mv
+LOOP_SIM := signoff sim signoff/nvtctrl_sky130.toml $(if $(LOOP_JOBS),-j $(LOOP_JOBS))
 loop:
 	rm -rf $(LOOP) && mkdir -p $(LOOP)
-	signoff sim signoff/nvtctrl_sky130.toml loop --schematic --samples 0 --out $(LOOP)/probe > $(LOOP)/probe.txt
-	signoff sim signoff/nvtctrl_sky130.toml loop_break --schematic --samples 0 --out $(LOOP)/break > $(LOOP)/break.txt
-	signoff sim signoff/nvtctrl_sky130.toml loop --schematic --corner tt_room --samples 60 --out $(LOOP)/offset > $(LOOP)/offset.txt
-	for figure in $(LOOP_FIGURES); do tclsh blocks/nvtctrl/corners.tcl loop.$$figure --out $(LOOP)/probe || exit 1; done
-	for figure in pm_deg ugf_hz loop_gain_db; do tclsh blocks/nvtctrl/corners.tcl loop_break.$$figure --out $(LOOP)/break || exit 1; done
-	grep -h 'mismatch' $(LOOP)/offset.txt
+	status=0; \
+	$(LOOP_SIM) loop --schematic --samples 0 --at vdd=1.2 --out $(LOOP)/1v20/probe > $(LOOP)/1v20_probe.txt || status=1; \
+	$(LOOP_SIM) loop_break --schematic --samples 0 --at vdd=1.2 --out $(LOOP)/1v20/break > $(LOOP)/1v20_break.txt || status=1; \
+	$(LOOP_SIM) loop --schematic --samples 0 --at vdd=1.08 --out $(LOOP)/1v08/probe > $(LOOP)/1v08_probe.txt || status=1; \
+	$(LOOP_SIM) loop_break --schematic --samples 0 --at vdd=1.08 --out $(LOOP)/1v08/break > $(LOOP)/1v08_break.txt || status=1; \
+	$(LOOP_SIM) loop --schematic --corner tt_room --samples 60 --at vdd=1.2 --out $(LOOP)/offset > $(LOOP)/offset.txt || status=1; \
+	grep -H '^loop:' $(LOOP)/*/*/spec/*/*/run.log | sed 's|^$(LOOP)/||; s|/spec/[a-z_]*/| |; s|/run.log:| |'; \
+	for supply in 1v20 1v08; do \
+	    echo "loop at $$supply"; \
+	    for figure in $(LOOP_FIGURES); do \
+	        tclsh blocks/nvtctrl/corners.tcl loop.$$figure --out $(LOOP)/$$supply/probe || exit 1; \
+	    done; \
+	    for figure in $(LOOP_BREAK_FIGURES); do \
+	        tclsh blocks/nvtctrl/corners.tcl loop_break.$$figure --out $(LOOP)/$$supply/break || exit 1; \
+	    done; \
+	done; \
+	grep -h 'mismatch' $(LOOP)/offset.txt; \
+	exit $$status
 
 # start-up of the nvtctrl schematic at the 11 corners, after the supply
 # ramp and from the zero-current state. A corner whose running point is
