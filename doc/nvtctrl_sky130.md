@@ -390,3 +390,23 @@ The design targets of this release are tighter than the specification's rows and
 | Spread ratio at most 0.05 | spread_target | 0.00069 | | Met |
 
 The two misses share one cause, the empty VTREF window, and stand in the pending row nvtctrl_sky130:spec:vtref_window.
+
+## 12 VTREF against the supply
+
+The divider `nvt_vref` gives VTREF as 18/38 of VDD, so at 1.08 V it falls to 511.7 mV while the sense VGS, set by the PTAT current, does not move. The loop bench now takes its operating point where a 10 us supply ramp settles (a nodeset of the settled nodes through `alterparam` and `reset`) and gives a margin only for a loop with Re T > 0 at 1 mHz, one crossing and a phase in (-180°, 0°] there. `make loop` runs it at 1.2 V and 1.08 V. The figures at 1.08 V on the divider are given in the following table (`make loop` on the merged loop bench, schematic).
+
+| Corner | BN (V) | Margin (°) | Loop gain (dB) | Well current (nA) | Tail margin (mV) | Supply (uA) |
+|---|---|---|---|---|---|---|
+| fs_cold | 0.667 | 77.6 | 60.4 | 17.0 | -16.3 | 5.10 |
+| ss_cold | 0.602 | 77.8 | 66.9 | 1.4 | -6.6 | 4.24 |
+| fs_hot | 0.618 | 94.8 | 19.8 | 8780 | 17.7 | 16.12 |
+| sf_hot | 0.346 | 77.6 | 63.6 | 8.8 | 62.1 | 7.03 |
+
+BN lies above 0.45 V at 9 of 11 corners. At ss_cold the plain operating point of this schematic and the settled state agree (BN = 0.6018 V), so the unstable point of design review R19 shows only on the amplifier drawn before commit e44d2b9, where the new bench reports a margin of 0 with its reason.
+
+The supply-independent candidate is `nvt_bgr`, a current-mode bandgap reference. Q1 (one sky130_fd_pr__pnp_05v5_W3p40L3p40) sits on node A, and eight such PNPs sit behind R1 (10 xhigh_po units) on node B. R2 (105 units) loads each of A and B, and R3 (50 units) carries the mirrored sum to VTREF. A one-stage amplifier (nfet_01v8 pair, pfet_01v8_lvt mirror) drives the PMOS gates, with 2 pF from the gates to A for its margin. A start-up device pulls the gates low while VTREF is low. The ratios give VTREF a slope of about -0.2 mV/K (587 mV at -40 °C, 576 mV at 25 °C, 567 mV at 80 °C at tt), which keeps the fastest corner hot and the slowest corner cold inside the BN range. With `signoff sim signoff/nvtctrl_sky130.toml loop -D top=study/nvtctrl_bgr.spice` (plain operating point, before the settled one was merged) BN spans 0.134 V (sf_hot) to 0.437 V (fs_cold) at 1.2 V and 0.129 V to 0.430 V at 1.08 V, with margins of 68.3° to 74.2°, at most 9.16 uA of supply and 35 nA into the well.
+
+The study is not finished, and the divider stays in `nvtctrl.spice`. Three findings stand open:
+- The candidate's VTREF sigma is 11.7 mV over 21 mismatch samples at tt, 25 °C, against 3.19 mV for the divider. It is set by the PMOS mirrors and the amplifier's load in weak inversion, because the tables stop at L = 4 um.
+- The spread command's temperature sweeps on the candidate need gmin stepping at every point, and one step overflows an xhigh_po body's expression, which the command counts as a failed run.
+- The declared-law runs, the 60-sample sigma, the line sensitivity and the choice are not made. All of them are in `signoff/pending`.
