@@ -307,9 +307,10 @@ proc ilibs::solve::grid_spacing {} {
     return $spacing
 }
 
-# n at any IC of the stored range, linear in ln IC between grid points
-proc ilibs::solve::slope_on {profile ic} {
-    check_ic $ic
+# Interval of the IC grid that holds IC, clamped to the first and last,
+# and the place of IC in it. The clamp is written out, because max() and
+# min() cost more than the rest of the step.
+proc ilibs::solve::grid_place {ic} {
     lassign [grid_spacing] first step last
     set position [expr {log($ic / $first) / $step}]
     set k [expr {int(floor($position))}]
@@ -318,7 +319,13 @@ proc ilibs::solve::slope_on {profile ic} {
     } elseif {$k > $last} {
         set k $last
     }
-    set weight [expr {$position - $k}]
+    return [list $k [expr {$position - $k}]]
+}
+
+# n at any IC of the stored range, linear in ln IC between grid points
+proc ilibs::solve::slope_on {profile ic} {
+    check_ic $ic
+    lassign [grid_place $ic] k weight
     return [blend [lindex $profile $k] [lindex $profile $k+1] $weight]
 }
 
@@ -349,23 +356,14 @@ proc ilibs::solve::gate_points {ic} {
     if {[info exists points] && [lindex $points 0] == $ic} {
         return [lrange $points 1 2]
     }
-    lassign [grid_spacing] first step last
     set start [expr {log($ic_anchor)}]
     set span [expr {log($ic) - $start}]
-    # the clamp is written out, because max() and min() cost more than
-    # the rest of the step
     set list {}
     for {set k 0} {$k <= $steps} {incr k} {
         set x [expr {exp($start + $span * $k / double($steps))}]
-        set position [expr {log($x / $first) / $step}]
-        set j [expr {int(floor($position))}]
-        if {$j < 0} {
-            set j 0
-        } elseif {$j > $last} {
-            set j $last
-        }
+        lassign [grid_place $x] j fraction
         lappend list [expr {$k == 0 || $k == $steps ? 1 : ($k % 2 ? 4 : 2)}] $j [expr {$j + 1}] \
-            [expr {$position - $j}] [expr {2.0 / (1.0 + sqrt(1.0 + 4.0 * $x))}]
+            $fraction [expr {2.0 / (1.0 + sqrt(1.0 + 4.0 * $x))}]
     }
     set points [list $ic $span $list]
     return [list $span $list]
