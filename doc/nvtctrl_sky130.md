@@ -407,6 +407,6 @@ BN lies above 0.45 V at 9 of 11 corners. At ss_cold the plain operating point of
 The supply-independent candidate is `nvt_bgr`, a current-mode bandgap reference. Q1 (one sky130_fd_pr__pnp_05v5_W3p40L3p40) sits on node A, and eight such PNPs sit behind R1 (10 xhigh_po units) on node B. R2 (105 units) loads each of A and B, and R3 (50 units) carries the mirrored sum to VTREF. A one-stage amplifier (nfet_01v8 pair, pfet_01v8_lvt mirror) drives the PMOS gates, with 2 pF from the gates to A for its margin. A start-up device pulls the gates low while VTREF is low. The ratios give VTREF a slope of about -0.2 mV/K (587 mV at -40 °C, 576 mV at 25 °C, 567 mV at 80 °C at tt), which keeps the fastest corner hot and the slowest corner cold inside the BN range. With `signoff sim signoff/nvtctrl_sky130.toml loop -D top=study/nvtctrl_bgr.spice` (plain operating point, before the settled one was merged) BN spans 0.134 V (sf_hot) to 0.437 V (fs_cold) at 1.2 V and 0.129 V to 0.430 V at 1.08 V, with margins of 68.3° to 74.2°, at most 9.16 uA of supply and 35 nA into the well.
 
 The study is not finished, and the divider stays in `nvtctrl.spice`. Three findings stand open:
-- The candidate's VTREF sigma is 11.7 mV over 21 mismatch samples at tt, 25 °C, against 3.19 mV for the divider. It is set by the PMOS mirrors and the amplifier's load in weak inversion, because the tables stop at L = 4 um.
+- The candidate's VTREF sigma is 13.8 mV over 21 mismatch samples at tt, 25 °C (seeds 1 to 21, a plain ngspice deck of the cell under signoff's start-up settings), against 3.19 mV for the divider. It is set by the PMOS mirrors and the amplifier's load in weak inversion, because the tables stop at L = 4 um.
 - The spread command's temperature sweeps on the candidate need gmin stepping at every point, and one step overflows an xhigh_po body's expression, which the command counts as a failed run.
 - The declared-law runs, the 60-sample sigma, the line sensitivity and the choice are not made. All of them are in `signoff/pending`.
