@@ -18,7 +18,7 @@ CELL_LINE    := ^layout: [A-Za-z0-9_]+ +[0-9]+\.[0-9]{2} x +[0-9]+\.[0-9]{2} um 
 STUDY_CORNERS := tt ss ff sf fs
 SENSE_BODY    := $(foreach c,$(STUDY_CORNERS),build/study/sense_body_$(c)/sense_body.log)
 
-.PHONY: all sizing layout guard-ring characterise sense-body-sg13g2 window vref loop startup spread devices ptat amp test clean
+.PHONY: all sizing layout guard-ring characterise sense-body-sg13g2 window vref loop startup spread devices ptat amp declared supply-study test clean
 
 all: sizing layout
 
@@ -91,9 +91,11 @@ vref: layout
 # samples at tt_room. Each supply is named by --at, because a run without
 # it also holds the 1.08 V rows' runs, and the reduction takes one run a
 # corner. The reasons for a margin of 0 are printed before the figures,
-# whatever signoff returns. LOOP_JOBS=N limits signoff to N cores.
+# whatever signoff returns. The 1.08 V rows are design targets, so a run
+# there that stops is judged by the reduction, which takes it only as a
+# miss listed in signoff/pending. LOOP_JOBS=N limits signoff to N cores.
 LOOP := build/sim/loop
-LOOP_FIGURES := pm_deg ugf_hz loop_gain_db idd_ua vos_mv bn_v vs_v tail_mv tail_margin_mv body_na op_shift_mv
+LOOP_FIGURES := pm_deg ugf_hz loop_gain_db idd_ua vos_mv vtref_mv bn_v vs_v tail_mv tail_margin_mv body_na op_shift_mv
 LOOP_BREAK_FIGURES := pm_deg ugf_hz loop_gain_db bn_v op_shift_mv
 LOOP_SIM := signoff sim signoff/nvtctrl_sky130.toml $(if $(LOOP_JOBS),-j $(LOOP_JOBS))
 loop:
@@ -101,17 +103,17 @@ loop:
 	status=0; \
 	$(LOOP_SIM) loop --schematic --samples 0 --at vdd=1.2 --out $(LOOP)/1v20/probe > $(LOOP)/1v20_probe.txt || status=1; \
 	$(LOOP_SIM) loop_break --schematic --samples 0 --at vdd=1.2 --out $(LOOP)/1v20/break > $(LOOP)/1v20_break.txt || status=1; \
-	$(LOOP_SIM) loop --schematic --samples 0 --at vdd=1.08 --out $(LOOP)/1v08/probe > $(LOOP)/1v08_probe.txt || status=1; \
-	$(LOOP_SIM) loop_break --schematic --samples 0 --at vdd=1.08 --out $(LOOP)/1v08/break > $(LOOP)/1v08_break.txt || status=1; \
+	$(LOOP_SIM) loop --schematic --samples 0 --at vdd=1.08 --out $(LOOP)/1v08/probe > $(LOOP)/1v08_probe.txt || true; \
+	$(LOOP_SIM) loop_break --schematic --samples 0 --at vdd=1.08 --out $(LOOP)/1v08/break > $(LOOP)/1v08_break.txt || true; \
 	$(LOOP_SIM) loop --schematic --corner tt_room --samples 60 --at vdd=1.2 --out $(LOOP)/offset > $(LOOP)/offset.txt || status=1; \
 	grep -H '^loop:' $(LOOP)/*/*/spec/*/*/run.log | sed 's|^$(LOOP)/||; s|/spec/[a-z_]*/| |; s|/run.log:| |'; \
 	for supply in 1v20 1v08; do \
 	    echo "loop at $$supply"; \
 	    for figure in $(LOOP_FIGURES); do \
-	        tclsh blocks/nvtctrl/corners.tcl loop.$$figure --out $(LOOP)/$$supply/probe || exit 1; \
+	        tclsh blocks/nvtctrl/corners.tcl loop.$$figure --out $(LOOP)/$$supply/probe --listed signoff/pending || exit 1; \
 	    done; \
 	    for figure in $(LOOP_BREAK_FIGURES); do \
-	        tclsh blocks/nvtctrl/corners.tcl loop_break.$$figure --out $(LOOP)/$$supply/break || exit 1; \
+	        tclsh blocks/nvtctrl/corners.tcl loop_break.$$figure --out $(LOOP)/$$supply/break --listed signoff/pending || exit 1; \
 	    done; \
 	done; \
 	grep -h 'mismatch' $(LOOP)/offset.txt; \
@@ -177,6 +179,42 @@ amp:
 	signoff sim signoff/nvtctrl_sky130.toml amp --schematic --samples 0 --out $(AMP)/schematic > $(AMP)/schematic.txt
 	signoff sim signoff/nvtctrl_sky130.toml amp --samples 0 --out $(AMP)/extracted > $(AMP)/extracted.txt
 	tclsh blocks/nvtctrl/compare.tcl amp $(AMP)/schematic $(AMP)/extracted $(AMP_FIGURES)
+
+# the NVTCTRL schematics with the xhigh_po body under its declared
+# temperature law, for signoff sim -D cells=build/study/declared. The
+# generator does not empty its folder, so a removed cell's old copy is
+# removed first.
+DECLARED := build/study/declared
+declared:
+	rm -rf $(DECLARED)
+	tclsh blocks/nvtctrl/study/declared.tcl $(DECLARED)
+
+# VTREF against the supply: the generator with the bandgap nvt_bgr
+# (nvtctrl.spice) and with the divider nvt_vref, each at the 11 corners
+# at 1.2 V and 1.08 V under the xhigh_po body's simulated and declared
+# laws, VTREF's sigma over 60 samples and its line at tt_room, and the
+# spread command, with the PTAT core's rise under both laws. Outside CI,
+# about an hour of CPU. A run that stops prints its reason in the tables.
+SUPPLY := build/study/supply
+SUPPLY_SIM  := signoff sim signoff/nvtctrl_sky130.toml
+SUPPLY_OPTS := --schematic $(if $(SUPPLY_JOBS),-j $(SUPPLY_JOBS))
+supply-study: declared
+	rm -rf $(SUPPLY) && mkdir -p $(SUPPLY)
+	for pair in bgr:nvtctrl.spice divider:study/nvtctrl_divider.spice; do \
+	    circuit=$${pair%%:*}; top=$${pair#*:}; out=$(SUPPLY)/$$circuit; \
+	    for supply in 1.2 1.08; do \
+	        tag=1v$$(echo $$supply | sed 's/^1\.//; s/^2$$/20/'); \
+	        $(SUPPLY_SIM) loop $(SUPPLY_OPTS) -D top=$$top --samples 0 --at vdd=$$supply --out $$out/$$tag > $$out.$$tag.txt 2>&1; \
+	        $(SUPPLY_SIM) loop $(SUPPLY_OPTS) -D top=$$top -D cells=$(DECLARED) --samples 0 --at vdd=$$supply \
+	            --out $$out/declared_$$tag > $$out.declared_$$tag.txt 2>&1; \
+	    done; \
+	    $(SUPPLY_SIM) loop $(SUPPLY_OPTS) -D top=$$top --corner tt_room --samples 60 --at vdd=1.2 --out $$out/sigma > $$out.sigma.txt 2>&1; \
+	    $(SUPPLY_SIM) loop $(SUPPLY_OPTS) -D top=$$top --corner tt_room --samples 0 --at vdd=1.08,1.32 --out $$out/line > $$out.line.txt 2>&1; \
+	    $(SUPPLY_SIM) spread $(SUPPLY_OPTS) -D top=$$top --samples 0 --out $$out/spread > $$out.spread.txt 2>&1; \
+	done; \
+	$(SUPPLY_SIM) ptat $(SUPPLY_OPTS) --corner tt_room --samples 0 --out $(SUPPLY)/ptat_simulated > $(SUPPLY)/ptat_simulated.txt 2>&1; \
+	$(SUPPLY_SIM) ptat $(SUPPLY_OPTS) -D cells=$(DECLARED) --corner tt_room --samples 0 --out $(SUPPLY)/ptat_declared > $(SUPPLY)/ptat_declared.txt 2>&1; \
+	tclsh blocks/nvtctrl/study/supply.tcl $(SUPPLY) bgr divider | tee $(SUPPLY)/tables.md
 
 test: layout
 	PYTHON_EXE=$(PYTHON_EXE) CONFIGS="$(CONFIGS)" bash tests/run.sh

@@ -40,6 +40,8 @@ step spread_cases tclsh tests/unit/spread.test
 step loop_margin_cases tclsh tests/unit/loop_margin.test
 step layout_quiet bash tests/unit/layout_quiet.sh
 step compare_cases tclsh tests/unit/compare.test
+step declared tclsh tests/unit/declared.test
+step supply_cases tclsh tests/unit/supply.test
 
 # sizing tool: a fixed subset characterised again and held against the tables
 step ilibs_subset ./ilibs/bin/ilibs characterise sky130 --devices nfet_01v8 \
@@ -86,6 +88,18 @@ rm -rf build/sim/amp_room
 step amp_bench signoff sim signoff/nvtctrl_sky130.toml amp --corner tt_room --schematic --samples 0 \
     --at devices=1 --out build/sim/amp_room
 step amp_hand tclsh tests/unit/amp_hand.test build/sim/amp_room/spec/amp/tt_room_devices_1.0/run.log
+
+# bandgap on schematic at the three tt corners against its hand value,
+# from fresh runs
+rm -rf build/sim/bgr_room build/sim/bgr_cold build/sim/bgr_hot
+step bgr_bench_room signoff sim signoff/nvtctrl_sky130.toml bgr --corner tt_room --schematic --samples 0 \
+    --out build/sim/bgr_room
+step bgr_bench_cold signoff sim signoff/nvtctrl_sky130.toml bgr --corner tt_cold --schematic --samples 0 \
+    --out build/sim/bgr_cold
+step bgr_bench_hot signoff sim signoff/nvtctrl_sky130.toml bgr --corner tt_hot --schematic --samples 0 \
+    --out build/sim/bgr_hot
+step bgr_hand tclsh tests/unit/bgr_hand.test build/sim/bgr_room/spec/bgr/tt_room/run.log \
+    build/sim/bgr_cold/spec/bgr/tt_cold/run.log build/sim/bgr_hot/spec/bgr/tt_hot/run.log
 
 # PTAT and amplifier benches, schematic against extracted at every corner
 step ptat make -s ptat

@@ -5,9 +5,11 @@
 #
 # Usage: tclsh corners.tcl FIGURE CORNER LOG [CORNER LOG ...]
 #        tclsh corners.tcl BENCH.FIGURE --out OUT [--limits LIMITS]
+#                          [--listed PENDING]
 # With --out every locked corner of LIMITS must have one run in
-# OUT/spec/BENCH. Exit 1 on any input that does not read, 2 on a wrong
-# command line.
+# OUT/spec/BENCH. With --listed a run that stopped with an error is a
+# listed miss when PENDING holds the key BENCH:FOLDER of its run folder.
+# Exit 1 on any input that does not read, 2 on a wrong command line.
 
 namespace eval corners {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -163,10 +165,75 @@ proc corners::extremes {values} {
     return [list $least $greatest $spread]
 }
 
-proc corners::report {figure values} {
+# ------------------------------------------------------------------
+# Listed misses
+# ------------------------------------------------------------------
+
+# Rows BENCH:FOLDER of a pending list, as a dict from FOLDER to its key
+proc corners::listed_runs {pending bench} {
+    if {![file isfile $pending] || ![file readable $pending]} {
+        error "corners: pending list $pending is missing"
+    }
+    set channel [open $pending r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set listed [dict create]
+    foreach line $lines {
+        if {[regexp {^([A-Za-z_][A-Za-z0-9_]*):(\S+)\s} $line -> key_bench folder] && $key_bench eq $bench} {
+            dict set listed $folder "$bench:$folder"
+        }
+    }
+    return $listed
+}
+
+# The error that stopped a run, or "" for a run that went on
+proc corners::stopped {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "corners: log $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {[regexp -line {^\s*Error: (.*?)\s*$} $text -> reason]} {
+        return $reason
+    }
+    return ""
+}
+
+# Pairs split into the runs to read and the listed misses. Returns
+# {pairs misses}, misses a dict from corner to {key reason}.
+proc corners::split_listed {name pairs listed} {
+    set kept {}
+    set misses [dict create]
+    foreach {corner path} $pairs {
+        set folder [file tail [file dirname $path]]
+        set reason [stopped $path]
+        if {$reason eq ""} {
+            if {[dict exists $listed $folder]} {
+                set value [read_figure $path $name]
+                error "corners: $folder is listed as [dict get $listed $folder], but its run gives $name = $value"
+            }
+            lappend kept $corner $path
+        } elseif {[dict exists $listed $folder]} {
+            dict set misses $corner [list [dict get $listed $folder] $reason]
+        } else {
+            error "corners: the run of $folder stopped ($reason), and no pending row lists it"
+        }
+    }
+    if {[llength $kept] == 0} {
+        error "corners: every run is a listed miss, so $name has no value"
+    }
+    return [list $kept $misses]
+}
+
+proc corners::report {figure values {misses {}}} {
     set lines [list $figure]
     dict for {corner value} $values {
         lappend lines [format "  %-20s %s" $corner $value]
+    }
+    dict for {corner miss} $misses {
+        lassign $miss key reason
+        lappend lines [format "  %-20s MISS (listed as %s) %s" $corner $key $reason]
     }
     lassign [extremes $values] least greatest spread
     lappend lines [format "  %-20s %s at %s" least [lindex $least 0] [join [lindex $least 1] {, }]]
@@ -183,26 +250,27 @@ proc corners::main {words} {
         error "corners: '$figure' is not a figure name (NAME or BENCH.NAME)"
     }
     set rest [lrange $words 1 end]
+    set misses {}
     if {[lindex $rest 0] eq "--out"} {
         if {$bench eq ""} {
             error "corners: with --out the figure is BENCH.NAME (got '$figure')"
         }
-        set limits_file $limits
-        switch -- [llength $rest] {
-            2 {}
-            4 {
-                if {[lindex $rest 2] ne "--limits"} {
-                    error "corners: unknown option '[lindex $rest 2]'"
-                }
-                set limits_file [lindex $rest 3]
-            }
-            default {
-                error "corners: usage: corners.tcl BENCH.FIGURE --out OUT \[--limits LIMITS\]"
-            }
+        if {[llength $rest] % 2} {
+            error "corners: usage: corners.tcl BENCH.FIGURE --out OUT \[--limits LIMITS\] \[--listed PENDING\]"
         }
-        set rest [folder_pairs [lindex $rest 1] $bench [locked $limits_file]]
+        set options [dict create --limits $limits --listed ""]
+        foreach {option value} [lrange $rest 2 end] {
+            if {![dict exists $options $option]} {
+                error "corners: unknown option '$option'"
+            }
+            dict set options $option $value
+        }
+        set rest [folder_pairs [lindex $rest 1] $bench [locked [dict get $options --limits]]]
+        if {[dict get $options --listed] ne ""} {
+            lassign [split_listed $name $rest [listed_runs [dict get $options --listed] $bench]] rest misses
+        }
     }
-    return [report $figure [read_all $name $rest]]
+    return [report $figure [read_all $name $rest] $misses]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "corners.tcl"} {

@@ -34,3 +34,19 @@ device sense        nfet_01v8      --id 0.3125e-6 --l 4 --w 1    --vsb -0.3
 device amp_in       nfet_01v8_lvt  --id 62.5e-9   --l 4 --w 10   --vsb 0.2
 device amp_mirror   pfet_01v8_lvt  --id 0.125e-6  --l 4 --w 4
 device amp_cs       pfet_01v8_lvt  --id 0.125e-6  --l 4 --w 4
+
+# bandgap reference: thirteen PMOS source units (four each to A, B and
+# VTREF, one to the bias), two mirror units per side, one bias diode and
+# four tail units
+device bgr_p        pfet_01v8_lvt  --id 79e-9     --l 4 --w 16
+device bgr_load     pfet_01v8_lvt  --id 76e-9     --l 4 --w 16
+device bgr_bias     nfet_01v8      --id 79e-9     --l 4 --w 1
+device bgr_tail     nfet_01v8      --id 76e-9     --l 4 --w 1
+
+# The sixteen input units carry 19 nA each in the loop (IC 0.0055) and
+# the kick device 28 uA in the zero-current state (IC 40), both outside
+# the stored IC of 0.01 to 30, so bgr_in and bgr_kick have no row.
+
+# bandgap start-up, at the currents of the zero-current state
+device bgr_pull     pfet_01v8      --id 0.3e-6    --l 4 --w 0.42
+device bgr_sense    nfet_01v8_lvt  --id 0.3e-6    --l 4 --w 0.42

@@ -216,6 +216,61 @@ test cli-failure {a log without the figure exits 1 with the reason} -body {
     list [lindex [dict get $options -errorcode] end] [string match {corners: * does not print gain_db} $output]
 } -result {1 1}
 
+# listed misses
+set pending [write_file [file join $::scratch pending] {# open items
+vref:ss_cold_vdd_1.08     the reference has not started by the end of the ramp run
+loop:tt_room_vdd_1.08     a row of another bench
+}]
+
+proc stopped_folder {name stopped_corner} {
+    set out [file join $::scratch $name]
+    foreach corner {tt_room ss_cold} {
+        set path [file join $out spec vref ${corner}_vdd_1.08 run.log]
+        if {$corner eq $stopped_corner} {
+            write_file $path "Circuit: * run\nError: loop: the operating point lies 697.459 mV from the state that the supply ramp settles to\n"
+        } else {
+            write_file $path [log_text 0.49]
+        }
+    }
+    return $out
+}
+
+test listed-miss {a stopped run that the pending list names} -body {
+    corners::main [list vref.ratio --out [stopped_folder listed_a ss_cold] --limits $limits --listed $pending]
+} -result {vref.ratio {  tt_room              0.49} {  ss_cold              MISS (listed as vref:ss_cold_vdd_1.08) loop: the operating point lies 697.459 mV from the state that the supply ramp settles to} {  least                0.49 at tt_room} {  greatest             0.49 at tt_room} {  spread               0}}
+
+test listed-unlisted {a stopped run that no pending row names} -body {
+    corners::main [list vref.ratio --out [stopped_folder listed_b tt_room] --limits $limits --listed $pending]
+} -returnCodes error -result {corners: the run of tt_room_vdd_1.08 stopped (loop: the operating point lies 697.459 mV from the state that the supply ramp settles to), and no pending row lists it}
+
+test listed-other-bench {a row of another bench does not list the run} -body {
+    set other [write_file [file join $::scratch pending_other] "loop:ss_cold_vdd_1.08     a row of another bench\n"]
+    corners::main [list vref.ratio --out [stopped_folder listed_c ss_cold] --limits $limits --listed $other]
+} -returnCodes error -match glob -result {corners: the run of ss_cold_vdd_1.08 stopped *, and no pending row lists it}
+
+test listed-stale {a listed run that gives its figure} -body {
+    corners::main [list vref.ratio --out [sim_folder listed_d {tt_room 0.49 ss_cold 0.48} _vdd_1.08] --limits $limits --listed $pending]
+} -returnCodes error -result {corners: ss_cold_vdd_1.08 is listed as vref:ss_cold_vdd_1.08, but its run gives ratio = 0.48}
+
+test listed-all {every run a listed miss} -body {
+    set all [write_file [file join $::scratch pending_all] "vref:ss_cold_vdd_1.08 a\nvref:tt_room_vdd_1.08 b\n"]
+    set out [stopped_folder listed_e ss_cold]
+    write_file [file join $out spec vref tt_room_vdd_1.08 run.log] "Error: loop: no start\n"
+    corners::main [list vref.ratio --out $out --limits $limits --listed $all]
+} -returnCodes error -result {corners: every run is a listed miss, so ratio has no value}
+
+test listed-no-pending {a pending list that does not exist} -body {
+    corners::main [list vref.ratio --out [stopped_folder listed_f ss_cold] --limits $limits --listed [file join $::scratch none]]
+} -returnCodes error -match glob -result {corners: pending list */none is missing}
+
+test listed-unknown-option {an option that is not known} -body {
+    corners::main [list vref.ratio --out $::scratch --pending x]
+} -returnCodes error -result {corners: unknown option '--pending'}
+
+test listed-odd-option {an option without its value} -body {
+    corners::main [list vref.ratio --out $::scratch --listed]
+} -returnCodes error -match glob -result {corners: usage: *}
+
 test cli-out-bench {with --out the figure names its bench} -body {
     corners::main [list ratio --out $::scratch]
 } -returnCodes error -result {corners: with --out the figure is BENCH.NAME (got 'ratio')}

@@ -201,11 +201,64 @@ proc case {request folder} {
 }
 
 # ------------------------------------------------------------------
+# Listed misses
+# ------------------------------------------------------------------
+
+# Rows of a pending list keyed ilibs:KIT:no_row_ROW, as a dict from ROW
+# to its key. Such a row stands for instances that the tool cannot size.
+proc listed_rows {pending kit_name} {
+    if {![file readable $pending]} {
+        error "sizing: pending list $pending is missing"
+    }
+    set channel [open $pending r]
+    set text [read $channel]
+    close $channel
+    set listed [dict create]
+    foreach line [split $text \n] {
+        if {[regexp "^(ilibs:$kit_name:no_row_(\\S+))\\s" $line -> key row]} {
+            dict set listed $row $key
+        }
+    }
+    return $listed
+}
+
+# The check's lines with each listed "no row" instance moved to a miss.
+# Returns {misses lines}. A listed row that no instance misses is an
+# error line, because its pending row must then go.
+proc sort_listed {lines listed} {
+    set misses {}
+    set rest {}
+    set hit [dict create]
+    foreach line [split $lines \n] {
+        if {$line eq ""} {
+            continue
+        }
+        if {[regexp {^cell \S+ instance X(\S+?)(?:_[0-9]+)?: no row$} $line -> row] && [dict exists $listed $row]} {
+            lappend misses "MISS (listed as [dict get $listed $row]) $line"
+            dict set hit $row 1
+            continue
+        }
+        lappend rest $line
+    }
+    foreach row [dict keys $listed] {
+        if {![dict exists $hit $row]} {
+            lappend rest "row $row: listed as [dict get $listed $row], but no instance misses its row"
+        }
+    }
+    return [list $misses [join $rest \n]]
+}
+
+# ------------------------------------------------------------------
 # NVTCTRL
 # ------------------------------------------------------------------
 
-test nvtctrl {every transistor of blocks/nvtctrl on its row of sizing.tcl} -body {
-    check [file join $root blocks nvtctrl sizing.tcl] [file join $root blocks nvtctrl]
+test nvtctrl {every transistor of blocks/nvtctrl on its row of sizing.tcl, but listed misses} -body {
+    set lines [check [file join $root blocks nvtctrl sizing.tcl] [file join $root blocks nvtctrl]]
+    lassign [sort_listed $lines [listed_rows [file join $root signoff pending] sky130]] misses rest
+    foreach miss $misses {
+        puts "  $miss"
+    }
+    set rest
 } -result {}
 
 # ------------------------------------------------------------------
@@ -247,6 +300,35 @@ test m2 {a multiplier} -body {
 test no-row {an instance with no row} -body {
     case request.tcl no_row
 } -result {cell amp instance Xtail_1: no row}
+
+test listed-miss {a listed row with no row in the request} -body {
+    set listed [listed_rows [file join $cases pending_listed] sky130]
+    sort_listed [case request.tcl no_row] $listed
+} -result {{{MISS (listed as ilibs:sky130:no_row_tail) cell amp instance Xtail_1: no row}} {}}
+
+test listed-other-kit {a row listed for another kit leaves the miss standing} -body {
+    set listed [listed_rows [file join $cases pending_listed] nokit]
+    sort_listed [case request.tcl no_row] $listed
+} -result {{} {cell amp instance Xtail_1: no row}}
+
+test listed-stale {a listed row whose instances all have rows} -body {
+    set listed [listed_rows [file join $cases pending_listed] sky130]
+    sort_listed [case request.tcl good] $listed
+} -result {{} {row tail: listed as ilibs:sky130:no_row_tail, but no instance misses its row}}
+
+test listed-near-name {a listed row does not take an instance of a longer name} -body {
+    sort_listed "cell amp instance Xtail_extra_1: no row" [dict create tail ilibs:sky130:no_row_tail]
+} -result {{} {cell amp instance Xtail_extra_1: no row
+row tail: listed as ilibs:sky130:no_row_tail, but no instance misses its row}}
+
+test listed-other-problem {a listed row does not take another problem of its instance} -body {
+    sort_listed "cell amp instance Xtail_1 row tail: no ad" [dict create tail ilibs:sky130:no_row_tail]
+} -result {{} {cell amp instance Xtail_1 row tail: no ad
+row tail: listed as ilibs:sky130:no_row_tail, but no instance misses its row}}
+
+test listed-no-pending {a pending list that is missing} -body {
+    listed_rows [file join $cases no_such_pending] sky130
+} -returnCodes error -match glob -result {sizing: pending list */no_such_pending is missing}
 
 test unused {a row that no instance uses} -body {
     case unused.tcl good

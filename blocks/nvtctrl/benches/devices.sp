@@ -89,6 +89,40 @@ let amp_cs_vsb      = -@m.xdut.xamp.xamp_cs_1.msky130_fd_pr__pfet_01v8_lvt[vbs]
 let amp_cs_gm       = @m.xdut.xamp.xamp_cs_1.msky130_fd_pr__pfet_01v8_lvt[gm]
 print amp_cs_id amp_cs_vgs amp_cs_vsb amp_cs_gm
 
+* bandgap reference
+let bgr_p_id        = @m.xdut.xvref.xbgr_p_1.msky130_fd_pr__pfet_01v8_lvt[id]
+let bgr_p_vgs       = @m.xdut.xvref.xbgr_p_1.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let bgr_p_vsb       = -@m.xdut.xvref.xbgr_p_1.msky130_fd_pr__pfet_01v8_lvt[vbs]
+let bgr_p_gm        = @m.xdut.xvref.xbgr_p_1.msky130_fd_pr__pfet_01v8_lvt[gm]
+print bgr_p_id bgr_p_vgs bgr_p_vsb bgr_p_gm
+let bgr_load_id     = @m.xdut.xvref.xbgr_load_1.msky130_fd_pr__pfet_01v8_lvt[id]
+let bgr_load_vgs    = @m.xdut.xvref.xbgr_load_1.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let bgr_load_vsb    = -@m.xdut.xvref.xbgr_load_1.msky130_fd_pr__pfet_01v8_lvt[vbs]
+let bgr_load_gm     = @m.xdut.xvref.xbgr_load_1.msky130_fd_pr__pfet_01v8_lvt[gm]
+print bgr_load_id bgr_load_vgs bgr_load_vsb bgr_load_gm
+let bgr_bias_id     = @m.xdut.xvref.xbgr_bias.msky130_fd_pr__nfet_01v8[id]
+let bgr_bias_vgs    = @m.xdut.xvref.xbgr_bias.msky130_fd_pr__nfet_01v8[vgs]
+let bgr_bias_vsb    = -@m.xdut.xvref.xbgr_bias.msky130_fd_pr__nfet_01v8[vbs]
+let bgr_bias_gm     = @m.xdut.xvref.xbgr_bias.msky130_fd_pr__nfet_01v8[gm]
+print bgr_bias_id bgr_bias_vgs bgr_bias_vsb bgr_bias_gm
+let bgr_tail_id     = @m.xdut.xvref.xbgr_tail_1.msky130_fd_pr__nfet_01v8[id]
+let bgr_tail_vgs    = @m.xdut.xvref.xbgr_tail_1.msky130_fd_pr__nfet_01v8[vgs]
+let bgr_tail_vsb    = -@m.xdut.xvref.xbgr_tail_1.msky130_fd_pr__nfet_01v8[vbs]
+let bgr_tail_gm     = @m.xdut.xvref.xbgr_tail_1.msky130_fd_pr__nfet_01v8[gm]
+print bgr_tail_id bgr_tail_vgs bgr_tail_vsb bgr_tail_gm
+
+* bandgap start-up
+let bgr_pull_id     = @m.xdut.xvref.xbgr_pull.msky130_fd_pr__pfet_01v8[id]
+let bgr_pull_vgs    = @m.xdut.xvref.xbgr_pull.msky130_fd_pr__pfet_01v8[vgs]
+let bgr_pull_vsb    = -@m.xdut.xvref.xbgr_pull.msky130_fd_pr__pfet_01v8[vbs]
+let bgr_pull_gm     = @m.xdut.xvref.xbgr_pull.msky130_fd_pr__pfet_01v8[gm]
+print bgr_pull_id bgr_pull_vgs bgr_pull_vsb bgr_pull_gm
+let bgr_sense_id    = @m.xdut.xvref.xbgr_sense.msky130_fd_pr__nfet_01v8_lvt[id]
+let bgr_sense_vgs   = @m.xdut.xvref.xbgr_sense.msky130_fd_pr__nfet_01v8_lvt[vgs]
+let bgr_sense_vsb   = -@m.xdut.xvref.xbgr_sense.msky130_fd_pr__nfet_01v8_lvt[vbs]
+let bgr_sense_gm    = @m.xdut.xvref.xbgr_sense.msky130_fd_pr__nfet_01v8_lvt[gm]
+print bgr_sense_id bgr_sense_vgs bgr_sense_vsb bgr_sense_gm
+
 echo "devices: end of deck"
 .endc
 .end

@@ -21,12 +21,13 @@ Rut   UT    0     1meg
 .control
 let idd_ua         = -i(Vdd) * 1e6
 let vos_mv         = (v(VS) - v(VTREF)) * 1000
+let vtref_mv       = v(VTREF) * 1000
 let vs_v           = v(VS)
 let bn_v           = v(BN)
 let tail_mv        = v(xdut.tail) * 1000
 let tail_margin_mv = tail_mv - 4000 * v(UT) - 20
 let body_na        = -i(Vi) * 1e9
-print idd_ua vos_mv vs_v bn_v tail_mv tail_margin_mv body_na
+print idd_ua vos_mv vtref_mv vs_v bn_v tail_mv tail_margin_mv body_na
 
 ac dec 20 1m 100meg
 alter Vi acmag=0

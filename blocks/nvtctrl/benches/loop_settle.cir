@@ -17,16 +17,20 @@
 .param settled_ng    = 0
 .param settled_pg    = 0
 .param settled_nr    = 0
+.param settled_vtref = 0
 
 .nodeset v(BN)={settled_bn} v(BNDRV)={settled_bndrv} v(VS)={settled_vs} v(xdut.tail)={settled_tail}
 + v(xdut.xamp.o1)={settled_o1} v(xdut.xamp.d1)={settled_d1}
 + v(xdut.xptat.ng)={settled_ng} v(xdut.xptat.pg)={settled_pg} v(xdut.xptat.nr)={settled_nr}
++ v(VTREF)={settled_vtref}
 
 .control
 set num_threads=1
 
-* supply ramp
-tran 1u 400u
+* Supply ramp from every node at 0 V. Without uic the transient's
+* first operating point is solved against the zero nodesets above, and
+* at ss_cold and 1.08 V the bandgap's node B then ran away to -470 V.
+tran 1u 400u 0 1u uic
 let settle_end      = length(v(BN)) - 1
 let settled_bn_v    = v(BN)[settle_end]
 let settled_bndrv_v = v(BNDRV)[settle_end]
@@ -37,8 +41,9 @@ let settled_d1_v    = v(xdut.xamp.d1)[settle_end]
 let settled_ng_v    = v(xdut.xptat.ng)[settle_end]
 let settled_pg_v    = v(xdut.xptat.pg)[settle_end]
 let settled_nr_v    = v(xdut.xptat.nr)[settle_end]
+let settled_vtref_v = v(VTREF)[settle_end]
 print settled_bn_v settled_bndrv_v settled_vs_v settled_tail_v settled_o1_v settled_d1_v
-print settled_ng_v settled_pg_v settled_nr_v
+print settled_ng_v settled_pg_v settled_nr_v settled_vtref_v
 
 * The transient's plot cannot be named from a variable, so its ends are
 * kept in variables for the comparison after the reset.
@@ -51,6 +56,7 @@ set end_d1    = $&settled_d1_v
 set end_ng    = $&settled_ng_v
 set end_pg    = $&settled_pg_v
 set end_nr    = $&settled_nr_v
+set end_vtref = $&settled_vtref_v
 
 * nodeset to the settled state
 alterparam settled_bn    = $end_bn
@@ -62,6 +68,7 @@ alterparam settled_d1    = $end_d1
 alterparam settled_ng    = $end_ng
 alterparam settled_pg    = $end_pg
 alterparam settled_nr    = $end_nr
+alterparam settled_vtref = $end_vtref
 reset
 
 * operating point and its largest shift from the settled state
@@ -75,7 +82,8 @@ let shift_d1    = abs(v(xdut.xamp.d1)  - $end_d1)
 let shift_ng    = abs(v(xdut.xptat.ng) - $end_ng)
 let shift_pg    = abs(v(xdut.xptat.pg) - $end_pg)
 let shift_nr    = abs(v(xdut.xptat.nr) - $end_nr)
-compose settle_shift values $&shift_bn $&shift_bndrv $&shift_vs $&shift_tail $&shift_o1 $&shift_d1 $&shift_ng $&shift_pg $&shift_nr
+let shift_vtref = abs(v(VTREF)         - $end_vtref)
+compose settle_shift values $&shift_bn $&shift_bndrv $&shift_vs $&shift_tail $&shift_o1 $&shift_d1 $&shift_ng $&shift_pg $&shift_nr $&shift_vtref
 let op_shift_mv = vecmax(settle_shift) * 1000
 print op_shift_mv
 

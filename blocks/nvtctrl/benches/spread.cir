@@ -15,6 +15,15 @@ Cwell BN    VSS   10p
 * off with it.
 .option reltol=1e-6
 
+* The bandgap reference has more than one DC solution near its running
+* point, and a sweep that starts from another one can fail on an overflow
+* in gmin stepping. Its nodes are therefore set near their values at
+* -40 C and 1.2 V, the sweep's first point. The values are plain numbers,
+* because ngspice refuses the whole line when an expression follows a
+* node that the divider variant of the supply study does not have.
+.nodeset v(VTREF)=0.586 v(xdut.xvref.a)=0.758 v(xdut.xvref.b)=0.758 v(xdut.xvref.qb)=0.716
++ v(xdut.xvref.pg)=0.54 v(xdut.xvref.d)=0.54
+
 .control
 set num_threads=1
 

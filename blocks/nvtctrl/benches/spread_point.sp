@@ -11,6 +11,13 @@ Xopen VDD   VSS   OPEN_DRV VSS OPEN_VS OPEN_VTREF nvtctrl
 
 .option reltol=1e-6
 
+* the bandgap reference's nodes near their values at -40 C, as in
+* spread.cir
+.nodeset v(VTREF)=0.586 v(xloop.xvref.a)=0.758 v(xloop.xvref.b)=0.758 v(xloop.xvref.qb)=0.716
++ v(xloop.xvref.pg)={vdd - 0.66} v(xloop.xvref.d)={vdd - 0.66}
++ v(OPEN_VTREF)=0.586 v(xopen.xvref.a)=0.758 v(xopen.xvref.b)=0.758 v(xopen.xvref.qb)=0.716
++ v(xopen.xvref.pg)={vdd - 0.66} v(xopen.xvref.d)={vdd - 0.66}
+
 .control
 set num_threads=1
 

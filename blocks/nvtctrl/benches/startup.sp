@@ -23,34 +23,50 @@ But   UT    0     V = 8.617333e-5 * (temper + 273.15)
 Rut   UT    0     1meg
 
 .nodeset v(BN)=0.3 v(VS)=0.57 v(xdut.xptat.ng)=0.53 v(xdut.xptat.pg)={vdd - 0.64}
++ v(VTREF)=0.576 v(xdut.xvref.a)=0.632 v(xdut.xvref.b)=0.632 v(xdut.xvref.qb)=0.578
++ v(xdut.xvref.pg)={vdd - 0.525} v(xdut.xvref.d)={vdd - 0.525}
 
 * With uic ngspice starts from the .nodeset values as well, so every
 * node that has one is set here too. VDD is given its start value, so
 * that no charge is built against 0 V. In run 2 the PMOS gates of the
-* core and of the amplifier start at VDD and every NMOS gate at VSS.
+* core, of the amplifier and of the reference start at VDD and every NMOS
+* gate at VSS.
 .ic v(VDD)={vstart} v(BN)=0 v(VS)=0 v(xdut.xptat.ng)=0
 + v(xdut.xptat.pg)={vstart} v(xdut.xamp.d1)={vstart} v(xdut.xamp.o1)={vstart}
++ v(VTREF)=0 v(xdut.xvref.a)=0 v(xdut.xvref.b)=0 v(xdut.xvref.qb)=0 v(xdut.xvref.nb)=0
++ v(xdut.xvref.pg)={vstart} v(xdut.xvref.d)={vstart}
 
 .control
 set num_threads=1
 
 * running point. The core's current is read across its resistor, so the
-* divider and the start-up branch do not count. The plan is the law
+* reference and the start-up branch do not count. The plan is the law
 * n UT ln 8 / R, with n of nfet_01v8 at W = 8 um, L = 2 um from the
-* tool's table (tt, 25 C) and R of the replica at this corner.
+* tool's table (tt, 25 C) and R of the replica at this corner. VTREF
+* is planned from the reference's bench at tt, 587.2 mV at -40 C and
+* 567.2 mV at 80 C, and must lie within 50 mV of that line.
 op
-let bn_final_v   = v(BN)
-let nr_final_v   = v(xdut.xptat.nr)
-let r_core       = v(REP) / -i(Vrep)
-let core_ua      = nr_final_v / r_core * 1e6
-let core_plan_ua = 1.513 * v(UT) * ln(8) / r_core * 1e6
-let idd_ua       = -i(Vdd) * 1e6
-let vsup         = v(VDD)
-print bn_final_v core_ua core_plan_ua idd_ua
+let bn_final_v     = v(BN)
+let nr_final_v     = v(xdut.xptat.nr)
+let r_core         = v(REP) / -i(Vrep)
+let core_ua        = nr_final_v / r_core * 1e6
+let core_plan_ua   = 1.513 * v(UT) * ln(8) / r_core * 1e6
+let idd_ua         = -i(Vdd) * 1e6
+let vsup           = v(VDD)
+let vtref_final_mv = v(VTREF) * 1000
+let vtref_plan_mv  = 576.2 - 0.1668 * (v(UT) / 8.617333e-5 - 273.15 - 25)
+print bn_final_v core_ua core_plan_ua idd_ua vtref_final_mv vtref_plan_mv
 
+let running = 1
 if core_ua < 0.5 * core_plan_ua
   echo "startup: the operating point is not running, no figure"
-else
+  let running = 0
+end
+if abs(vtref_final_mv - vtref_plan_mv) > 50
+  echo "startup: VTREF of the operating point is $&vtref_final_mv mV against a plan of $&vtref_plan_mv mV, no figure"
+  let running = 0
+end
+if running > 0.5
   * run 1
   tran 0.05u 100u 0 0.1u uic
   let err = abs(v(BN) - op1.bn_final_v) / op1.bn_final_v * 100
