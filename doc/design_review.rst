@@ -34,7 +34,9 @@ and ``dead_running_point`` faults. The PTAT reference and the amplifier
 are also drawn from the nfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt unit
 leaves by the tiler, which joins their arrays on trunks, and pass DRC,
 LVS and extraction, and the faults ``quarter_cm`` and ``startup_removed``
-plant their change in both the schematic and the floorplan.
+plant their change in both the schematic and the floorplan. The bandgap
+reference ``nvt_bgr``, which gives VTREF, is built on schematic with its
+hand-value bench and the ``bgr_startup_removed`` fault.
 
 2 Findings of the first review
 ==============================
@@ -457,3 +459,86 @@ generator's schematic was written, found three more cases. The runs that now cov
        against a target of 60 dB, in ``make loop`` inside ``make test``
        at commit c60df95. Listed with the window as
        nvtctrl_sky130:spec:vtref_window.
+
+6 Findings at the schematic review
+==================================
+
+The generator's schematic was run outside its own benches at 1.08 V, with
+the xhigh_po body's declared temperature law, at the crossings and with a
+second margin method (Design review of the architecture, section 6).
+Three of its findings are covered as given in the following table. The
+figures are from ``make supply-study`` on the files of commit 40112fe
+(``doc/nvtctrl_sky130.md``, section 12) unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 30 8 25 16 16
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R18
+     - VTREF follows the supply, and at 1.08 V the well is forward-biased
+       past 0.45 V at 9 of 11 corners
+     - The divider gives 18/38 of VDD, 511.7 mV at 1.08 V, while the sense
+       VGS does not move. BN settles at 0.35 V to 0.67 V, and at fs_hot
+       the well draws about 8.9 uA.
+     - Serious
+     - A supply study sets the divider against a supply-independent
+       reference in the closed loop at 1.2 V and 1.08 V under both
+       resistor laws, and the option with fewer misses is taken, with its
+       start-up, a start-up guard on VTREF and a fault that removes the
+       reference's start-up.
+     - The loop bench at 1.08 V at the 11 corners in CI, the supply
+       study, and the fault ``bgr_startup_removed``.
+     - Built on schematic: ``nvtctrl.spice`` takes the bandgap
+       ``nvt_bgr``. At 1.08 V it keeps BN within 0.129 V to 0.430 V with
+       margins of 68.6° or more at 10 corners and has no figure at
+       sf_cold, where it starts in 0.4 to 0.8 ms. The divider misses 12
+       corner rows at 1.08 V (15 under the declared law, where fs_hot
+       draws 158 uA). The start-up bench refuses an operating point whose
+       VTREF lies more than 50 mV from its plan, and the fault fails the
+       zero-state row at 10 corners (141 % to 463 % at 100 us) and leaves
+       no figure at fs_cold, in runs outside CI on the files of commit
+       40112fe. The bandgap's sigma of 12.44 mV against the 3 mV target
+       and its slow cold start are listed in ``signoff/pending``.
+   * - R19
+     - The loop bench can report an unstable operating point, with a
+       margin of 279°
+     - At ss_cold and 1.08 V the ``.op`` converged to BN = 0.82 V, where
+       the return ratio at 1 mHz is -7.3, and the margin read 279°.
+     - Serious
+     - The operating point is taken where a supply ramp settles, and a
+       margin is given only for Re T > 0 at 1 mHz, one crossing and a
+       phase in (-180°, 0°] there; otherwise the margin is 0 with the
+       reason.
+     - ``tests/unit/loop_margin.test`` (toy loops at 45.08° and 76.4°,
+       the positive-feedback case, a loop that never crosses, garbled
+       input), and the 1.08 V loop runs.
+     - Built: ``loop_settle.cir`` and ``loop_margin.ctl``, shared by the
+       loop and break benches. The settle now also holds VTREF and starts
+       from every node at 0 V (uic). The divider's loop at 1.08 V under
+       the declared law gives a margin of 0 at fs_hot, because its return
+       ratio at 1 mHz is not positive there.
+   * - R20
+     - The xhigh_po body is flat over temperature in ngspice
+     - The body is a voltage-dependent expression, which ngspice runs
+       without the model's tc1 and tc2, so the PTAT current rises about
+       1.5 times from -40 °C to 80 °C where silicon gives about 2.0.
+     - Moderate
+     - Every resistor-biased block is run once more with the declared law
+       on a renamed copy of the kit's subcircuit, printed beside the
+       simulated law, with the PTAT core's rise.
+     - ``blocks/nvtctrl/study/declared.tcl`` with
+       ``tests/unit/declared.test``, and the supply study.
+     - Built: ``make declared`` writes the copies to
+       ``build/study/declared`` for ``signoff sim -D cells=...``. The
+       PTAT core rises 2.031 times under the declared law against 1.504
+       under the simulated law, at tt. With the bandgap the loop at 1.2 V
+       keeps margins of 68.1° or more, BN 0.168 V to 0.432 V and at most
+       10.42 uA of supply under the declared law. The window study's
+       declared-law column stays as before.

@@ -2,15 +2,6 @@
 * nvt_bgr.spice  Sub-1 V current-mode bandgap reference for VTREF
 * ------------------------------------------------------------------
 
-* five xhigh_po units in series, the resistors' unit of count
-.subckt nvt_bgr_r5 T B VSS
-XR1 T r1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=4.96
-XR2 r1 r2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=4.96
-XR3 r2 r3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=4.96
-XR4 r3 r4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=4.96
-XR5 r4 B VSS sky130_fd_pr__res_xhigh_po_0p35 l=4.96
-.ends
-
 .subckt nvt_bgr VDD VTREF VSS
 
 * core: Q1 alone on A, Q2 eight units behind R1 on B
@@ -24,61 +15,64 @@ Xq2_6 VSS VSS QB sky130_fd_pr__pnp_05v5_W3p40L3p40
 Xq2_7 VSS VSS QB sky130_fd_pr__pnp_05v5_W3p40L3p40
 Xq2_8 VSS VSS QB sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* R1 (10 units), R2 on A and on B (105 units each), R3 (50 units)
-Xr1__1 B r1_1 VSS nvt_bgr_r5
-Xr1__2 r1_1 QB VSS nvt_bgr_r5
-Xr2a__1 A r2a_1 VSS nvt_bgr_r5
-Xr2a__2 r2a_1 r2a_2 VSS nvt_bgr_r5
-Xr2a__3 r2a_2 r2a_3 VSS nvt_bgr_r5
-Xr2a__4 r2a_3 r2a_4 VSS nvt_bgr_r5
-Xr2a__5 r2a_4 r2a_5 VSS nvt_bgr_r5
-Xr2a__6 r2a_5 r2a_6 VSS nvt_bgr_r5
-Xr2a__7 r2a_6 r2a_7 VSS nvt_bgr_r5
-Xr2a__8 r2a_7 r2a_8 VSS nvt_bgr_r5
-Xr2a__9 r2a_8 r2a_9 VSS nvt_bgr_r5
-Xr2a__10 r2a_9 r2a_10 VSS nvt_bgr_r5
-Xr2a__11 r2a_10 r2a_11 VSS nvt_bgr_r5
-Xr2a__12 r2a_11 r2a_12 VSS nvt_bgr_r5
-Xr2a__13 r2a_12 r2a_13 VSS nvt_bgr_r5
-Xr2a__14 r2a_13 r2a_14 VSS nvt_bgr_r5
-Xr2a__15 r2a_14 r2a_15 VSS nvt_bgr_r5
-Xr2a__16 r2a_15 r2a_16 VSS nvt_bgr_r5
-Xr2a__17 r2a_16 r2a_17 VSS nvt_bgr_r5
-Xr2a__18 r2a_17 r2a_18 VSS nvt_bgr_r5
-Xr2a__19 r2a_18 r2a_19 VSS nvt_bgr_r5
-Xr2a__20 r2a_19 r2a_20 VSS nvt_bgr_r5
-Xr2a__21 r2a_20 VSS VSS nvt_bgr_r5
-Xr2b__1 B r2b_1 VSS nvt_bgr_r5
-Xr2b__2 r2b_1 r2b_2 VSS nvt_bgr_r5
-Xr2b__3 r2b_2 r2b_3 VSS nvt_bgr_r5
-Xr2b__4 r2b_3 r2b_4 VSS nvt_bgr_r5
-Xr2b__5 r2b_4 r2b_5 VSS nvt_bgr_r5
-Xr2b__6 r2b_5 r2b_6 VSS nvt_bgr_r5
-Xr2b__7 r2b_6 r2b_7 VSS nvt_bgr_r5
-Xr2b__8 r2b_7 r2b_8 VSS nvt_bgr_r5
-Xr2b__9 r2b_8 r2b_9 VSS nvt_bgr_r5
-Xr2b__10 r2b_9 r2b_10 VSS nvt_bgr_r5
-Xr2b__11 r2b_10 r2b_11 VSS nvt_bgr_r5
-Xr2b__12 r2b_11 r2b_12 VSS nvt_bgr_r5
-Xr2b__13 r2b_12 r2b_13 VSS nvt_bgr_r5
-Xr2b__14 r2b_13 r2b_14 VSS nvt_bgr_r5
-Xr2b__15 r2b_14 r2b_15 VSS nvt_bgr_r5
-Xr2b__16 r2b_15 r2b_16 VSS nvt_bgr_r5
-Xr2b__17 r2b_16 r2b_17 VSS nvt_bgr_r5
-Xr2b__18 r2b_17 r2b_18 VSS nvt_bgr_r5
-Xr2b__19 r2b_18 r2b_19 VSS nvt_bgr_r5
-Xr2b__20 r2b_19 r2b_20 VSS nvt_bgr_r5
-Xr2b__21 r2b_20 VSS VSS nvt_bgr_r5
-Xr3__1 VTREF r3_1 VSS nvt_bgr_r5
-Xr3__2 r3_1 r3_2 VSS nvt_bgr_r5
-Xr3__3 r3_2 r3_3 VSS nvt_bgr_r5
-Xr3__4 r3_3 r3_4 VSS nvt_bgr_r5
-Xr3__5 r3_4 r3_5 VSS nvt_bgr_r5
-Xr3__6 r3_5 r3_6 VSS nvt_bgr_r5
-Xr3__7 r3_6 r3_7 VSS nvt_bgr_r5
-Xr3__8 r3_7 r3_8 VSS nvt_bgr_r5
-Xr3__9 r3_8 r3_9 VSS nvt_bgr_r5
-Xr3__10 r3_9 VSS VSS nvt_bgr_r5
+* R1 (10 units), R2 on A and on B (105 units each), R3 (50 units), as
+* devices of five units' length (24.8 um) each. The kit's xhigh_po body is
+* a behavioural resistor that dominates a transient's run time, and the
+* long device holds the same body and its mismatch area with fewer heads.
+Xr1__1 B r1_1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr1__2 r1_1 QB VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr2a__1 A r2a_1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr2a__2 r2a_1 r2a_2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr2a__3 r2a_2 r2a_3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr2a__4 r2a_3 r2a_4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr2a__5 r2a_4 r2a_5 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr2a__6 r2a_5 r2a_6 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr2a__7 r2a_6 r2a_7 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr2a__8 r2a_7 r2a_8 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr2a__9 r2a_8 r2a_9 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr2a__10 r2a_9 r2a_10 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr2a__11 r2a_10 r2a_11 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr2a__12 r2a_11 r2a_12 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr2a__13 r2a_12 r2a_13 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr2a__14 r2a_13 r2a_14 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr2a__15 r2a_14 r2a_15 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr2a__16 r2a_15 r2a_16 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr2a__17 r2a_16 r2a_17 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr2a__18 r2a_17 r2a_18 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr2a__19 r2a_18 r2a_19 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr2a__20 r2a_19 r2a_20 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr2a__21 r2a_20 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr2b__1 B r2b_1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr2b__2 r2b_1 r2b_2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr2b__3 r2b_2 r2b_3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr2b__4 r2b_3 r2b_4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr2b__5 r2b_4 r2b_5 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr2b__6 r2b_5 r2b_6 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr2b__7 r2b_6 r2b_7 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr2b__8 r2b_7 r2b_8 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr2b__9 r2b_8 r2b_9 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr2b__10 r2b_9 r2b_10 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr2b__11 r2b_10 r2b_11 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr2b__12 r2b_11 r2b_12 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr2b__13 r2b_12 r2b_13 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr2b__14 r2b_13 r2b_14 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr2b__15 r2b_14 r2b_15 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr2b__16 r2b_15 r2b_16 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr2b__17 r2b_16 r2b_17 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr2b__18 r2b_17 r2b_18 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr2b__19 r2b_18 r2b_19 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr2b__20 r2b_19 r2b_20 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr2b__21 r2b_20 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr3__1 VTREF r3_1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr3__2 r3_1 r3_2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr3__3 r3_2 r3_3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr3__4 r3_3 r3_4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr3__5 r3_4 r3_5 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr3__6 r3_5 r3_6 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr3__7 r3_6 r3_7 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr3__8 r3_7 r3_8 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr3__9 r3_8 r3_9 VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
+Xr3__10 r3_9 VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=24.8
 
 * PMOS sources: four units each to A, B and VTREF, one to the bias
 Xbgr_p_1 A PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.56 as=4.56 pd=32.57 ps=32.57

@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-A PTAT current biases the diode-connected sense NMOS `nvt_sense`, whose source is at VSS and whose body is the isolated p-well strap BN. A two-stage Miller amplifier compares the sense voltage VS with VTREF from the divider `nvt_vref` and drives BNDRV. When VS lies above VTREF (slow NMOS, cold), BNDRV rises, forward biases the well, lowers the threshold and pulls VS back to VTREF. The level above joins BNDRV and BN at the compensated wells, which every bench models as a 10 pF load on BN with a 0 V source or the probe between the two pins.
+A PTAT current biases the diode-connected sense NMOS `nvt_sense`, whose source is at VSS and whose body is the isolated p-well strap BN. A two-stage Miller amplifier compares the sense voltage VS with VTREF from the bandgap reference `nvt_bgr` and drives BNDRV. When VS lies above VTREF (slow NMOS, cold), BNDRV rises, forward biases the well, lowers the threshold and pulls VS back to VTREF. The level above joins BNDRV and BN at the compensated wells, which every bench models as a 10 pF load on BN with a 0 V source or the probe between the two pins.
 
 The top cell `nvtctrl` is written on schematic in this release. It is listed in `signoff/nvtctrl_sky130.design.toml` with no layout, so that signoff holds the specification's rows to its schematic (items ROW/schematic). Its layout follows, and `signoff/pending` lists it.
 
@@ -14,7 +14,7 @@ The ports of `nvtctrl` are given in the following table.
 | BNDRV | Amplifier output |
 | BN | Sense-well strap and body of the sense NMOS |
 | VS | Sense voltage, the VGS of the sense cell |
-| VTREF | Reference of the loop, 18/38 of VDD |
+| VTREF | Reference of the loop, about 576 mV at 25 °C, falling 0.17 mV/K |
 
 The sub-blocks are given in the following table.
 
@@ -22,7 +22,7 @@ The sub-blocks are given in the following table.
 |---|---|---|
 | Xptat | `nvt_ptat` | Delta-VGS/R reference with start-up branch and output mirrors |
 | Xsense | `nvt_sense` | Four nfet_01v8 units, W = 1 um, L = 4 um, in the isolated well |
-| Xvref | `nvt_vref` | 38 xhigh_po units, tap after 20 from VDD (568.5 mV) |
+| Xvref | `nvt_bgr` | Current-mode bandgap reference, 1:8 vertical PNPs, xhigh_po ratios, with its own start-up (section 12) |
 | Xamp | `nvt_amp` | NMOS-lvt pair, PMOS-lvt mirror, PMOS-lvt common-source second stage, four `nvt_cm` cells as Cm |
 
 ## 2 Circuits
@@ -45,11 +45,11 @@ That choice costs capacitance. The second stage loads the first stage's output w
 
 ### 2.3 VTREF
 
-VTREF is placed by the closed loop on schematic. The window study of the sense cell finds no VTREF that keeps every corner's BN between 0.10 V and 0.45 V under the bias that ngspice simulates (`doc/nvt_sense.md`, section 5), and the closed loop shows the same. At 581.91 mV (16 of 33 units) BN fell to 0.068 V at sf_hot, where the second stage's NMOS sink leaves saturation and the DC loop gain drops to 39 dB. At 568.52 mV (18 of 38 units) the two hot ends had the same loop gain within 0.3 dB at commit 2cf4f9e (55.55 and 55.83 dB). With the amplifier in its drawn units they lie 1.2 dB apart, 55.76 dB at sf_hot and 54.57 dB at fs_hot (section 4). BN reaches 0.496 V at fs_cold, where the junction draws 0.02 nA (`doc/nvt_vref.md`, section 1).
+VTREF comes from the bandgap reference `nvt_bgr`, which the supply study of section 12 chose over the divider `nvt_vref` (18 of 38 xhigh_po units from VSS, 568.52 mV at 1.2 V). The divider follows the supply, and at 1.08 V it forward biases the well past 0.45 V at 9 of 11 corners. The bandgap gives 576.2 mV at tt, 25 °C and falls 0.167 mV/K, so that the fastest corner hot and the slowest corner cold both keep BN inside its range. Before the choice, VTREF was placed by the closed loop with the divider. The window study of the sense cell finds no fixed VTREF that keeps every corner's BN between 0.10 V and 0.45 V under the bias that ngspice simulates (`doc/nvt_sense.md`, section 5). At 581.91 mV (16 of 33 units) BN fell to 0.068 V at sf_hot, where the second stage's NMOS sink leaves saturation and the DC loop gain drops to 39 dB, and at 568.52 mV the two hot ends had the same loop gain within 0.3 dB at commit 2cf4f9e.
 
 ## 3 Sizing
 
-Every transistor takes its W and L from one row of `blocks/nvtctrl/sizing.tcl`, and `make` prints the rows' table from the committed tables. An instance is named after its row, alone or followed by _N for one of several equal units, and carries the junction geometry that a single-finger unit with 0.285 um of diffusion beyond the gate draws (ad = as = 0.285 W, pd = ps = 2 (W + 0.285)), with no m=. `tests/unit/sizing.test` fails when an instance has no row, another device, another W or L, a missing junction figure or one that differs from the drawn unit's, or an m=, when a row has no W, or when a row is used by no instance.
+Every transistor but two of the bandgap reference takes its W and L from one row of `blocks/nvtctrl/sizing.tcl`, and `make` prints the rows' table from the committed tables. An instance is named after its row, alone or followed by _N for one of several equal units, and carries the junction geometry that a single-finger unit with 0.285 um of diffusion beyond the gate draws (ad = as = 0.285 W, pd = ps = 2 (W + 0.285)), with no m=. `tests/unit/sizing.test` fails when an instance has no row, another device, another W or L, a missing junction figure or one that differs from the drawn unit's, or an m=, when a row has no W, or when a row is used by no instance.
 
 The rows are given in the following table, as `make sizing` prints them (currents of one unit at tt, 25 °C).
 
@@ -68,8 +68,16 @@ The rows are given in the following table, as `make sizing` prints them (current
 | amp_in | nfet_01v8_lvt | 8 | 0.0625 | 10 | 4 | 0.044 | 376.9 | 27.54 |
 | amp_mirror | pfet_01v8_lvt | 4 | 0.125 | 4 | 4 | 0.37 | 484.3 | 15.18 |
 | amp_cs | pfet_01v8_lvt | 24 | 0.125 | 4 | 4 | 0.37 | 484.3 | 15.18 |
+| bgr_p | pfet_01v8_lvt | 13 | 0.079 | 16 | 4 | 0.055 | 388.3 | 18.81 |
+| bgr_load | pfet_01v8_lvt | 4 | 0.076 | 16 | 4 | 0.053 | 386.3 | 18.86 |
+| bgr_bias | nfet_01v8 | 1 | 0.079 | 1 | 4 | 0.24 | 577.0 | 20.69 |
+| bgr_tail | nfet_01v8 | 4 | 0.076 | 1 | 4 | 0.23 | 575.1 | 20.78 |
+| bgr_pull | pfet_01v8 | 1 | 0.300 | 0.42 | 4 | 4.14 | 1188.9 | 6.55 |
+| bgr_sense | nfet_01v8_lvt | 1 | 0.300 | 0.42 | 4 | 3.81 | 610.4 | 11.15 |
 
-The start-up rows are sized at the currents of the zero-current state. Rows ptat_n2, sense and amp_in are requested at the VSB that they see in the loop (0.07, -0.3 and 0.2 V).
+Each start-up row is requested at the current that its device carries with the start-up's sensed node (NG in `nvt_ptat`, VTREF in `nvt_bgr`) held at VSS. The pull-up is taken with SU at VSS as well, the kick device with SU free, and the sense device at the pull-up's current, which it must take over to release SU. In the PTAT these are 0.33 uA and 6.56 uA (rows of 0.3 and 6.5 uA). The reference's pull-up carries 0.33 uA too and is requested at the 0.3 uA of start_pull, because the tool places 0.33 uA at a VSG of 1203.8 mV, above the supply. Rows ptat_n2, sense and amp_in are requested at the VSB that they see in the loop (0.07, -0.3 and 0.2 V).
+
+Two devices of `nvt_bgr` have no row, because their currents lie outside the stored IC of 0.01 to 30. The sixteen input units (W = 10 um, L = 4 um) carry 19 nA each in the loop at a VSB of 0.19 V (IC 0.0055). With VTREF held at VSS the kick device (W = 1 um, L = 1 um) sinks 28 uA against the amplifier's output mirror (IC 40), and from the zero-current state it peaks at 50.7 uA. `tests/unit/sizing.test` prints their 17 instances as misses listed under ilibs:sky130:no_row_bgr_in and ilibs:sky130:no_row_bgr_kick, and fails on any other instance without a row or on a listed row that no instance misses.
 
 ## 4 Loop
 
@@ -393,20 +401,82 @@ The two misses share one cause, the empty VTREF window, and stand in the pending
 
 ## 12 VTREF against the supply
 
-The divider `nvt_vref` gives VTREF as 18/38 of VDD, so at 1.08 V it falls to 511.7 mV while the sense VGS, set by the PTAT current, does not move. The loop bench now takes its operating point where a 10 us supply ramp settles (a nodeset of the settled nodes through `alterparam` and `reset`) and gives a margin only for a loop with Re T > 0 at 1 mHz, one crossing and a phase in (-180°, 0°] there. `make loop` runs it at 1.2 V and 1.08 V. The figures at 1.08 V on the divider are given in the following table (`make loop` on the merged loop bench, schematic).
+The sense VGS that the loop must match is set by the PTAT current and does not follow the supply, so VTREF must not follow it either. The divider `nvt_vref` gives 18/38 of VDD, 511.66 mV at 1.08 V, and the compensated VGS falls with it by 57 mV. The supply study sets the divider against the bandgap reference `nvt_bgr` in the closed loop on the schematic, and the generator takes the bandgap.
 
-| Corner | BN (V) | Margin (°) | Loop gain (dB) | Well current (nA) | Tail margin (mV) | Supply (uA) |
+### 12.1 Bandgap reference
+
+`nvt_bgr` is a current-mode bandgap of the kind that divides VBE and the PTAT term in resistors. Q1 (one sky130_fd_pr__pnp_05v5_W3p40L3p40) sits on node A, and Q2 (eight such PNPs) sits on node QB behind R1 from node B. R2 loads each of A and B, and R3 carries the mirrored sum to VTREF. The resistors count 10, 105 and 50 lengths of the PTAT's xhigh_po unit (4.96 um), drawn as 2, 21 and 10 devices of 24.8 um, because the kit's resistor body is a behavioural element whose evaluation set the generator's transient run time (the loop bench at ss_cold took 23 s with 270 short devices and takes 6.8 s with 54 long ones). Four pfet_01v8_lvt sources (W = 16 um, L = 4 um) feed each of A, B and VTREF from one gate line PG. A one-stage amplifier (nfet_01v8 pair, pfet_01v8_lvt mirror load, tail biased from a fifth source) holds A and B equal, with 2 pF from PG to A for its margin. A start-up pulls PG low through a kick device while VTREF is low. The output is
+
+VTREF = R3 (VBE / R2 + UT ln N / R1), with N = 8.
+
+The hand value and the bench `blocks/nvtctrl/benches/bgr.sp` are given in the following table (`signoff sim ... bgr` at tt_room, tt_cold and tt_hot on the files of commit 40112fe). The bench reads VBE as V(A) and each resistance on a replica string whose ends follow the cell's own nodes, so that every unit sees its own drop. `tests/unit/bgr_hand.test` holds VTREF to the hand value within 4 % at each temperature and its slope within 0.2 mV/K, which a factor of 2 on either term or a PTAT term of the wrong sign exceeds by far (37 % and 0.9 mV/K or more).
+
+| Corner | VTREF (mV) | VBE (mV) | R1 / R2 / R3 (kOhm) | Hand value (mV) | Error | Supply (uA) |
 |---|---|---|---|---|---|---|
-| fs_cold | 0.667 | 77.6 | 60.4 | 17.0 | -16.3 | 5.10 |
-| ss_cold | 0.602 | 77.8 | 66.9 | 1.4 | -6.6 | 4.24 |
-| fs_hot | 0.618 | 94.8 | 19.8 | 8780 | 17.7 | 16.12 |
-| sf_hot | 0.346 | 77.6 | 63.6 | 8.8 | 62.1 | 7.03 |
+| tt_cold | 587.24 | 760.48 | 363.5 / 3817.7 / 1818.0 | 571.10 | +2.83 % | 1.343 |
+| tt_room | 576.21 | 633.91 | 363.6 / 3818.4 / 1818.3 | 569.04 | +1.26 % | 1.330 |
+| tt_hot | 567.22 | 522.34 | 363.5 / 3817.1 / 1817.6 | 565.17 | +0.36 % | 1.316 |
 
-BN lies above 0.45 V at 9 of 11 corners. At ss_cold the plain operating point of this schematic and the settled state agree (BN = 0.6018 V), so the unstable point of design review R19 shows only on the amplifier drawn before commit e44d2b9, where the new bench reports a margin of 0 with its reason.
+The simulated slope is -0.167 mV/K against -0.049 mV/K by hand. Most of the difference is the sources' drain voltages: the VTREF sources see V(A) - VTREF more across them than the core's, 173 mV at -40 °C and -45 mV at 80 °C, which puts their current 2.2 % high cold and 0.4 % low hot. The falling VTREF keeps the fastest corner hot and the slowest corner cold inside the BN range.
 
-The supply-independent candidate is `nvt_bgr`, a current-mode bandgap reference. Q1 (one sky130_fd_pr__pnp_05v5_W3p40L3p40) sits on node A, and eight such PNPs sit behind R1 (10 xhigh_po units) on node B. R2 (105 units) loads each of A and B, and R3 (50 units) carries the mirrored sum to VTREF. A one-stage amplifier (nfet_01v8 pair, pfet_01v8_lvt mirror) drives the PMOS gates, with 2 pF from the gates to A for its margin. A start-up device pulls the gates low while VTREF is low. The ratios give VTREF a slope of about -0.2 mV/K (587 mV at -40 °C, 576 mV at 25 °C, 567 mV at 80 °C at tt), which keeps the fastest corner hot and the slowest corner cold inside the BN range. With `signoff sim signoff/nvtctrl_sky130.toml loop -D top=study/nvtctrl_bgr.spice` (plain operating point, before the settled one was merged) BN spans 0.134 V (sf_hot) to 0.437 V (fs_cold) at 1.2 V and 0.129 V to 0.430 V at 1.08 V, with margins of 68.3° to 74.2°, at most 9.16 uA of supply and 35 nA into the well.
+### 12.2 Study
 
-The study is not finished, and the divider stays in `nvtctrl.spice`. Three findings stand open:
-- The candidate's VTREF sigma is 13.8 mV over 21 mismatch samples at tt, 25 °C (seeds 1 to 21, a plain ngspice deck of the cell under signoff's start-up settings), against 3.19 mV for the divider. It is set by the PMOS mirrors and the amplifier's load in weak inversion, because the tables stop at L = 4 um.
-- The spread command's temperature sweeps on the candidate need gmin stepping at every point, and one step overflows an xhigh_po body's expression, which the command counts as a failed run.
-- The declared-law runs, the 60-sample sigma, the line sensitivity and the choice are not made. All of them are in `signoff/pending`.
+Each circuit is run in the generator at the 11 corners at 1.2 V and 1.08 V, from the state where a 10 us supply ramp settles (section 4), once with the xhigh_po body as ngspice simulates it and once with the model's declared temperature law (design review R20). The declared law acts on renamed copies of the kit's resistor subcircuit, which `blocks/nvtctrl/study/declared.tcl` writes with every schematic into `build/study/declared` and which `signoff sim -D cells=build/study/declared` takes in place of the schematics. Under it the PTAT core's current rises 2.031 times from -40 °C to 80 °C at tt against 1.504 times under the simulated law (0.3206 to 0.6511 uA against 0.3774 to 0.5676 uA), which shows that the law acted. The hand ratio of the body's resistance, (1 + 65 tc1 + 65^2 tc2) / (1 - 55 tc1 + 55^2 tc2) with tc1 = -2.47e-3 and tc2 = 2.7e-6, is 1.3435, and the simulated rise grows by 1.350.
+
+All figures of this section were made by `make supply-study` on the files of commit 40112fe, which writes the tables with `blocks/nvtctrl/study/supply.tcl` to `build/study/supply/tables.md`. Each cell gives the least and the greatest value over the 11 corners with the corners where they lie.
+
+The bandgap `nvt_bgr` (`nvtctrl.spice`) gives the figures in the following table.
+
+| Figure | 1.2 V | 1.08 V | 1.2 V, declared law | 1.08 V, declared law |
+|---|---|---|---|---|
+| VTREF (mV) | 566.03 (sf_hot) to 588.49 (ss_cold) | 565.89 (sf_hot) to 589.46 (ss_cold) | 568.11 (sf_hot) to 587.22 (ss_cold) | 567.97 (sf_hot) to 588.16 (ss_cold) |
+| BN (V) | 0.134 (sf_hot) to 0.437 (fs_cold) | 0.129 (sf_hot) to 0.430 (fs_cold) | 0.168 (sf_hot) to 0.432 (fs_hot) | 0.162 (sf_hot) to 0.428 (fs_hot) |
+| V(VS) - V(VTREF) (mV) | -0.036 (sf_hot) to 0.025 (fs_cold) | -0.036 (sf_hot) to 0.028 (fs_cold) | -0.026 (sf_hot) to 0.028 (fs_hot) | -0.025 (sf_hot) to 0.031 (fs_hot) |
+| Loop gain (dB) | 54.28 (fs_hot) to 67.52 (fs_cold) | 54.54 (fs_hot) to 67.17 (fs_cold) | 50.73 (fs_hot) to 67.28 (fs_cold) | 51.18 (fs_hot) to 66.95 (fs_cold) |
+| Margin (°) | 68.31 (ff_cold) to 73.99 (ss_hot) | 68.57 (ff_cold) to 74.12 (ss_hot) | 68.13 (ff_hot) to 73.73 (ss_hot) | 68.33 (ff_hot) to 73.84 (ss_hot) |
+| Supply (uA) | 4.73 (ss_cold) to 9.15 (ff_hot) | 4.63 (ss_cold) to 9.02 (ff_hot) | 3.98 (ss_cold) to 10.42 (ff_hot) | 3.90 (ss_cold) to 10.28 (ff_hot) |
+| Well current (nA) | -0.0007 (sf_cold) to 35.0 (fs_hot) | -0.0001 (ff_cold) to 31.7 (fs_hot) | -0.0009 (sf_cold) to 79.2 (fs_hot) | -0.0003 (ff_cold) to 71.0 (fs_hot) |
+| Tail margin (mV) | 45.4 (fs_cold) to 107.0 (sf_hot) | 46.2 (fs_cold) to 106.9 (sf_hot) | 48.6 (fs_cold) to 104.0 (sf_hot) | 49.3 (fs_cold) to 103.8 (sf_hot) |
+
+At sf_cold and 1.08 V the 1.08 V columns have no figure. There the reference sits near VTREF = 0.29 V for 0.4 to 0.6 ms after the ramp while BN stands at 0.89 V, and reaches its running point (587.3 mV, BN 0.194 V) by 0.8 ms (a 3 ms transient of the bench's own deck at that corner, run outside CI), so the operating point that the bench finds lies 697 mV (724 mV under the declared law) from the end of its 400 us settle, and the bench stops. The reference's start-up releases near VTREF = 0.2 V, and the core then crosses a region where both PNPs are nearly off, A and B are equal whatever the current, and the amplifier sees no difference to drive.
+
+The divider `nvt_vref` (`study/nvtctrl_divider.spice`) gives the figures in the following table.
+
+| Figure | 1.2 V | 1.08 V | 1.2 V, declared law | 1.08 V, declared law |
+|---|---|---|---|---|
+| VTREF (mV) | 568.52 | 511.66 | 568.52 | 511.66 |
+| BN (V) | 0.124 (sf_hot) to 0.496 (fs_cold) | 0.346 (sf_hot) to 0.667 (fs_cold) | 0.166 (sf_hot) to 0.469 (fs_cold) | 0.385 (sf_hot) to 0.733 (fs_hot) |
+| V(VS) - V(VTREF) (mV) | -0.040 (sf_hot) to 0.035 (fs_cold) | 0.011 (sf_hot) to 1.363 (fs_hot) | -0.026 (sf_hot) to 0.033 (fs_hot) | 0.020 (sf_hot) to 11.583 (fs_hot) |
+| Loop gain (dB) | 54.57 (fs_hot) to 68.00 (fs_cold) | 19.82 (fs_hot) to 67.94 (ff_cold) | 49.94 (fs_hot) to 67.79 (fs_cold) | -19.10 (fs_hot) to 67.86 (tt_cold) |
+| Margin (°) | 73.98 (ff_cold) to 78.98 (ss_hot) | 72.88 (ff_cold) to 94.78 (fs_hot) | 74.27 (ff_hot) to 78.78 (ss_hot) | 0 (fs_hot) to 89.26 (ss_hot) |
+| Supply (uA) | 4.35 (ss_cold) to 8.62 (ff_hot) | 4.24 (ss_cold) to 16.12 (fs_hot) | 3.66 (ss_cold) to 9.83 (ff_hot) | 3.57 (ss_cold) to 157.96 (fs_hot) |
+| Well current (nA) | -0.0001 (sf_cold) to 32.9 (fs_hot) | 0.0065 (sf_cold) to 8,780 (fs_hot) | -0.0004 (sf_cold) to 90.1 (fs_hot) | 0.0032 (sf_cold) to 149,500 (fs_hot) |
+| Tail margin (mV) | 30.1 (fs_cold) to 109.1 (sf_hot) | -16.3 (fs_cold) to 62.1 (sf_hot) | 34.2 (fs_cold) to 104.3 (sf_hot) | -12.3 (fs_cold) to 57.3 (sf_hot) |
+
+At 1.08 V under the declared law the divider's loop fails at fs_hot: BN reaches 0.733 V, the well draws 149.5 uA, the supply 158 uA, the loop gain is -19.1 dB and the bench gives no margin, because the return ratio at 1 mHz is not positive.
+
+The figures at tt_room and over the process corners are given in the following table.
+
+| Figure | Bandgap | Divider |
+|---|---|---|
+| sigma(VTREF), 60 samples at tt_room | 12.44 mV | 3.05 mV |
+| sigma(V(VS) - V(VTREF)), the same samples | 1.49 mV | 1.54 mV |
+| VTREF at 1.08 V, 1.2 V and 1.32 V, tt_room | 576.31, 576.16, 576.10 mV | 511.66, 568.52, 625.38 mV |
+| VTREF over 1.08 V to 1.32 V | 0.21 mV | 113.72 mV |
+| Spread ratio at 1.2 V (spread command) | 0.2075 | 0.00069 |
+| Compensated spread | 22.51 mV | 0.075 mV |
+
+The bandgap's spread ratio is its own temperature slope: the compensated VS follows VTREF, which falls 19.0 to 21.0 mV from -40 °C to 80 °C at each process corner, against an uncompensated spread of 108.51 mV.
+
+### 12.3 Choice
+
+The rows that the choice weighs are every binding row at 1.2 V with the spread ratio at or under 0.3, and the loop's range at 1.08 V at every corner (margin at least 55°, BN from 0.12 V to 0.45 V, well current at most 1 uA, tail margin at least 0, supply current at most 20 uA). Both circuits keep every binding row at 1.2 V on the schematic, and neither keeps the range at 1.08 V at every corner. Their misses are given in the following table.
+
+| Misses at 1.08 V | Bandgap | Divider |
+|---|---|---|
+| Simulated law | sf_cold: no figure (5 rows) | BN above 0.45 V at 9 corners (0.667 V at fs_cold), well current 8.78 uA at fs_hot, tail margin -16.3 mV (fs_cold) and -6.6 mV (ss_cold): 12 |
+| Declared law | sf_cold: no figure (5 rows) | BN above 0.45 V at 9 corners (0.733 V at fs_hot), well current above 1 uA at ss_hot and fs_hot (149.5 uA), tail margin below 0 at ss_cold and fs_cold, supply 158 uA and no margin at fs_hot: 15 |
+
+The bandgap has fewer misses, and `nvtctrl.spice` takes it. Its own misses stand in `signoff/pending`: VTREF's sigma of 12.44 mV against the 3 mV target of the reference, its slow start at sf_cold and 1.08 V (keys loop:sf_cold_vdd_1.08 and loop_break:sf_cold_vdd_1.08), its start-up times over the 30 us target at the cold corners, two devices whose currents lie outside the tool's tables (section 3), and its layout. With it the generator draws 4.73 to 9.15 uA at 1.2 V (ff_hot the most) and up to 10.42 uA under the declared law.
+
+The DC temperature sweeps of the spread command need gmin stepping at about half of their points with either circuit (22 of the 50 points at tt with the divider, 24 with the bandgap). With the bandgap one step overflowed an xhigh_po body's expression at sf, until `spread.cir` gave the reference's nodes a nodeset near their values at -40 °C. The loop bench's settle transient now starts from every node at 0 V with uic, because with its zero nodesets in a first operating point the bandgap's node B ran away to -470 V at ss_cold and 1.08 V.
