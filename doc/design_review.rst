@@ -467,7 +467,7 @@ The generator's schematic was run outside its own benches at 1.08 V, with
 the xhigh_po body's declared temperature law, at the crossings and with a
 second margin method (Design review of the architecture, section 6).
 Three of its findings are covered as given in the following table. The
-figures are from ``make supply-study`` on the files of commit 40112fe
+figures are from ``make supply-study`` on the files of commit 63f663a
 (``doc/nvtctrl_sky130.md``, section 12) unless the row names another run.
 
 .. list-table::
@@ -502,9 +502,9 @@ figures are from ``make supply-study`` on the files of commit 40112fe
        corner rows at 1.08 V (15 under the declared law, where fs_hot
        draws 158 uA). The start-up bench refuses an operating point whose
        VTREF lies more than 50 mV from its plan, and the fault fails the
-       zero-state row at 10 corners (141 % to 463 % at 100 us) and leaves
-       no figure at fs_cold, in runs outside CI on the files of commit
-       40112fe. The bandgap's sigma of 12.44 mV against the 3 mV target
+       zero-state row at 10 corners (93.4 % to 462 % at 100 us) and leaves
+       no figure at fs_cold, in the fault run of ``signoff run`` inside
+       ``make test`` of ``.ci/run`` at commit 63f663a. The bandgap's sigma of 12.44 mV against the 3 mV target
        and its slow cold start are listed in ``signoff/pending``.
    * - R19
      - The loop bench can report an unstable operating point, with a

@@ -76,12 +76,12 @@ proc ptat_logs {dir cold hot} {
 # ------------------------------------------------------------------
 
 test sigma-hand {sample sigma of 1, 2, 3 and 4 is sqrt(5/3)} -body {
-    format %.6f [supply::sigma {1 2 3 4}]
+    format %.6f [ilibs::pelgrom::sigma {1 2 3 4}]
 } -result 1.290994
 
 test sigma-one {a sigma of one sample} -body {
-    supply::sigma {3}
-} -returnCodes error -result {supply: a sigma needs two or more samples, got 1}
+    ilibs::pelgrom::sigma {3}
+} -returnCodes error -result {ilibs: a sigma needs two or more samples, not 1}
 
 test span-order {least and greatest whatever the order} -body {
     list [supply::span {a 3 b 1 c 2} %.1f] [supply::span {a 1 b 3 c 2} %.1f]

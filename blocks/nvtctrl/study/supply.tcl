@@ -8,6 +8,7 @@
 # not read, 2 on a wrong command line.
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] corners.tcl]
+source [file join [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]] ilibs lib pelgrom.tcl]
 
 namespace eval supply {
     # loop figures, each with its heading and printed scale
@@ -79,20 +80,6 @@ proc supply::span {values format} {
                 [lindex $greatest 0] [join [lindex $greatest 1] {, }]]
 }
 
-# Sample standard deviation of a list of two or more numbers
-proc supply::sigma {values} {
-    set count [llength $values]
-    if {$count < 2} {
-        error "supply: a sigma needs two or more samples, got $count"
-    }
-    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + ($value - $mean) ** 2}]
-    }
-    return [expr {sqrt($sum / ($count - 1))}]
-}
-
 # The figure of every mismatch sample of a run folder; each of the
 # expected samples must be there
 proc supply::sample_values {out name count} {
@@ -151,8 +138,8 @@ proc supply::report {dir circuit} {
 
     set vtref [sample_values [file join $base sigma] vtref_mv $samples]
     set offset [sample_values [file join $base sigma] vos_mv $samples]
-    lappend lines [format "sigma(VTREF) over %d samples at tt_room: %.2f mV" $samples [sigma $vtref]]
-    lappend lines [format "sigma(V(VS) - V(VTREF)) over %d samples at tt_room: %.2f mV" $samples [sigma $offset]]
+    lappend lines [format "sigma(VTREF) over %d samples at tt_room: %.2f mV" $samples [ilibs::pelgrom::sigma $vtref]]
+    lappend lines [format "sigma(V(VS) - V(VTREF)) over %d samples at tt_room: %.2f mV" $samples [ilibs::pelgrom::sigma $offset]]
 
     set points [line $base]
     set least [tcl::mathfunc::min {*}[dict values $points]]

@@ -83,120 +83,112 @@ Two devices of `nvt_bgr` have no row, because their currents lie outside the sto
 
 The loop bench `blocks/nvtctrl/benches/loop.sp` breaks the loop between BNDRV and BN with a Tian probe: a series voltage source and a current source into BNDRV, driven in two AC runs, from which the return ratio follows by Middlebrook's double injection. It prints the margin at the crossing (pm_deg), the crossing (ugf_hz), the loop gain at 1 mHz (loop_gain_db), the supply current (idd_ua), V(VS) - V(VTREF) (vos_mv), BN (bn_v), the tail's VDS (tail_mv) and its margin above 4 UT + 20 mV (tail_margin_mv), and the sense well's body current (body_na).
 
-The figures on the schematic at the 11 corners are given in the following table. They were made by `make loop` inside `make test` at commit c60df95.
+The figures on the schematic at the 11 corners are given in the following table, with VTREF from the bandgap. They were made by `make loop` inside `make test` of `.ci/run` on a clean clone at commit 63f663a.
 
-| Corner | Margin (°) | Crossing (kHz) | Loop gain (dB) | Supply (uA) | V(VS) - V(VTREF) (mV) | BN (V) | Tail VDS (mV) | Body (nA) |
-|---|---|---|---|---|---|---|---|---|
-| tt_room | 76.55 | 64.4 | 66.16 | 6.23 | 0.002 | 0.316 | 195.0 | 0.051 |
-| tt_cold | 76.19 | 64.4 | 67.08 | 5.08 | 0.020 | 0.387 | 152.6 | 0.001 |
-| tt_hot | 77.17 | 63.5 | 64.01 | 7.25 | -0.014 | 0.264 | 228.4 | 1.08 |
-| ss_cold | 77.83 | 50.0 | 67.29 | 4.35 | 0.031 | 0.431 | 140.4 | 0.003 |
-| ss_hot | 78.98 | 49.1 | 64.58 | 6.25 | -0.002 | 0.311 | 217.2 | 3.62 |
-| ff_cold | 73.98 | 85.0 | 66.67 | 6.07 | 0.012 | 0.347 | 164.2 | 0.001 |
-| ff_hot | 74.80 | 84.2 | 61.46 | 8.62 | -0.030 | 0.225 | 238.7 | 0.40 |
-| sf_cold | 77.41 | 58.8 | 65.13 | 4.95 | 0.005 | 0.269 | 174.8 | 0.000 |
-| sf_hot | 78.22 | 58.2 | 55.76 | 7.05 | -0.040 | 0.124 | 250.8 | 0.027 |
-| fs_cold | 74.79 | 69.4 | 68.00 | 5.20 | 0.035 | 0.496 | 130.5 | 0.024 |
-| fs_hot | 76.93 | 64.6 | 54.57 | 7.46 | 0.007 | 0.398 | 205.8 | 32.9 |
+| Corner | Margin (°) | Crossing (kHz) | Loop gain (dB) | Supply (uA) | V(VS) - V(VTREF) (mV) | VTREF (mV) | BN (V) | Tail VDS (mV) | Body (nA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_room | 71.12 | 61.5 | 65.75 | 6.67 | -0.003 | 576.16 | 0.288 | 201.3 | 0.022 |
+| tt_cold | 71.02 | 59.9 | 66.33 | 5.52 | 0.009 | 587.21 | 0.323 | 168.1 | 0.000 |
+| tt_hot | 71.63 | 61.6 | 64.08 | 7.70 | -0.013 | 567.15 | 0.269 | 227.2 | 1.24 |
+| ss_cold | 73.13 | 46.9 | 66.61 | 4.73 | 0.019 | 588.49 | 0.365 | 156.9 | 0.001 |
+| ss_hot | 73.99 | 47.8 | 64.51 | 6.63 | -0.001 | 567.50 | 0.315 | 216.3 | 4.00 |
+| ff_cold | 68.31 | 78.6 | 65.85 | 6.59 | 0.001 | 585.79 | 0.287 | 178.5 | 0.000 |
+| ff_hot | 68.71 | 80.9 | 61.68 | 9.15 | -0.029 | 566.81 | 0.231 | 237.3 | 0.48 |
+| sf_cold | 72.50 | 54.9 | 63.68 | 5.38 | -0.008 | 586.39 | 0.203 | 189.6 | -0.001 |
+| sf_hot | 72.92 | 57.2 | 57.41 | 7.51 | -0.036 | 566.03 | 0.134 | 248.7 | 0.037 |
+| fs_cold | 69.27 | 64.9 | 67.52 | 5.64 | 0.025 | 587.07 | 0.437 | 145.8 | 0.004 |
+| fs_hot | 71.41 | 62.3 | 54.28 | 7.90 | 0.008 | 567.87 | 0.400 | 205.3 | 35.0 |
 
-The margin is lowest at ff_cold (73.98°), where the crossing is highest, and next lowest at fs_cold and ff_hot (74.79° and 74.80°). The tail keeps 30.1 mV (fs_cold) and 40.0 mV (ss_cold) above 4 UT + 20 mV.
+The margin is lowest at ff_cold (68.31°), where the crossing is highest, and next lowest at ff_hot and fs_cold (68.71° and 69.27°). With the divider the same bench gave 73.98° to 78.98° (section 12). The cause of the 5° to 6° that the bandgap takes off has not been traced. The tail keeps 45.4 mV (fs_cold) and 56.5 mV (ss_cold) above 4 UT + 20 mV, because the bandgap puts VTREF 18 to 20 mV higher than the divider did at the cold corners. At 1.08 V the same run gives the figures of section 12 and no figure at sf_cold, a miss listed in `signoff/pending`.
 
-The DC loop gain falls at the two hot ends. At sf_hot BN is 0.124 V, and the second stage's NMOS sink works at 4.1 UT, where its output conductance is that of a weak-inversion device near the edge of saturation. At fs_hot BN is 0.398 V, and the forward-biased source junctions of the sense cell (33 nA) load BNDRV with about 1 uS. The two ends lie 1.2 dB apart, and fs_hot is the lower (54.57 dB against 55.76 dB). Two changes were simulated with an ideal 568 mV VTREF in throwaway decks outside the repository, with the amplifier as drawn before commit e44d2b9 (one device per side). A 4 uA second stage gave 55.9 dB at sf_hot and 56.9 dB at fs_hot, and a mirror and second stage twice as wide 56.1 and 54.4 dB. Neither was kept. A third change, simulated the same way, put an nfet_01v8_lvt cascode (W = 40 um, L = 4 um) on each input device with its gate on an ideal 726 mV source, the voltage of a divider tap at 23/38 of VDD. It raised the loop gain to 65.6 dB at sf_hot and 60.8 dB at fs_hot with the margin unchanged within 2°. Its operating point at fs_cold, however, came out at BN = 0.84 V with 18.9 uA from VDD, where the sense cell's drain junction feeds VS, and a .nodeset on BN did not move it. A transient started from that point returns to BN = 0.496 V within 200 us, so the point is not a stable state, but the loop bench would report it. The cascode was not kept. The static error that the loop gain leaves is within the figure V(VS) - V(VTREF) of the table, at most 0.040 mV.
+The DC loop gain falls at the two hot ends. At sf_hot BN is 0.134 V, and the second stage's NMOS sink works near the edge of saturation, where its output conductance is that of a weak-inversion device (4.1 UT at BN = 0.124 V with the divider). At fs_hot BN is 0.400 V, and the forward-biased source junctions of the sense cell (35 nA) load BNDRV with about 1 uS. The two ends lie 3.1 dB apart, and fs_hot is the lower (54.28 dB against 57.41 dB). Before the bandgap was taken, two changes were simulated with an ideal 568 mV VTREF in throwaway decks outside the repository, with the amplifier as drawn before commit e44d2b9 (one device per side). A 4 uA second stage gave 55.9 dB at sf_hot and 56.9 dB at fs_hot, and a mirror and second stage twice as wide 56.1 and 54.4 dB. Neither was kept. A third change, simulated the same way, put an nfet_01v8_lvt cascode (W = 40 um, L = 4 um) on each input device with its gate on an ideal 726 mV source, the voltage of a divider tap at 23/38 of VDD. It raised the loop gain to 65.6 dB at sf_hot and 60.8 dB at fs_hot with the margin unchanged within 2°. Its operating point at fs_cold, however, came out at BN = 0.84 V with 18.9 uA from VDD, where the sense cell's drain junction feeds VS, and a .nodeset on BN did not move it. A transient started from that point returns to BN = 0.496 V within 200 us, so the point is not a stable state, but the loop bench would report it. The cascode was not kept. The static error that the loop gain leaves is within the figure V(VS) - V(VTREF) of the table, at most 0.036 mV.
 
-A second simulation checks the probe. The bench `blocks/nvtctrl/benches/loop_break.sp` keeps the operating point through a 1 GH inductor between BNDRV and BN, drives BN through a 1 F capacitor and puts a second 10 pF on BNDRV. At nine corners it agrees with the probe within 0.37 dB of loop gain and 0.05° of margin (`make loop`, the same run). It reads higher at the two corners where the sense well draws the most body current, 65.50 dB against 64.58 dB at ss_hot (3.6 nA) and 61.44 dB against 54.57 dB at fs_hot (32.9 nA), because its BNDRV does not see the sense well's junction conductance, which the probe keeps in the loop.
+A second simulation checks the probe. The bench `blocks/nvtctrl/benches/loop_break.sp` keeps the operating point through a 1 GH inductor between BNDRV and BN, drives BN through a 1 F capacitor and puts a second 10 pF on BNDRV. At nine corners it agrees with the probe within 0.35 dB of loop gain and 0.04° of margin (`make loop`, the same run). It reads higher at the two corners where the sense well draws the most body current, by 1.04 dB at ss_hot (4.0 nA) and 7.18 dB at fs_hot (35.0 nA, 0.62° less margin), because its BNDRV does not see the sense well's junction conductance, which the probe keeps in the loop.
 
-The offset over 60 samples of the kit's mismatch at tt_room has a sigma of 1.54 mV (-3.65 to 3.63 mV), from `make loop`. The kit's cards give about 0.58 mV for the pair and 1.27 mV for the mirror referred to the input, or 1.40 mV added in quadrature. The Vos column of `make sizing` gives the offset of one pair of units. With four units per side the input pair gives 1.168 mV / 2 = 0.58 mV. With two units per side the mirror gives 3.263 mV / sqrt(2) = 2.31 mV, which is scaled to the input by its gm/ID over the pair's (15.18 / 27.54).
+The offset over 60 samples of the kit's mismatch at tt_room has a sigma of 1.49 mV (-3.40 to 3.32 mV), from `make loop` (1.54 mV with the divider, whose samples draw fewer devices). The same samples give VTREF a sigma of 12.4 mV (545.2 to 600.0 mV), which the offset row does not see, because VS follows VTREF. The kit's cards give about 0.58 mV for the pair and 1.27 mV for the mirror referred to the input, or 1.40 mV added in quadrature. The Vos column of `make sizing` gives the offset of one pair of units. With four units per side the input pair gives 1.168 mV / 2 = 0.58 mV. With two units per side the mirror gives 3.263 mV / sqrt(2) = 2.31 mV, which is scaled to the input by its gm/ID over the pair's (15.18 / 27.54).
 
-With Cm cut to one `nvt_cm` cell (the fault quarter_cm) the margin falls under 55° at every corner. The figures are given in the following table, from the fault run of `signoff run` inside `make test` at commit c60df95, which prints them at every corner.
+With Cm cut to one `nvt_cm` cell (the fault quarter_cm) the margin falls under 55° at every corner. The figures are given in the following table, from the fault run of `signoff run` inside `make test` of `.ci/run` on a clean clone at commit 63f663a, which prints them at every corner.
 
 | Corner | tt_room | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| Margin, quarter Cm (°) | 42.30 | 41.93 | 43.34 | 46.97 | 49.10 | 36.11 | 37.14 | 45.10 | 46.42 | 38.60 | 43.37 |
+| Margin, quarter Cm (°) | 37.53 | 37.76 | 38.17 | 42.43 | 43.64 | 32.17 | 32.07 | 40.30 | 40.15 | 34.73 | 38.42 |
 
 ## 5 Start-up
 
-The bench `blocks/nvtctrl/benches/startup.sp` runs two transients in one deck and judges both against the DC operating point of the running circuit, found with a `.nodeset` near the loop's typical node voltages. Run 1 ramps VDD from 0 V to its corner value in 10 us with every node at 0 V. Run 2 holds VDD up from the start, with the PMOS gates of the core and of the amplifier (PG, D1, O1) at VDD and every NMOS gate at VSS, the zero-current state of the generator. Each run gives the error of BN at 100 us against the running point (body_error_pct, zero_state_error_pct), the last time at which BN crosses 2 % of that point (ramp_settle_us, zero_state_settle_us, printed only where BN ends inside 2 %), the time at which the core's current reaches half its running value, and the highest BN of the run.
+The bench `blocks/nvtctrl/benches/startup.sp` runs two transients in one deck and judges both against the DC operating point of the running circuit, found with a `.nodeset` near the loop's typical node voltages. Run 1 ramps VDD from 0 V to its corner value in 10 us with every node at 0 V. Run 2 holds VDD up from the start, with the PMOS gates of the core, of the amplifier and of the reference (PG, D1, O1, and the reference's PG and D) at VDD and every NMOS gate and the reference's core nodes at VSS, the zero-current state of the generator. Each run gives the error of BN at 100 us against the running point (body_error_pct, zero_state_error_pct), the last time at which BN crosses 2 % of that point (ramp_settle_us, zero_state_settle_us, printed only where BN ends inside 2 %), the time at which the core's current reaches half its running value, and the highest BN of the run.
 
-The bench prints no figure when the running point is dead. The core's branch current is read across its resistor, V(NR) / R, with R from a replica of the four xhigh_po units in the bench, biased at 70 mV, so that neither the VTREF divider nor the start-up branch counts. The planned current is the reference's law n UT ln 8 / R at the corner, with n = 1.513 from the tool's table (nfet_01v8, W = 8 um, L = 2 um, tt, 25 °C), and the bench prints its reason and no figure when the branch carries less than half of it. The running circuit carries 0.85 to 0.89 of the law.
+The bench prints no figure when the running point is dead. The core's branch current is read across its resistor, V(NR) / R, with R from a replica of the four xhigh_po units in the bench, biased at 70 mV, so that neither the reference nor the start-up branch counts. The planned current is the reference's law n UT ln 8 / R at the corner, with n = 1.513 from the tool's table (nfet_01v8, W = 8 um, L = 2 um, tt, 25 °C), and the bench prints its reason and no figure when the branch carries less than half of it. The running circuit carries 0.85 to 0.89 of the law. The bench also refuses a running point whose VTREF lies more than 50 mV from the reference's plan, 576.2 mV at 25 °C falling 0.1668 mV/K (the bench `bgr.sp` at tt), so that a reference caught in another state cannot serve as the final value. The `.nodeset` holds the reference's nodes A, B, QB, PG, D and VTREF as well.
 
 With uic, ngspice starts a transient from the `.nodeset` values as well as from the `.ic` values, so every node that has a `.nodeset` is also given an `.ic`. VDD gets its start value as an `.ic` too, because a node that starts at 0 V builds its device charges against 0 V and kicks the gate lines above VDD on the first step.
 
-The figures at the 11 corners are given in the following table. They were made by `make startup` inside `make test` at commit c60df95.
+The figures at the 11 corners are given in the following table. They were made by `make startup` inside `make test` of `.ci/run` on a clean clone at commit 63f663a.
 
-| Corner | BN (V) | Core (uA) | Ramp: core at half (us) | Ramp: BN peak (V) | Ramp: within 2 % (us) | Ramp: error at 100 us (%) | Zero state: core at half (us) | Zero state: within 2 % (us) | Zero state: error at 100 us (%) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt_room | 0.316 | 0.477 | 7.68 | 0.639 | 18.2 | 1.7e-07 | 0.039 | 13.5 | 1.6e-07 |
-| tt_cold | 0.387 | 0.378 | 8.57 | 0.546 | 16.3 | 1.2e-07 | 0.049 | 16.6 | 1.1e-07 |
-| tt_hot | 0.264 | 0.565 | 7.02 | 0.618 | 20.2 | 0.0030 | 0.035 | 12.4 | 0.0030 |
-| ss_cold | 0.431 | 0.323 | 8.71 | 0.488 | 16.1 | 1.6e-08 | 0.066 | 24.0 | 2.0e-08 |
-| ss_hot | 0.311 | 0.485 | 7.08 | 0.609 | 22.8 | 0.0023 | 0.042 | 17.1 | 0.0023 |
-| ff_cold | 0.347 | 0.453 | 8.47 | 0.583 | 15.0 | 0.011 | 0.039 | 11.1 | 0.011 |
-| ff_hot | 0.225 | 0.673 | 7.02 | 0.619 | 17.4 | 0.0036 | 0.029 | 8.4 | 0.0036 |
-| sf_cold | 0.269 | 0.372 | 9.00 | 0.375 | 17.1 | 2.7e-07 | 0.076 | 20.6 | 2.4e-07 |
-| sf_hot | 0.124 | 0.559 | 7.31 | 0.539 | 21.6 | 0.00012 | 0.039 | 20.1 | 0.00012 |
-| fs_cold | 0.496 | 0.384 | 8.33 | 0.709 | 16.1 | 4.8e-08 | 0.038 | 14.3 | 5.0e-08 |
-| fs_hot | 0.398 | 0.571 | 6.94 | 0.664 | 22.0 | 6.5e-05 | 0.032 | 10.0 | 6.5e-05 |
+| Corner | BN (V) | Core (uA) | VTREF (mV) | Ramp: core at half (us) | Ramp: BN peak (V) | Ramp: within 2 % (us) | Ramp: error at 100 us (%) | Zero state: core at half (us) | Zero state: within 2 % (us) | Zero state: error at 100 us (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_room | 0.288 | 0.477 | 576.16 | 7.68 | 0.456 | 13.5 | 1.1e-06 | 0.039 | 19.4 | 7.8e-07 |
+| tt_cold | 0.323 | 0.378 | 587.21 | 8.55 | 0.833 | 29.6 | 3.6e-07 | 0.049 | 31.4 | 9.7e-07 |
+| tt_hot | 0.269 | 0.565 | 567.15 | 7.02 | 0.574 | 16.1 | 0.0024 | 0.035 | 16.0 | 0.0024 |
+| ss_cold | 0.365 | 0.323 | 588.49 | 8.71 | 0.906 | 57.8 | 1.0e-07 | 0.066 | 36.3 | 9.8e-06 |
+| ss_hot | 0.315 | 0.485 | 567.50 | 7.07 | 0.409 | 19.1 | 1.4e-06 | 0.042 | 20.7 | 2.0e-06 |
+| ff_cold | 0.287 | 0.453 | 585.79 | 8.46 | 0.916 | 39.2 | 2.9e-07 | 0.039 | 20.5 | 8.0e-08 |
+| ff_hot | 0.231 | 0.673 | 566.81 | 7.02 | 0.523 | 17.0 | 9.8e-05 | 0.029 | 11.9 | 9.9e-05 |
+| sf_cold | 0.203 | 0.372 | 586.39 | 8.99 | 0.912 | 67.9 | 1.7e-05 | 0.076 | 59.1 | 2.2e-06 |
+| sf_hot | 0.134 | 0.559 | 566.03 | 7.31 | 0.329 | 15.2 | 9.8e-07 | 0.039 | 19.8 | 3.9e-07 |
+| fs_cold | 0.437 | 0.384 | 587.07 | 8.32 | 0.874 | 34.4 | 1.5e-06 | 0.038 | 20.4 | 1.4e-06 |
+| fs_hot | 0.400 | 0.571 | 567.87 | 6.94 | 0.555 | 15.7 | 1.8e-06 | 0.032 | 14.2 | 2.2e-06 |
 
-After the ramp the core reaches half its current at 6.9 to 9.0 us, while VDD passes 0.83 to 1.08 V, and BN is within 2 % by 22.8 us at every corner (ss_hot the latest). From the zero-current state the start-up branch's kick device brings the core up within 0.08 us, and BN is within 2 % by 24.0 us (ss_cold). BN settles without overshoot from the zero state. After the ramp it rises above its running point while the supply is still coming up, to between 0.37 V (sf_cold) and 0.71 V (fs_cold), above the 0.45 V forward-bias ceiling at every corner but sf_cold, for a few microseconds. At the hot corners the sense well's junction then conducts for that time. The error at 100 us is below 0.011 % everywhere (ff_cold the largest) and the same in both runs, so it is a difference between the transient's settled state and the operating point, not a slow tail.
+After the ramp the core reaches half its current at 6.9 to 9.0 us, and BN is within 2 % by 67.9 us at every corner (sf_cold the latest). From the zero-current state the start-up branch's kick device brings the core up within 0.08 us, and BN is within 2 % by 59.1 us (sf_cold). Both rows hold at every corner, but the design target of 30 us is missed after the ramp at ss_cold, ff_cold, sf_cold and fs_cold and from the zero state at tt_cold, ss_cold and sf_cold, because the reference's start-up releases near VTREF = 0.2 V and its core then crosses a region where both PNPs are nearly off and its amplifier sees no difference to drive (section 12). After the ramp BN rises above its running point while the reference comes up, to between 0.33 V (sf_hot) and 0.92 V (ff_cold), above the 0.45 V forward-bias ceiling at 9 corners. The error at 100 us is below 0.0025 % everywhere (tt_hot the largest).
 
-Two faults test the bench, and both are caught in the fault run of `signoff run` inside `make test` at commit c60df95. The patch `tests/faults/startup_removed.patch` removes the start-up branch from the schematic and the floorplan of `nvt_ptat`, and the zero-state row must fail. Without it the core stays off through 100 us at nine corners, where BN ends 93.1 % to 99.94 % away from its running point. Leakage starts it at 92 us at ff_hot (6.9 % at 100 us) and at 58 us at fs_hot, where BN is within 2 % by 69 us, so the row fails at 10 of the 11 corners. The patch `tests/faults/dead_running_point.patch` removes the start-up branch as well and holds the core's gate NG at VSS in the bench, so that the operating point that the bench takes for the running circuit is the zero-current state. In the fault run at commit 3689998 the supply then drew 0.76 to 1.04 uA over the 11 corners, nearly all of it in the VTREF divider and more than half the planned core current. The bench must print its reason and no figure at every corner, so that `make startup` fails. It does so at all 11 corners.
+Three faults test the bench, and all are caught in the fault run of `signoff run` inside `make test` of `.ci/run` on a clean clone at commit 63f663a. The patch `tests/faults/startup_removed.patch` removes the start-up branch from the schematic and the floorplan of `nvt_ptat`, and the zero-state row must fail. Without it the core stays off through 100 us at nine corners, where BN ends 93.2 % to 99.93 % away from its running point. At ff_hot (1.4 % at 100 us) and fs_hot leakage starts it in time, so the row fails at 9 of the 11 corners. The patch `tests/faults/bgr_startup_removed.patch` removes the reference's start-up (pull-up, sense and kick devices on SU) from `nvt_bgr`. From the zero state the reference then stays off, the loop drives BN to its rail, and BN ends 93.4 % to 462 % away from its running point at 10 corners. At fs_cold the operating point that the bench finds has VTREF at 260 mV against a plan of 587 mV, so the bench gives no figure there, and the row fails at every corner. The patch `tests/faults/dead_running_point.patch` removes the PTAT's start-up branch and holds the core's gate NG at VSS in the bench, so that the operating point that the bench takes for the running circuit is the zero-current state. The supply then draws 1.14 to 1.57 uA over the 11 corners (a run of the patched copy outside CI), nearly all of it in the bandgap reference and more than the planned core current. The bench must print its reason and no figure at every corner, so that `make startup` fails, and it does so at all 11 corners.
 
 ## 6 Compensated spread
 
 The spread command `blocks/nvtctrl/spread.tcl` runs under signoff once, at tt_room (`no_corners`), and writes one deck per process corner (tt, ss, ff, sf and fs) from signoff's header, with the transistor models moved to that corner and the resistor and capacitor models to the passive corner that the locked corners give it (high at ss, low at ff, typical elsewhere). The five decks run at once, one ngspice thread each. Each deck holds one `nvtctrl` instance with the body of `blocks/nvtctrl/benches/spread.cir` and sweeps the temperature from -40 °C to 80 °C in 5 °C steps twice, first with BNDRV joined to BN and then with BNDRV open and BN at VSS, so that a mismatch sample is the same die in both states. The command prints spread.ratio, the compensated spread over the uncompensated one of V(VS) over all five corners and every temperature, both spreads in mV, the spread of each state at each process corner, and where each extreme lies. It refuses a table that is short, off the temperature grid, garbled or with VS outside 0 V to VDD, and it gives no ratio for an uncompensated spread under 1 mV. The sweep converges with reltol = 1e-6, because the default tolerance is 0.57 mV at VS, larger than the compensated spread, and the first point of a sweep lands that far off.
 
-The figures are given in the following table. They were made by `make spread` inside `make test` at commit c60df95.
+The spread deck gives the bandgap's nodes a `.nodeset` near their values at -40 °C and 1.2 V, the sweep's first point. Without it one gmin step of the sweep at sf overflowed an xhigh_po body's expression. The sweeps still need gmin stepping at about half of their points, with the divider as with the bandgap (section 12).
+
+The figures are given in the following table. They were made by `make spread` inside `make test` of `.ci/run` on a clean clone at commit 63f663a.
 
 | Figure | Value | Where |
 |---|---|---|
-| Spread ratio (spread.ratio) | 0.000691 | |
+| Spread ratio (spread.ratio) | 0.2075 | |
 | Uncompensated spread | 108.510 mV | 597.399 mV at sf, 80 °C to 705.909 mV at fs, -40 °C |
-| Compensated spread | 0.075 mV | 568.476 mV at sf, 80 °C to 568.551 mV at fs, -40 °C |
-| VTREF spread | 0.0001 mV | 568.5154 mV to 568.5155 mV |
-| V(VS) - V(VTREF) | -0.040 mV to +0.035 mV | sf, 80 °C and fs, -40 °C |
+| Compensated spread | 22.514 mV | 565.991 mV at sf, 80 °C to 588.505 mV at ss, -40 °C |
+| VTREF spread | 22.460 mV | 566.027 mV at sf, 80 °C to 588.486 mV at ss, -40 °C |
+| V(VS) - V(VTREF) | -0.036 mV to +0.025 mV | sf, 80 °C and fs, -40 °C |
 
 V(VS) and BN against temperature at each process corner are given in the following table, from the same run.
 
 | Process | State | -40 °C | -20 °C | 0 °C | 25 °C | 40 °C | 60 °C | 80 °C |
 |---|---|---|---|---|---|---|---|---|
 | tt | VS uncompensated (mV) | 671.669 | 663.536 | 656.151 | 647.770 | 643.120 | 637.295 | 631.851 |
-| tt | VS compensated (mV) | 568.536 | 568.530 | 568.524 | 568.517 | 568.513 | 568.508 | 568.502 |
-| tt | BN (V) | 0.3867 | 0.3640 | 0.3423 | 0.3165 | 0.3016 | 0.2822 | 0.2636 |
+| tt | VS compensated (mV) | 587.220 | 583.694 | 580.297 | 576.155 | 573.696 | 570.422 | 567.134 |
+| tt | BN (V) | 0.3235 | 0.3109 | 0.2999 | 0.2881 | 0.2819 | 0.2748 | 0.2689 |
 | ss | VS uncompensated (mV) | 684.911 | 676.617 | 669.048 | 660.409 | 655.588 | 649.516 | 643.801 |
-| ss | VS compensated (mV) | 568.546 | 568.539 | 568.533 | 568.526 | 568.523 | 568.518 | 568.513 |
-| ss | BN (V) | 0.4306 | 0.4089 | 0.3882 | 0.3632 | 0.3486 | 0.3295 | 0.3109 |
+| ss | VS compensated (mV) | 588.505 | 584.747 | 581.161 | 576.826 | 574.269 | 570.881 | 567.495 |
+| ss | BN (V) | 0.3647 | 0.3536 | 0.3437 | 0.3329 | 0.3273 | 0.3206 | 0.3148 |
 | ff | VS uncompensated (mV) | 659.857 | 652.001 | 644.915 | 636.946 | 632.563 | 627.122 | 622.099 |
-| ff | VS compensated (mV) | 568.527 | 568.521 | 568.515 | 568.508 | 568.503 | 568.496 | 568.485 |
-| ff | BN (V) | 0.3468 | 0.3235 | 0.3016 | 0.2759 | 0.2612 | 0.2424 | 0.2246 |
+| ff | VS compensated (mV) | 585.790 | 582.524 | 579.342 | 575.419 | 573.073 | 569.935 | 566.780 |
+| ff | BN (V) | 0.2869 | 0.2734 | 0.2618 | 0.2497 | 0.2436 | 0.2368 | 0.2314 |
 | sf | VS uncompensated (mV) | 637.381 | 629.260 | 621.871 | 613.464 | 608.787 | 602.912 | 597.399 |
-| sf | VS compensated (mV) | 568.520 | 568.513 | 568.506 | 568.498 | 568.493 | 568.486 | 568.476 |
-| sf | BN (V) | 0.2688 | 0.2418 | 0.2162 | 0.1859 | 0.1684 | 0.1458 | 0.1240 |
+| sf | VS compensated (mV) | 586.378 | 582.750 | 579.280 | 575.076 | 572.591 | 569.293 | 565.991 |
+| sf | BN (V) | 0.2032 | 0.1881 | 0.1745 | 0.1597 | 0.1518 | 0.1425 | 0.1343 |
 | fs | VS uncompensated (mV) | 705.909 | 697.793 | 690.445 | 682.146 | 677.570 | 671.884 | 666.646 |
-| fs | VS compensated (mV) | 568.551 | 568.545 | 568.540 | 568.534 | 568.530 | 568.526 | 568.522 |
-| fs | BN (V) | 0.4955 | 0.4774 | 0.4601 | 0.4395 | 0.4276 | 0.4123 | 0.3977 |
+| fs | VS compensated (mV) | 587.097 | 583.747 | 580.489 | 576.480 | 574.090 | 570.919 | 567.880 |
+| fs | BN (V) | 0.4373 | 0.4277 | 0.4196 | 0.4115 | 0.4076 | 0.4034 | 0.4001 |
 
-The uncompensated VS falls 37.8 to 41.1 mV from -40 °C to 80 °C at each corner, and the corners lie 68.5 mV apart at -40 °C, so the whole span is 108.5 mV. The compensated VS follows VTREF within 0.04 mV. The divider contributes nothing that shows, because its ratio does not depend on the resistor corner and ngspice leaves the xhigh_po body flat over temperature (design review, W1). The whole residual is V(VS) - V(VTREF), the amplifier's systematic offset, which is given per process corner in the following table, from the same run.
+The uncompensated VS falls 37.8 to 41.1 mV from -40 °C to 80 °C at each corner, and the corners lie 68.5 mV apart at -40 °C, so the whole span is 108.5 mV. The compensated VS follows VTREF within 0.04 mV, and VTREF falls 19.0 to 21.0 mV over the same range at each corner, so the compensated spread of 22.5 mV is the reference's temperature slope plus 1.5 mV of process, and the ratio is 0.2075, under the stretch row's 0.3 and over the design target of 0.05. With the divider the ratio was 0.00069, because its VTREF is flat over temperature in ngspice (section 12). The falling VTREF is chosen: it keeps BN between 0.134 V (sf, 80 °C) and 0.437 V (fs, -40 °C), where a flat VTREF needs 0.124 V to 0.496 V.
 
-| Process | Compensated spread over temperature (mV) | V(VS) - V(VTREF) at -40 °C (mV) | at 80 °C (mV) | BN at -40 °C (V) | at 80 °C (V) |
-|---|---|---|---|---|---|
-| tt | 0.0343 | +0.0205 | -0.0139 | 0.3867 | 0.2636 |
-| ss | 0.0328 | +0.0306 | -0.0022 | 0.4306 | 0.3109 |
-| ff | 0.0421 | +0.0119 | -0.0302 | 0.3468 | 0.2246 |
-| sf | 0.0442 | +0.0047 | -0.0396 | 0.2688 | 0.1240 |
-| fs | 0.0287 | +0.0354 | +0.0067 | 0.4955 | 0.3977 |
-
-At each temperature the offset rises with BN from corner to corner, by 0.15 mV per volt at -40 °C and 0.18 mV per volt at 80 °C (straight-line fits over the five process corners). That is the input that the amplifier needs to move its output over the BN range with a DC gain of about 6,800 and 5,500 (77 and 75 dB) from VS - VTREF to BNDRV, which with the body path's beta of about 0.25 lies within the loop gains of section 4 (54.6 to 68.0 dB). The residual is therefore the amplifier's finite gain acting on the BN range, and the extremes lie where BN does, at fs, -40 °C (BN 0.496 V) and sf, 80 °C (BN 0.124 V). The mirror-matched second stage keeps the rest of the systematic offset out (section 2.2). BN stays between 0.124 V and 0.496 V in the sweep, inside the amplifier's output range, so the loop holds at every point. The ratio lies 72 times under the design target of 0.05.
-
-The command's figures are checked against a second simulation. The plain deck `blocks/nvtctrl/benches/spread_point.sp` holds two instances, one per loop state, and prints V(VS) of both at the corner's temperature and their spreads over a temperature sweep of its own. `make spread` runs it at ss_cold through `signoff sim`, with signoff's own models for that corner (ss, high resistor and capacitor corner), and `spread.tcl --check` holds the command's ss table to it within 0.001 mV plus 0.1 %. The figures are given in the following table, from the same run.
+The command's figures are checked against a second simulation. The plain deck `blocks/nvtctrl/benches/spread_point.sp` holds two instances, one per loop state, and prints V(VS) of both at the corner's temperature and their spreads over a temperature sweep of its own, with the same `.nodeset` on both references. `make spread` runs it at ss_cold through `signoff sim`, with signoff's own models for that corner (ss, high resistor and capacitor corner), and `spread.tcl --check` holds the command's ss table to it within 0.001 mV plus 0.1 %. The figures are given in the following table, from the same run.
 
 | Figure at ss_cold | Command | Plain deck |
 |---|---|---|
-| VS compensated at -40 °C (mV) | 568.546108 | 568.546108 |
+| VS compensated at -40 °C (mV) | 588.505295 | 588.505226 |
 | VS uncompensated at -40 °C (mV) | 684.910710 | 684.910710 |
-| Compensated spread over temperature (mV) | 0.032782 | 0.032782 |
+| Compensated spread over temperature (mV) | 21.010208 | 21.010138 |
 | Uncompensated spread over temperature (mV) | 41.109334 | 41.109334 |
 
-They agree within 1 nV. The same check, run once outside CI at fs_cold, sf_hot, tt_room and ff_hot while the command was written, with the amplifier as drawn before commit e44d2b9, agreed within 1 nV there as well. `tests/unit/spread.test` holds the command's reduction to hand values from tables of its own (a ratio of 0.02, extremes in both orders, the 1 mV floor just past on both sides), and its refusals of short, garbled, empty and off-grid tables, missing corners and logs with errors.
+They agree within 0.07 uV. `tests/unit/spread.test` holds the command's reduction to hand values from tables of its own (a ratio of 0.02, extremes in both orders, the 1 mV floor just past on both sides), and its refusals of short, garbled, empty and off-grid tables, missing corners and logs with errors.
 
 ## 7 PTAT current
 
@@ -360,7 +352,7 @@ The loop, start-up and spread rows stay on the schematic of the top cell, which 
 
 ## 10 Sizing tool on the block
 
-The bench `blocks/nvtctrl/benches/devices.sp` closes the loop as the loop bench does and prints the current, VGS, VSB and gm of the first unit of every row at tt, 25 °C. `blocks/nvtctrl/devices.tcl` sets the tool's prediction at that current and VSB beside it, with the proof's tolerances of 15 mV of VGS and 10 % of gm/ID (`doc/ilibs.md`, section 7). A miss must stand on `signoff/pending`. The figures are given in the following table, made by `make devices` inside `make test` at commit c60df95.
+The bench `blocks/nvtctrl/benches/devices.sp` closes the loop as the loop bench does and prints the current, VGS, VSB and gm of the first unit of every row at tt, 25 °C. `blocks/nvtctrl/devices.tcl` sets the tool's prediction at that current and VSB beside it, with the proof's tolerances of 15 mV of VGS and 10 % of gm/ID (`doc/ilibs.md`, section 7). A miss must stand on `signoff/pending`. The figures are given in the following table, made by `make devices` inside `make test` of `.ci/run` on a clean clone at commit 63f663a, with `nvt_bgr` as Xvref.
 
 | Row | Device | ID (uA) | VSB (mV) | IC | VGS predicted (mV) | VGS simulated (mV) | VGS error (mV) | gm/ID predicted (1/V) | gm/ID simulated (1/V) | gm/ID error | Verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -370,15 +362,21 @@ The bench `blocks/nvtctrl/benches/devices.sp` closes the loop as the loop bench 
 | start_pull | pfet_01v8 | 0.0002439 | 0.0 | 0.00336 |  |  |  |  |  |  | off |
 | start_sense | nfet_01v8 | 0.0002451 | 0.0 | 0.000355 |  |  |  |  |  |  | off |
 | start_kick | nfet_01v8 | 2.246e-08 | 0.0 | 3.25e-8 |  |  |  |  |  |  | off |
-| out_sense | pfet_01v8_lvt | 0.2385 | 0.1 | 2.94 | 634.76 | 634.54 | +0.22 | 8.54 | 8.55 | -0.0 % | pass |
-| out_tail | nfet_01v8 | 0.4489 | 0.0 | 0.0785 | 525.80 | 528.48 | -2.68 | 22.99 | 23.11 | -0.5 % | pass |
-| out_stage | nfet_01v8 | 0.4608 | 0.0 | 0.0806 | 526.94 | 528.48 | -1.54 | 22.95 | 23.05 | -0.4 % | pass |
-| sense | nfet_01v8 | 0.2981 | -316.5 | 0.916 | 569.06 | 568.49 | +0.57 | 15.68 | 15.71 | -0.2 % | pass |
-| amp_in | nfet_01v8_lvt | 0.05611 | 195.0 | 0.0392 | 371.97 | 373.52 | -1.55 | 27.73 | 27.72 | +0.0 % | pass |
-| amp_mirror | pfet_01v8_lvt | 0.1122 | 0.0 | 0.336 | 477.30 | 477.79 | -0.49 | 15.47 | 15.49 | -0.1 % | pass |
-| amp_cs | pfet_01v8_lvt | 0.1152 | 0.0 | 0.344 | 478.99 | 477.97 | +1.02 | 15.40 | 15.37 | +0.2 % | pass |
+| out_sense | pfet_01v8_lvt | 0.2384 | 0.1 | 2.94 | 634.73 | 634.54 | +0.18 | 8.54 | 8.55 | -0.0 % | pass |
+| out_tail | nfet_01v8 | 0.4496 | 0.0 | 0.0786 | 525.87 | 528.48 | -2.61 | 22.98 | 23.11 | -0.5 % | pass |
+| out_stage | nfet_01v8 | 0.4583 | 0.0 | 0.0801 | 526.70 | 528.48 | -1.78 | 22.96 | 23.07 | -0.5 % | pass |
+| sense | nfet_01v8 | 0.298 | -288.0 | 0.916 | 576.75 | 576.13 | +0.62 | 15.73 | 15.75 | -0.2 % | pass |
+| amp_in | nfet_01v8_lvt | 0.0562 | 201.3 | 0.0393 | 373.27 | 374.84 | -1.56 | 27.74 | 27.72 | +0.0 % | pass |
+| amp_mirror | pfet_01v8_lvt | 0.1124 | 0.0 | 0.336 | 477.41 | 477.89 | -0.49 | 15.47 | 15.48 | -0.1 % | pass |
+| amp_cs | pfet_01v8_lvt | 0.1146 | 0.0 | 0.343 | 478.64 | 477.52 | +1.12 | 15.42 | 15.38 | +0.2 % | pass |
+| bgr_p | pfet_01v8_lvt | 0.07838 | 0.0 | 0.0542 | 387.89 | 387.69 | +0.20 | 18.82 | 18.83 | -0.0 % | pass |
+| bgr_load | pfet_01v8_lvt | 0.07564 | 0.0 | 0.0523 | 386.01 | 386.85 | -0.84 | 18.87 | 18.91 | -0.2 % | pass |
+| bgr_bias | nfet_01v8 | 0.07884 | 0.0 | 0.242 | 576.88 | 576.24 | +0.63 | 20.69 | 20.70 | -0.1 % | pass |
+| bgr_tail | nfet_01v8 | 0.07564 | 0.0 | 0.233 | 574.87 | 576.25 | -1.37 | 20.79 | 20.83 | -0.2 % | pass |
+| bgr_pull | pfet_01v8 | 9.337e-05 | 0.0 | 0.00129 |  |  |  |  |  |  | off |
+| bgr_sense | nfet_01v8_lvt | 9.457e-05 | 0.0 | 0.0012 |  |  |  |  |  |  | off |
 
-Ten rows are compared and all pass. The start-up devices are off while the core runs, below the tables' IC of 0.01, and are not compared. The largest error is that of the tail sink out_tail (-2.68 mV). Its drain and that of the second-stage sink out_stage (-1.54 mV) sit at 0.20 and 0.32 V against the 0.6 V of the tables, and their simulated VGS is higher, as drain-induced barrier lowering predicts.
+Fourteen rows are compared and all pass. The start-up devices of both the PTAT core and the reference are off while the circuit runs, below the tables' IC of 0.01, and are not compared. The largest error is that of the tail sink out_tail (-2.61 mV). Its drain and that of the second-stage sink out_stage (-1.78 mV) sit at 0.20 and 0.32 V against the 0.6 V of the tables, and their simulated VGS is higher, as drain-induced barrier lowering predicts. Among the reference's rows the largest error is that of bgr_tail (-1.37 mV). The input units and the kick device of `nvt_bgr` have no row (section 3).
 
 ## 11 Design targets
 
@@ -386,18 +384,23 @@ The design targets of this release are tighter than the specification's rows and
 
 | Target | Stretch row | Worst figure | Where | Status |
 |---|---|---|---|---|
-| Margin at least 65° | margin_target | 73.98° | ff_cold | Met |
-| Supply at most 10 uA | supply_target | 8.62 uA | ff_hot | Met |
-| Offset sigma at most 2.5 mV | offset_target | 1.54 mV | tt_room | Met |
-| Systematic V(VS) - V(VTREF) within 1 mV | systematic_offset | -0.040 mV | sf_hot | Met |
-| DC loop gain at least 60 dB | loop_gain | 54.57 dB | fs_hot | Missed at sf_hot and fs_hot |
-| BN from 0.12 V to 0.45 V | bn_range | 0.496 V | fs_cold | Missed at fs_cold |
-| Tail VDS at least 4 UT + 20 mV | tail_headroom | 30.1 mV above | fs_cold | Met |
-| BN within 2 % by 30 us after the ramp | startup_ramp_target | 22.8 us | ss_hot | Met |
-| BN within 2 % by 30 us from the zero state | startup_zero_state_target | 24.0 us | ss_cold | Met |
-| Spread ratio at most 0.05 | spread_target | 0.00069 | | Met |
+| Margin at least 65° | margin_target | 68.31° | ff_cold | Met |
+| Supply at most 10 uA | supply_target | 9.15 uA | ff_hot | Met (10.42 uA under the declared law, section 12) |
+| Offset sigma at most 2.5 mV | offset_target | 1.49 mV | tt_room | Met |
+| Systematic V(VS) - V(VTREF) within 1 mV | systematic_offset | -0.036 mV | sf_hot | Met |
+| DC loop gain at least 60 dB | loop_gain | 54.28 dB | fs_hot | Missed at sf_hot and fs_hot |
+| BN from 0.12 V to 0.45 V | bn_range | 0.437 V | fs_cold | Met |
+| Tail VDS at least 4 UT + 20 mV | tail_headroom | 45.4 mV above | fs_cold | Met |
+| BN within 2 % by 30 us after the ramp | startup_ramp_target | 67.9 us | sf_cold | Missed at ss_cold, ff_cold, sf_cold and fs_cold |
+| BN within 2 % by 30 us from the zero state | startup_zero_state_target | 59.1 us | sf_cold | Missed at tt_cold, ss_cold and sf_cold |
+| Spread ratio at most 0.05 | spread_target | 0.2075 | | Missed |
+| Margin at least 55° at 1.08 V | phase_margin_1v08 | 68.57° | ff_cold | Met at 10 corners, no figure at sf_cold |
+| BN from 0.12 V to 0.45 V at 1.08 V | bn_range_1v08 | 0.430 V | fs_cold | Met at 10 corners, no figure at sf_cold |
+| Well current at most 1 uA at 1.08 V | well_current_1v08 | 31.7 nA | fs_hot | Met at 10 corners, no figure at sf_cold |
+| Tail margin at least 0 at 1.08 V | tail_headroom_1v08 | 46.2 mV | fs_cold | Met at 10 corners, no figure at sf_cold |
+| Supply at most 20 uA at 1.08 V | supply_current_1v08 | 9.02 uA | ff_hot | Met at 10 corners, no figure at sf_cold |
 
-The two misses share one cause, the empty VTREF window, and stand in the pending row nvtctrl_sky130:spec:vtref_window.
+The loop gain misses at the two hot ends, where the second stage's sink nears the edge of saturation (sf_hot) and the sense well's junction loads BNDRV (fs_hot), and stand in the pending row nvtctrl_sky130:spec:vtref_window. The start-up misses, the spread ratio, which is the bandgap's own temperature slope, and the missing figures at sf_cold and 1.08 V stand in the rows reference:startup, reference:spread_target, loop:sf_cold_vdd_1.08 and loop_break:sf_cold_vdd_1.08 (section 12).
 
 ## 12 VTREF against the supply
 
@@ -409,21 +412,21 @@ The sense VGS that the loop must match is set by the PTAT current and does not f
 
 VTREF = R3 (VBE / R2 + UT ln N / R1), with N = 8.
 
-The hand value and the bench `blocks/nvtctrl/benches/bgr.sp` are given in the following table (`signoff sim ... bgr` at tt_room, tt_cold and tt_hot on the files of commit 40112fe). The bench reads VBE as V(A) and each resistance on a replica string whose ends follow the cell's own nodes, so that every unit sees its own drop. `tests/unit/bgr_hand.test` holds VTREF to the hand value within 4 % at each temperature and its slope within 0.2 mV/K, which a factor of 2 on either term or a PTAT term of the wrong sign exceeds by far (37 % and 0.9 mV/K or more).
+The hand value and the bench `blocks/nvtctrl/benches/bgr.sp` are given in the following table (`signoff sim ... bgr` at tt_room, tt_cold and tt_hot inside `make test` of `.ci/run` on a clean clone at commit 63f663a). The bench reads VBE as V(A) and each resistance on a replica string whose ends follow the cell's own nodes, so that every unit sees its own drop. `tests/unit/bgr_hand.test` holds VTREF to the hand value within 4 % at each temperature and its slope within 0.2 mV/K, which a factor of 2 on either term or a PTAT term of the wrong sign exceeds by far (37 % and 0.9 mV/K or more).
 
 | Corner | VTREF (mV) | VBE (mV) | R1 / R2 / R3 (kOhm) | Hand value (mV) | Error | Supply (uA) |
 |---|---|---|---|---|---|---|
-| tt_cold | 587.24 | 760.48 | 363.5 / 3817.7 / 1818.0 | 571.10 | +2.83 % | 1.343 |
-| tt_room | 576.21 | 633.91 | 363.6 / 3818.4 / 1818.3 | 569.04 | +1.26 % | 1.330 |
-| tt_hot | 567.22 | 522.34 | 363.5 / 3817.1 / 1817.6 | 565.17 | +0.36 % | 1.316 |
+| tt_cold | 587.21 | 760.39 | 365.3 / 3836.1 / 1826.8 | 571.05 | +2.8 % | 1.337 |
+| tt_room | 576.16 | 633.79 | 365.3 / 3836.3 / 1826.9 | 568.99 | +1.3 % | 1.324 |
+| tt_hot | 567.15 | 522.19 | 365.3 / 3836.1 / 1826.7 | 565.11 | +0.4 % | 1.310 |
 
-The simulated slope is -0.167 mV/K against -0.049 mV/K by hand. Most of the difference is the sources' drain voltages: the VTREF sources see V(A) - VTREF more across them than the core's, 173 mV at -40 °C and -45 mV at 80 °C, which puts their current 2.2 % high cold and 0.4 % low hot. The falling VTREF keeps the fastest corner hot and the slowest corner cold inside the BN range.
+The simulated slope is -0.167 mV/K against -0.049 mV/K by hand, 0.118 mV/K apart. Most of the difference is the sources' drain voltages: the VTREF sources see V(A) - VTREF more across them than the core's, 173 mV at -40 °C and -45 mV at 80 °C, which puts their current 2.2 % high cold and 0.4 % low hot. The falling VTREF keeps the fastest corner hot and the slowest corner cold inside the BN range.
 
 ### 12.2 Study
 
 Each circuit is run in the generator at the 11 corners at 1.2 V and 1.08 V, from the state where a 10 us supply ramp settles (section 4), once with the xhigh_po body as ngspice simulates it and once with the model's declared temperature law (design review R20). The declared law acts on renamed copies of the kit's resistor subcircuit, which `blocks/nvtctrl/study/declared.tcl` writes with every schematic into `build/study/declared` and which `signoff sim -D cells=build/study/declared` takes in place of the schematics. Under it the PTAT core's current rises 2.031 times from -40 °C to 80 °C at tt against 1.504 times under the simulated law (0.3206 to 0.6511 uA against 0.3774 to 0.5676 uA), which shows that the law acted. The hand ratio of the body's resistance, (1 + 65 tc1 + 65^2 tc2) / (1 - 55 tc1 + 55^2 tc2) with tc1 = -2.47e-3 and tc2 = 2.7e-6, is 1.3435, and the simulated rise grows by 1.350.
 
-All figures of this section were made by `make supply-study` on the files of commit 40112fe, which writes the tables with `blocks/nvtctrl/study/supply.tcl` to `build/study/supply/tables.md`. Each cell gives the least and the greatest value over the 11 corners with the corners where they lie.
+All other figures of this section were made by `make supply-study` on the files of commit 63f663a, which writes the tables with `blocks/nvtctrl/study/supply.tcl` to `build/study/supply/tables.md`. Each cell gives the least and the greatest value over the 11 corners with the corners where they lie.
 
 The bandgap `nvt_bgr` (`nvtctrl.spice`) gives the figures in the following table.
 
