@@ -8,7 +8,7 @@
 #                          [--listed PENDING]
 # With --out every locked corner of LIMITS must have one run in
 # OUT/spec/BENCH. With --listed a run that stopped with an error is a
-# listed miss when PENDING holds the key BENCH:FOLDER of its run folder.
+# listed miss when a row of PENDING names it as "BENCH run FOLDER".
 # Exit 1 on any input that does not read, 2 on a wrong command line.
 
 namespace eval corners {
@@ -169,7 +169,8 @@ proc corners::extremes {values} {
 # Listed misses
 # ------------------------------------------------------------------
 
-# Rows BENCH:FOLDER of a pending list, as a dict from FOLDER to its key
+# Run folders that the rows of a pending list name as "BENCH run
+# FOLDER", as a dict from FOLDER to the row's key
 proc corners::listed_runs {pending bench} {
     if {![file isfile $pending] || ![file readable $pending]} {
         error "corners: pending list $pending is missing"
@@ -179,8 +180,12 @@ proc corners::listed_runs {pending bench} {
     close $channel
     set listed [dict create]
     foreach line $lines {
-        if {[regexp {^([A-Za-z_][A-Za-z0-9_]*):(\S+)\s} $line -> key_bench folder] && $key_bench eq $bench} {
-            dict set listed $folder "$bench:$folder"
+        if {[string match "#*" $line] || ![regexp {^(\S+)\s+(.*)$} $line -> key reason]} {
+            continue
+        }
+        set pattern "(?:^|\\s)[regsub -all {\W} $bench {\\&}] run (\[A-Za-z0-9_.+-\]*\[A-Za-z0-9_\])"
+        foreach {-> folder} [regexp -all -inline $pattern $reason] {
+            dict set listed $folder $key
         }
     }
     return $listed

@@ -218,8 +218,8 @@ test cli-failure {a log without the figure exits 1 with the reason} -body {
 
 # listed misses
 set pending [write_file [file join $::scratch pending] {# open items
-vref:ss_cold_vdd_1.08     the reference has not started by the end of the ramp run
-loop:tt_room_vdd_1.08     a row of another bench
+nvtctrl_sky130:spec:x     the reference has not started when the vref run ss_cold_vdd_1.08 ends (1)
+nvtctrl_sky130:spec:y     a row of another bench, whose loop run tt_room_vdd_1.08 stops, and of vref_extra run tt_room_vdd_1.08
 }]
 
 proc stopped_folder {name stopped_corner} {
@@ -237,23 +237,23 @@ proc stopped_folder {name stopped_corner} {
 
 test listed-miss {a stopped run that the pending list names} -body {
     corners::main [list vref.ratio --out [stopped_folder listed_a ss_cold] --limits $limits --listed $pending]
-} -result {vref.ratio {  tt_room              0.49} {  ss_cold              MISS (listed as vref:ss_cold_vdd_1.08) loop: the operating point lies 697.459 mV from the state that the supply ramp settles to} {  least                0.49 at tt_room} {  greatest             0.49 at tt_room} {  spread               0}}
+} -result {vref.ratio {  tt_room              0.49} {  ss_cold              MISS (listed as nvtctrl_sky130:spec:x) loop: the operating point lies 697.459 mV from the state that the supply ramp settles to} {  least                0.49 at tt_room} {  greatest             0.49 at tt_room} {  spread               0}}
 
 test listed-unlisted {a stopped run that no pending row names} -body {
     corners::main [list vref.ratio --out [stopped_folder listed_b tt_room] --limits $limits --listed $pending]
 } -returnCodes error -result {corners: the run of tt_room_vdd_1.08 stopped (loop: the operating point lies 697.459 mV from the state that the supply ramp settles to), and no pending row lists it}
 
-test listed-other-bench {a row of another bench does not list the run} -body {
-    set other [write_file [file join $::scratch pending_other] "loop:ss_cold_vdd_1.08     a row of another bench\n"]
+test listed-other-bench {a row naming the run of another bench does not list it} -body {
+    set other [write_file [file join $::scratch pending_other] "nvtctrl_sky130:spec:z     the loop run ss_cold_vdd_1.08 and the vref_extra run ss_cold_vdd_1.08 stop\n"]
     corners::main [list vref.ratio --out [stopped_folder listed_c ss_cold] --limits $limits --listed $other]
 } -returnCodes error -match glob -result {corners: the run of ss_cold_vdd_1.08 stopped *, and no pending row lists it}
 
 test listed-stale {a listed run that gives its figure} -body {
     corners::main [list vref.ratio --out [sim_folder listed_d {tt_room 0.49 ss_cold 0.48} _vdd_1.08] --limits $limits --listed $pending]
-} -returnCodes error -result {corners: ss_cold_vdd_1.08 is listed as vref:ss_cold_vdd_1.08, but its run gives ratio = 0.48}
+} -returnCodes error -result {corners: ss_cold_vdd_1.08 is listed as nvtctrl_sky130:spec:x, but its run gives ratio = 0.48}
 
 test listed-all {every run a listed miss} -body {
-    set all [write_file [file join $::scratch pending_all] "vref:ss_cold_vdd_1.08 a\nvref:tt_room_vdd_1.08 b\n"]
+    set all [write_file [file join $::scratch pending_all] "nvtctrl_sky130:spec:x the vref run ss_cold_vdd_1.08 and the vref run tt_room_vdd_1.08 stop\n"]
     set out [stopped_folder listed_e ss_cold]
     write_file [file join $out spec vref tt_room_vdd_1.08 run.log] "Error: loop: no start\n"
     corners::main [list vref.ratio --out $out --limits $limits --listed $all]
@@ -266,6 +266,15 @@ test listed-no-pending {a pending list that does not exist} -body {
 test listed-unknown-option {an option that is not known} -body {
     corners::main [list vref.ratio --out $::scratch --pending x]
 } -returnCodes error -result {corners: unknown option '--pending'}
+
+test listed-comment {a comment line lists no run} -body {
+    set commented [write_file [file join $::scratch pending_comment] "# the vref run ss_cold_vdd_1.08 stops\n"]
+    corners::main [list vref.ratio --out [stopped_folder listed_g ss_cold] --limits $limits --listed $commented]
+} -returnCodes error -match glob -result {corners: the run of ss_cold_vdd_1.08 stopped *, and no pending row lists it}
+
+test listed-two-runs {one row may name runs of two benches} -body {
+    list [corners::listed_runs $pending loop] [corners::listed_runs $pending vref_extra] [corners::listed_runs $pending vref]
+} -result {{tt_room_vdd_1.08 nvtctrl_sky130:spec:y} {tt_room_vdd_1.08 nvtctrl_sky130:spec:y} {ss_cold_vdd_1.08 nvtctrl_sky130:spec:x}}
 
 test listed-odd-option {an option without its value} -body {
     corners::main [list vref.ratio --out $::scratch --listed]

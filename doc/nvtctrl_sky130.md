@@ -400,7 +400,7 @@ The design targets of this release are tighter than the specification's rows and
 | Tail margin at least 0 at 1.08 V | tail_headroom_1v08 | 46.2 mV | fs_cold | Met at 10 corners, no figure at sf_cold |
 | Supply at most 20 uA at 1.08 V | supply_current_1v08 | 9.02 uA | ff_hot | Met at 10 corners, no figure at sf_cold |
 
-The loop gain misses at the two hot ends, where the second stage's sink nears the edge of saturation (sf_hot) and the sense well's junction loads BNDRV (fs_hot), and stand in the pending row nvtctrl_sky130:spec:vtref_window. The start-up misses, the spread ratio, which is the bandgap's own temperature slope, and the missing figures at sf_cold and 1.08 V stand in the rows reference:startup, reference:spread_target, loop:sf_cold_vdd_1.08 and loop_break:sf_cold_vdd_1.08 (section 12).
+The loop gain misses at the two hot ends, where the second stage's sink nears the edge of saturation (sf_hot) and the sense well's junction loads BNDRV (fs_hot). The start-up misses, the spread ratio, which is the bandgap's own temperature slope, and the missing figures at sf_cold and 1.08 V are the bandgap's (section 12). All of them stand in the pending row nvtctrl_sky130:spec:vtref_window, which `make loop` reads to take the two stopped runs at sf_cold and 1.08 V as listed misses.
 
 ## 12 VTREF against the supply
 
@@ -480,6 +480,6 @@ The rows that the choice weighs are every binding row at 1.2 V with the spread r
 | Simulated law | sf_cold: no figure (5 rows) | BN above 0.45 V at 9 corners (0.667 V at fs_cold), well current 8.78 uA at fs_hot, tail margin -16.3 mV (fs_cold) and -6.6 mV (ss_cold): 12 |
 | Declared law | sf_cold: no figure (5 rows) | BN above 0.45 V at 9 corners (0.733 V at fs_hot), well current above 1 uA at ss_hot and fs_hot (149.5 uA), tail margin below 0 at ss_cold and fs_cold, supply 158 uA and no margin at fs_hot: 15 |
 
-The bandgap has fewer misses, and `nvtctrl.spice` takes it. Its own misses stand in `signoff/pending`: VTREF's sigma of 12.44 mV against the 3 mV target of the reference, its slow start at sf_cold and 1.08 V (keys loop:sf_cold_vdd_1.08 and loop_break:sf_cold_vdd_1.08), its start-up times over the 30 us target at the cold corners, two devices whose currents lie outside the tool's tables (section 3), and its layout. With it the generator draws 4.73 to 9.15 uA at 1.2 V (ff_hot the most) and up to 10.42 uA under the declared law.
+The bandgap has fewer misses, and `nvtctrl.spice` takes it. Its own misses stand in `signoff/pending`: VTREF's sigma of 12.44 mV against the 3 mV target of the reference, its slow start at sf_cold and 1.08 V, its start-up times over the 30 us target at the cold corners and its spread ratio over the 0.05 target (row nvtctrl_sky130:spec:vtref_window), two devices whose currents lie outside the tool's tables (rows ilibs:sky130:no_row_bgr_in and ilibs:sky130:no_row_bgr_kick, section 3), and its layout (row unbuilt:nvtctrl_sky130:nvt_bgr). With it the generator draws 4.73 to 9.15 uA at 1.2 V (ff_hot the most) and up to 10.42 uA under the declared law.
 
 The DC temperature sweeps of the spread command need gmin stepping at about half of their points with either circuit (22 of the 50 points at tt with the divider, 24 with the bandgap). With the bandgap one step overflowed an xhigh_po body's expression at sf, until `spread.cir` gave the reference's nodes a nodeset near their values at -40 °C. The loop bench's settle transient now starts from every node at 0 V with uic, because with its zero nodesets in a first operating point the bandgap's node B ran away to -470 V at ss_cold and 1.08 V.
