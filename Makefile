@@ -202,8 +202,8 @@ supply-study: declared
 	rm -rf $(SUPPLY) && mkdir -p $(SUPPLY)
 	for pair in bgr:nvtctrl.spice divider:study/nvtctrl_divider.spice; do \
 	    circuit=$${pair%%:*}; top=$${pair#*:}; out=$(SUPPLY)/$$circuit; \
-	    for supply in 1.2 1.08; do \
-	        tag=1v$$(echo $$supply | sed 's/^1\.//; s/^2$$/20/'); \
+	    for run in 1.2:1v20 1.08:1v08; do \
+	        supply=$${run%%:*}; tag=$${run#*:}; \
 	        $(SUPPLY_SIM) loop $(SUPPLY_OPTS) -D top=$$top --samples 0 --at vdd=$$supply --out $$out/$$tag > $$out.$$tag.txt 2>&1; \
 	        $(SUPPLY_SIM) loop $(SUPPLY_OPTS) -D top=$$top -D cells=$(DECLARED) --samples 0 --at vdd=$$supply \
 	            --out $$out/declared_$$tag > $$out.declared_$$tag.txt 2>&1; \

@@ -96,12 +96,12 @@ test span-empty {no corner with a value} -body {
 } -result {no value}
 
 test stopped-reason {the reason of a run that stopped} -body {
-    supply::stopped [write_file [file join $::scratch stop.log] $::stop_text]
+    corners::stopped [write_file [file join $::scratch stop.log] $::stop_text]
 } -result {loop: the operating point lies 697.459 mV from the state that the supply ramp settles to}
 
 test stopped-missing {a log that does not exist} -body {
-    supply::stopped [file join $::scratch none.log]
-} -returnCodes error -match glob -result {supply: log */none.log is missing}
+    supply::over_corners [file join $::scratch no_runs] bn_v
+} -returnCodes error -match glob -result {corners: * is missing}
 
 test over-corners {one stopped corner is kept apart with its reason} -body {
     set found [supply::over_corners [loop_folder [file join $::scratch over] _vdd_1.08 sf_cold] bn_v]

@@ -38,28 +38,13 @@ namespace eval supply {
 # Runs
 # ------------------------------------------------------------------
 
-# The reason that a loop run stopped, or "" for a run that reached its
-# figures
-proc supply::stopped {path} {
-    if {![file readable $path]} {
-        error "supply: log $path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    if {[regexp -line {^\s*Error: (loop: .*)$} $text -> reason]} {
-        return $reason
-    }
-    return ""
-}
-
 # One loop figure over the corners of a run folder, as a dict with the
 # values by corner and the corners that stopped, with their reasons
 proc supply::over_corners {out name} {
     set values [dict create]
     set stopped [dict create]
     foreach {corner path} [corners::folder_pairs $out loop [corners::locked $corners::limits]] {
-        set reason [stopped $path]
+        set reason [corners::stopped $path]
         if {$reason ne ""} {
             dict set stopped $corner $reason
             continue
