@@ -59,6 +59,15 @@ proc ideal_n {vsb} {
     return [expr {[dict get $::ideal n] - $::body_slope * $vsb}]
 }
 
+# Bend of the slope factor over the IC grid; 0 keeps n flat in IC, and
+# a bend b adds b (ln(IC / 0.01))^2, which no straight line through two
+# grid points gives at a third
+set ic_bend 0.0
+
+proc ideal_n_at {vsb ic} {
+    return [expr {[ideal_n $vsb] + $::ic_bend * log($ic / 0.01) ** 2}]
+}
+
 proc ideal_rows {{corners {tt ss}} {skip {}}} {
     set rows {}
     foreach corner $corners {
@@ -79,11 +88,11 @@ proc ideal_rows {{corners {tt ss}} {skip {}}} {
                                                [expr {$vsb < 0 ? "gamma_fwd" : "gamma_rev"}]] * $vsb}
                                  }] \
                                  gmid_grid [lmap ic [ilibs::ekv::ic_grid] {
-                                     expr {[ilibs::ekv::efficiency $ic] / ($n * $ut)}
+                                     expr {[ilibs::ekv::efficiency $ic] / ([ideal_n_at 0 $ic] * $ut)}
                                  }]]
                     foreach vsb [ilibs::table::body_voltages] {
                         dict set fit body_grids $vsb [lmap ic [ilibs::ekv::ic_grid] {
-                            expr {[ilibs::ekv::efficiency $ic] / ([ideal_n $vsb] * $ut)}
+                            expr {[ilibs::ekv::efficiency $ic] / ([ideal_n_at $vsb $ic] * $ut)}
                         }]
                     }
                     lappend rows [ilibs::table::row $::fake_kit dev $corner $temp $length $width \
@@ -155,8 +164,8 @@ foreach {vsb expected} {-0.3 0.26 0.2 0.21 0.0 0.235 -0.4 0.26 0.4 0.21 -0.05 0.
 test body-grid-between {gm/ID at VSB -0.25 V from the grids of -0.3 and -0.2 V} -setup {
     set ::body_slope 0.2
 } -body {
-    set entry [ilibs::solve::table $fake_kit dev [ideal_folder body_sloped]]
-    set result [ilibs::solve::bias $entry {id 1e-6 l 1 ic 1 vsb -0.25} tt 25]
+    set sloped [ilibs::solve::table $fake_kit dev [ideal_folder body_sloped]]
+    set result [ilibs::solve::bias $sloped {id 1e-6 l 1 ic 1 vsb -0.25} tt 25]
     near [dict get $result gmid] [expr {[ilibs::ekv::efficiency 1] / ([ideal_n -0.25] * [ilibs::ekv::ut 25])}] 1e-3
 } -cleanup {
     set ::body_slope 0.0
@@ -165,8 +174,8 @@ test body-grid-between {gm/ID at VSB -0.25 V from the grids of -0.3 and -0.2 V} 
 test body-grid-edge {gm/ID at the last swept VSB is that grid's} -setup {
     set ::body_slope 0.2
 } -body {
-    set entry [ilibs::solve::table $fake_kit dev [ideal_folder body_edge]]
-    set result [ilibs::solve::bias $entry {id 1e-6 l 1 ic 1 vsb 0.4} tt 25]
+    set sloped [ilibs::solve::table $fake_kit dev [ideal_folder body_edge]]
+    set result [ilibs::solve::bias $sloped {id 1e-6 l 1 ic 1 vsb 0.4} tt 25]
     near [dict get $result gmid] [expr {[ilibs::ekv::efficiency 1] / ([ideal_n 0.4] * [ilibs::ekv::ut 25])}] 1e-3
 } -cleanup {
     set ::body_slope 0.0
@@ -207,6 +216,52 @@ test offset-correlation-sign {a negative correlation adds the two terms} -body {
     set abeta [expr {1.0e-2 / [dict get $result gmid]}]
     near [dict get $result sigma] [expr {sqrt((36e-6 + $abeta ** 2 + 0.6 * 6e-3 * $abeta) / 3.0)}] 1e-12
 } -result ok
+
+# ------------------------------------------------------------------
+# The ends of the IC grid
+# ------------------------------------------------------------------
+
+# With a bend of 0.05, n is 1.4 at the grid's foot (IC 0.01) and
+# 1.4 + 0.05 (ln 3000)^2 = 4.6 at its head (IC 30). A point outside the
+# end interval, read along the line through the next two grid points,
+# misses n there by 0.05 (2 x 0.4214^2) = 0.018 at the foot, 1.3 % of
+# gm/ID. Between two grid points n is read linearly in ln IC.
+proc edge_gmid {ic n} {
+    return [expr {[ilibs::ekv::efficiency $ic] / ($n * [ilibs::ekv::ut 25])}]
+}
+
+set grid [ilibs::ekv::ic_grid]
+set step [expr {log(3000.0) / 19.0}]
+set foot_middle [expr {sqrt([lindex $grid 0] * [lindex $grid 1])}]
+set head_middle [expr {sqrt([lindex $grid end-1] * [lindex $grid end])}]
+foreach {name ic n} [list \
+    foot             0.01                        1.4 \
+    foot-just-under  [expr {0.01 * (1 - 5e-10)}] 1.4 \
+    foot-just-above  [expr {0.01 * (1 + 1e-6)}]  1.4 \
+    foot-middle      $foot_middle                [expr {1.4 + 0.05 * $step ** 2 / 2}] \
+    head             30.0                        [expr {1.4 + 0.05 * log(3000.0) ** 2}] \
+    head-just-over   [expr {30.0 * (1 + 5e-10)}] [expr {1.4 + 0.05 * log(3000.0) ** 2}] \
+    head-just-under  [expr {30.0 * (1 - 1e-6)}]  [expr {1.4 + 0.05 * log(3000.0) ** 2}] \
+    head-middle      $head_middle                [expr {1.4 + 0.05 * (18 ** 2 + 19 ** 2) * $step ** 2 / 2}]] {
+    test grid-edge-$name "gm/ID at IC [format %.12g $ic] on a device whose n bends in IC" -setup {
+        set ::ic_bend 0.05
+    } -body {
+        set bent [ilibs::solve::table $fake_kit dev [ideal_folder bent]]
+        set result [ilibs::solve::bias $bent [dict create id [expr {$ic * 1e-6}] l 1 ic $ic] tt 25]
+        near [dict get $result gmid] [edge_gmid $ic $n] 2e-3
+    } -cleanup {
+        set ::ic_bend 0.0
+    } -result ok
+}
+
+# The rounding that check_ic allows at each end is 1e-9 of the end value
+foreach {name ic} [list \
+    foot-past [expr {0.01 * (1 - 2e-9)}] \
+    head-past [expr {30.0 * (1 + 2e-9)}]] {
+    test grid-edge-$name "IC [format %.12g $ic], just past the grid's rounding, is refused" -body {
+        bias [dict create id [expr {$ic * 1e-6}] l 1 ic $ic]
+    } -returnCodes error -match glob -result {ilibs: inversion coefficient * lies outside the stored 0.01 to 30}
+}
 
 # ------------------------------------------------------------------
 # Limits, a case on each side

@@ -262,11 +262,36 @@ test three-crossings {three crossings of 0 dB give no margin} -body {
 # Garbled return ratios
 # ------------------------------------------------------------------
 
-foreach name {garbled_missing garbled_infinite garbled_operating_point garbled_dc_sweep} {
+foreach name {garbled_missing garbled_infinite garbled_operating_point garbled_dc_sweep
+               garbled_zero_hz garbled_falling garbled_repeated} {
     test $name "$name fails loudly" -body {
         loud [run_case $name]
     } -result 1
 }
+
+# A sweep from 0 Hz is refused before any figure, with its one reason
+# and no error of ngspice's own; a scale that falls or repeats a
+# frequency is refused for its order.
+foreach {name reason} {
+    garbled_zero_hz  {Error: loop: the sweep of t starts at 0 Hz; a margin needs a sweep that starts above 0 Hz}
+    garbled_falling  {Error: loop: the frequencies of t do not rise over the sweep}
+    garbled_repeated {Error: loop: the frequencies of t do not rise over the sweep}
+} {
+    test $name-reason "$name gives its reason alone" -body {
+        set run [run_case $name]
+        list [dict get $run status] [dict get $run errors] [dict keys [dict get $run figures]]
+    } -result [list 1 [list $reason] {}]
+}
+
+# The 45 deg loop on a linear sweep from 1 mHz, just above 0 Hz, keeps
+# its margin
+test two-pole-45-lin {a linear sweep from 1 mHz gives the hand margin} -body {
+    lassign [case_hand two_pole_45_lin] crossing phase margin
+    set run [run_case two_pole_45_lin]
+    list [clean $run] [dict get $run reasons] \
+        [near [figure $run pm_deg] $margin $margin_tolerance_deg] \
+        [near [figure $run ugf_hz] $crossing [expr {$crossing * $crossing_tolerance}]]
+} -result {1 {} 1 1}
 
 # ------------------------------------------------------------------
 # Settled operating point

@@ -435,6 +435,62 @@ test report-places {where the uncompensated extremes are} -body {
     lsearch -all -inline -glob [spread::report [hand_tables]] {uncompensated VS *mV at *}
 } -result {{uncompensated VS  least   525.0000 mV at ff, 80 C} {uncompensated VS  most    625.0000 mV at fs, -40 C}}
 
+# The table of VS and BN against temperature, read back from the report
+# and set against values worked out from the hand tables' lines: tt's
+# uncompensated VS falls 60 mV from 600 mV, its compensated VS rises
+# 1 mV from 568 mV, and BN falls 1 mV per kelvin from 0.3865 V. fs
+# differs from tt in both VS rows and shares its BN.
+proc report_rows {lines} {
+    set rows [dict create]
+    foreach line $lines {
+        if {[regexp {^(tt|ss|ff|sf|fs)\s+(uncompensated|compensated|BN)\s+(.*)$} $line -> process state cells]} {
+            dict set rows $process $state $cells
+        }
+    }
+    return $rows
+}
+
+#   process state          -40 C    -20 C    0 C      25 C     40 C     60 C     80 C
+set hand_report {
+    tt      uncompensated  {600.000  590.000  580.000  567.500  560.000  550.000  540.000}
+    tt      compensated    {568.000  568.167  568.333  568.542  568.667  568.833  569.000}
+    tt      BN             {0.3865   0.3665   0.3465   0.3215   0.3065   0.2865   0.2665}
+    fs      uncompensated  {625.000  618.333  611.667  603.333  598.333  591.667  585.000}
+    fs      compensated    {568.000  568.133  568.267  568.433  568.533  568.667  568.800}
+    fs      BN             {0.3865   0.3665   0.3465   0.3215   0.3065   0.2865   0.2665}
+}
+
+test report-table-heading {the table's columns are the shown temperatures} -body {
+    lsearch -inline -glob [spread::report [hand_tables]] {process *}
+} -result {process  VS (mV), BN (V)     -40 C    -20 C      0 C     25 C     40 C     60 C     80 C}
+
+test report-table {VS in mV and BN in V at each shown temperature} -body {
+    set rows [report_rows [spread::report [hand_tables]]]
+    set misses {}
+    foreach {process state values} $hand_report {
+        if {![dict exists $rows $process $state]} {
+            lappend misses "$process $state: no row"
+            continue
+        }
+        set printed [dict get $rows $process $state]
+        if {[llength $printed] != [llength $values]} {
+            lappend misses "$process $state: [llength $printed] cells"
+            continue
+        }
+        foreach want $values got $printed {
+            if {abs($got - $want) > 0.0006} {
+                lappend misses "$process $state: $got where $want"
+            }
+        }
+    }
+    set misses
+} -result {}
+
+test report-table-rows {three rows for each of the five processes} -body {
+    set rows [report_rows [spread::report [hand_tables]]]
+    list [dict keys $rows] [lsort -unique [lmap process [dict keys $rows] {dict keys [dict get $rows $process]}]]
+} -result {{tt ss ff sf fs} {{uncompensated compensated BN}}}
+
 # ------------------------------------------------------------------
 # Second simulation
 # ------------------------------------------------------------------

@@ -35,6 +35,18 @@ CASES = [
     ("missing file",  "missing.gds",   [],                2, ["no such file"], []),
     ("garbled GDS",   "garbled.gds",   [],                2, ["cannot read"], []),
     ("missing top",   "clean.gds",     ["--top", "nosuch"], 2, ["cell nosuch not found"], []),
+    # VDD on li1, on met1 as pin and as drawing text, and up each via to met4
+    ("VDD on li1",    "li1.gds",       [],                0, ["PASS li1 (1 deep n-wells, 1 n-tap"], []),
+    ("VDD met1 pin",  "pin.gds",       [],                0, ["PASS pin (1 deep n-wells, 1 n-tap"], []),
+    ("VDD met1 text", "text.gds",      [],                0, ["PASS text (1 deep n-wells, 1 n-tap"], []),
+    ("VDD on met2",   "met2.gds",      [],                0, ["PASS met2 (1 deep n-wells, 1 n-tap"], []),
+    ("VDD on met3",   "met3.gds",      [],                0, ["PASS met3 (1 deep n-wells, 1 n-tap"], []),
+    ("VDD on met4",   "met4.gds",      [],                0, ["PASS met4 (1 deep n-wells, 1 n-tap"], []),
+    ("no via",        "novia.gds",     [],                1, ["not tied to VDD"], ["ring gap"]),
+    ("no via2",       "novia2.gds",    [],                1, ["not tied to VDD"], ["ring gap"]),
+    ("no via3",       "novia3.gds",    [],                1, ["not tied to VDD"], ["ring gap"]),
+    ("no met2",       "nomet2.gds",    [],                1, ["not tied to VDD"], ["ring gap"]),
+    ("no met3",       "nomet3.gds",    [],                1, ["not tied to VDD"], ["ring gap"]),
 ]
 
 

@@ -24,16 +24,22 @@ if vecmin(margin_finite) eq 0
   echo "Error: loop: the return ratio t holds a value that is not a finite number"
   quit 1
 end
-let margin_step = margin_f[1,margin_points - 1] / margin_f[0,margin_points - 2]
-if (margin_f[0] le 0) or (vecmin(margin_step) le 1)
-  echo "Error: loop: the frequencies of t do not rise from above 0 Hz"
+* the first frequency is judged alone, and the rise by differences, so
+* that no division by 0 Hz can leave the check unmade
+let margin_low_hz = margin_f[0]
+if margin_low_hz le 0
+  echo "Error: loop: the sweep of t starts at $&margin_low_hz Hz; a margin needs a sweep that starts above 0 Hz"
+  quit 1
+end
+let margin_rise = margin_f[1,margin_points - 1] - margin_f[0,margin_points - 2]
+if vecmin(margin_rise) le 0
+  echo "Error: loop: the frequencies of t do not rise over the sweep"
   quit 1
 end
 
 * figures of the sweep
 let margin_db     = db(t)
 let margin_phase  = 180 / pi * cph(t)
-let margin_low_hz = margin_f[0]
 let loop_gain_db  = margin_db[0]
 let t_real_low    = real(t[0])
 

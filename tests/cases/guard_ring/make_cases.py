@@ -22,6 +22,22 @@ MCON       = (67, 44)
 MET1       = (68, 20)
 MET1_LABEL = (68, 5)
 
+# Upper stack above met1, bottom first: each cut with the metal on it.
+UPPER = [
+    ("via",  (68, 44), "met2", (69, 20)),
+    ("via2", (69, 44), "met3", (70, 20)),
+    ("via3", (70, 44), "met4", (71, 20)),
+]
+
+# Label layers of the conductors a VDD text may sit on.
+LABELS = {
+    "li1":  (67, 5),
+    "met1": (68, 5),
+    "met2": (69, 5),
+    "met3": (70, 5),
+    "met4": (71, 5),
+}
+
 DBU = 0.001
 
 
@@ -33,8 +49,8 @@ def draw(layout, cell, layer, region):
     cell.shapes(layout.layer(*layer)).insert(region)
 
 
-def label(layout, cell, text, x, y):
-    cell.shapes(layout.layer(*MET1_LABEL)).insert(db.DText(text, x, y))
+def label(layout, cell, text, x, y, layer=MET1_LABEL):
+    cell.shapes(layout.layer(*layer)).insert(db.DText(text, x, y))
 
 
 def cut(x, y):
@@ -74,6 +90,23 @@ def guard(layout, cell, x0, ring=True, outside=0.40, inside=1.03, gap=False,
     draw(layout, cell, MET1, box(x0 - 3, 3.8, x0 + 0.5, 6.2))
     if strap:
         label(layout, cell, strap, x0 - 2.5, 5.0)
+
+
+def climb(layout, cell, x0, top, leave_out=()):
+    """Stack from the met1 strap up to metal TOP, VDD label on TOP.
+
+    Each cut sits 0.5 um above the one below it, inside a 2 x 2.4 um
+    plate of every metal; a cut or metal named in LEAVE_OUT is not drawn.
+    """
+    for step, (cut_name, cut_layer, metal_name, metal_layer) in enumerate(UPPER):
+        if cut_name not in leave_out:
+            draw(layout, cell, cut_layer, cut(x0 - 2.0, 4.5 + 0.5 * step))
+        if metal_name not in leave_out:
+            draw(layout, cell, metal_layer, box(x0 - 3, 3.8, x0 - 1, 6.2))
+        if metal_name == top:
+            label(layout, cell, "VDD", x0 - 2.5, 5.0, LABELS[top])
+            return
+    raise ValueError("no metal %s above met1" % top)
 
 
 def supply_stub(layout, cell, x0):
@@ -141,6 +174,44 @@ def case_nodnwell(layout, top):
     supply_stub(layout, top, 0)
 
 
+# VDD on li1, on met1 as pin and drawing text, and on each upper metal
+def case_li1(layout, top):
+    guard(layout, top, 0)
+    label(layout, top, "VDD", 5.0, 0.2, LABELS["li1"])
+
+
+def case_pin(layout, top):
+    guard(layout, top, 0)
+    label(layout, top, "VDD", -2.5, 5.0, (68, 16))
+
+
+def case_text(layout, top):
+    guard(layout, top, 0)
+    label(layout, top, "VDD", -2.5, 5.0, (68, 20))
+
+
+# Rings tied to VDD up the stack to a label on metal TOP, with no cut or
+# metal left out, and the same stacks broken at one cut or one metal:
+# name, TOP, left out
+CLIMBS = [
+    ("met2",   "met2", ()),
+    ("met3",   "met3", ()),
+    ("met4",   "met4", ()),
+    ("novia",  "met2", ("via",)),
+    ("novia2", "met3", ("via2",)),
+    ("novia3", "met4", ("via3",)),
+    ("nomet2", "met4", ("met2",)),
+    ("nomet3", "met4", ("met3",)),
+]
+
+
+def case_climb(top_metal, leave_out):
+    def build(layout, top):
+        guard(layout, top, 0)
+        climb(layout, top, 0, top_metal, leave_out)
+    return build
+
+
 CASES = {
     "clean":     case_clean,
     "gap":       case_gap,
@@ -154,7 +225,11 @@ CASES = {
     "hier":      case_hier,
     "novdd":     case_novdd,
     "nodnwell":  case_nodnwell,
+    "li1":       case_li1,
+    "pin":       case_pin,
+    "text":      case_text,
 }
+CASES.update((name, case_climb(metal, leave_out)) for name, metal, leave_out in CLIMBS)
 
 
 def write_all(folder):
