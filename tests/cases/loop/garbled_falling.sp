@@ -1,7 +1,7 @@
 * garbled_falling.sp  A return ratio on a falling frequency scale
 
-* A one-pole T = 10 / (1 + j f / 100 Hz) on a scale set by hand from
-* 5 kHz down to 1 kHz.
+* A one-pole T = 10 / (1 + j f / 100 Hz) on a frequency scale that the
+* control section writes itself, from 5 kHz down to 1 kHz.
 V1    A     0     dc 0
 R1    A     0     1k
 

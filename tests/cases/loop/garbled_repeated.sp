@@ -1,7 +1,7 @@
 * garbled_repeated.sp  A return ratio on a scale that holds one frequency twice
 
-* A one-pole T = 10 / (1 + j f / 100 Hz) on a scale set by hand at
-* 1, 2, 2, 4 and 5 kHz.
+* A one-pole T = 10 / (1 + j f / 100 Hz) on a frequency scale that the
+* control section writes itself, at 1, 2, 2, 4 and 5 kHz.
 V1    A     0     dc 0
 R1    A     0     1k
 
