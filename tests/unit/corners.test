@@ -216,6 +216,21 @@ test cli-failure {a log without the figure exits 1 with the reason} -body {
     list [lindex [dict get $options -errorcode] end] [string match {corners: * does not print gain_db} $output]
 } -result {1 1}
 
+# the error that stopped a run
+set stop_text "Circuit: * run\nError: loop: the operating point lies 697.459 mV from the state that the supply ramp settles to\n"
+
+test stopped-reason {the reason of a run that stopped} -body {
+    corners::stopped [write_file [file join $::scratch stopped stop.log] $stop_text]
+} -result {loop: the operating point lies 697.459 mV from the state that the supply ramp settles to}
+
+test stopped-none {a run that went on has no reason} -body {
+    corners::stopped [write_file [file join $::scratch stopped ran.log] [log_text 0.49]]
+} -result {}
+
+test stopped-missing {a log that does not exist} -body {
+    corners::stopped [file join $::scratch stopped none.log]
+} -returnCodes error -match glob -result {corners: log */none.log is missing}
+
 # listed misses
 set pending [write_file [file join $::scratch pending] {# open items
 nvtctrl_sky130:spec:x     the reference has not started when the vref run ss_cold_vdd_1.08 ends (1)
@@ -227,7 +242,7 @@ proc stopped_folder {name stopped_corner} {
     foreach corner {tt_room ss_cold} {
         set path [file join $out spec vref ${corner}_vdd_1.08 run.log]
         if {$corner eq $stopped_corner} {
-            write_file $path "Circuit: * run\nError: loop: the operating point lies 697.459 mV from the state that the supply ramp settles to\n"
+            write_file $path $::stop_text
         } else {
             write_file $path [log_text 0.49]
         }

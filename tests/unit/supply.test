@@ -75,14 +75,6 @@ proc ptat_logs {dir cold hot} {
 # Pieces
 # ------------------------------------------------------------------
 
-test sigma-hand {sample sigma of 1, 2, 3 and 4 is sqrt(5/3)} -body {
-    format %.6f [ilibs::pelgrom::sigma {1 2 3 4}]
-} -result 1.290994
-
-test sigma-one {a sigma of one sample} -body {
-    ilibs::pelgrom::sigma {3}
-} -returnCodes error -result {ilibs: a sigma needs two or more samples, not 1}
-
 test span-order {least and greatest whatever the order} -body {
     list [supply::span {a 3 b 1 c 2} %.1f] [supply::span {a 1 b 3 c 2} %.1f]
 } -result {{1.0 (b) to 3.0 (a)} {1.0 (a) to 3.0 (b)}}
@@ -95,11 +87,7 @@ test span-empty {no corner with a value} -body {
     supply::span {} %.0f
 } -result {no value}
 
-test stopped-reason {the reason of a run that stopped} -body {
-    corners::stopped [write_file [file join $::scratch stop.log] $::stop_text]
-} -result {loop: the operating point lies 697.459 mV from the state that the supply ramp settles to}
-
-test stopped-missing {a log that does not exist} -body {
+test over-corners-missing {a folder with no runs} -body {
     supply::over_corners [file join $::scratch no_runs] bn_v
 } -returnCodes error -match glob -result {corners: * is missing}
 
