@@ -3,7 +3,8 @@
 * Run 1 ramps VDD from 0 V in 10 us with every node at 0 V. Run 2 holds
 * VDD up from the start with the core and the amplifier in their
 * zero-current state. Both are judged at 100 us against the DC operating
-* point of the running circuit, never against their own end.
+* point of the running circuit, never against their own end. Run 1 also
+* holds the supply current of its last 10 us against that point's.
 Vdd   VDD   0     dc {vdd} pwl(0 {vstart} 10u {vdd})
 Vss   VSS   0     0
 Xdut  VDD   VSS   BNDRV BN VS VTREF nvtctrl
@@ -74,7 +75,12 @@ if running > 0.5
   meas tran ramp_core_s when v(xdut.xptat.nr)=op1.nr_final_v/2 rise=1
   meas tran ramp_cross_s when err=2 cross=last
   let ramp_bn_peak_v = vecmax(v(BN))
-  print body_error_pct ramp_bn_peak_v
+  * the supply current over the last 10 us, as a mean: point by point the
+  * trapezoidal rule leaves a ringing of about 0.5 uA in the well
+  * capacitor's current, although BN stands still
+  meas tran ramp_idd_a avg i(Vdd) from=90u to=100u
+  let ramp_idd_error_pct = abs(-ramp_idd_a * 1e6 - op1.idd_ua) / op1.idd_ua * 100
+  print body_error_pct ramp_bn_peak_v ramp_idd_error_pct
   if body_error_pct < 2
     let ramp_settle_us = ramp_cross_s * 1e6
     let ramp_core_us = ramp_core_s * 1e6
