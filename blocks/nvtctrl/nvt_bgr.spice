@@ -116,10 +116,27 @@ Xbgr_tail_2 TL NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.285 as=0.285 pd=2
 Xbgr_tail_3 TL NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.285 as=0.285 pd=2.57 ps=2.57
 Xbgr_tail_4 TL NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.285 as=0.285 pd=2.57 ps=2.57
 
-* start-up
+* start-up from the zero-current state: while VTREF is low, SU is high
+* and the kick pulls the sources' gate PG down
 Xbgr_pull SU VTREF VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 Xbgr_sense SU VTREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 Xbgr_kick PG SU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.285 as=0.285 pd=2.57 ps=2.57
+
+* start-up out of the low-current state. While both PNPs carry almost
+* nothing, A = I R2 and VTREF = I R3, so VTREF / A = R3 / R2 = 0.476 at
+* any current, and the amplifier sees only the mismatch of A and B. A
+* comparator holds VTREF against the tap r2a_8 of A's R2 string, 13/21
+* of A: while VTREF is below the tap, its output HK is high and the hold
+* device pulls PG down. VTREF passes the tap once Q1 carries about a
+* quarter of its branch's current. The comparator's tail is a PMOS unit
+* on PG, so it runs on a copy of the core's current and needs no bias of
+* its own; at the running point VTREF lies above the tap and HK at VSS.
+Xbgr_cmp_tail CS PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.285 as=0.285 pd=2.57 ps=2.57
+Xbgr_cmp_in_1 HD r2a_8 CS VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.285 as=0.285 pd=2.57 ps=2.57
+Xbgr_cmp_in_2 HK VTREF CS VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.285 as=0.285 pd=2.57 ps=2.57
+Xbgr_cmp_load_1 HD HD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+Xbgr_cmp_load_2 HK HD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+Xbgr_hold PG HK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 
 * compensation
 Xcm_1 PG A nvt_cm

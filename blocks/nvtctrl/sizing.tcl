@@ -50,3 +50,12 @@ device bgr_tail     nfet_01v8      --id 76e-9     --l 4 --w 1
 # bandgap start-up, at the currents of the zero-current state
 device bgr_pull     pfet_01v8      --id 0.3e-6    --l 4 --w 0.42
 device bgr_sense    nfet_01v8_lvt  --id 0.3e-6    --l 4 --w 0.42
+
+# bandgap start-up out of the low-current state: the comparator's tail,
+# its two input units (bodies at VDD) and its two mirror units at the
+# running point, and the hold device at 1 uA, over three times the
+# amplifier's tail of 0.3 uA, which it must overcome while it holds
+device bgr_cmp_tail pfet_01v8_lvt  --id 9.5e-9    --l 4 --w 1
+device bgr_cmp_in   pfet_01v8_lvt  --id 9.3e-9    --l 4 --w 1    --vsb 0.34
+device bgr_cmp_load nfet_01v8      --id 9.3e-9    --l 4 --w 0.42
+device bgr_hold     nfet_01v8      --id 1e-6      --l 2 --w 0.42

@@ -122,6 +122,26 @@ let bgr_sense_vgs   = @m.xdut.xvref.xbgr_sense.msky130_fd_pr__nfet_01v8_lvt[vgs]
 let bgr_sense_vsb   = -@m.xdut.xvref.xbgr_sense.msky130_fd_pr__nfet_01v8_lvt[vbs]
 let bgr_sense_gm    = @m.xdut.xvref.xbgr_sense.msky130_fd_pr__nfet_01v8_lvt[gm]
 print bgr_sense_id bgr_sense_vgs bgr_sense_vsb bgr_sense_gm
+let bgr_cmp_tail_id = @m.xdut.xvref.xbgr_cmp_tail.msky130_fd_pr__pfet_01v8_lvt[id]
+let bgr_cmp_tail_vgs = @m.xdut.xvref.xbgr_cmp_tail.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let bgr_cmp_tail_vsb = -@m.xdut.xvref.xbgr_cmp_tail.msky130_fd_pr__pfet_01v8_lvt[vbs]
+let bgr_cmp_tail_gm = @m.xdut.xvref.xbgr_cmp_tail.msky130_fd_pr__pfet_01v8_lvt[gm]
+print bgr_cmp_tail_id bgr_cmp_tail_vgs bgr_cmp_tail_vsb bgr_cmp_tail_gm
+let bgr_cmp_in_id   = @m.xdut.xvref.xbgr_cmp_in_1.msky130_fd_pr__pfet_01v8_lvt[id]
+let bgr_cmp_in_vgs  = @m.xdut.xvref.xbgr_cmp_in_1.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let bgr_cmp_in_vsb  = -@m.xdut.xvref.xbgr_cmp_in_1.msky130_fd_pr__pfet_01v8_lvt[vbs]
+let bgr_cmp_in_gm   = @m.xdut.xvref.xbgr_cmp_in_1.msky130_fd_pr__pfet_01v8_lvt[gm]
+print bgr_cmp_in_id bgr_cmp_in_vgs bgr_cmp_in_vsb bgr_cmp_in_gm
+let bgr_cmp_load_id = @m.xdut.xvref.xbgr_cmp_load_1.msky130_fd_pr__nfet_01v8[id]
+let bgr_cmp_load_vgs = @m.xdut.xvref.xbgr_cmp_load_1.msky130_fd_pr__nfet_01v8[vgs]
+let bgr_cmp_load_vsb = -@m.xdut.xvref.xbgr_cmp_load_1.msky130_fd_pr__nfet_01v8[vbs]
+let bgr_cmp_load_gm = @m.xdut.xvref.xbgr_cmp_load_1.msky130_fd_pr__nfet_01v8[gm]
+print bgr_cmp_load_id bgr_cmp_load_vgs bgr_cmp_load_vsb bgr_cmp_load_gm
+let bgr_hold_id     = @m.xdut.xvref.xbgr_hold.msky130_fd_pr__nfet_01v8[id]
+let bgr_hold_vgs    = @m.xdut.xvref.xbgr_hold.msky130_fd_pr__nfet_01v8[vgs]
+let bgr_hold_vsb    = -@m.xdut.xvref.xbgr_hold.msky130_fd_pr__nfet_01v8[vbs]
+let bgr_hold_gm     = @m.xdut.xvref.xbgr_hold.msky130_fd_pr__nfet_01v8[gm]
+print bgr_hold_id bgr_hold_vgs bgr_hold_vsb bgr_hold_gm
 
 echo "devices: end of deck"
 .endc
