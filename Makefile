@@ -137,11 +137,11 @@ startup:
 	done; \
 	exit $$status
 
-# start-up study outside CI, on the schematic: 60 mismatch samples at the
-# five -40 C corners at 1.2 V and at sf_cold at 1.08 V, and sf_cold with
-# the kit's high resistors and capacitors without mismatch. The rows of
-# signoff/nvtctrl_sky130_startup.toml judge every sample. About 40
-# minutes of CPU.
+# start-up study outside CI, on the schematic: 60 mismatch samples at
+# each -40 C corner at 1.2 V and 1.08 V, and sf_cold with the kit's high
+# resistors and capacitors without mismatch. The stretch rows of
+# signoff/nvtctrl_sky130_startup.toml judge every sample and give the
+# latest start. About 3.5 hours of CPU.
 STARTUP_STUDY := build/study/startup
 STARTUP_SIM   := signoff sim signoff/nvtctrl_sky130_startup.toml startup --schematic \
                  $(if $(STARTUP_JOBS),-j $(STARTUP_JOBS))
@@ -151,11 +151,12 @@ startup-study:
 	    $(STARTUP_SIM) --corner $$corner --samples 60 --out $(STARTUP_STUDY)/$$corner \
 	        > $(STARTUP_STUDY)/$$corner.txt 2>&1; \
 	done; \
-	$(STARTUP_SIM) --corner sf_cold --samples 60 --at vdd=1.08 --out $(STARTUP_STUDY)/sf_cold_1v08 \
-	    > $(STARTUP_STUDY)/sf_cold_1v08.txt 2>&1; \
 	$(STARTUP_SIM) --corner sf_cold_rc_high --samples 0 --out $(STARTUP_STUDY)/sf_cold_rc_high \
 	    > $(STARTUP_STUDY)/sf_cold_rc_high.txt 2>&1; \
-	grep -H '^row .*_\(mc\|mc_cold\|mc_1v08\|rc_high\),' $(STARTUP_STUDY)/*.txt | sed 's|^$(STARTUP_STUDY)/||'
+	for corner in sf_cold ss_cold tt_cold ff_cold fs_cold; do \
+	    grep -h '^row startup_[a-z]*_mc_cold\(_1v08\)*,' $(STARTUP_STUDY)/$$corner.txt; \
+	done; \
+	grep -h '^row startup_time_rc_high,' $(STARTUP_STUDY)/sf_cold_rc_high.txt
 
 # VS spread of the nvtctrl schematic over the five process corners from
 # -40 to 80 C in both loop states, and the command's tables at ss_cold

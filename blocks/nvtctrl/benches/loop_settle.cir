@@ -8,6 +8,13 @@
 * after the supply ramp, and the operating point is taken from there.
 * The including deck feeds VDD as dc {vdd} pwl(0 0 10u {vdd}), so that
 * the transient starts from 0 V while .op and .ac see {vdd}.
+* The settle's steps are at most 0.5 us, so that they resolve the
+* reference's start-up edge, which lifts VTREF by 0.75 V within 0.5 us.
+* With 1 us steps that edge threw node A and its R2 string to
+* -1600 V at ss_cold and 1.2 V, where they stayed: the kit's xhigh_po
+* body has no capacitance at its inner nodes, and its voltage law turns
+* its resistance negative past about 275 V on a 24.8 um device.
+
 .param settled_bn    = 0
 .param settled_bndrv = 0
 .param settled_vs    = 0
@@ -30,7 +37,7 @@ set num_threads=1
 * Supply ramp from every node at 0 V. Without uic the transient's
 * first operating point is solved against the zero nodesets above, and
 * at ss_cold and 1.08 V the bandgap's node B then ran away to -470 V.
-tran 1u 400u 0 1u uic
+tran 0.5u 400u 0 0.5u uic
 let settle_end      = length(v(BN)) - 1
 let settled_bn_v    = v(BN)[settle_end]
 let settled_bndrv_v = v(BNDRV)[settle_end]

@@ -25,6 +25,7 @@ The commands are given in the following table.
 | `make amp` | Runs the amplifier bench at the 11 corners on the schematic and on the extracted netlist, and prints the gain, crossing, margin, output level and supply current of both runs per corner with their difference in percent |
 | `make loop` | Runs the loop bench and its inductor-break check on the `nvtctrl` schematic at the 11 corners at 1.2 V and at 1.08 V, each from the state that a supply ramp settles to, and the offset's 60 samples at tt_room, and prints every loop figure per corner. A 1.08 V run that stops is taken only as a miss that a row of `signoff/pending` names as "loop run FOLDER" or "loop_break run FOLDER" |
 | `make startup` | Runs the start-up bench on the `nvtctrl` schematic at the 11 corners, after a 10 us supply ramp and from the zero-current state, and prints every start-up figure per corner |
+| `make startup-study` | Runs the start-up bench on the `nvtctrl` schematic outside CI (about 3.5 hours of CPU): 60 samples of the kit's mismatch at each -40 C corner at 1.2 V and 1.08 V, and sf_cold with the kit's high resistors and capacitors, judged by the stretch rows of `signoff/nvtctrl_sky130_startup.toml`. `STARTUP_JOBS=N` limits signoff to N cores |
 | `make spread` | Runs the spread command on the `nvtctrl` schematic (five process corners from -40 to 80 C, both loop states), prints its tables, and holds them at ss_cold to the plain deck `spread_point.sp` |
 | `make devices` | Sets the tool's predicted VGS and gm/ID of every sizing row beside the operating point of the `nvtctrl` schematic at tt_room, with the proof's tolerances (`build/sim/devices/table.md`) |
 | `make declared` | Writes copies of the NVTCTRL schematics whose xhigh_po resistors follow the model's declared temperature law to `build/study/declared`, for `signoff sim ... -D cells=build/study/declared` |

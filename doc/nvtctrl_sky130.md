@@ -74,8 +74,12 @@ The rows are given in the following table, as `make sizing` prints them (current
 | bgr_tail | nfet_01v8 | 4 | 0.076 | 1 | 4 | 0.23 | 575.1 | 20.78 |
 | bgr_pull | pfet_01v8 | 1 | 0.300 | 0.42 | 4 | 4.14 | 1188.9 | 6.55 |
 | bgr_sense | nfet_01v8_lvt | 1 | 0.300 | 0.42 | 4 | 3.81 | 610.4 | 11.15 |
+| bgr_cmp_tail | pfet_01v8_lvt | 1 | 0.0095 | 1 | 4 | 0.117 | 386.0 | 17.67 |
+| bgr_cmp_in | pfet_01v8_lvt | 2 | 0.0093 | 1 | 4 | 0.115 | 469.4 | 18.19 |
+| bgr_cmp_load | nfet_01v8 | 2 | 0.0093 | 0.42 | 4 | 0.071 | 506.1 | 22.25 |
+| bgr_hold | nfet_01v8 | 1 | 1.000 | 0.42 | 2 | 3.63 | 764.3 | 9.06 |
 
-Each start-up row is requested at the current that its device carries with the start-up's sensed node (NG in `nvt_ptat`, VTREF in `nvt_bgr`) held at VSS. The pull-up is taken with SU at VSS as well, the kick device with SU free, and the sense device at the pull-up's current, which it must take over to release SU. In the PTAT these are 0.33 uA and 6.56 uA (rows of 0.3 and 6.5 uA). The reference's pull-up carries 0.33 uA too and is requested at the 0.3 uA of start_pull, because the tool places 0.33 uA at a VSG of 1203.8 mV, above the supply. Rows ptat_n2, sense and amp_in are requested at the VSB that they see in the loop (0.07, -0.3 and 0.2 V).
+Each start-up row is requested at the current that its device carries with the start-up's sensed node (NG in `nvt_ptat`, VTREF in `nvt_bgr`) held at VSS. The pull-up is taken with SU at VSS as well, the kick device with SU free, and the sense device at the pull-up's current, which it must take over to release SU. In the PTAT these are 0.33 uA and 6.56 uA (rows of 0.3 and 6.5 uA). The reference's pull-up carries 0.33 uA too and is requested at the 0.3 uA of start_pull, because the tool places 0.33 uA at a VSG of 1203.8 mV, above the supply. The reference's comparator, which holds it out of its low-current state (section 12.1), is requested at its running point at tt, 25 °C, where its tail carries 9.5 nA and the input unit on the tap and the mirror's diode 9.3 nA. Its other input unit and mirror unit carry 0.22 nA there, with the hold device's gate HK at 0.8 mV. The hold device is requested at 1 uA, over three times the 0.3 uA of the amplifier's tail, which it must overcome while it holds PG down. Rows ptat_n2, sense, amp_in and bgr_cmp_in are requested at the VSB that they see in the loop (0.07, -0.3, 0.2 and 0.34 V).
 
 Two devices of `nvt_bgr` have no row, because their currents lie outside the stored IC of 0.01 to 30. The sixteen input units (W = 10 um, L = 4 um) carry 19 nA each in the loop at a VSB of 0.19 V (IC 0.0055). With VTREF held at VSS the kick device (W = 1 um, L = 1 um) sinks 28 uA against the amplifier's output mirror (IC 40), and from the zero-current state it peaks at 50.7 uA. `tests/unit/sizing.test` prints their 17 instances as misses listed under ilibs:sky130:no_row_bgr_in and ilibs:sky130:no_row_bgr_kick, and fails on any other instance without a row or on a listed row that no instance misses.
 
@@ -408,7 +412,7 @@ The sense VGS that the loop must match is set by the PTAT current and does not f
 
 ### 12.1 Bandgap reference
 
-`nvt_bgr` is a current-mode bandgap of the kind that divides VBE and the PTAT term in resistors. Q1 (one sky130_fd_pr__pnp_05v5_W3p40L3p40) sits on node A, and Q2 (eight such PNPs) sits on node QB behind R1 from node B. R2 loads each of A and B, and R3 carries the mirrored sum to VTREF. The resistors count 10, 105 and 50 lengths of the PTAT's xhigh_po unit (4.96 um), drawn as 2, 21 and 10 devices of 24.8 um, because the kit's resistor body is a behavioural element whose evaluation set the generator's transient run time (the loop bench at ss_cold took 23 s with 270 short devices and takes 6.8 s with 54 long ones). Four pfet_01v8_lvt sources (W = 16 um, L = 4 um) feed each of A, B and VTREF from one gate line PG. A one-stage amplifier (nfet_01v8 pair, pfet_01v8_lvt mirror load, tail biased from a fifth source) holds A and B equal, with 2 pF from PG to A for its margin. A start-up pulls PG low through a kick device while VTREF is low. The output is
+`nvt_bgr` is a current-mode bandgap of the kind that divides VBE and the PTAT term in resistors. Q1 (one sky130_fd_pr__pnp_05v5_W3p40L3p40) sits on node A, and Q2 (eight such PNPs) sits on node QB behind R1 from node B. R2 loads each of A and B, and R3 carries the mirrored sum to VTREF. The resistors count 10, 105 and 50 lengths of the PTAT's xhigh_po unit (4.96 um), drawn as 2, 21 and 10 devices of 24.8 um, because the kit's resistor body is a behavioural element whose evaluation set the generator's transient run time (the loop bench at ss_cold took 23 s with 270 short devices and takes 6.8 s with 54 long ones). Four pfet_01v8_lvt sources (W = 16 um, L = 4 um) feed each of A, B and VTREF from one gate line PG. A one-stage amplifier (nfet_01v8 pair, pfet_01v8_lvt mirror load, tail biased from a fifth source) holds A and B equal, with 2 pF from PG to A for its margin. The output is
 
 VTREF = R3 (VBE / R2 + UT ln N / R1), with N = 8.
 
@@ -419,6 +423,8 @@ The hand value and the bench `blocks/nvtctrl/benches/bgr.sp` are given in the fo
 | tt_cold | 587.21 | 760.39 | 365.3 / 3836.1 / 1826.8 | 571.05 | +2.8 % | 1.337 |
 | tt_room | 576.16 | 633.79 | 365.3 / 3836.3 / 1826.9 | 568.99 | +1.3 % | 1.324 |
 | tt_hot | 567.15 | 522.19 | 365.3 / 3836.1 / 1826.7 | 565.11 | +0.4 % | 1.310 |
+
+The start-up has two parts. From the zero-current state an inverter on VTREF (a pfet_01v8 pull-up and an nfet_01v8_lvt sense device, W = 0.42 um, L = 4 um) lifts node SU, and a kick device (nfet_01v8, W = 1 um, L = 1 um) pulls PG down. The inverter lets go near VTREF = 0.3 V, and that is not enough by itself: below about 0.36 V at -40 °C both PNPs carry almost nothing, A and B are I R2 whatever the current I, and the amplifier sees only the mismatch of A and B, which in some dies drives the current down. In that low-current state VTREF / A = R3 / R2 = 0.476 at any current, while at the running point it is 587.21 / 760.39 = 0.77 at tt, -40 °C and 1.09 at 80 °C (the bench bgr.sp, table below). A comparator therefore holds VTREF against the tap of A's R2 string at 13/21 of A, and while VTREF is below the tap its output HK turns on a hold device (nfet_01v8, W = 0.42 um, L = 2 um) that pulls PG down. VTREF passes the tap once Q1 carries about a quarter of its branch's current, and from there on the PNPs' difference drives the amplifier the right way in every sample of section 5. The comparator is a pfet_01v8_lvt pair (W = 1 um, L = 4 um) with an nfet_01v8 mirror load, and its tail is a pfet_01v8_lvt unit on PG, a copy of the core's current, so it needs no bias of its own. At the running point HK sits at VSS.
 
 The simulated slope is -0.167 mV/K against -0.049 mV/K by hand, 0.118 mV/K apart. Most of the difference is the sources' drain voltages: the VTREF sources see V(A) - VTREF more across them than the core's, 173 mV at -40 °C and -45 mV at 80 °C, which puts their current 2.2 % high cold and 0.4 % low hot. The falling VTREF keeps the fastest corner hot and the slowest corner cold inside the BN range.
 
