@@ -497,8 +497,8 @@ figures are from ``make supply-study`` on the files of commit 63f663a
        study, and the fault ``bgr_startup_removed``.
      - Built on schematic: ``nvtctrl.spice`` takes the bandgap
        ``nvt_bgr``. At 1.08 V it keeps BN within 0.129 V to 0.430 V with
-       margins of 68.6° or more at 10 corners and has no figure at
-       sf_cold, where it starts in 0.4 to 0.8 ms. The divider misses 12
+       margins of 68.6° or more at all 11 corners (``make loop`` at
+       commit 688daf6). The divider misses 12
        corner rows at 1.08 V (15 under the declared law, where fs_hot
        draws 158 uA). The start-up bench refuses an operating point whose
        VTREF lies more than 50 mV from its plan, and the fault fails the
@@ -542,3 +542,10 @@ figures are from ``make supply-study`` on the files of commit 63f663a
        keeps margins of 68.1° or more, BN 0.168 V to 0.432 V and at most
        10.42 uA of supply under the declared law. The window study's
        declared-law column stays as before.
+   * - R21
+     - Bandgap start-up let go in its low-current state
+     - sf_cold with mismatch: 19 of 60 samples off at 100 us
+     - Serious
+     - A comparator holds PG down until VTREF passes 13/21 of A
+     - Rows ``startup_ramp_mc``, ``startup_supply_mc``
+     - Built on schematic

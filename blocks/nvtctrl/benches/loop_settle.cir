@@ -8,6 +8,7 @@
 * after the supply ramp, and the operating point is taken from there.
 * The including deck feeds VDD as dc {vdd} pwl(0 0 10u {vdd}), so that
 * the transient starts from 0 V while .op and .ac see {vdd}.
+*
 * The settle's steps are at most 0.5 us, so that they resolve the
 * reference's start-up edge, which lifts VTREF by 0.75 V within 0.5 us.
 * With 1 us steps that edge threw node A and its R2 string to

@@ -13,6 +13,16 @@ Cwell BN    VSS   10p
 
 .param vstart = 0
 
+* reltol 1e-4: at the default 1e-3 the reference's start-up edge threw
+* 3 of 120 mismatch samples at ss_cold (1.2 V and 1.08 V) out of the
+* circuit's states, all of which start at 1e-4: one stopped with a step
+* too small on a comparator device's body node, one's operating point
+* put VTREF at 2.1 V, and one settled where BN is 0 V and the supply 23 uA.
+* The kit's xhigh_po body has no capacitance at its inner nodes, and its
+* voltage law turns its resistance negative past about 275 V on a
+* 24.8 um device, so a wrong Newton step can leave its strings far away.
+.options reltol=1e-4
+
 * replica of the core's four resistor units, biased near its voltage
 Vrep  REP   0     0.07
 Xrep1 REP   rep1  VSS sky130_fd_pr__res_xhigh_po_0p35 l=4.96

@@ -87,29 +87,29 @@ Two devices of `nvt_bgr` have no row, because their currents lie outside the sto
 
 The loop bench `blocks/nvtctrl/benches/loop.sp` breaks the loop between BNDRV and BN with a Tian probe: a series voltage source and a current source into BNDRV, driven in two AC runs, from which the return ratio follows by Middlebrook's double injection. It prints the margin at the crossing (pm_deg), the crossing (ugf_hz), the loop gain at 1 mHz (loop_gain_db), the supply current (idd_ua), V(VS) - V(VTREF) (vos_mv), BN (bn_v), the tail's VDS (tail_mv) and its margin above 4 UT + 20 mV (tail_margin_mv), and the sense well's body current (body_na).
 
-The figures on the schematic at the 11 corners are given in the following table, with VTREF from the bandgap. They were made by `make loop` inside `make test` of `.ci/run` on a clean clone at commit 63f663a.
+The figures on the schematic at the 11 corners are given in the following table, with VTREF from the bandgap. They were made by `make loop` inside `make test` of `.ci/run` on a clean clone at commit 688daf6.
 
 | Corner | Margin (°) | Crossing (kHz) | Loop gain (dB) | Supply (uA) | V(VS) - V(VTREF) (mV) | VTREF (mV) | BN (V) | Tail VDS (mV) | Body (nA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_room | 71.12 | 61.5 | 65.75 | 6.67 | -0.003 | 576.16 | 0.288 | 201.3 | 0.022 |
-| tt_cold | 71.02 | 59.9 | 66.33 | 5.52 | 0.009 | 587.21 | 0.323 | 168.1 | 0.000 |
-| tt_hot | 71.63 | 61.6 | 64.08 | 7.70 | -0.013 | 567.15 | 0.269 | 227.2 | 1.24 |
-| ss_cold | 73.13 | 46.9 | 66.61 | 4.73 | 0.019 | 588.49 | 0.365 | 156.9 | 0.001 |
-| ss_hot | 73.99 | 47.8 | 64.51 | 6.63 | -0.001 | 567.50 | 0.315 | 216.3 | 4.00 |
-| ff_cold | 68.31 | 78.6 | 65.85 | 6.59 | 0.001 | 585.79 | 0.287 | 178.5 | 0.000 |
-| ff_hot | 68.71 | 80.9 | 61.68 | 9.15 | -0.029 | 566.81 | 0.231 | 237.3 | 0.48 |
-| sf_cold | 72.50 | 54.9 | 63.68 | 5.38 | -0.008 | 586.39 | 0.203 | 189.6 | -0.001 |
-| sf_hot | 72.92 | 57.2 | 57.41 | 7.51 | -0.036 | 566.03 | 0.134 | 248.7 | 0.037 |
-| fs_cold | 69.27 | 64.9 | 67.52 | 5.64 | 0.025 | 587.07 | 0.437 | 145.8 | 0.004 |
-| fs_hot | 71.41 | 62.3 | 54.28 | 7.90 | 0.008 | 567.87 | 0.400 | 205.3 | 35.0 |
+| tt_room | 71.15 | 61.5 | 65.75 | 6.68 | -0.003 | 576.16 | 0.288 | 201.3 | 0.022 |
+| tt_cold | 71.04 | 59.9 | 66.33 | 5.53 | 0.009 | 587.21 | 0.323 | 168.1 | 0.000 |
+| tt_hot | 71.65 | 61.5 | 64.08 | 7.71 | -0.013 | 567.15 | 0.269 | 227.2 | 1.24 |
+| ss_cold | 73.15 | 46.9 | 66.61 | 4.73 | 0.019 | 588.49 | 0.365 | 156.9 | 0.001 |
+| ss_hot | 74.01 | 47.8 | 64.51 | 6.64 | -0.001 | 567.50 | 0.315 | 216.3 | 4.00 |
+| ff_cold | 68.34 | 78.6 | 65.85 | 6.60 | 0.001 | 585.79 | 0.287 | 178.5 | 0.000 |
+| ff_hot | 68.74 | 80.9 | 61.68 | 9.16 | -0.029 | 566.81 | 0.231 | 237.3 | 0.48 |
+| sf_cold | 72.52 | 54.9 | 63.68 | 5.39 | -0.008 | 586.39 | 0.203 | 189.6 | -0.001 |
+| sf_hot | 72.94 | 57.2 | 57.41 | 7.51 | -0.036 | 566.03 | 0.134 | 248.7 | 0.037 |
+| fs_cold | 69.30 | 64.9 | 67.52 | 5.65 | 0.025 | 587.07 | 0.437 | 145.8 | 0.004 |
+| fs_hot | 71.44 | 62.3 | 54.28 | 7.91 | 0.008 | 567.88 | 0.400 | 205.3 | 35.0 |
 
-The margin is lowest at ff_cold (68.31°), where the crossing is highest, and next lowest at ff_hot and fs_cold (68.71° and 69.27°). With the divider the same bench gave 73.98° to 78.98° (section 12). The cause of the 5° to 6° that the bandgap takes off has not been traced. The tail keeps 45.4 mV (fs_cold) and 56.5 mV (ss_cold) above 4 UT + 20 mV, because the bandgap puts VTREF 18 to 20 mV higher than the divider did at the cold corners. At 1.08 V the same run gives the figures of section 12 and no figure at sf_cold, a miss listed in `signoff/pending`.
+The margin is lowest at ff_cold (68.34°), where the crossing is highest, and next lowest at ff_hot and fs_cold (68.74° and 69.30°). With the divider the same bench gave 73.98° to 78.98° (section 12). The cause of the 5° to 6° that the bandgap takes off has not been traced. The tail keeps 45.4 mV (fs_cold) and 56.5 mV (ss_cold) above 4 UT + 20 mV, because the bandgap puts VTREF 18 to 20 mV higher than the divider did at the cold corners. At 1.08 V the same run gives a figure at every corner (section 11).
 
 The DC loop gain falls at the two hot ends. At sf_hot BN is 0.134 V, and the second stage's NMOS sink works near the edge of saturation, where its output conductance is that of a weak-inversion device (4.1 UT at BN = 0.124 V with the divider). At fs_hot BN is 0.400 V, and the forward-biased source junctions of the sense cell (35 nA) load BNDRV with about 1 uS. The two ends lie 3.1 dB apart, and fs_hot is the lower (54.28 dB against 57.41 dB). Before the bandgap was taken, two changes were simulated with an ideal 568 mV VTREF in throwaway decks outside the repository, with the amplifier as drawn before commit e44d2b9 (one device per side). A 4 uA second stage gave 55.9 dB at sf_hot and 56.9 dB at fs_hot, and a mirror and second stage twice as wide 56.1 and 54.4 dB. Neither was kept. A third change, simulated the same way, put an nfet_01v8_lvt cascode (W = 40 um, L = 4 um) on each input device with its gate on an ideal 726 mV source, the voltage of a divider tap at 23/38 of VDD. It raised the loop gain to 65.6 dB at sf_hot and 60.8 dB at fs_hot with the margin unchanged within 2°. Its operating point at fs_cold, however, came out at BN = 0.84 V with 18.9 uA from VDD, where the sense cell's drain junction feeds VS, and a .nodeset on BN did not move it. A transient started from that point returns to BN = 0.496 V within 200 us, so the point is not a stable state, but the loop bench would report it. The cascode was not kept. The static error that the loop gain leaves is within the figure V(VS) - V(VTREF) of the table, at most 0.036 mV.
 
 A second simulation checks the probe. The bench `blocks/nvtctrl/benches/loop_break.sp` keeps the operating point through a 1 GH inductor between BNDRV and BN, drives BN through a 1 F capacitor and puts a second 10 pF on BNDRV. At nine corners it agrees with the probe within 0.35 dB of loop gain and 0.04° of margin (`make loop`, the same run). It reads higher at the two corners where the sense well draws the most body current, by 1.04 dB at ss_hot (4.0 nA) and 7.18 dB at fs_hot (35.0 nA, 0.62° less margin), because its BNDRV does not see the sense well's junction conductance, which the probe keeps in the loop.
 
-The offset over 60 samples of the kit's mismatch at tt_room has a sigma of 1.49 mV (-3.40 to 3.32 mV), from `make loop` (1.54 mV with the divider, whose samples draw fewer devices). The same samples give VTREF a sigma of 12.4 mV (545.2 to 600.0 mV), which the offset row does not see, because VS follows VTREF. The kit's cards give about 0.58 mV for the pair and 1.27 mV for the mirror referred to the input, or 1.40 mV added in quadrature. The Vos column of `make sizing` gives the offset of one pair of units. With four units per side the input pair gives 1.168 mV / 2 = 0.58 mV. With two units per side the mirror gives 3.263 mV / sqrt(2) = 2.31 mV, which is scaled to the input by its gm/ID over the pair's (15.18 / 27.54).
+The offset over 60 samples of the kit's mismatch at tt_room has a sigma of 1.56 mV (-3.50 to 3.43 mV), from `make loop` at commit 688daf6 (1.54 mV with the divider at commit 63f663a, whose samples draw fewer devices). The same samples give VTREF a sigma of 11.8 mV (548.1 to 600.5 mV), which the offset row does not see, because VS follows VTREF. The kit's cards give about 0.58 mV for the pair and 1.27 mV for the mirror referred to the input, or 1.40 mV added in quadrature. The Vos column of `make sizing` gives the offset of one pair of units. With four units per side the input pair gives 1.168 mV / 2 = 0.58 mV. With two units per side the mirror gives 3.263 mV / sqrt(2) = 2.31 mV, which is scaled to the input by its gm/ID over the pair's (15.18 / 27.54).
 
 With Cm cut to one `nvt_cm` cell (the fault quarter_cm) the margin falls under 55° at every corner. The figures are given in the following table, from the fault run of `signoff run` inside `make test` of `.ci/run` on a clean clone at commit 63f663a, which prints them at every corner.
 
@@ -119,31 +119,35 @@ With Cm cut to one `nvt_cm` cell (the fault quarter_cm) the margin falls under 5
 
 ## 5 Start-up
 
-The bench `blocks/nvtctrl/benches/startup.sp` runs two transients in one deck and judges both against the DC operating point of the running circuit, found with a `.nodeset` near the loop's typical node voltages. Run 1 ramps VDD from 0 V to its corner value in 10 us with every node at 0 V. Run 2 holds VDD up from the start, with the PMOS gates of the core, of the amplifier and of the reference (PG, D1, O1, and the reference's PG and D) at VDD and every NMOS gate and the reference's core nodes at VSS, the zero-current state of the generator. Each run gives the error of BN at 100 us against the running point (body_error_pct, zero_state_error_pct), the last time at which BN crosses 2 % of that point (ramp_settle_us, zero_state_settle_us, printed only where BN ends inside 2 %), the time at which the core's current reaches half its running value, and the highest BN of the run.
+The bench `blocks/nvtctrl/benches/startup.sp` runs two transients in one deck and judges both against the DC operating point of the running circuit, found with a `.nodeset` near the loop's typical node voltages. Run 1 ramps VDD from 0 V to its corner value in 10 us with every node at 0 V. Run 2 holds VDD up from the start, with the PMOS gates of the core, of the amplifier and of the reference (PG, D1, O1, and the reference's PG and D) at VDD and every NMOS gate and the reference's core nodes at VSS, the zero-current state of the generator. Each run gives the error of BN at 100 us against the running point (body_error_pct, zero_state_error_pct), the last time at which BN crosses 2 % of that point (ramp_settle_us, zero_state_settle_us, printed only where BN ends inside 2 %), the time at which the core's current reaches half its running value, and the highest BN of the run. Run 1 also gives the supply current of its last 10 us against the running point's (ramp_idd_error_pct). It is taken as a mean over those 10 us, because point by point the trapezoidal rule leaves a ringing of about 0.5 uA in the well capacitor's current while BN stands still.
 
 The bench prints no figure when the running point is dead. The core's branch current is read across its resistor, V(NR) / R, with R from a replica of the four xhigh_po units in the bench, biased at 70 mV, so that neither the reference nor the start-up branch counts. The planned current is the reference's law n UT ln 8 / R at the corner, with n = 1.513 from the tool's table (nfet_01v8, W = 8 um, L = 2 um, tt, 25 °C), and the bench prints its reason and no figure when the branch carries less than half of it. The running circuit carries 0.85 to 0.89 of the law. The bench also refuses a running point whose VTREF lies more than 50 mV from the reference's plan, 576.2 mV at 25 °C falling 0.1668 mV/K (the bench `bgr.sp` at tt), so that a reference caught in another state cannot serve as the final value. The `.nodeset` holds the reference's nodes A, B, QB, PG, D and VTREF as well.
 
 With uic, ngspice starts a transient from the `.nodeset` values as well as from the `.ic` values, so every node that has a `.nodeset` is also given an `.ic`. VDD gets its start value as an `.ic` too, because a node that starts at 0 V builds its device charges against 0 V and kicks the gate lines above VDD on the first step.
 
-The figures at the 11 corners are given in the following table. They were made by `make startup` inside `make test` of `.ci/run` on a clean clone at commit 63f663a.
+The figures at the 11 corners are given in the following table. They were made by `make startup` inside `make test` of `.ci/run` on a clean clone at commit 01e8c4a.
 
 | Corner | BN (V) | Core (uA) | VTREF (mV) | Ramp: core at half (us) | Ramp: BN peak (V) | Ramp: within 2 % (us) | Ramp: error at 100 us (%) | Zero state: core at half (us) | Zero state: within 2 % (us) | Zero state: error at 100 us (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_room | 0.288 | 0.477 | 576.16 | 7.68 | 0.456 | 13.5 | 1.1e-06 | 0.039 | 19.4 | 7.8e-07 |
-| tt_cold | 0.323 | 0.378 | 587.21 | 8.55 | 0.833 | 29.6 | 3.6e-07 | 0.049 | 31.4 | 9.7e-07 |
-| tt_hot | 0.269 | 0.565 | 567.15 | 7.02 | 0.574 | 16.1 | 0.0024 | 0.035 | 16.0 | 0.0024 |
-| ss_cold | 0.365 | 0.323 | 588.49 | 8.71 | 0.906 | 57.8 | 1.0e-07 | 0.066 | 36.3 | 9.8e-06 |
-| ss_hot | 0.315 | 0.485 | 567.50 | 7.07 | 0.409 | 19.1 | 1.4e-06 | 0.042 | 20.7 | 2.0e-06 |
-| ff_cold | 0.287 | 0.453 | 585.79 | 8.46 | 0.916 | 39.2 | 2.9e-07 | 0.039 | 20.5 | 8.0e-08 |
-| ff_hot | 0.231 | 0.673 | 566.81 | 7.02 | 0.523 | 17.0 | 9.8e-05 | 0.029 | 11.9 | 9.9e-05 |
-| sf_cold | 0.203 | 0.372 | 586.39 | 8.99 | 0.912 | 67.9 | 1.7e-05 | 0.076 | 59.1 | 2.2e-06 |
-| sf_hot | 0.134 | 0.559 | 566.03 | 7.31 | 0.329 | 15.2 | 9.8e-07 | 0.039 | 19.8 | 3.9e-07 |
-| fs_cold | 0.437 | 0.384 | 587.07 | 8.32 | 0.874 | 34.4 | 1.5e-06 | 0.038 | 20.4 | 1.4e-06 |
-| fs_hot | 0.400 | 0.571 | 567.87 | 6.94 | 0.555 | 15.7 | 1.8e-06 | 0.032 | 14.2 | 2.2e-06 |
+| tt_room | 0.288 | 0.477 | 576.16 | 7.68 | 0.453 | 14.3 | 1.4e-06 | 0.039 | 19.6 | 1.3e-06 |
+| tt_cold | 0.323 | 0.378 | 587.21 | 8.55 | 0.703 | 26.4 | 6.0e-07 | 0.049 | 22.3 | 9.7e-07 |
+| tt_hot | 0.269 | 0.565 | 567.15 | 7.02 | 0.557 | 15.2 | 4.9e-04 | 0.035 | 16.4 | 4.9e-04 |
+| ss_cold | 0.365 | 0.323 | 588.49 | 8.71 | 0.710 | 32.5 | 1.8e-06 | 0.066 | 26.6 | 1.0e-06 |
+| ss_hot | 0.315 | 0.485 | 567.50 | 7.07 | 0.407 | 19.2 | 1.3e-05 | 0.042 | 21.6 | 1.3e-05 |
+| ff_cold | 0.287 | 0.453 | 585.79 | 8.46 | 0.678 | 21.7 | 3.0e-06 | 0.039 | 18.4 | 1.1e-06 |
+| ff_hot | 0.231 | 0.673 | 566.81 | 7.02 | 0.523 | 16.9 | 1.0e-04 | 0.029 | 11.9 | 1.0e-04 |
+| sf_cold | 0.203 | 0.372 | 586.39 | 8.99 | 0.671 | 34.2 | 7.8e-06 | 0.076 | 30.4 | 7.6e-06 |
+| sf_hot | 0.134 | 0.559 | 566.03 | 7.31 | 0.329 | 15.6 | 3.2e-06 | 0.039 | 18.7 | 1.1e-06 |
+| fs_cold | 0.437 | 0.384 | 587.07 | 8.32 | 0.822 | 28.7 | 1.5e-06 | 0.038 | 19.6 | 1.1e-06 |
+| fs_hot | 0.400 | 0.571 | 567.88 | 6.94 | 0.555 | 15.8 | 2.2e-06 | 0.032 | 13.6 | 1.8e-06 |
 
-After the ramp the core reaches half its current at 6.9 to 9.0 us, and BN is within 2 % by 67.9 us at every corner (sf_cold the latest). From the zero-current state the start-up branch's kick device brings the core up within 0.08 us, and BN is within 2 % by 59.1 us (sf_cold). Both rows hold at every corner, but the design target of 30 us is missed after the ramp at ss_cold, ff_cold, sf_cold and fs_cold and from the zero state at tt_cold, ss_cold and sf_cold, because the reference's start-up releases near VTREF = 0.2 V and its core then crosses a region where both PNPs are nearly off and its amplifier sees no difference to drive (section 12). After the ramp BN rises above its running point while the reference comes up, to between 0.33 V (sf_hot) and 0.92 V (ff_cold), above the 0.45 V forward-bias ceiling at 9 corners. The error at 100 us is below 0.0025 % everywhere (tt_hot the largest).
+After the ramp the core reaches half its current at 6.9 to 9.0 us, and BN is within 2 % by 34.2 us at every corner (sf_cold the latest). From the zero-current state the start-up branch's kick device brings the core up within 0.08 us, and BN is within 2 % by 30.4 us (sf_cold). Both rows hold at every corner without mismatch, and so does the supply current of the ramp's last 10 us, within 0.00002 % of the running value (ff_hot the farthest). The design target of 30 us is missed after the ramp at ss_cold and sf_cold (32.5 and 34.2 us) and from the zero state at sf_cold (30.4 us). After the ramp BN rises above its running point while the reference comes up, to between 0.33 V (sf_hot) and 0.82 V (fs_cold), above the 0.45 V forward-bias ceiling at 9 corners. The error at 100 us is below 0.0005 % everywhere (tt_hot the largest).
 
-Three faults test the bench, and all are caught in the fault run of `signoff run` inside `make test` of `.ci/run` on a clean clone at commit 63f663a. The patch `tests/faults/startup_removed.patch` removes the start-up branch from the schematic and the floorplan of `nvt_ptat`, and the zero-state row must fail. Without it the core stays off through 100 us at nine corners, where BN ends 93.2 % to 99.93 % away from its running point. At ff_hot (1.4 % at 100 us) and fs_hot leakage starts it in time, so the row fails at 9 of the 11 corners. The patch `tests/faults/bgr_startup_removed.patch` removes the reference's start-up (pull-up, sense and kick devices on SU) from `nvt_bgr`. From the zero state the reference then stays off, the loop drives BN to its rail, and BN ends 93.4 % to 462 % away from its running point at 10 corners. At fs_cold the operating point that the bench finds has VTREF at 260 mV against a plan of 587 mV, so the bench gives no figure there, and the row fails at every corner. The patch `tests/faults/dead_running_point.patch` removes the PTAT's start-up branch and holds the core's gate NG at VSS in the bench, so that the operating point that the bench takes for the running circuit is the zero-current state. The supply then draws 1.14 to 1.57 uA over the 11 corners (a run of the patched copy outside CI), nearly all of it in the bandgap reference and more than the planned core current. The bench must print its reason and no figure at every corner, so that `make startup` fails, and it does so at all 11 corners.
+With the kit's mismatch each sample is judged against its own running point. The sign-off configuration holds two rows at sf_cold and 1.2 V over 60 fixed-seed samples, where the reference's start-up comes closest to its low-current state: startup_ramp_mc (BN within 2 % at 100 us after the ramp) and startup_supply_mc (the supply current of the last 10 us within 2 % of the running value). `make startup-study` runs the same bench over 60 samples at every -40 °C corner at 1.2 V and 1.08 V, and without mismatch at sf_cold with the kit's high resistors and capacitors. Its figures are given in the following table (STUDY_RUN).
+
+STUDY_TABLE
+
+Three faults test the bench, and all are caught in the fault run of `signoff run` inside `make test` of `.ci/run` on a clean clone at commit 63f663a. The patch `tests/faults/startup_removed.patch` removes the start-up branch from the schematic and the floorplan of `nvt_ptat`, and the zero-state row must fail. Without it the core stays off through 100 us at nine corners, where BN ends 93.2 % to 99.93 % away from its running point. At ff_hot (1.4 % at 100 us) and fs_hot leakage starts it in time, so the row fails at 9 of the 11 corners. The patch `tests/faults/bgr_startup_removed.patch` removes the reference's whole start-up (the inverter and kick device on SU, and the comparator and hold device on HK) from `nvt_bgr`. From the zero state the reference then stays off, the loop drives BN to its rail, and BN ends 93.4 % to 462 % away from its running point at 10 corners. At fs_cold the operating point that the bench finds has VTREF at 260 mV against a plan of 587 mV, so the bench gives no figure there, and the row fails at every corner. The patch `tests/faults/dead_running_point.patch` removes the PTAT's start-up branch and holds the core's gate NG at VSS in the bench, so that the operating point that the bench takes for the running circuit is the zero-current state. The supply then draws 1.15 to 1.59 uA over the 11 corners (`make startup` on a copy of commit 688daf6 with the patch applied, outside CI), nearly all of it in the bandgap reference and more than the planned core current. The bench must print its reason and no figure at every corner, so that `make startup` fails, and it does so at all 11 corners.
 
 ## 6 Compensated spread
 
@@ -388,23 +392,23 @@ The design targets of this release are tighter than the specification's rows and
 
 | Target | Stretch row | Worst figure | Where | Status |
 |---|---|---|---|---|
-| Margin at least 65° | margin_target | 68.31° | ff_cold | Met |
-| Supply at most 10 uA | supply_target | 9.15 uA | ff_hot | Met (10.42 uA under the declared law, section 12) |
-| Offset sigma at most 2.5 mV | offset_target | 1.49 mV | tt_room | Met |
+| Margin at least 65° | margin_target | 68.34° | ff_cold | Met |
+| Supply at most 10 uA | supply_target | 9.16 uA | ff_hot | Met (10.42 uA under the declared law at commit 63f663a, section 12) |
+| Offset sigma at most 2.5 mV | offset_target | 1.56 mV | tt_room | Met |
 | Systematic V(VS) - V(VTREF) within 1 mV | systematic_offset | -0.036 mV | sf_hot | Met |
 | DC loop gain at least 60 dB | loop_gain | 54.28 dB | fs_hot | Missed at sf_hot and fs_hot |
 | BN from 0.12 V to 0.45 V | bn_range | 0.437 V | fs_cold | Met |
 | Tail VDS at least 4 UT + 20 mV | tail_headroom | 45.4 mV above | fs_cold | Met |
-| BN within 2 % by 30 us after the ramp | startup_ramp_target | 67.9 us | sf_cold | Missed at ss_cold, ff_cold, sf_cold and fs_cold |
-| BN within 2 % by 30 us from the zero state | startup_zero_state_target | 59.1 us | sf_cold | Missed at tt_cold, ss_cold and sf_cold |
+| BN within 2 % by 30 us after the ramp | startup_ramp_target | 34.2 us | sf_cold | Missed at ss_cold and sf_cold |
+| BN within 2 % by 30 us from the zero state | startup_zero_state_target | 30.4 us | sf_cold | Missed at sf_cold |
 | Spread ratio at most 0.05 | spread_target | 0.2075 | | Missed |
-| Margin at least 55° at 1.08 V | phase_margin_1v08 | 68.57° | ff_cold | Met at 10 corners, no figure at sf_cold |
-| BN from 0.12 V to 0.45 V at 1.08 V | bn_range_1v08 | 0.430 V | fs_cold | Met at 10 corners, no figure at sf_cold |
-| Well current at most 1 uA at 1.08 V | well_current_1v08 | 31.7 nA | fs_hot | Met at 10 corners, no figure at sf_cold |
-| Tail margin at least 0 at 1.08 V | tail_headroom_1v08 | 46.2 mV | fs_cold | Met at 10 corners, no figure at sf_cold |
-| Supply at most 20 uA at 1.08 V | supply_current_1v08 | 9.02 uA | ff_hot | Met at 10 corners, no figure at sf_cold |
+| Margin at least 55° at 1.08 V | phase_margin_1v08 | 68.60° | ff_cold | Met |
+| BN from 0.12 V to 0.45 V at 1.08 V | bn_range_1v08 | 0.430 V | fs_cold | Met |
+| Well current at most 1 uA at 1.08 V | well_current_1v08 | 31.6 nA | fs_hot | Met |
+| Tail margin at least 0 at 1.08 V | tail_headroom_1v08 | 46.2 mV | fs_cold | Met |
+| Supply at most 20 uA at 1.08 V | supply_current_1v08 | 9.03 uA | ff_hot | Met |
 
-The loop gain misses at the two hot ends, where the second stage's sink nears the edge of saturation (sf_hot) and the sense well's junction loads BNDRV (fs_hot). The start-up misses, the spread ratio, which is the bandgap's own temperature slope, and the missing figures at sf_cold and 1.08 V are the bandgap's (section 12). All of them stand in the pending row nvtctrl_sky130:spec:vtref_window, which `make loop` reads to take the two stopped runs at sf_cold and 1.08 V as listed misses.
+The loop gain misses at the two hot ends, where the second stage's sink nears the edge of saturation (sf_hot) and the sense well's junction loads BNDRV (fs_hot). The start-up misses and the spread ratio, which is the bandgap's own temperature slope, are the bandgap's (section 12). All of them stand in the pending row nvtctrl_sky130:spec:vtref_window.
 
 ## 12 VTREF against the supply
 
@@ -416,13 +420,13 @@ The sense VGS that the loop must match is set by the PTAT current and does not f
 
 VTREF = R3 (VBE / R2 + UT ln N / R1), with N = 8.
 
-The hand value and the bench `blocks/nvtctrl/benches/bgr.sp` are given in the following table (`signoff sim ... bgr` at tt_room, tt_cold and tt_hot inside `make test` of `.ci/run` on a clean clone at commit 63f663a). The bench reads VBE as V(A) and each resistance on a replica string whose ends follow the cell's own nodes, so that every unit sees its own drop. `tests/unit/bgr_hand.test` holds VTREF to the hand value within 4 % at each temperature and its slope within 0.2 mV/K, which a factor of 2 on either term or a PTAT term of the wrong sign exceeds by far (37 % and 0.9 mV/K or more).
+The hand value and the bench `blocks/nvtctrl/benches/bgr.sp` are given in the following table (`signoff sim ... bgr` at tt_room, tt_cold and tt_hot inside `make test` of `.ci/run` on a clean clone at commit 688daf6). The bench reads VBE as V(A) and each resistance on a replica string whose ends follow the cell's own nodes, so that every unit sees its own drop. `tests/unit/bgr_hand.test` holds VTREF to the hand value within 4 % at each temperature and its slope within 0.2 mV/K, which a factor of 2 on either term or a PTAT term of the wrong sign exceeds by far (37 % and 0.9 mV/K or more).
 
 | Corner | VTREF (mV) | VBE (mV) | R1 / R2 / R3 (kOhm) | Hand value (mV) | Error | Supply (uA) |
 |---|---|---|---|---|---|---|
-| tt_cold | 587.21 | 760.39 | 365.3 / 3836.1 / 1826.8 | 571.05 | +2.8 % | 1.337 |
-| tt_room | 576.16 | 633.79 | 365.3 / 3836.3 / 1826.9 | 568.99 | +1.3 % | 1.324 |
-| tt_hot | 567.15 | 522.19 | 365.3 / 3836.1 / 1826.7 | 565.11 | +0.4 % | 1.310 |
+| tt_cold | 587.21 | 760.39 | 365.3 / 3836.1 / 1826.8 | 571.05 | +2.8 % | 1.347 |
+| tt_room | 576.16 | 633.79 | 365.3 / 3836.3 / 1826.9 | 568.99 | +1.3 % | 1.333 |
+| tt_hot | 567.15 | 522.19 | 365.3 / 3836.1 / 1826.7 | 565.11 | +0.4 % | 1.319 |
 
 The start-up has two parts. From the zero-current state an inverter on VTREF (a pfet_01v8 pull-up and an nfet_01v8_lvt sense device, W = 0.42 um, L = 4 um) lifts node SU, and a kick device (nfet_01v8, W = 1 um, L = 1 um) pulls PG down. The inverter lets go near VTREF = 0.3 V, and that is not enough by itself: below about 0.36 V at -40 °C both PNPs carry almost nothing, A and B are I R2 whatever the current I, and the amplifier sees only the mismatch of A and B, which in some dies drives the current down. In that low-current state VTREF / A = R3 / R2 = 0.476 at any current, while at the running point it is 587.21 / 760.39 = 0.77 at tt, -40 °C and 1.09 at 80 °C (the bench bgr.sp, table below). A comparator therefore holds VTREF against the tap of A's R2 string at 13/21 of A, and while VTREF is below the tap its output HK turns on a hold device (nfet_01v8, W = 0.42 um, L = 2 um) that pulls PG down. VTREF passes the tap once Q1 carries about a quarter of its branch's current, and from there on the PNPs' difference drives the amplifier the right way in every sample of section 5. The comparator is a pfet_01v8_lvt pair (W = 1 um, L = 4 um) with an nfet_01v8 mirror load, and its tail is a pfet_01v8_lvt unit on PG, a copy of the core's current, so it needs no bias of its own. At the running point HK sits at VSS.
 
@@ -447,7 +451,7 @@ The bandgap `nvt_bgr` (`nvtctrl.spice`) gives the figures in the following table
 | Well current (nA) | -0.0007 (sf_cold) to 35.0 (fs_hot) | -0.0001 (ff_cold) to 31.7 (fs_hot) | -0.0009 (sf_cold) to 79.2 (fs_hot) | -0.0003 (ff_cold) to 71.0 (fs_hot) |
 | Tail margin (mV) | 45.4 (fs_cold) to 107.0 (sf_hot) | 46.2 (fs_cold) to 106.9 (sf_hot) | 48.6 (fs_cold) to 104.0 (sf_hot) | 49.3 (fs_cold) to 103.8 (sf_hot) |
 
-At sf_cold and 1.08 V the 1.08 V columns have no figure. There the reference sits near VTREF = 0.29 V for 0.4 to 0.6 ms after the ramp while BN stands at 0.89 V, and reaches its running point (587.3 mV, BN 0.194 V) by 0.8 ms (a 3 ms transient of the bench's own deck at that corner, run outside CI), so the operating point that the bench finds lies 697 mV (724 mV under the declared law) from the end of its 400 us settle, and the bench stops. The reference's start-up releases near VTREF = 0.2 V, and the core then crosses a region where both PNPs are nearly off, A and B are equal whatever the current, and the amplifier sees no difference to drive.
+At sf_cold and 1.08 V the 1.08 V columns have no figure. At commit 63f663a the reference's start-up had no hold (section 12.1), and there the reference sat near VTREF = 0.29 V for 0.4 to 0.6 ms after the ramp, past the end of the loop bench's 400 us settle, so the bench stopped. With the hold, `make loop` at commit 688daf6 gives at sf_cold and 1.08 V a margin of 72.60°, a loop gain of 61.90 dB, BN 0.194 V, 5.27 uA of supply, a well current of -0.0008 nA and a tail margin of 90.0 mV, all inside the ranges of the 1.08 V column above. The declared law has not been run there since.
 
 The divider `nvt_vref` (`study/nvtctrl_divider.spice`) gives the figures in the following table.
 
@@ -479,13 +483,13 @@ The bandgap's spread ratio is its own temperature slope: the compensated VS foll
 
 ### 12.3 Choice
 
-The rows that the choice weighs are every binding row at 1.2 V with the spread ratio at or under 0.3, and the loop's range at 1.08 V at every corner (margin at least 55°, BN from 0.12 V to 0.45 V, well current at most 1 uA, tail margin at least 0, supply current at most 20 uA). Both circuits keep every binding row at 1.2 V on the schematic, and neither keeps the range at 1.08 V at every corner. Their misses are given in the following table.
+The rows that the choice weighs are every binding row at 1.2 V with the spread ratio at or under 0.3, and the loop's range at 1.08 V at every corner (margin at least 55°, BN from 0.12 V to 0.45 V, well current at most 1 uA, tail margin at least 0, supply current at most 20 uA). Both circuits keep every binding row at 1.2 V on the schematic, and at commit 63f663a neither kept the range at 1.08 V at every corner. Their misses then are given in the following table. With the hold in its start-up (commit 688daf6), the bandgap keeps that range at all 11 corners under the simulated law (section 11).
 
 | Misses at 1.08 V | Bandgap | Divider |
 |---|---|---|
-| Simulated law | sf_cold: no figure (5 rows) | BN above 0.45 V at 9 corners (0.667 V at fs_cold), well current 8.78 uA at fs_hot, tail margin -16.3 mV (fs_cold) and -6.6 mV (ss_cold): 12 |
-| Declared law | sf_cold: no figure (5 rows) | BN above 0.45 V at 9 corners (0.733 V at fs_hot), well current above 1 uA at ss_hot and fs_hot (149.5 uA), tail margin below 0 at ss_cold and fs_cold, supply 158 uA and no margin at fs_hot: 15 |
+| Simulated law | sf_cold: no figure (5 rows) at commit 63f663a; none with the hold (commit 688daf6) | BN above 0.45 V at 9 corners (0.667 V at fs_cold), well current 8.78 uA at fs_hot, tail margin -16.3 mV (fs_cold) and -6.6 mV (ss_cold): 12 |
+| Declared law | sf_cold: no figure (5 rows) at commit 63f663a; not run since | BN above 0.45 V at 9 corners (0.733 V at fs_hot), well current above 1 uA at ss_hot and fs_hot (149.5 uA), tail margin below 0 at ss_cold and fs_cold, supply 158 uA and no margin at fs_hot: 15 |
 
-The bandgap has fewer misses, and `nvtctrl.spice` takes it. Its own misses stand in `signoff/pending`: VTREF's sigma of 12.44 mV against the 3 mV target of the reference, its slow start at sf_cold and 1.08 V, its start-up times over the 30 us target at the cold corners and its spread ratio over the 0.05 target (row nvtctrl_sky130:spec:vtref_window), two devices whose currents lie outside the tool's tables (rows ilibs:sky130:no_row_bgr_in and ilibs:sky130:no_row_bgr_kick, section 3), and its layout (row unbuilt:nvtctrl_sky130:nvt_bgr). With it the generator draws 4.73 to 9.15 uA at 1.2 V (ff_hot the most) and up to 10.42 uA under the declared law.
+The bandgap has fewer misses, and `nvtctrl.spice` takes it. Its own misses stand in `signoff/pending`: VTREF's sigma of 12.44 mV against the 3 mV target of the reference, its start-up times over the 30 us target at ss_cold and sf_cold and its spread ratio over the 0.05 target (row nvtctrl_sky130:spec:vtref_window), two devices whose currents lie outside the tool's tables (rows ilibs:sky130:no_row_bgr_in and ilibs:sky130:no_row_bgr_kick, section 3), and its layout (row unbuilt:nvtctrl_sky130:nvt_bgr). With it the generator draws 4.73 to 9.16 uA at 1.2 V (ff_hot the most, `make loop` at commit 688daf6) and up to 10.42 uA under the declared law at commit 63f663a.
 
 The DC temperature sweeps of the spread command need gmin stepping at about half of their points with either circuit (22 of the 50 points at tt with the divider, 24 with the bandgap). With the bandgap one step overflowed an xhigh_po body's expression at sf, until `spread.cir` gave the reference's nodes a nodeset near their values at -40 °C. The loop bench's settle transient now starts from every node at 0 V with uic, because with its zero nodesets in a first operating point the bandgap's node B ran away to -470 V at ss_cold and 1.08 V.
