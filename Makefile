@@ -141,7 +141,7 @@ startup:
 # each -40 C corner at 1.2 V and 1.08 V, and sf_cold with the kit's high
 # resistors and capacitors without mismatch. The stretch rows of
 # signoff/nvtctrl_sky130_startup.toml judge every sample and give the
-# latest start. About 3.5 hours of CPU.
+# latest start. About 4 hours of CPU (247 min at commit c177b81).
 STARTUP_STUDY := build/study/startup
 STARTUP_SIM   := signoff sim signoff/nvtctrl_sky130_startup.toml startup --schematic \
                  $(if $(STARTUP_JOBS),-j $(STARTUP_JOBS))

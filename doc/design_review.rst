@@ -504,8 +504,10 @@ figures are from ``make supply-study`` on the files of commit 63f663a
        VTREF lies more than 50 mV from its plan, and the fault fails the
        zero-state row at 10 corners (93.4 % to 462 % at 100 us) and leaves
        no figure at fs_cold, in the fault run of ``signoff run`` inside
-       ``make test`` of ``.ci/run`` at commit 63f663a. The bandgap's sigma of 12.44 mV against the 3 mV target
-       and its slow cold start are listed in ``signoff/pending``.
+       ``make test`` of ``.ci/run`` at commit c177b81. The bandgap's sigma
+       of 12.44 mV against the 3 mV target and its start-up times over the
+       30 us target at ss_cold and sf_cold are listed in
+       ``signoff/pending``.
    * - R19
      - The loop bench can report an unstable operating point, with a
        margin of 279°

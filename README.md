@@ -4,7 +4,7 @@ ILIBS is a Tcl sizing tool for analog design in weak and moderate inversion, pro
 
 ## 1 State
 
-The sense cell `nvt_sense` of NVTCTRL on SKY130, its VTREF divider `nvt_vref`, its Miller capacitor `nvt_cm`, its PTAT reference `nvt_ptat` and its amplifier `nvt_amp` are built from their leaf cells by the tiler and pass DRC, LVS and extraction in `signoff`, and the sense cell's faults are caught. The PTAT and amplifier benches run on the extracted netlists beside the schematic. The top cell `nvtctrl` is written on schematic, and every device is sized from `blocks/nvtctrl/sizing.tcl`, but for two devices of the bandgap reference whose currents lie outside the tool's tables (listed). VTREF comes from the bandgap reference `nvt_bgr`, chosen by the supply study over the divider `nvt_vref` (`doc/nvtctrl_sky130.md`, section 12); its own mismatch and its start-up at 1.08 V are listed misses. signoff holds the loop's rows (phase margin, supply current, offset), the start-up rows and the spread ratio to the top schematic at every corner that they name, and its quarter-Cm and start-up faults, which change the floorplans as well as the schematics, are caught there (`doc/nvtctrl_sky130.md`). VTREF is placed by the closed loop; the VTREF window study finds no VTREF that keeps every corner's well bias in range under the bias that ngspice simulates (`doc/nvt_sense.md`, section 5), which is a listed miss. The sizing tool characterises the four SKY130 devices and both SG13G2 low-voltage devices, fitting the EKV relations to each device's main channel, stores their tables with gm/ID at every swept body voltage in `ilibs/data/KIT/`, sizes the NVTCTRL devices from them, and proves its predictions, the body path gain gmb/gm among them, against ngspice on both kits (the tool's datasheet is `doc/ilibs.md`). A bench of the SG13G2 sense device gives the figures on which the SG13G2 port of NVTCTRL will start. Everything else of the specification is listed in `signoff/pending`, which CI prints.
+The sense cell `nvt_sense` of NVTCTRL on SKY130, its VTREF divider `nvt_vref`, its Miller capacitor `nvt_cm`, its PTAT reference `nvt_ptat` and its amplifier `nvt_amp` are built from their leaf cells by the tiler and pass DRC, LVS and extraction in `signoff`, and the sense cell's faults are caught. The PTAT and amplifier benches run on the extracted netlists beside the schematic. The top cell `nvtctrl` is written on schematic, and every device is sized from `blocks/nvtctrl/sizing.tcl`, but for two devices of the bandgap reference whose currents lie outside the tool's tables (listed). VTREF comes from the bandgap reference `nvt_bgr`, chosen by the supply study over the divider `nvt_vref` (`doc/nvtctrl_sky130.md`, section 12); its own mismatch is a listed miss, and its start-up with the kit's mismatch is held by two rows at sf, -40 °C over 60 samples and was run outside CI at every -40 °C corner at 1.2 V and 1.08 V (`doc/nvtctrl_sky130.md`, section 5). signoff holds the loop's rows (phase margin, supply current, offset), the start-up rows and the spread ratio to the top schematic at every corner that they name, and its quarter-Cm and start-up faults, which change the floorplans as well as the schematics, are caught there (`doc/nvtctrl_sky130.md`). VTREF is placed by the closed loop; the VTREF window study finds no VTREF that keeps every corner's well bias in range under the bias that ngspice simulates (`doc/nvt_sense.md`, section 5), which is a listed miss. The sizing tool characterises the four SKY130 devices and both SG13G2 low-voltage devices, fitting the EKV relations to each device's main channel, stores their tables with gm/ID at every swept body voltage in `ilibs/data/KIT/`, sizes the NVTCTRL devices from them, and proves its predictions, the body path gain gmb/gm among them, against ngspice on both kits (the tool's datasheet is `doc/ilibs.md`). A bench of the SG13G2 sense device gives the figures on which the SG13G2 port of NVTCTRL will start. Everything else of the specification is listed in `signoff/pending`, which CI prints.
 
 ## 2 Tools
 
@@ -25,7 +25,7 @@ The commands are given in the following table.
 | `make amp` | Runs the amplifier bench at the 11 corners on the schematic and on the extracted netlist, and prints the gain, crossing, margin, output level and supply current of both runs per corner with their difference in percent |
 | `make loop` | Runs the loop bench and its inductor-break check on the `nvtctrl` schematic at the 11 corners at 1.2 V and at 1.08 V, each from the state that a supply ramp settles to, and the offset's 60 samples at tt_room, and prints every loop figure per corner. A 1.08 V run that stops is taken only as a miss that a row of `signoff/pending` names as "loop run FOLDER" or "loop_break run FOLDER" |
 | `make startup` | Runs the start-up bench on the `nvtctrl` schematic at the 11 corners, after a 10 us supply ramp and from the zero-current state, and prints every start-up figure per corner |
-| `make startup-study` | Runs the start-up bench on the `nvtctrl` schematic outside CI (about 3.5 hours of CPU): 60 samples of the kit's mismatch at each -40 C corner at 1.2 V and 1.08 V, and sf_cold with the kit's high resistors and capacitors, judged by the stretch rows of `signoff/nvtctrl_sky130_startup.toml`. `STARTUP_JOBS=N` limits signoff to N cores |
+| `make startup-study` | Runs the start-up bench on the `nvtctrl` schematic outside CI (about 4 hours of CPU): 60 samples of the kit's mismatch at each -40 C corner at 1.2 V and 1.08 V, and sf_cold with the kit's high resistors and capacitors, judged by the stretch rows of `signoff/nvtctrl_sky130_startup.toml`. `STARTUP_JOBS=N` limits signoff to N cores |
 | `make spread` | Runs the spread command on the `nvtctrl` schematic (five process corners from -40 to 80 C, both loop states), prints its tables, and holds them at ss_cold to the plain deck `spread_point.sp` |
 | `make devices` | Sets the tool's predicted VGS and gm/ID of every sizing row beside the operating point of the `nvtctrl` schematic at tt_room, with the proof's tolerances (`build/sim/devices/table.md`) |
 | `make declared` | Writes copies of the NVTCTRL schematics whose xhigh_po resistors follow the model's declared temperature law to `build/study/declared`, for `signoff sim ... -D cells=build/study/declared` |

@@ -79,7 +79,7 @@ The rows are given in the following table, as `make sizing` prints them (current
 | bgr_cmp_load | nfet_01v8 | 2 | 0.0093 | 0.42 | 4 | 0.071 | 506.1 | 22.25 |
 | bgr_hold | nfet_01v8 | 1 | 1.000 | 0.42 | 2 | 3.63 | 764.3 | 9.06 |
 
-Each start-up row is requested at the current that its device carries with the start-up's sensed node (NG in `nvt_ptat`, VTREF in `nvt_bgr`) held at VSS. The pull-up is taken with SU at VSS as well, the kick device with SU free, and the sense device at the pull-up's current, which it must take over to release SU. In the PTAT these are 0.33 uA and 6.56 uA (rows of 0.3 and 6.5 uA). The reference's pull-up carries 0.33 uA too and is requested at the 0.3 uA of start_pull, because the tool places 0.33 uA at a VSG of 1203.8 mV, above the supply. The reference's comparator, which holds it out of its low-current state (section 12.1), is requested at its running point at tt, 25 °C, where its tail carries 9.5 nA and the input unit on the tap and the mirror's diode 9.3 nA. Its other input unit and mirror unit carry 0.22 nA there, with the hold device's gate HK at 0.8 mV. The hold device is requested at 1 uA, over three times the 0.3 uA of the amplifier's tail, which it must overcome while it holds PG down. Rows ptat_n2, sense, amp_in and bgr_cmp_in are requested at the VSB that they see in the loop (0.07, -0.3, 0.2 and 0.34 V).
+Each start-up row is requested at the current that its device carries with the start-up's sensed node (NG in `nvt_ptat`, VTREF in `nvt_bgr`) held at VSS. The pull-up is taken with SU at VSS as well, the kick device with SU free, and the sense device at the pull-up's current, which it must take over to release SU. In the PTAT these are 0.33 uA and 6.56 uA (rows of 0.3 and 6.5 uA). The reference's pull-up carries 0.33 uA too and is requested at the 0.3 uA of start_pull, because the tool places 0.33 uA at a VSG of 1203.8 mV, above the supply. The reference's comparator, which holds it out of its low-current state (section 12.1), is requested at its running point at tt, 25 °C, where its tail carries 9.5 nA and the input unit on the tap and the mirror's diode 9.3 nA, while the hold device is off and carries 61 fA (`make devices` inside `make test` at commit 688daf6). The hold device is requested at 1 uA, over three times the 0.3 uA of the amplifier's tail, which it must overcome while it holds PG down. Rows ptat_n2, sense, amp_in and bgr_cmp_in are requested at the VSB that they see in the loop (0.07, -0.3, 0.2 and 0.34 V).
 
 Two devices of `nvt_bgr` have no row, because their currents lie outside the stored IC of 0.01 to 30. The sixteen input units (W = 10 um, L = 4 um) carry 19 nA each in the loop at a VSB of 0.19 V (IC 0.0055). With VTREF held at VSS the kick device (W = 1 um, L = 1 um) sinks 28 uA against the amplifier's output mirror (IC 40), and from the zero-current state it peaks at 50.7 uA. `tests/unit/sizing.test` prints their 17 instances as misses listed under ilibs:sky130:no_row_bgr_in and ilibs:sky130:no_row_bgr_kick, and fails on any other instance without a row or on a listed row that no instance misses.
 
@@ -111,11 +111,11 @@ A second simulation checks the probe. The bench `blocks/nvtctrl/benches/loop_bre
 
 The offset over 60 samples of the kit's mismatch at tt_room has a sigma of 1.56 mV (-3.50 to 3.43 mV), from `make loop` at commit 688daf6 (1.54 mV with the divider at commit 63f663a, whose samples draw fewer devices). The same samples give VTREF a sigma of 11.8 mV (548.1 to 600.5 mV), which the offset row does not see, because VS follows VTREF. The kit's cards give about 0.58 mV for the pair and 1.27 mV for the mirror referred to the input, or 1.40 mV added in quadrature. The Vos column of `make sizing` gives the offset of one pair of units. With four units per side the input pair gives 1.168 mV / 2 = 0.58 mV. With two units per side the mirror gives 3.263 mV / sqrt(2) = 2.31 mV, which is scaled to the input by its gm/ID over the pair's (15.18 / 27.54).
 
-With Cm cut to one `nvt_cm` cell (the fault quarter_cm) the margin falls under 55° at every corner. The figures are given in the following table, from the fault run of `signoff run` inside `make test` of `.ci/run` on a clean clone at commit 63f663a, which prints them at every corner.
+With Cm cut to one `nvt_cm` cell (the fault quarter_cm) the margin falls under 55° at every corner. The figures are given in the following table, from the fault run of `signoff run` inside `make test` of `.ci/run` on a clean clone at commit c177b81, which prints them at every corner.
 
 | Corner | tt_room | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| Margin, quarter Cm (°) | 37.53 | 37.76 | 38.17 | 42.43 | 43.64 | 32.17 | 32.07 | 40.30 | 40.15 | 34.73 | 38.42 |
+| Margin, quarter Cm (°) | 37.74 | 37.99 | 38.38 | 42.63 | 43.83 | 32.41 | 32.29 | 40.52 | 40.35 | 34.96 | 38.62 |
 
 ## 5 Start-up
 
@@ -125,29 +125,37 @@ The bench prints no figure when the running point is dead. The core's branch cur
 
 With uic, ngspice starts a transient from the `.nodeset` values as well as from the `.ic` values, so every node that has a `.nodeset` is also given an `.ic`. VDD gets its start value as an `.ic` too, because a node that starts at 0 V builds its device charges against 0 V and kicks the gate lines above VDD on the first step.
 
-The figures at the 11 corners are given in the following table. They were made by `make startup` inside `make test` of `.ci/run` on a clean clone at commit 01e8c4a.
+The figures at the 11 corners are given in the following table. They were made by `make startup` inside `make test` of `.ci/run` on a clean clone at commit c177b81.
 
 | Corner | BN (V) | Core (uA) | VTREF (mV) | Ramp: core at half (us) | Ramp: BN peak (V) | Ramp: within 2 % (us) | Ramp: error at 100 us (%) | Zero state: core at half (us) | Zero state: within 2 % (us) | Zero state: error at 100 us (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_room | 0.288 | 0.477 | 576.16 | 7.68 | 0.453 | 14.3 | 1.4e-06 | 0.039 | 19.6 | 1.3e-06 |
-| tt_cold | 0.323 | 0.378 | 587.21 | 8.55 | 0.703 | 26.4 | 6.0e-07 | 0.049 | 22.3 | 9.7e-07 |
-| tt_hot | 0.269 | 0.565 | 567.15 | 7.02 | 0.557 | 15.2 | 4.9e-04 | 0.035 | 16.4 | 4.9e-04 |
-| ss_cold | 0.365 | 0.323 | 588.49 | 8.71 | 0.710 | 32.5 | 1.8e-06 | 0.066 | 26.6 | 1.0e-06 |
-| ss_hot | 0.315 | 0.485 | 567.50 | 7.07 | 0.407 | 19.2 | 1.3e-05 | 0.042 | 21.6 | 1.3e-05 |
-| ff_cold | 0.287 | 0.453 | 585.79 | 8.46 | 0.678 | 21.7 | 3.0e-06 | 0.039 | 18.4 | 1.1e-06 |
-| ff_hot | 0.231 | 0.673 | 566.81 | 7.02 | 0.523 | 16.9 | 1.0e-04 | 0.029 | 11.9 | 1.0e-04 |
-| sf_cold | 0.203 | 0.372 | 586.39 | 8.99 | 0.671 | 34.2 | 7.8e-06 | 0.076 | 30.4 | 7.6e-06 |
-| sf_hot | 0.134 | 0.559 | 566.03 | 7.31 | 0.329 | 15.6 | 3.2e-06 | 0.039 | 18.7 | 1.1e-06 |
-| fs_cold | 0.437 | 0.384 | 587.07 | 8.32 | 0.822 | 28.7 | 1.5e-06 | 0.038 | 19.6 | 1.1e-06 |
-| fs_hot | 0.400 | 0.571 | 567.88 | 6.94 | 0.555 | 15.8 | 2.2e-06 | 0.032 | 13.6 | 1.8e-06 |
+| tt_room | 0.288 | 0.477 | 576.16 | 7.66 | 0.459 | 16.9 | 1.4e-06 | 0.038 | 17.2 | 1.4e-06 |
+| tt_cold | 0.323 | 0.378 | 587.21 | 8.53 | 0.667 | 24.9 | 7.3e-07 | 0.049 | 21.4 | 1.1e-06 |
+| tt_hot | 0.269 | 0.565 | 567.15 | 7.00 | 0.560 | 15.4 | 2.7e-07 | 0.034 | 15.1 | 1.8e-07 |
+| ss_cold | 0.365 | 0.323 | 588.49 | 8.69 | 0.718 | 32.8 | 1.1e-06 | 0.065 | 25.6 | 9.7e-07 |
+| ss_hot | 0.315 | 0.485 | 567.50 | 7.07 | 0.401 | 19.1 | 1.4e-05 | 0.041 | 15.7 | 1.3e-05 |
+| ff_cold | 0.287 | 0.453 | 585.79 | 8.44 | 0.685 | 22.3 | 1.5e-05 | 0.038 | 16.3 | 9.9e-07 |
+| ff_hot | 0.231 | 0.673 | 566.81 | 7.00 | 0.522 | 17.0 | 1.0e-04 | 0.028 | 11.3 | 1.0e-04 |
+| sf_cold | 0.203 | 0.372 | 586.39 | 8.97 | 0.675 | 32.4 | 8.1e-05 | 0.076 | 25.4 | 2.5e-06 |
+| sf_hot | 0.134 | 0.559 | 566.03 | 7.29 | 0.327 | 15.8 | 3.6e-06 | 0.038 | 17.7 | 2.8e-06 |
+| fs_cold | 0.437 | 0.384 | 587.07 | 8.31 | 0.826 | 28.9 | 1.6e-06 | 0.038 | 18.9 | 1.6e-06 |
+| fs_hot | 0.400 | 0.571 | 567.88 | 6.93 | 0.555 | 15.8 | 1.6e-06 | 0.031 | 13.3 | 1.5e-06 |
 
-After the ramp the core reaches half its current at 6.9 to 9.0 us, and BN is within 2 % by 34.2 us at every corner (sf_cold the latest). From the zero-current state the start-up branch's kick device brings the core up within 0.08 us, and BN is within 2 % by 30.4 us (sf_cold). Both rows hold at every corner without mismatch, and so does the supply current of the ramp's last 10 us, within 0.00002 % of the running value (ff_hot the farthest). The design target of 30 us is missed after the ramp at ss_cold and sf_cold (32.5 and 34.2 us) and from the zero state at sf_cold (30.4 us). After the ramp BN rises above its running point while the reference comes up, to between 0.33 V (sf_hot) and 0.82 V (fs_cold), above the 0.45 V forward-bias ceiling at 9 corners. The error at 100 us is below 0.0005 % everywhere (tt_hot the largest).
+After the ramp the core reaches half its current at 6.9 to 9.0 us, and BN is within 2 % by 32.8 us at every corner (ss_cold the latest). From the zero-current state the start-up branch's kick device brings the core up within 0.08 us, and BN is within 2 % by 25.6 us (ss_cold). Both rows hold at every corner without mismatch, and so does the supply current of the ramp's last 10 us, within 0.00002 % of the running value (ff_hot the farthest). The design target of 30 us is missed after the ramp at ss_cold and sf_cold (32.8 and 32.4 us) and met from the zero state. After the ramp BN rises above its running point while the reference comes up, to between 0.33 V (sf_hot) and 0.83 V (fs_cold), above the 0.45 V forward-bias ceiling at 9 corners. The error at 100 us is below 0.0002 % everywhere (ff_hot the largest).
 
-With the kit's mismatch each sample is judged against its own running point. The sign-off configuration holds two rows at sf_cold and 1.2 V over 60 fixed-seed samples, where the reference's start-up comes closest to its low-current state: startup_ramp_mc (BN within 2 % at 100 us after the ramp) and startup_supply_mc (the supply current of the last 10 us within 2 % of the running value). `make startup-study` runs the same bench over 60 samples at every -40 °C corner at 1.2 V and 1.08 V, and without mismatch at sf_cold with the kit's high resistors and capacitors. Its figures are given in the following table (STUDY_RUN).
+With the kit's mismatch each sample is judged against its own running point. The sign-off configuration holds two rows at sf_cold and 1.2 V over 60 fixed-seed samples, where the reference's start-up comes closest to its low-current state: startup_ramp_mc (BN within 2 % at 100 us after the ramp) and startup_supply_mc (the supply current of the last 10 us within 2 % of the running value). `make startup-study` runs the same bench over 60 samples at every -40 °C corner at 1.2 V and 1.08 V, and without mismatch at sf_cold with the kit's high resistors and capacitors. Its figures are given in the following table, from `make startup-study` at commit c177b81, outside CI. Each cell gives the samples whose BN is within 2 % of its running point at 100 us, the runs that signoff voids (below), and the latest time at which BN crosses 2 %, all read from the 600 runs' logs.
 
-STUDY_TABLE
+| Corner | 1.2 V: within 2 % | 1.2 V: voided | 1.2 V: latest (us) | 1.08 V: within 2 % | 1.08 V: voided | 1.08 V: latest (us) |
+|---|---|---|---|---|---|---|
+| sf_cold | 60 of 60 | 0 | 41.2 | 60 of 60 | 0 | 60.1 |
+| ss_cold | 60 of 60 | 1 | 40.4 | 60 of 60 | 2 | 58.7 |
+| tt_cold | 59 of 60 | 2 | 29.1 | 60 of 60 | 0 | 39.6 |
+| ff_cold | 60 of 60 | 0 | 24.7 | 60 of 60 | 1 | 36.7 |
+| fs_cold | 60 of 60 | 0 | 33.6 | 60 of 60 | 0 | 60.2 |
 
-Three faults test the bench, and all are caught in the fault run of `signoff run` inside `make test` of `.ci/run` on a clean clone at commit 63f663a. The patch `tests/faults/startup_removed.patch` removes the start-up branch from the schematic and the floorplan of `nvt_ptat`, and the zero-state row must fail. Without it the core stays off through 100 us at nine corners, where BN ends 93.2 % to 99.93 % away from its running point. At ff_hot (1.4 % at 100 us) and fs_hot leakage starts it in time, so the row fails at 9 of the 11 corners. The patch `tests/faults/bgr_startup_removed.patch` removes the reference's whole start-up (the inverter and kick device on SU, and the comparator and hold device on HK) from `nvt_bgr`. From the zero state the reference then stays off, the loop drives BN to its rail, and BN ends 93.4 % to 462 % away from its running point at 10 corners. At fs_cold the operating point that the bench finds has VTREF at 260 mV against a plan of 587 mV, so the bench gives no figure there, and the row fails at every corner. The patch `tests/faults/dead_running_point.patch` removes the PTAT's start-up branch and holds the core's gate NG at VSS in the bench, so that the operating point that the bench takes for the running circuit is the zero-current state. The supply then draws 1.15 to 1.59 uA over the 11 corners (`make startup` on a copy of commit 688daf6 with the patch applied, outside CI), nearly all of it in the bandgap reference and more than the planned core current. The bench must print its reason and no figure at every corner, so that `make startup` fails, and it does so at all 11 corners.
+Every sample with a figure ends within 2 % of its running point, with its supply current within 0.0003 % of its running value (fs_cold sample 37 the farthest), so none of these 599 stays in the low-current state. Six runs are voided by signoff, which counts any error line of ngspice, and the rows of the study's configuration then give no figure for their corner and supply. In five of them an iterate of the operating point overflowed a power in the kit's xhigh_po expression, and ngspice printed the error and went on to converge: each of these logs shows its sample within 2 % after the ramp (25.5 to 42.0 us) and from the zero state. The sixth, tt_cold sample 15 at 1.2 V, has no figure: the operating point that the bench takes for the running point puts VTREF at -330.8 V (1199 mV when the operating point is solved at reltol 1e-3), the bench refuses it, and that sample's start-up is not judged. Without mismatch at sf_cold with the kit's high resistors and capacitors, BN is within 2 % by 39.3 us after the ramp.
+
+Three faults test the bench, and all are caught in the fault run of `signoff run` inside `make test` of `.ci/run` on a clean clone at commit c177b81. The patch `tests/faults/startup_removed.patch` removes the start-up branch from the schematic and the floorplan of `nvt_ptat`, and the zero-state row must fail. Without it the core stays off through 100 us at nine corners, where BN ends 93.2 % to 99.93 % away from its running point. At ff_hot (1.5 % at 100 us) and fs_hot leakage starts it in time, so the row fails at 9 of the 11 corners. The patch `tests/faults/bgr_startup_removed.patch` removes the reference's whole start-up (the inverter and kick device on SU, and the comparator and hold device on HK) from `nvt_bgr`. From the zero state the reference then stays off, the loop drives BN to its rail, and BN ends 93.4 % to 462 % away from its running point at 10 corners. At fs_cold the operating point that the bench finds has VTREF at 260 mV against a plan of 587 mV, so the bench gives no figure there, and the row fails at every corner. The patch `tests/faults/dead_running_point.patch` removes the PTAT's start-up branch and holds the core's gate NG at VSS in the bench, so that the operating point that the bench takes for the running circuit is the zero-current state. The supply then draws 1.15 to 1.59 uA over the 11 corners (`make startup` on a copy of commit 688daf6 with the patch applied, outside CI), nearly all of it in the bandgap reference and more than the planned core current. The bench must print its reason and no figure at every corner, so that `make startup` fails, and it does so at all 11 corners.
 
 ## 6 Compensated spread
 
@@ -360,16 +368,16 @@ The loop, start-up and spread rows stay on the schematic of the top cell, which 
 
 ## 10 Sizing tool on the block
 
-The bench `blocks/nvtctrl/benches/devices.sp` closes the loop as the loop bench does and prints the current, VGS, VSB and gm of the first unit of every row at tt, 25 °C. `blocks/nvtctrl/devices.tcl` sets the tool's prediction at that current and VSB beside it, with the proof's tolerances of 15 mV of VGS and 10 % of gm/ID (`doc/ilibs.md`, section 7). A miss must stand on `signoff/pending`. The figures are given in the following table, made by `make devices` inside `make test` of `.ci/run` on a clean clone at commit 63f663a, with `nvt_bgr` as Xvref.
+The bench `blocks/nvtctrl/benches/devices.sp` closes the loop as the loop bench does and prints the current, VGS, VSB and gm of the first unit of every row at tt, 25 °C. `blocks/nvtctrl/devices.tcl` sets the tool's prediction at that current and VSB beside it, with the proof's tolerances of 15 mV of VGS and 10 % of gm/ID (`doc/ilibs.md`, section 7). A miss must stand on `signoff/pending`. The figures are given in the following table, made by `make devices` inside `make test` of `.ci/run` on a clean clone at commit 688daf6, with `nvt_bgr` as Xvref.
 
 | Row | Device | ID (uA) | VSB (mV) | IC | VGS predicted (mV) | VGS simulated (mV) | VGS error (mV) | gm/ID predicted (1/V) | gm/ID simulated (1/V) | gm/ID error | Verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | ptat_n1 | nfet_01v8 | 0.4778 | 0.0 | 0.0835 | 528.53 | 528.48 | +0.04 | 22.91 | 22.94 | -0.1 % | pass |
 | ptat_n2 | nfet_01v8 | 0.05964 | 69.4 | 0.0104 | 458.76 | 459.08 | -0.31 | 24.95 | 24.96 | -0.0 % | pass |
 | ptat_p | pfet_01v8_lvt | 0.2389 | 0.1 | 2.94 | 634.96 | 634.54 | +0.42 | 8.54 | 8.54 | -0.1 % | pass |
-| start_pull | pfet_01v8 | 0.0002439 | 0.0 | 0.00336 |  |  |  |  |  |  | off |
-| start_sense | nfet_01v8 | 0.0002451 | 0.0 | 0.000355 |  |  |  |  |  |  | off |
-| start_kick | nfet_01v8 | 2.246e-08 | 0.0 | 3.25e-8 |  |  |  |  |  |  | off |
+| start_pull | pfet_01v8 | 0.0002439 | 0.0 | 0.00336 |  |  |  |  |  |  | off, outside the tables |
+| start_sense | nfet_01v8 | 0.0002451 | 0.0 | 0.000355 |  |  |  |  |  |  | off, outside the tables |
+| start_kick | nfet_01v8 | 2.246e-08 | 0.0 | 3.25e-8 |  |  |  |  |  |  | off, outside the tables |
 | out_sense | pfet_01v8_lvt | 0.2384 | 0.1 | 2.94 | 634.73 | 634.54 | +0.18 | 8.54 | 8.55 | -0.0 % | pass |
 | out_tail | nfet_01v8 | 0.4496 | 0.0 | 0.0786 | 525.87 | 528.48 | -2.61 | 22.98 | 23.11 | -0.5 % | pass |
 | out_stage | nfet_01v8 | 0.4583 | 0.0 | 0.0801 | 526.70 | 528.48 | -1.78 | 22.96 | 23.07 | -0.5 % | pass |
@@ -377,14 +385,18 @@ The bench `blocks/nvtctrl/benches/devices.sp` closes the loop as the loop bench 
 | amp_in | nfet_01v8_lvt | 0.0562 | 201.3 | 0.0393 | 373.27 | 374.84 | -1.56 | 27.74 | 27.72 | +0.0 % | pass |
 | amp_mirror | pfet_01v8_lvt | 0.1124 | 0.0 | 0.336 | 477.41 | 477.89 | -0.49 | 15.47 | 15.48 | -0.1 % | pass |
 | amp_cs | pfet_01v8_lvt | 0.1146 | 0.0 | 0.343 | 478.64 | 477.52 | +1.12 | 15.42 | 15.38 | +0.2 % | pass |
-| bgr_p | pfet_01v8_lvt | 0.07838 | 0.0 | 0.0542 | 387.89 | 387.69 | +0.20 | 18.82 | 18.83 | -0.0 % | pass |
+| bgr_p | pfet_01v8_lvt | 0.07838 | 0.0 | 0.0542 | 387.90 | 387.69 | +0.20 | 18.82 | 18.83 | -0.0 % | pass |
 | bgr_load | pfet_01v8_lvt | 0.07564 | 0.0 | 0.0523 | 386.01 | 386.85 | -0.84 | 18.87 | 18.91 | -0.2 % | pass |
 | bgr_bias | nfet_01v8 | 0.07884 | 0.0 | 0.242 | 576.88 | 576.24 | +0.63 | 20.69 | 20.70 | -0.1 % | pass |
-| bgr_tail | nfet_01v8 | 0.07564 | 0.0 | 0.233 | 574.87 | 576.25 | -1.37 | 20.79 | 20.83 | -0.2 % | pass |
-| bgr_pull | pfet_01v8 | 9.337e-05 | 0.0 | 0.00129 |  |  |  |  |  |  | off |
-| bgr_sense | nfet_01v8_lvt | 9.457e-05 | 0.0 | 0.0012 |  |  |  |  |  |  | off |
+| bgr_tail | nfet_01v8 | 0.07564 | 0.0 | 0.233 | 574.88 | 576.25 | -1.37 | 20.79 | 20.83 | -0.2 % | pass |
+| bgr_pull | pfet_01v8 | 9.337e-05 | 0.0 | 0.00129 |  |  |  |  |  |  | off, outside the tables |
+| bgr_sense | nfet_01v8_lvt | 9.457e-05 | 0.0 | 0.0012 |  |  |  |  |  |  | off, outside the tables |
+| bgr_cmp_tail | pfet_01v8_lvt | 0.009481 | 0.0 | 0.117 | 385.93 | 387.69 | -1.76 | 17.67 | 17.74 | -0.4 % | pass |
+| bgr_cmp_in | pfet_01v8_lvt | 0.009266 | 335.8 | 0.114 | 468.28 | 471.86 | -3.58 | 18.19 | 18.26 | -0.4 % | pass |
+| bgr_cmp_load | nfet_01v8 | 0.009267 | 0.0 | 0.0709 | 505.91 | 506.11 | -0.21 | 22.25 | 22.29 | -0.2 % | pass |
+| bgr_hold | nfet_01v8 | 6.131e-08 | 0.0 | 2.23e-7 |  |  |  |  |  |  | off, outside the tables |
 
-Fourteen rows are compared and all pass. The start-up devices of both the PTAT core and the reference are off while the circuit runs, below the tables' IC of 0.01, and are not compared. The largest error is that of the tail sink out_tail (-2.61 mV). Its drain and that of the second-stage sink out_stage (-1.78 mV) sit at 0.20 and 0.32 V against the 0.6 V of the tables, and their simulated VGS is higher, as drain-induced barrier lowering predicts. Among the reference's rows the largest error is that of bgr_tail (-1.37 mV). The input units and the kick device of `nvt_bgr` have no row (section 3).
+Seventeen rows are compared and all pass. The pull-up, sense, kick and hold devices of the two start-ups are off while the circuit runs, below the tables' IC of 0.01, and are not compared; the reference's comparator runs on its copy of the core's current and is compared. The largest error is that of the reference comparator's input unit bgr_cmp_in (-3.58 mV), whose body on VDD sits 336 mV above its source. Next come the tail sink out_tail (-2.61 mV) and the second-stage sink out_stage (-1.78 mV), whose drains sit at 0.20 and 0.32 V against the 0.6 V of the tables, and whose simulated VGS is higher, as drain-induced barrier lowering predicts. The input units and the kick device of `nvt_bgr` have no row (section 3).
 
 ## 11 Design targets
 
@@ -399,8 +411,8 @@ The design targets of this release are tighter than the specification's rows and
 | DC loop gain at least 60 dB | loop_gain | 54.28 dB | fs_hot | Missed at sf_hot and fs_hot |
 | BN from 0.12 V to 0.45 V | bn_range | 0.437 V | fs_cold | Met |
 | Tail VDS at least 4 UT + 20 mV | tail_headroom | 45.4 mV above | fs_cold | Met |
-| BN within 2 % by 30 us after the ramp | startup_ramp_target | 34.2 us | sf_cold | Missed at ss_cold and sf_cold |
-| BN within 2 % by 30 us from the zero state | startup_zero_state_target | 30.4 us | sf_cold | Missed at sf_cold |
+| BN within 2 % by 30 us after the ramp | startup_ramp_target | 32.8 us | ss_cold | Missed at ss_cold and sf_cold |
+| BN within 2 % by 30 us from the zero state | startup_zero_state_target | 25.6 us | ss_cold | Met |
 | Spread ratio at most 0.05 | spread_target | 0.2075 | | Missed |
 | Margin at least 55° at 1.08 V | phase_margin_1v08 | 68.60° | ff_cold | Met |
 | BN from 0.12 V to 0.45 V at 1.08 V | bn_range_1v08 | 0.430 V | fs_cold | Met |
@@ -428,7 +440,7 @@ The hand value and the bench `blocks/nvtctrl/benches/bgr.sp` are given in the fo
 | tt_room | 576.16 | 633.79 | 365.3 / 3836.3 / 1826.9 | 568.99 | +1.3 % | 1.333 |
 | tt_hot | 567.15 | 522.19 | 365.3 / 3836.1 / 1826.7 | 565.11 | +0.4 % | 1.319 |
 
-The start-up has two parts. From the zero-current state an inverter on VTREF (a pfet_01v8 pull-up and an nfet_01v8_lvt sense device, W = 0.42 um, L = 4 um) lifts node SU, and a kick device (nfet_01v8, W = 1 um, L = 1 um) pulls PG down. The inverter lets go near VTREF = 0.3 V, and that is not enough by itself: below about 0.36 V at -40 °C both PNPs carry almost nothing, A and B are I R2 whatever the current I, and the amplifier sees only the mismatch of A and B, which in some dies drives the current down. In that low-current state VTREF / A = R3 / R2 = 0.476 at any current, while at the running point it is 587.21 / 760.39 = 0.77 at tt, -40 °C and 1.09 at 80 °C (the bench bgr.sp, table below). A comparator therefore holds VTREF against the tap of A's R2 string at 13/21 of A, and while VTREF is below the tap its output HK turns on a hold device (nfet_01v8, W = 0.42 um, L = 2 um) that pulls PG down. VTREF passes the tap once Q1 carries about a quarter of its branch's current, and from there on the PNPs' difference drives the amplifier the right way in every sample of section 5. The comparator is a pfet_01v8_lvt pair (W = 1 um, L = 4 um) with an nfet_01v8 mirror load, and its tail is a pfet_01v8_lvt unit on PG, a copy of the core's current, so it needs no bias of its own. At the running point HK sits at VSS.
+The start-up has two parts. From the zero-current state an inverter on VTREF (a pfet_01v8 pull-up and an nfet_01v8_lvt sense device, W = 0.42 um, L = 4 um) lifts node SU, and a kick device (nfet_01v8, W = 1 um, L = 1 um) pulls PG down. The inverter lets go while VTREF is still low, and that is not enough by itself: there, at -40 °C, both PNPs carry almost nothing, A and B are I R2 whatever the current I, and the amplifier sees only the mismatch of A and B, which in some dies drives the current down. In that low-current state VTREF / A = R3 / R2 = 0.476 at any current, while at the running point it is 587.21 / 760.39 = 0.77 at tt, -40 °C and 1.09 at 80 °C (the bench bgr.sp, table below). A comparator therefore holds VTREF against the tap of A's R2 string at 13/21 of A, and while VTREF is below the tap its output HK turns on a hold device (nfet_01v8, W = 0.42 um, L = 2 um) that pulls PG down. VTREF passes the tap once Q1 carries about a quarter of its branch's current, and from there on the PNPs' difference drives the amplifier the right way in every sample of section 5. The comparator is a pfet_01v8_lvt pair (W = 1 um, L = 4 um) with an nfet_01v8 mirror load, and its tail is a pfet_01v8_lvt unit on PG, a copy of the core's current, so it needs no bias of its own. At the running point HK sits at VSS.
 
 The simulated slope is -0.167 mV/K against -0.049 mV/K by hand, 0.118 mV/K apart. Most of the difference is the sources' drain voltages: the VTREF sources see V(A) - VTREF more across them than the core's, 173 mV at -40 °C and -45 mV at 80 °C, which puts their current 2.2 % high cold and 0.4 % low hot. The falling VTREF keeps the fastest corner hot and the slowest corner cold inside the BN range.
 
