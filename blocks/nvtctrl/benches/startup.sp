@@ -21,6 +21,8 @@ Cwell BN    VSS   10p
 * The kit's xhigh_po body has no capacitance at its inner nodes, and its
 * voltage law turns its resistance negative past about 275 V on a
 * 24.8 um device, so a wrong Newton step can leave its strings far away.
+* Even at 1e-4 the start-up study voids 6 of 600 runs on the operating
+* point (doc/nvtctrl_sky130.md, section 5).
 .options reltol=1e-4
 
 * replica of the core's four resistor units, biased near its voltage
